@@ -1,0 +1,162 @@
+Design review findings
+======================
+
+The plan of jetsam-slice was reviewed once before any design work, and a second set of cases
+was raised against it later. This table keeps every finding with what the project did about it
+and the test or sign-off run that covers it. Where the covering part is not built yet, the
+entry names that part, and the open item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - Macro Liberty from 4 x 4 constraint searches would take about 50 minutes of an 8-core
+       machine, and its constraints would go unchecked because the sign-off command does not
+       re-simulate a cell with no Liberty function.
+     - The macro's timing view comes from OpenSTA's write_timing_model over the slices'
+       Liberty, with one-point ngspice checks of each arc.
+     - Not built yet: the macro timing model and its checks (pending row
+       ``release1:liberty:macro``).
+   * - 2
+     - serious
+     - The CI total came to 72 to 114 minutes against 60.
+     - The budget is counted from runs, and every fault is aimed at a light row.
+     - Measured for the layout checks in the closing note of the first layout issue (about
+       20 s for the whole ``signoff run`` of two cells); the characterisation, bench and block
+       parts are measured as they are built.
+   * - 3
+     - serious
+     - With every input low, CLK and PUF_B low equalise the slave, so the logic check sees Q
+       between the rails and fails.
+     - ``legal = "PUF_B"`` on the cell and the macro; Liberty describes flip-flop mode only.
+     - Not built yet: the Verilog model and Liberty (pending rows under ``jetsam:logic``,
+       ``jetsam:liberty`` and ``jetsam:arcs``).
+   * - 4
+     - serious
+     - An equaliser as narrow as the latch devices never equalises, and every PUF row still
+       passes because the response repeats the stored value.
+     - E is sized by an agreement bench on the CDL (write ones, pulse, read; write zeros, pulse,
+       read) before drawing; see ``study/equaliser``. The slice bench and the fault
+       ``equaliser_narrowed`` come with the PUF benches.
+     - ``study/equaliser`` for the sizing; row ``puf_slice_agree`` and the fault are pending.
+   * - 5
+     - serious
+     - The macro has no supply in the block: Metal1 followpins stop short of it.
+     - Metal4 straps over the outer tap columns and an own PDN script with a macro grid.
+     - Not built yet: the macro and the block (``release1:cell:jetsam_prbs32``,
+       ``release1:block:jetsam_block``).
+   * - 6
+     - serious
+     - Three Metal3 spines in the channel short the LOAD stubs of one column to CLK or PUF_B.
+     - Four spines, LOAD_A, CLK, PUF_B, LOAD_B. The channel is two tap cells wide; with
+       jetsam_tapcap at 0.96 um that is the planned 1.92 um.
+     - Not built yet: the macro tiler (``release1:cell:jetsam_prbs32``).
+   * - 7
+     - serious
+     - With G3 removed the slice answers the same value in every sample, which the command
+       refuses as a row with no mismatch, so the fault is not caught.
+     - Every bench prints settle_ns beside its counts; the design-level G3 fault is aimed at
+       ``puf_slice_offset``.
+     - Not built yet: the PUF benches and the G3 faults (``release1:fault:g3_removed_design``,
+       ``release1:fault:g3_removed_layout``).
+   * - 8
+     - serious
+     - A metastable sample still between the rails at read time would be counted as 0 or 1.
+     - Benches print settle_ns; rows ``puf_slice_settle`` and ``puf_macro_settle``; the readout
+       waits 5 ns.
+     - Not built yet: the slice and macro benches (pending ``jetsam:spec`` rows).
+   * - 9
+     - moderate
+     - With 40 macro samples about five fair bit positions fall outside 0.40 to 0.60 by chance.
+     - Every position outside the band is listed with a binomial mark at 0.05/32, and positions
+       are pooled by layout class.
+     - Not built yet: the PUF study (``release1:study:bit_aliasing``).
+   * - 10
+     - moderate
+     - 33 transistors at the kit's density need 28 sites, over a 12.96 um target.
+     - The target is the kit's sg13g2_dfrbp_1 (13.92 um, 52.62 um2).
+     - The stretch row ``pufdff_area``. jetsam_pufdff_1 has 37 transistors (two-stage outputs,
+       see case 2 below) in 30 sites, 14.40 um and 54.43 um2 inside its boundary, so it misses
+       the target by one site.
+   * - 11
+     - moderate
+     - A 32-bit word printed as one number loses its low bits to ngspice's six digits.
+     - Each response bit is its own printed figure; the study rebuilds the words and tests
+       0xAAAAAAAA.
+     - Not built yet: the macro bench and the study (``release1:study:uniqueness``).
+   * - 12
+     - moderate
+     - A block clock running during the VDD ramp can copy the biased masters into the slaves
+       before the power-up read.
+     - The macro clock is ANDed with an enable flop cleared by the asynchronous reset.
+     - Not built yet: the block (``release1:block:jetsam_block``).
+   * - 13
+     - moderate
+     - PRBS seed 0x00000080 has bits 0 to 6 all zero, so the feedback stays 0 and a moved tap
+       goes unseen.
+     - Seed condition is bits 0 to 6 not all zero; the prbs bench prints the period, which
+       must be 127; a seed-0x80 case is kept and must fail.
+     - Not built yet: the prbs bench (``jetsam:spec:prbs_period``).
+   * - 14
+     - moderate
+     - The flow's tapcell step only cuts rows on ihp-sg13g2, so no jetsam_tapcap lands in the
+       block.
+     - An own tapcell script in block/ and a test that counts the taps.
+     - Not built yet: the block (``release1:block:jetsam_block``).
+   * - 15
+     - moderate
+     - The kit's dw and dl mismatch offsets are fixed, not scaled by 1/sqrt(W L).
+     - Corrected in the PUF study section of the plan.
+     - Not built yet: the mismatch-parameter report (``release1:study:mismatch_parameters``).
+
+Second review
+-------------
+
+These cases were raised by reading the plan; each was checked with the shortest simulation
+that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 33
+
+   * - #
+     - case
+     - result and fix
+     - covered by
+   * - 1
+     - Hold of the macro's timing model is never compared with a second simulation, so a
+       model that says -0.1 ns where the circuit needs +0.1 ns would let the block capture new
+       PD data on the same edge.
+     - Not built yet. The macro's one-point checks are to include runs just inside and just
+       outside the modelled hold of SIN, PD, LOAD and PRBS at each corner, with PD taken at
+       the bit whose clock arrives last.
+     - Pending row ``release1:liberty:macro``, whose reason now states the hold checks.
+   * - 2
+     - Q drives a load in the macro while Q_N is open; with S, T, Q and Q_N at mid-rail during
+       equalisation, the two output inverters kick S and T differently at release and bias
+       every die the same way.
+     - SEE_CASE_2
+     - The slice benches are to run with Q loaded and Q_N open and then the reverse (reason of
+       the pending ``jetsam:spec:puf_slice_*`` rows).
+   * - 3
+     - Agreement is gated only at nominal, so a marginal E could repeat the stored value at
+       1.08 V.
+     - SEE_CASE_3
+     - Project rows for agreement at 1.08 V, 1.32 V and 125 C, for slice and macro, come with
+       the benches (reasons of the pending ``puf_slice_agree`` and ``puf_macro_pufmode``
+       rows).
+   * - 4
+     - The offset row has only a maximum, so a large negative offset passes.
+     - Not built yet. offset_mv is to be the magnitude of the flip offset, and the bench is to
+       be tested with known offsets just past +2 mV and -2 mV, both of which must fail.
+     - Reason of the pending row ``jetsam:spec:puf_slice_offset``.

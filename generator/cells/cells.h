@@ -1,0 +1,6 @@
+#pragma once
+#include "cells/registry.h"
+namespace jetsam::cells {
+Drawn draw_tapcap(const tech::RuleTable& rules);
+Drawn draw_pufdff_1(const tech::RuleTable& rules);
+}

@@ -1,0 +1,465 @@
+#include <algorithm>
+#include <string>
+#include <vector>
+
+#include "cells/cells.h"
+#include "cells/devices.h"
+
+namespace jetsam::cells {
+
+namespace {
+
+// device widths; the slave latch is kept weak so that E can pull S and T together within a
+// 2 ns PUF_B pulse at 1.08 V (study/equaliser)
+inline constexpr Coord wn_latch = 420;
+inline constexpr Coord wp_latch = 420;
+inline constexpr Coord wn_slave = 300;
+inline constexpr Coord wp_slave = 300;
+inline constexpr Coord wn_drive = 640;
+inline constexpr Coord wp_drive = 840;
+inline constexpr Coord wp_nor = 840;
+// equaliser, set by the agreement bench in study/equaliser
+inline constexpr Coord wn_equaliser = 960;
+
+inline constexpr int pufdff_sites = 32;
+
+// a row of diffusion pieces: x of contacts and gates along the row
+struct Piece {
+    Coord x0, x1;  // activ extent
+    Coord width;   // device width of this piece
+};
+
+}  // namespace
+
+Drawn draw_pufdff_1(const tech::RuleTable& rules) {
+    using namespace slice;
+    Drawn drawn{geometry::Cell("jetsam_pufdff_1"), io::LefOptions{}};
+    geometry::Cell& cell = drawn.cell;
+    Drawer d(cell, rules);
+
+    const Coord width = pufdff_sites * site_width;
+    slice_frame(d, width);
+
+    // rule-derived pitches
+    const Coord cnt = d.rule("Cnt.a");
+    const Coord gate_len = d.rule("Gat.a");
+    const Coord poly_pad = cnt + 2 * d.rule("Cnt.d");
+    const Coord contact_to_gate = cnt / 2 + d.rule("Cnt.f") + gate_len / 2;
+    // a gate with a contacted pad beside a Metal1 wall
+    const Coord wall_to_pad = cnt / 2 + d.rule("M1.b") + cnt / 2;
+    // a gate with a Via1 pad beside a Metal1 wall
+    const Coord wall_to_via = cnt / 2 + d.rule("M1.b") + d.rule("V1.a") / 2 + d.rule("V1.c") + 5;
+    // two gates, one with a pad, no contact between
+    const Coord gate_to_pad = gate_len / 2 + d.rule("Gat.b") + poly_pad / 2 + 5;
+    const Coord diffusion_end = cnt / 2 + d.rule("Cnt.c");
+    const Coord island_break = 2 * diffusion_end + d.rule("Act.b");
+    const Coord edge_margin = 110 + diffusion_end;  // kit cells keep Activ 0.11 um off their edges
+    const Coord endcap = d.rule("Gat.c");
+
+    // rows: NFETs sit on n_bottom, PFETs hang from p_top
+    const Coord n_bottom = kit_tie_reach + d.rule("pSD.c1") + d.rule("pSD.j");
+    const Coord p_top = psd_top - d.rule("pSD.i");
+    auto n_top = [&](Coord w) { return n_bottom + w; };
+    auto p_bottom = [&](Coord w) { return p_top - w; };
+
+    // channel tracks (Metal1 centres)
+    const Coord m1_pitch = 400;
+    const Coord t1 = n_top(wn_latch) + d.rule("Cnt.e") + cnt / 2;  // low pads over latch devices
+    const Coord t2 = t1 + m1_pitch;
+    const Coord t3 = t2 + m1_pitch;
+    // the S and T crossovers sit at equal distance below and above E's gate pad, so that EQ
+    // couples equally into both storage nodes
+    const Coord via_half = d.rule("V1.a") / 2 + d.rule("V1.c");
+    const Coord s_track = t1 + cnt / 2 + d.rule("M1.c1") + d.rule("M1.b") + d.rule("M1.a") / 2;
+    const Coord e_pad = s_track + d.rule("M1.a") / 2 + d.rule("M1.b") + via_half;
+    const Coord t_track = e_pad + via_half + d.rule("M1.b") + d.rule("M1.a") / 2;
+    const Coord t5 = p_bottom(wp_latch) - d.rule("Cnt.e") - cnt / 2;  // high pads over latch devices
+    const Coord w_low = n_top(wn_drive) + d.rule("Cnt.e") + cnt / 2 + 40;
+    const Coord w_high = p_bottom(wp_drive) - d.rule("Cnt.e") - cnt / 2 - 40;
+    const Coord w_mid = (w_low + w_high) / 2;
+
+    // Metal2 tracks over the rows
+    const Coord m2_top_a = height - 230;  // EQ
+    const Coord m2_top_b = height - 650;  // CLKI
+    const Coord m2_bottom_a = 230;        // n1T, n1S
+    const Coord m2_bottom_b = 640;        // CLKB
+
+    // column positions, left to right
+    Coord x = edge_margin;
+    const Coord x_q = x;                      // Q wall
+    const Coord x_q2 = x += wall_to_via;      // second stage of Q, gate n1T
+    const Coord x_vss_a = x += contact_to_gate;
+    const Coord x_nor_a = x += contact_to_gate;  // PUF_B
+    const Coord x_eq_n = x += wall_to_pad;       // EQ, NMOS side
+    const Coord x_nor_b = x += wall_to_pad;      // CLKI
+    const Coord x_eq_p = x += wall_to_pad;       // EQ, PMOS side; VSS below
+    const Coord x_clki = x += island_break;      // CLKI wall
+    const Coord x_ci2 = x += wall_to_pad;        // gate CLKB
+    const Coord x_vss_b = x += contact_to_gate;
+    const Coord x_ci1 = x += contact_to_gate;    // CLK
+    const Coord x_clkb = x += wall_to_pad;       // CLKB wall
+    const Coord x_d = x += island_break;         // D wall
+    const Coord x_tgin = x += wall_to_via;
+    const Coord x_ma = x += wall_to_via;         // MA wall
+    const Coord x_mfc = x += wall_to_via;        // feedback clock gates
+    const Coord x_mfm = x += gate_to_pad;        // feedback data gate, MB
+    const Coord x_vss_c = x += contact_to_gate;
+    const Coord x_mi = x += contact_to_gate;     // MA -> MB
+    const Coord x_mb = x += wall_to_pad;         // MB wall
+    const Coord x_g1 = x += wall_to_via;
+    const Coord x_s = x += wall_to_via;          // S wall
+    const Coord x_g4 = x += wall_to_pad;
+    const Coord x_i4 = x += gate_to_pad + 80;
+    const Coord x_vss_d = x += contact_to_gate;
+    const Coord x_o1t = x += contact_to_gate;    // first stage on T
+    const Coord x_n1t = x += contact_to_gate;    // n1T, joined on Metal2
+    const Coord x_pdt = x += contact_to_gate;    // holds n1T low while EQ is high
+    const Coord x_vss_p = x += contact_to_gate;
+    const Coord x_tp = x += island_break;        // E's T side
+    const Coord axis = x += contact_to_gate;     // E
+    auto mirror = [&](Coord left) { return 2 * axis - left; };
+    const Coord x_sp = mirror(x_tp);
+    const Coord x_n1s = mirror(x_n1t);
+    const Coord x_pds = mirror(x_pdt);
+    const Coord x_vss_q = mirror(x_vss_p);
+    const Coord x_o1s = mirror(x_o1t);
+    const Coord x_vss_e = mirror(x_vss_d);
+    const Coord x_i3 = mirror(x_i4);
+    const Coord x_g3 = mirror(x_g4);
+    const Coord x_t = mirror(x_s);
+    const Coord x_g1d = mirror(x_g1);
+    const Coord x_gd = mirror(x_mb);             // G1d far side, tied to VSS
+    x = x_gd;
+    const Coord x_vss_f = x += island_break;
+    const Coord x_qn2 = x += contact_to_gate;    // second stage of Q_N, gate n1S
+    const Coord x_qn = x += wall_to_via;         // Q_N wall
+    if (x_qn + edge_margin > width)
+        throw std::runtime_error("jetsam_pufdff_1 does not fit in " + std::to_string(pufdff_sites) +
+                                 " sites");
+
+    // diffusion: (x0, x1, width) pieces; an island is a run of touching pieces
+    auto n_piece = [&](Coord xa, Coord xb, Coord w) {
+        d.activ(Rect::of(xa, n_bottom, xb, n_top(w)));
+    };
+    auto p_piece = [&](Coord xa, Coord xb, Coord w) {
+        d.activ(Rect::of(xa, p_bottom(w), xb, p_top));
+    };
+    const Coord de = diffusion_end;
+
+    // NMOS row
+    // a step between a drive and a latch device sits in their shared contact: Act.c to the
+    // drive gate, Gat.d to the latch gate; that contact then only spans the latch height
+    const Coord step = 80;
+    n_piece(x_q - de, x_vss_a + step, wn_drive);
+    n_piece(x_vss_a + step, x_eq_p + de, wn_latch);
+    n_piece(x_clki - de, x_clkb + de, wn_drive);
+    n_piece(x_d - de, x_vss_c - step, wn_latch);
+    n_piece(x_vss_c - step, x_mb + step, wn_drive);
+    n_piece(x_mb + step, x_vss_d - step, wn_slave);
+    n_piece(x_vss_d - step, x_vss_p + de, wn_latch);
+    n_piece(x_tp - de, x_sp + de, wn_equaliser);
+    n_piece(x_vss_q - de, x_vss_e + step, wn_latch);
+    n_piece(x_vss_e + step, x_gd + de, wn_slave);
+    n_piece(x_vss_f - de, x_qn + de, wn_drive);
+
+    // PMOS row: the equaliser has no PMOS partner
+    p_piece(x_q - de, x_eq_p + de, wp_drive);
+    p_piece(x_clki - de, x_clkb + de, wp_drive);
+    p_piece(x_d - de, x_vss_c - step, wp_latch);
+    p_piece(x_vss_c - step, x_mb + step, wp_drive);
+    p_piece(x_mb + step, x_vss_d - step, wp_slave);
+    p_piece(x_vss_d - step, x_n1t + de, wp_latch);
+    p_piece(x_n1s - de, x_vss_e + step, wp_latch);
+    p_piece(x_vss_e + step, x_gd + de, wp_slave);
+    p_piece(x_vss_f - de, x_qn + de, wp_drive);
+
+    // contacts of one column on both rows; returns nothing, stripes are drawn
+    struct Stripes { Rect n, p; };
+    auto contacts = [&](Coord xc, Coord wn, Coord wp, const std::string& n_net,
+                        const std::string& p_net) {
+        Stripes s{};
+        if (!n_net.empty()) s.n = d.diff_contacts(xc, n_bottom, n_top(wn), n_net);
+        if (!p_net.empty()) s.p = d.diff_contacts(xc, p_bottom(wp), p_top, p_net);
+        return s;
+    };
+    // supply stubs: stripe joined to its rail
+    auto vss_stub = [&](Coord xc, Coord wn) {
+        Rect s = d.diff_contacts(xc, n_bottom, n_top(wn), "VSS");
+        d.m1(Rect::of(s.x0, 0, s.x1, s.y1), "VSS");
+    };
+    auto vdd_stub = [&](Coord xc, Coord wp) {
+        Rect s = d.diff_contacts(xc, p_bottom(wp), p_top, "VDD");
+        d.m1(Rect::of(s.x0, s.y0, s.x1, height), "VDD");
+    };
+    // full-height wall on Metal1 between the two stripes
+    auto m1_wall = [&](Coord xc, Coord wn, Coord wp, const std::string& net) {
+        contacts(xc, wn, wp, net, net);
+        d.m1_v(xc, n_bottom, p_top, net);
+    };
+
+    // gates: NMOS part from below the row to y_top, PMOS part from y_bottom to above the row
+    auto n_gate = [&](Coord xc, Coord wn, Coord y_top) {
+        d.gate(xc, n_bottom - endcap, std::max(y_top, n_top(wn) + endcap));
+    };
+    auto p_gate = [&](Coord xc, Coord wp, Coord y_bottom) {
+        d.gate(xc, std::min(y_bottom, p_bottom(wp) - endcap), p_top + endcap);
+    };
+    auto full_gate = [&](Coord xc, Coord wn, Coord wp) {
+        d.gate(xc, n_bottom - endcap, p_top + endcap);
+        (void)wn;
+        (void)wp;
+    };
+    auto pad = [&](Coord xc, Coord yc, const std::string& net, bool horizontal = false) {
+        return d.poly_contact(xc, yc, net, horizontal);
+    };
+    // Via1 with pads; vertical Metal1 endcaps unless told
+    auto via = [&](Coord xc, Coord yc, const std::string& net, bool m1_h = false, bool m2_h = false) {
+        return d.via1(xc, yc, net, m1_h, m2_h);
+    };
+    const Coord half_m1 = d.rule("M1.a") / 2;
+
+    // ---- second stage of Q
+    m1_wall(x_q, wn_drive, wp_drive, "Q");
+    full_gate(x_q2, wn_drive, wp_drive);
+    pad(x_q2, w_mid, "N1T");
+    via(x_q2, w_mid, "N1T");
+    d.m1(Rect::of(x_q2 - 105, w_mid - 160, x_q2 + 200, w_mid + 160), "N1T");
+    d.m2_v(x_q2, m2_bottom_a, w_mid, "N1T");
+    vss_stub(x_vss_a, wn_latch);
+    vdd_stub(x_vss_a, wp_drive);
+
+    // ---- NOR: EQ = NOR(CLKI, PUF_B); NMOS in parallel, PMOS in series
+    full_gate(x_nor_a, wn_latch, wp_nor);
+    pad(x_nor_a, w_mid, "PUF_B");
+    d.m1(Rect::of(x_nor_a - 120, w_mid - 250, x_nor_a + half_m1, w_mid + 250), "PUF_B", true);
+    Stripes eq = contacts(x_eq_n, wn_latch, wp_nor, "EQ", "");
+    full_gate(x_nor_b, wn_latch, wp_nor);
+    pad(x_nor_b, w_low, "CLKI");
+    contacts(x_eq_p, wn_latch, wp_nor, "", "EQ");
+    vss_stub(x_eq_p, wn_latch);
+    // EQ joins its NMOS and PMOS sides in the channel
+    d.m1_v(x_eq_n, eq.n.y0, w_mid + half_m1, "EQ");
+    d.m1_h(x_eq_n - half_m1, x_eq_p + half_m1, w_mid, "EQ");
+    d.m1_v(x_eq_p, w_mid - half_m1, p_bottom(wp_nor) + 200, "EQ");
+    via(x_eq_p, p_top - 150, "EQ");
+    d.m2_v(x_eq_p, p_top - 250, m2_top_a, "EQ");
+
+    // ---- clock inverters: CLKB = !CLK, CLKI = !CLKB
+    m1_wall(x_clki, wn_drive, wp_drive, "CLKI");
+    full_gate(x_ci2, wn_drive, wp_drive);
+    pad(x_ci2, w_high, "CLKB");
+    vss_stub(x_vss_b, wn_drive);
+    vdd_stub(x_vss_b, wp_drive);
+    full_gate(x_ci1, wn_drive, wp_drive);
+    pad(x_ci1, w_mid, "CLK");
+    d.m1(Rect::of(x_ci1 - 280, w_mid - 150, x_ci1 + half_m1, w_mid + 150), "CLK", true);
+    m1_wall(x_clkb, wn_drive, wp_drive, "CLKB");
+    d.m1_h(x_ci2, x_clkb, w_high, "CLKB");
+    d.m1_h(x_nor_b, x_clki, w_low, "CLKI");
+    // clocks leave on Metal2: CLKI over the PMOS row, CLKB over the NMOS row
+    via(x_clki, m2_top_b, "CLKI", false, true);
+    via(x_clkb, m2_bottom_b + 300, "CLKB");
+    d.m2_v(x_clkb, m2_bottom_b, m2_bottom_b + 300, "CLKB");
+
+    // ---- master latch, transparent while CLK is low
+    m1_wall(x_d, wn_latch, wp_latch, "D");
+    d.m1(Rect::of(x_d - half_m1, n_bottom, x_d + half_m1, p_top), "D", true);
+    // TGIN: NMOS gate CLKB, PMOS gate CLKI; the PMOS gate turns under MA into the feedback NMOS gate
+    const Coord bend_master = t3;
+    n_gate(x_tgin, wn_latch, t1 + poly_pad / 2);
+    pad(x_tgin, t1, "CLKB");
+    via(x_tgin, t1, "CLKB");
+    d.m1(Rect::of(x_tgin - 105, n_bottom + 220, x_tgin + 105, t1 + 145), "CLKB");
+    d.m2_v(x_tgin, m2_bottom_b, t1, "CLKB");
+    p_gate(x_tgin, wp_latch, bend_master - gate_len / 2);
+    pad(x_tgin, t5, "CLKI");
+    via(x_tgin, t5, "CLKI");
+    d.m1(Rect::of(x_tgin - 105, t5 - 145, x_tgin + 105, p_top - 220), "CLKI");
+    d.m2_v(x_tgin, t5, m2_top_b, "CLKI");
+    d.poly_h(x_tgin - gate_len / 2, x_mfc + gate_len / 2, bend_master);
+    n_gate(x_mfc, wn_latch, bend_master + gate_len / 2);
+    m1_wall(x_ma, wn_latch, wp_latch, "MA");
+    // feedback clocked inverter: PMOS gate CLKB on x_mfc
+    p_gate(x_mfc, wp_latch, t5 - poly_pad / 2);
+    pad(x_mfc, t5, "CLKB");
+    via(x_mfc, t5, "CLKB");
+    d.m1(Rect::of(x_mfc - 105, t5 - 145, x_mfc + 105, p_top - 220), "CLKB");
+    d.m2_v(x_mfc, m2_bottom_b, t5, "CLKB");
+    full_gate(x_mfm, wn_latch, wp_latch);
+    pad(x_mfm, t2, "MB", true);
+    vss_stub(x_vss_c, wn_latch);
+    vdd_stub(x_vss_c, wp_latch);
+    full_gate(x_mi, wn_drive, wp_drive);
+    pad(x_mi, w_mid + 200, "MA");
+    d.m1_h(x_ma, x_mi, w_mid + 200, "MA");
+    m1_wall(x_mb, wn_slave, wp_slave, "MB");
+    d.m1_h(x_mfm, x_mb, t2, "MB");
+
+    // ---- write gate G1: NMOS gate CLKI, PMOS gate CLKB; the PMOS gate turns under S into G4's NMOS
+    const Coord bend_slave = t3 - 40;
+    n_gate(x_g1, wn_latch, t1 + poly_pad / 2);
+    pad(x_g1, t1, "CLKI");
+    via(x_g1, t1, "CLKI");
+    d.m1(Rect::of(x_g1 - 105, n_bottom + 220, x_g1 + 105, t1 + 145), "CLKI");
+    d.m2_v(x_g1, t1, m2_top_b, "CLKI");
+    p_gate(x_g1, wp_latch, bend_slave - gate_len / 2);
+    d.poly_h(x_g1 - gate_len / 2, x_g4 + gate_len / 2, bend_slave);
+
+    // ---- S and T walls stay on Metal1
+    m1_wall(x_s, wn_slave, wp_slave, "S");
+    m1_wall(x_t, wn_slave, wp_slave, "T");
+
+    // ---- G4: NMOS gate CLKB (from G1's PMOS), PMOS gate CLKI
+    n_gate(x_g4, wn_latch, bend_slave + gate_len / 2);
+    pad(x_g4, t1, "CLKB");
+    d.m1(Rect::of(x_g4 - half_m1, m2_bottom_b - 105, x_g4 + 265, m2_bottom_b + 105), "CLKB");
+    d.m1_v(x_g4, m2_bottom_b - 105, t1, "CLKB");
+    via(x_g4 + 120, m2_bottom_b, "CLKB", true, true);
+    d.m2_h(x_clkb - 100, x_g4 + 265, m2_bottom_b, "CLKB");
+    p_gate(x_g4, wp_latch, t5 - poly_pad / 2);
+    pad(x_g4, t5, "CLKI");
+    d.m1_v(x_g4, t5, m2_top_b + 145, "CLKI");
+    d.m1(Rect::of(x_g4 - half_m1, m2_top_b - 105, x_g4 + 200, m2_top_b + 105), "CLKI");
+    via(x_g4 + 120, m2_top_b, "CLKI", true, true);
+    d.m2_h(x_clki - 100, x_g4 + 265, m2_top_b, "CLKI");
+
+    // ---- slave inverters in clocked form: I4 (gate T) under G4, I3 (gate S) under G3
+    full_gate(x_i4, wn_latch, wp_latch);
+    full_gate(x_i3, wn_latch, wp_latch);
+    vss_stub(x_vss_d, wn_slave);
+    vdd_stub(x_vss_d, wp_slave);
+    vss_stub(x_vss_e, wn_slave);
+    vdd_stub(x_vss_e, wp_slave);
+
+    // ---- first output stages, on the slave's axis side
+    full_gate(x_o1t, wn_latch, wp_latch);
+    full_gate(x_o1s, wn_latch, wp_latch);
+    for (const auto& [xc, net] : {std::pair<Coord, const char*>{x_n1t, "N1T"}, {x_n1s, "N1S"}}) {
+        Stripes s = contacts(xc, wn_latch, wp_latch, net, net);
+        via(xc, s.n.centre().y, net);
+        via(xc, s.p.centre().y, net);
+        d.m1(Rect::of(xc - 105, s.n.centre().y - 290, xc + 105, s.n.centre().y + 145), net);
+        d.m1(Rect::of(xc - 105, s.p.centre().y - 145, xc + 105, s.p.centre().y + 290), net);
+        d.m2_v(xc, s.n.centre().y, s.p.centre().y, net);
+        d.m2_v(xc, m2_bottom_a, s.n.centre().y, net);
+    }
+    d.m2_h(x_q2 - 100, x_n1t + 100, m2_bottom_a, "N1T");
+
+    // ---- equaliser on the axis
+    // contacts only up to the latch height, which keeps the stripes clear of E's gate pad
+    Rect e_t = d.diff_contacts(x_tp, n_bottom, n_top(wn_latch), "T");
+    Rect e_s = d.diff_contacts(x_sp, n_bottom, n_top(wn_latch), "S");
+    if (e_pad - cnt / 2 - d.rule("Cnt.e") < n_top(wn_equaliser))
+        throw std::runtime_error("equaliser too wide for its gate pad");
+    d.gate(axis, n_bottom - endcap, e_pad);
+    pad(axis, e_pad, "EQ", true);
+    // E's gate runs on to the two pull-downs of the first output stages
+    d.poly_h(x_pdt - gate_len / 2, x_pds + gate_len / 2, e_pad);
+    d.gate(x_pdt, n_bottom - endcap, e_pad);
+    d.gate(x_pds, n_bottom - endcap, e_pad);
+    vss_stub(x_vss_p, wn_latch);
+    vss_stub(x_vss_q, wn_latch);
+    via(axis, e_pad, "EQ", true);
+    d.m1(Rect::of(axis - 220, e_pad - via_half, axis + 220, e_pad + via_half), "EQ");
+    d.m2_v(axis, e_pad, m2_top_a, "EQ");
+    d.m2_h(x_eq_p - 100, x_gd + 100, m2_top_a, "EQ");
+
+    // E's sides meet the inverter gates on the low track, in mirror image
+    pad(x_i4, t1, "T", true);
+    d.m1_v(x_tp, e_t.y0, t1 + half_m1, "T");
+    d.m1_h(x_i4, x_tp, t1, "T");
+    pad(x_i3, t1, "S", true);
+    d.m1_v(x_sp, e_s.y0, t1 + half_m1, "S");
+    d.m1_h(x_sp, x_i3, t1, "S");
+
+    // crossovers: S below E's pad to I3 and its first stage, T above it to I4 and its first stage
+    pad(x_o1s, s_track, "S", true);
+    pad(x_i3, s_track, "S", true);
+    d.poly(Rect::of(x_i3 - poly_pad / 2, t1 - poly_pad / 2, x_i3 + poly_pad / 2, s_track + poly_pad / 2));
+    d.m1_h(x_s, x_i3, s_track, "S");
+    pad(x_o1t, t_track, "T", true);
+    pad(x_i4, t_track, "T", true);
+    d.m1_h(x_i4, x_t, t_track, "T");
+
+    // ---- right half: G3 mirrors G4 and G1d mirrors G1; their gates sit at VDD and VSS
+    n_gate(x_g3, wn_latch, bend_slave + gate_len / 2);
+    p_gate(x_g3, wp_latch, t5 - poly_pad / 2);
+    n_gate(x_g1d, wn_latch, t1 + poly_pad / 2);
+    p_gate(x_g1d, wp_latch, bend_slave - gate_len / 2);
+    d.poly_h(x_g3 - gate_len / 2, x_g1d + gate_len / 2, bend_slave);
+    // GD wall: the dummy's far side is tied to VSS, and carries VSS into the channel
+    m1_wall(x_gd, wn_slave, wp_slave, "VSS");
+    d.m1(Rect::of(x_gd - half_m1, 0, x_gd + half_m1, n_bottom), "VSS");
+    // G1d's NMOS gate at VSS from the GD wall and, like G1's, from Metal2; its PMOS gate and
+    // G3's NMOS gate at VDD from the rail
+    pad(x_g1d, t1, "VSS");
+    via(x_g1d, t1, "VSS");
+    d.m1(Rect::of(x_g1d - 105, n_bottom + 220, x_g1d + 105, t1 + 145), "VSS");
+    d.m2_v(x_g1d, t1, m2_top_b, "VSS");
+    d.m1_h(x_g1d, x_gd, t1, "VSS");
+    pad(x_g1d, t5, "VDD");
+    d.m1_v(x_g1d, t5, height, "VDD");
+    // mirror images of the other side's gate wiring, so that both storage nodes see the same
+    // neighbours: G1's PMOS pad (CLKB) and G3's NMOS pad (VDD)
+    pad(x_g1, t5, "CLKB");
+    d.m1_v(x_g1, t5, height - rail_width / 2 - d.rule("M1.b"), "CLKB");
+    pad(x_g3, t1, "VDD");
+    d.m1(Rect::of(x_g3 - 265, m2_bottom_b - 105, x_g3 + half_m1, m2_bottom_b + 105), "VDD");
+    d.m1_v(x_g3, m2_bottom_b - 105, t1, "VDD");
+    via(x_g3 - 120, m2_bottom_b, "VDD", true, true);
+    d.m2_h(x_g3 - 265, x_gd + 105, m2_bottom_b, "VDD");
+    // G3's PMOS gate at VSS over the T wall on Metal2
+    pad(x_g3, t5, "VSS");
+    d.m1_v(x_g3, t5, m2_top_b + 145, "VSS");
+    d.m1(Rect::of(x_g3 - 200, m2_top_b - 105, x_g3 + half_m1, m2_top_b + 105), "VSS");
+    via(x_g3 - 120, m2_top_b, "VSS", true, true);
+    via(x_gd, m2_top_b, "VSS", false, true);
+    d.m2_h(x_g3 - 265, x_gd + 105, m2_top_b, "VSS");
+
+    // ---- Metal2 shield over the S and T wiring on either side of the axis, tied to VSS
+    {
+        const Coord space = d.rule("M2.e");  // the shield is a wide line
+        const Coord half_m2 = d.rule("M2.a") / 2;
+        const Coord x0 = x_g1 + half_m2 + space;
+        const Coord x1 = x_n1t - 105 - space;
+        const Coord y0 = m2_bottom_b + 105 + space;
+        const Coord y1 = m2_top_b - 100 - space;
+        for (const bool right : {false, true}) {
+            const Coord a = right ? mirror(x1) : x0;
+            const Coord b = right ? mirror(x0) : x1;
+            d.m2(Rect::of(a, y0, b, y1), "VSS");
+            const Coord tie = right ? x_vss_e : x_vss_d;
+            const Coord tie_y = m2_bottom_a + d.rule("M2.a") / 2 + d.rule("M2.b") + 145;
+            d.m2_v(tie, tie_y, y0, "VSS");
+            via(tie, tie_y, "VSS");
+        }
+    }
+
+    // ---- second stage of Q_N
+    vss_stub(x_vss_f, wn_drive);
+    vdd_stub(x_vss_f, wp_drive);
+    full_gate(x_qn2, wn_drive, wp_drive);
+    pad(x_qn2, w_mid, "N1S");
+    via(x_qn2, w_mid, "N1S");
+    d.m1(Rect::of(x_qn2 - 250, w_mid - 145, x_qn2 + 105, w_mid + 145), "N1S");
+    d.m2_v(x_qn2, m2_bottom_a, w_mid, "N1S");
+    d.m2_h(x_n1s - 100, x_qn2 + 100, m2_bottom_a, "N1S");
+    m1_wall(x_qn, wn_drive, wp_drive, "Q_N");
+
+    // pins
+    for (const char* net : {"Q", "Q_N"}) {
+        const Coord xc = std::string(net) == "Q" ? x_q : x_qn;
+        d.m1(Rect::of(xc - half_m1, n_bottom, xc + half_m1, p_top), net, true);
+    }
+    cell.add_pin({"D", "INPUT", "SIGNAL"});
+    cell.add_pin({"CLK", "INPUT", "SIGNAL"});
+    cell.add_pin({"PUF_B", "INPUT", "SIGNAL"});
+    cell.add_pin({"Q", "OUTPUT", "SIGNAL"});
+    cell.add_pin({"Q_N", "OUTPUT", "SIGNAL"});
+    cell.add_pin({"VDD", "INOUT", "POWER"});
+    cell.add_pin({"VSS", "INOUT", "GROUND"});
+    (void)w_low;
+    return drawn;
+}
+
+}  // namespace jetsam::cells

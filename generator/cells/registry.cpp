@@ -1,0 +1,15 @@
+#include "cells/registry.h"
+
+#include "cells/cells.h"
+
+namespace jetsam::cells {
+
+const std::map<std::string, DrawFunction>& registry() {
+    static const std::map<std::string, DrawFunction> cells = {
+        {"jetsam_pufdff_1", draw_pufdff_1},
+        {"jetsam_tapcap", draw_tapcap},
+    };
+    return cells;
+}
+
+}  // namespace jetsam::cells
