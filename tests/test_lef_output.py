@@ -42,11 +42,20 @@ def intended(run_gen):
             if fields[7] == "1":
                 current["ports"].setdefault(fields[6], Counter())[entry] += 1
             else:
-                current["obstructions"][entry] += 1
+                current.setdefault("others", []).append((fields[6], entry))
         elif kind == "pin":
             current["pins"].append(tuple(fields))
         elif kind == "ref":
             current["instances"] += 1
+    # a shape of a pin's net that lies inside one of that pin's rectangles is covered by the
+    # pin and is no obstruction
+    for cell in cells.values():
+        for net, entry in cell.pop("others", []):
+            layer, x0, y0, x1, y1 = entry
+            covered = any(port[0] == layer and port[1] <= x0 and port[2] <= y0 and x1 <= port[3] and y1 <= port[4]
+                          for port in cell["ports"].get(net, ()))
+            if not covered:
+                cell["obstructions"][entry] += 1
     return {name: cell for name, cell in cells.items() if cell["top"]}
 
 

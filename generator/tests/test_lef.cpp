@@ -133,6 +133,27 @@ void refusals() {
                  io::write_lef(library, rails_cell(), {}, "/nonexistent-folder/unit.lef"));
 }
 
+// a shape of a pin's net inside one of that pin's rectangles is covered by the pin; one that
+// reaches past it, or lies on another layer, is an obstruction
+void covered_shapes() {
+    geometry::Library library;
+    geometry::Cell cell("covered");
+    cell.set_boundary(Rect::of(0, 0, 960, 3780));
+    cell.add_rect(tech::layers::Metal1, Rect::of(100, 500, 260, 3000), "A", true);
+    cell.add_rect(tech::layers::Metal1, Rect::of(100, 600, 260, 900), "A");
+    cell.add_rect(tech::layers::Metal1, Rect::of(100, 2900, 260, 3100), "A");
+    cell.add_rect(tech::layers::Metal2, Rect::of(100, 600, 300, 900), "A");
+    cell.add_pin({"A", "INPUT", "SIGNAL"});
+    const std::string text = io::lef_text(library, library.add(cell), {});
+    CHECK(text.find("RECT 0.100 0.600 0.260 0.900") == std::string::npos);
+    CHECK(text.find("  OBS\n"
+                    "    LAYER Metal1 ;\n"
+                    "      RECT 0.100 2.900 0.260 3.100 ;\n"
+                    "    LAYER Metal2 ;\n"
+                    "      RECT 0.100 0.600 0.300 0.900 ;\n"
+                    "  END\n") != std::string::npos);
+}
+
 }  // namespace
 
 int main() {
@@ -140,5 +161,6 @@ int main() {
         text();
         instances();
         refusals();
+        covered_shapes();
     });
 }
