@@ -31,7 +31,7 @@ def format_width(width_um):
     return f"{width_um:.3f}u"
 
 
-def spice_netlist(width_e=None, offset_source=False, two_stage_outputs=False):
+def spice_netlist(width_e=None, offset_source=False, two_stage_outputs=False, offset_inverter="I3"):
     """Turn the CDL into an ngspice subcircuit.
 
     The kit's devices are subcircuits, so every M card becomes an X card.
@@ -43,8 +43,8 @@ def spice_netlist(width_e=None, offset_source=False, two_stage_outputs=False):
             name, drain, gate, source, bulk, rest = line.split(None, 5)
             if width_e is not None and name == "MNE":
                 rest = re.sub(r"w=\S+", f"w={format_width(width_e)}", rest)
-            if offset_source and name in ("MNI3", "MPI3"):
-                gate = "S3"
+            if offset_source and name in ("MN" + offset_inverter, "MP" + offset_inverter):
+                gate = "OFS"
             if two_stage_outputs and name in ("MNQ", "MPQ"):
                 drain = "SB"
             if two_stage_outputs and name in ("MNQN", "MPQN"):
@@ -52,8 +52,9 @@ def spice_netlist(width_e=None, offset_source=False, two_stage_outputs=False):
             line = " ".join(["X" + name, drain, gate, source, bulk, rest])
         if line.upper().startswith(".ENDS"):
             if offset_source:
-                lines.append("* offset source in series with the input of I3")
-                lines.append("VOFS S3 S {voff}")
+                node = {"I3": "S", "I4": "T"}[offset_inverter]
+                lines.append(f"* offset source in series with the input of {offset_inverter}")
+                lines.append(f"VOFS OFS {node} {{voff}}")
             if two_stage_outputs:
                 # Q = !!T and Q_N = !!S keep the flip-flop's polarity
                 lines.append("* second output stages")

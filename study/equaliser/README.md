@@ -69,6 +69,10 @@ No mismatch, 1.20 V, 25 C. A source `VOFS S3 S` sits in series with the input of
 
 With two stages and the pull-downs the flip point depends neither on the load nor on the stored value.
 
+### Checks of the driver
+
+tests/test_equaliser.py tests the waveform evaluation, the summary and the bisection on made-up inputs, and tests/test_equaliser_ngspice.py compares two figures with a second simulation of the drawn netlist. The settle time of seed 1 at 1.20 V, from the written waveforms, must equal ngspice's own `.meas` of the last 0.9 VDD crossing within 5 ps. The systematic offset found with the series source on I3's input must be matched, with the opposite sense and within 25%, by the one found with the source on I4's input.
+
 ## First netlist
 
 The first sizing runs used an earlier netlist with transmission-gate G3 and G4 and one output inverter on each storage node (first_netlist.cdl); their output is in results/first_netlist/. There, 1.00 um reached 50 of 50 at 1.20 V but only 43 of 50 at 1.08 V, 2.0 um was needed for 50 of 50 at 1.08 V, and a 5 fF load on one output moved the flip point by about ±2 mV. The layout then took the clocked-inverter form of G3 and G4 and two output stages, and the variants above settled the sizes.
