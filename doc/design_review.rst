@@ -31,9 +31,9 @@ First review
      - serious
      - The CI total came to 72 to 114 minutes against 60.
      - The budget is counted from runs, and every fault is aimed at a light row.
-     - Measured for the layout checks in the closing note of the first layout issue (about
-       20 s for the whole ``signoff run`` of two cells); the characterisation, bench and block
-       parts are measured as they are built.
+     - The whole ``signoff run`` of the two first cells, layout checks only, takes about 20 s
+       (``make test`` log); the characterisation, bench and block parts are measured as they
+       are built.
    * - 3
      - serious
      - With every input low, CLK and PUF_B low equalise the slave, so the logic check sees Q
@@ -46,9 +46,12 @@ First review
      - An equaliser as narrow as the latch devices never equalises, and every PUF row still
        passes because the response repeats the stored value.
      - E is sized by an agreement bench on the CDL (write ones, pulse, read; write zeros, pulse,
-       read) before drawing; see ``study/equaliser``. The slice bench and the fault
-       ``equaliser_narrowed`` come with the PUF benches.
-     - ``study/equaliser`` for the sizing; row ``puf_slice_agree`` and the fault are pending.
+       read) before drawing. The study also showed that the output chain kept about 1 mV of the
+       stored value, which no width of E removes; the first output stages are now held low by
+       EQ, and the slave latch is drawn at 0.30 um. E is 0.96 um and agrees in 50 of 50 samples
+       at 1.08 V, 1.20 V, 1.32 V and 125 C (``study/equaliser``, CDL without parasitics).
+     - ``study/equaliser`` for the sizing; row ``puf_slice_agree`` and the fault
+       ``equaliser_narrowed`` come with the PUF benches and are pending.
    * - 5
      - serious
      - The macro has no supply in the block: Metal1 followpins stop short of it.
@@ -85,9 +88,11 @@ First review
      - moderate
      - 33 transistors at the kit's density need 28 sites, over a 12.96 um target.
      - The target is the kit's sg13g2_dfrbp_1 (13.92 um, 52.62 um2).
-     - The stretch row ``pufdff_area``. jetsam_pufdff_1 has 37 transistors (two-stage outputs,
-       see case 2 below) in 30 sites, 14.40 um and 54.43 um2 inside its boundary, so it misses
-       the target by one site.
+     - The stretch row ``pufdff_area``. jetsam_pufdff_1 has 39 transistors (two output stages
+       and two pull-downs, see case 2 below) in 32 sites, 15.36 um and 58.06 um2 inside its
+       boundary, so it misses the target by three sites. The row itself is judged on the
+       bounding box with the NWell overhang, which is listed as a finding in the sign-off
+       command (``tool:`` row in ``signoff/pending``).
    * - 11
      - moderate
      - A 32-bit word printed as one number loses its low bits to ngspice's six digits.
@@ -145,13 +150,21 @@ that shows it, where the part exists.
      - Q drives a load in the macro while Q_N is open; with S, T, Q and Q_N at mid-rail during
        equalisation, the two output inverters kick S and T differently at release and bias
        every die the same way.
-     - SEE_CASE_2
+     - Held. With one output inverter on each node and 5 fF on one output, the schematic's
+       systematic offset was +2.15 mV and -2.38 mV, over the 2.0 mV limit. Each node now drives
+       an equal first stage and then the output driver, and both first stages are held low
+       while EQ is high; the offset is -0.27 mV with Q loaded, Q_N loaded or both open, after
+       ones and after zeros (``study/equaliser/results/offset.txt``). A single stage with the
+       same pull-downs gives +9.1 mV and -7.9 mV, so both stages stay.
      - The slice benches are to run with Q loaded and Q_N open and then the reverse (reason of
        the pending ``jetsam:spec:puf_slice_*`` rows).
    * - 3
      - Agreement is gated only at nominal, so a marginal E could repeat the stored value at
        1.08 V.
-     - SEE_CASE_3
+     - Held for the first equaliser: 1.00 um agreed in 43 of 50 samples at 1.08 V. With the weaker
+       latch and the pull-downs, E at 0.96 um agrees in 50 of 50 at 1.08 V, 1.20 V, 1.32 V and
+       125 C on the schematic (``study/equaliser/results/agree_25C.txt`` and
+       ``agree_125C.txt``).
      - Project rows for agreement at 1.08 V, 1.32 V and 125 C, for slice and macro, come with
        the benches (reasons of the pending ``puf_slice_agree`` and ``puf_macro_pufmode``
        rows).

@@ -1,0 +1,153 @@
+jetsam_pufdff_1
+===============
+
+Overview
+--------
+
+jetsam_pufdff_1 is a positive-edge D flip-flop whose slave latch is drawn as a mirror image about
+a vertical axis. In flip-flop mode (PUF_B high) it behaves like any flip-flop with Q and Q_N.
+When CLK and PUF_B are both low, the equaliser E shorts the two slave nodes S and T; when PUF_B
+rises again the slave falls to the side that device mismatch prefers, which gives a device-unique
+bit. The cell is a tapless row cell on the kit's CoreSite, 32 sites wide (15.36 x 3.78 um), drawn
+by ``jetsam-gen`` from ``generator/cells/jetsam_pufdff_1.cpp``. The schematic is the hand-written
+``cells/jetsam_pufdff_1/jetsam_pufdff_1.cdl``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - D
+     - input
+     - data, captured on the rising edge of CLK
+   * - CLK
+     - input
+     - clock
+   * - PUF_B
+     - input
+     - PUF mode, active low
+   * - Q, Q_N
+     - output
+     - D and its complement after the last capture
+   * - VDD, VSS
+     - supply
+     - Metal1 rails, 0.44 um wide, centred on the top and bottom edges
+
+Operation
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK
+     - PUF_B
+     - operation
+     - Q, Q_N after
+   * - rising
+     - 1
+     - capture
+     - D, !D
+   * - 0 or 1
+     - 1
+     - hold
+     - unchanged
+   * - 0
+     - 0
+     - S and T equalised; both first output stages held low
+     - 1, 1
+   * - 0
+     - rising
+     - the slave resolves within the settle time
+     - set by mismatch
+   * - 1
+     - 0
+     - equaliser off, slave follows the master
+     - master's value
+
+The master is a transmission-gate latch, transparent while CLK is low, with a clocked-inverter
+feedback. The write gate G1 passes the master's output MB onto S while CLK is high. In the slave,
+I4 drives S through G4, which is clocked, and I3 drives T through G3, which is always on. Both
+pass devices sit inside their inverter's stack (clocked-inverter form), so the pairs I4/G4 and
+I3/G3 are drawn the same way. G1d is an always-off copy of G1 on T. E is one NMOS between S and
+T on the axis, driven by EQ = NOR(CLKI, PUF_B).
+
+Each storage node drives a first inverter and then the output driver (T to Q, S to Q_N), so the
+loads that the block puts on Q and Q_N never reach S and T. While EQ is high both first stages are
+pulled low, so the output chain starts every evaluation from the same state. The slave devices are
+0.30 um wide, which keeps the latch weak enough for E (0.96 um) to equalise within a 2 ns PUF_B
+pulse at 1.08 V. ``study/equaliser`` gives the runs behind these sizes.
+
+In PUF mode CLK is low, so CLKI sits at VSS and CLKB at VDD. The clock wiring of G1 and G4 then
+matches the VSS and VDD ties of G1d and G3 electrically as well as in shape.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - from the left edge
+     - content
+   * - 0.26 um
+     - Q output driver, then the NOR that makes EQ
+   * - 2.7 um
+     - clock inverters (CLKB = !CLK, CLKI = !CLKB)
+   * - 4.4 um
+     - master latch, D pin
+   * - 6.7 to 13.9 um
+     - slave, mirror image about E's gate at x = 10.33 um: MB | G1 | S | G4, I4 | first stage of T,
+       pull-down | E | pull-down, first stage of S | I3, G3 | T | G1d | G1d's far side (VSS)
+   * - 14.4 um
+     - Q_N output driver
+
+NMOS devices sit on y = 0.48 um, so that their gates keep pSD.j from the tie strips of a kit cell
+in the row below; PMOS devices hang from y = 3.30 um, pSD.i inside the kit's pSD band. The NWell
+(1.75 to 4.17 um) and pSD (1.76 to 3.60 um) bands run over the whole width and 0.24 um and 0.07 um
+past each side, as in the kit's cells, so the cell abuts any of them in every flip.
+
+S and T stay on Metal1 and below. Their crossovers run on two Metal1 tracks, S below E's gate pad
+and T above it, at equal distance, so EQ couples equally into both. A Metal2 shield tied to VSS
+covers the slave's channel on either side of the axis; it is an obstruction in the LEF, as is
+all Metal2 of the cell. The signal pins are on Metal1 (D, Q and Q_N as full-height walls; CLK and
+PUF_B as pads in the channel).
+
+Within 3.4 um of the axis, Activ, NWell, pSD, Via1 and Metal2 are exact mirror images
+(``tests/test_symmetry.py``). The known departures are the gate pads of the two crossovers (one
+row below E's pad for S, one above for T), Metal1 of the crossovers themselves, G1d's VSS hop to
+its far side, and the top end of the VDD tie over G1d, which reaches the rail where its mirror
+image on G1 stops short of it.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - size
+     - 15.36 x 3.78 um, 58.06 um2 (kit sg13g2_dfrbp_1: 13.92 x 3.78 um, 52.62 um2)
+     - ``signoff run``, lvs figure ``jetsam_pufdff_1.area_um2``
+   * - devices
+     - 39 (sg13_lv, L = 0.13 um)
+     - lvs
+   * - DRC, abutment, LVS, LEF, original
+     - pass
+     - ``signoff run signoff/jetsam.toml``
+   * - agreement, 50 samples, 2 ns pulse
+     - 50/50 at 1.08, 1.20 and 1.32 V, and at 125 C
+     - ``study/equaliser``, schematic without parasitics
+   * - systematic offset, no mismatch
+     - -0.27 mV with either output loaded by 5 fF
+     - ``study/equaliser``, schematic without parasitics
+   * - CLK to Q, no load, 1.20 V
+     - 300 ps falling, 341 ps rising
+     - ``study/equaliser``, schematic without parasitics
+
+Liberty, the Verilog model and the PUF benches on the extracted netlist are not built yet; they
+stand in ``signoff/pending``.

@@ -8,10 +8,10 @@ We draw every cell with our own C++17 generator, `jetsam-gen`. It has its own ge
 
 | Cell | Function |
 | --- | --- |
-| jetsam_pufdff_1 | D flip-flop with a symmetric slave latch and outputs Q and Q_N. In normal operation PUF_B is held high and the flip-flop samples D on the rising edge of CLK. While PUF_B and CLK are both low, an equaliser shorts the two slave nodes, and when PUF_B returns high the slave resolves to its mismatch bit. |
-| jetsam_tapcap | Well and substrate ties, placed as the tap cell and as the end cap of each row. |
+| jetsam_pufdff_1 | 15.36 x 3.78 um. D flip-flop with a symmetric slave latch and outputs Q and Q_N. In normal operation PUF_B is held high and the flip-flop samples D on the rising edge of CLK. While PUF_B and CLK are both low, an equaliser shorts the two slave nodes, and when PUF_B returns high the slave resolves to its mismatch bit. |
+| jetsam_tapcap | 0.96 x 3.78 um. Well and substrate ties, placed as the tap cell and as the end cap of each row. |
 
-More slices will follow, together with Liberty and Verilog views, the 32-bit shift and PRBS macro, and an OpenROAD block.
+doc/jetsam_pufdff_1.rst describes the flip-flop's circuit and layout. More slices will follow, together with Liberty and Verilog views, the 32-bit shift and PRBS macro, and an OpenROAD block.
 
 ## Tools
 
