@@ -88,7 +88,7 @@ MACRO jetsam_pufdff_1
       RECT 3.010 2.120 3.860 2.280 ;
       RECT 1.820 1.300 2.670 1.460 ;
       RECT 2.565 2.985 2.775 3.275 ;
-      RECT 3.755 0.795 3.965 1.085 ;
+      RECT 3.755 0.815 3.965 1.105 ;
       RECT 4.660 0.990 4.820 1.250 ;
       RECT 4.635 0.975 4.845 1.265 ;
       RECT 4.635 0.700 4.845 1.265 ;
@@ -158,7 +158,7 @@ MACRO jetsam_pufdff_1
       RECT 7.020 2.660 7.180 3.380 ;
       RECT 14.615 1.660 14.775 1.920 ;
       RECT 14.590 1.645 14.800 1.935 ;
-      RECT 14.445 1.645 14.800 1.935 ;
+      RECT 14.495 1.630 14.800 1.950 ;
       RECT 0.805 0.560 0.965 0.820 ;
       RECT 0.805 0.000 0.965 0.820 ;
       RECT 0.805 2.580 0.965 3.180 ;
@@ -216,8 +216,8 @@ MACRO jetsam_pufdff_1
       RECT 2.060 3.005 2.260 3.295 ;
       RECT 2.060 3.050 2.260 3.550 ;
       RECT 2.525 3.030 2.815 3.230 ;
-      RECT 3.760 0.795 3.960 1.085 ;
-      RECT 3.760 0.640 3.960 0.940 ;
+      RECT 3.760 0.815 3.960 1.105 ;
+      RECT 3.760 0.640 3.960 0.960 ;
       RECT 4.640 0.975 4.840 1.265 ;
       RECT 4.640 0.640 4.840 1.120 ;
       RECT 4.640 2.515 4.840 2.805 ;
@@ -252,11 +252,11 @@ MACRO jetsam_pufdff_1
       RECT 12.585 3.030 12.875 3.230 ;
       RECT 13.785 3.030 14.075 3.230 ;
       RECT 12.585 3.030 14.035 3.230 ;
-      RECT 7.440 0.985 8.710 2.790 ;
-      RECT 8.445 0.685 8.645 0.985 ;
+      RECT 7.440 0.980 8.710 2.790 ;
+      RECT 8.445 0.685 8.645 0.980 ;
       RECT 8.445 0.540 8.645 0.830 ;
-      RECT 11.950 0.985 13.220 2.790 ;
-      RECT 12.015 0.685 12.215 0.985 ;
+      RECT 11.950 0.980 13.220 2.790 ;
+      RECT 12.015 0.685 12.215 0.980 ;
       RECT 12.015 0.540 12.215 0.830 ;
   END
 END jetsam_pufdff_1

@@ -23,8 +23,10 @@ inline constexpr Coord nwell_overhang = 240;
 inline constexpr Coord psd_bottom = 1760;
 inline constexpr Coord psd_top = 3600;
 inline constexpr Coord psd_overhang = 70;
-// tie strips of the kit's cells run under the rails up to this distance from the edge
+// tie strips of the kit's cells run under the rails up to this distance from the edge, and
+// their other Activ keeps this far off the cell's sides
 inline constexpr Coord kit_tie_reach = 150;
+inline constexpr Coord kit_activ_margin = 110;
 }  // namespace slice
 
 class Drawer {

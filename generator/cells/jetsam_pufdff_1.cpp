@@ -23,11 +23,24 @@ inline constexpr Coord wn_equaliser = 960;
 
 inline constexpr int pufdff_sites = 32;
 
-// a row of diffusion pieces: x of contacts and gates along the row
-struct Piece {
-    Coord x0, x1;  // activ extent
-    Coord width;   // device width of this piece
-};
+// routing sizes
+inline constexpr Coord m1_pitch = 400;          // channel tracks over the latch devices
+inline constexpr Coord drive_pad_margin = 40;   // pads over the drive devices, off their contacts
+inline constexpr Coord m2_outer_track = 230;    // Metal2 tracks over the rails (EQ; n1T and n1S)
+inline constexpr Coord m2_clki_track = 650;     // below the top edge, clear of the EQ track
+inline constexpr Coord m2_clkb_track = 640;     // above the bottom edge, clear of the n1 tracks
+inline constexpr Coord via_jog = 120;           // a Via1 beside a gate pad, off the wall next to it
+inline constexpr Coord pin_half_height = 250;   // pin pads in the channel
+inline constexpr Coord clk_pin_half_height = 150;
+inline constexpr Coord clk_pin_reach = 280;     // CLK pad, widened to Metal1's minimum area
+inline constexpr Coord puf_pin_reach = 120;
+inline constexpr Coord pad_reach = 200;         // gate pads with a via, widened to Metal1's minimum area
+inline constexpr Coord pad_half_height = 160;
+inline constexpr Coord row_overlap = 220;       // via pads reaching into a row over a gate
+inline constexpr Coord eq_pad_reach = 220;      // E's gate pad, widened to Metal1's minimum area
+inline constexpr Coord ma_offset = 200;         // the MA hop, above the middle track
+inline constexpr Coord bend_drop = 40;          // slave clock bend, below track 3
+inline constexpr Coord eq_riser_drop = 250;     // EQ's via below the PMOS row's top
 
 }  // namespace
 
@@ -48,12 +61,17 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     // a gate with a contacted pad beside a Metal1 wall
     const Coord wall_to_pad = cnt / 2 + d.rule("M1.b") + cnt / 2;
     // a gate with a Via1 pad beside a Metal1 wall
-    const Coord wall_to_via = cnt / 2 + d.rule("M1.b") + d.rule("V1.a") / 2 + d.rule("V1.c") + 5;
-    // two gates, one with a pad, no contact between
-    const Coord gate_to_pad = gate_len / 2 + d.rule("Gat.b") + poly_pad / 2 + 5;
+    const Coord margin = tech::grid_nm;  // one grid step beyond the minimum
+    const Coord via_half = d.rule("V1.a") / 2 + d.rule("V1.c");
+    const Coord via_end = d.rule("V1.a") / 2 + d.rule("V1.c1");
+    const Coord m2_half = d.rule("M2.a") / 2;
+    const Coord wall_to_via = cnt / 2 + d.rule("M1.b") + via_half + margin;
+    // two gates, one with a pad, no contact between; two gates with pads side by side
+    const Coord gate_to_pad = gate_len / 2 + d.rule("Gat.b") + poly_pad / 2 + margin;
+    const Coord pads_side_by_side = poly_pad + d.rule("Gat.b");
     const Coord diffusion_end = cnt / 2 + d.rule("Cnt.c");
     const Coord island_break = 2 * diffusion_end + d.rule("Act.b");
-    const Coord edge_margin = 110 + diffusion_end;  // kit cells keep Activ 0.11 um off their edges
+    const Coord edge_margin = kit_activ_margin + diffusion_end;
     const Coord endcap = d.rule("Gat.c");
 
     // rows: NFETs sit on n_bottom, PFETs hang from p_top
@@ -63,26 +81,24 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     auto p_bottom = [&](Coord w) { return p_top - w; };
 
     // channel tracks (Metal1 centres)
-    const Coord m1_pitch = 400;
     const Coord t1 = n_top(wn_latch) + d.rule("Cnt.e") + cnt / 2;  // low pads over latch devices
     const Coord t2 = t1 + m1_pitch;
     const Coord t3 = t2 + m1_pitch;
     // the S and T crossovers sit at equal distance below and above E's gate pad, so that EQ
     // couples equally into both storage nodes
-    const Coord via_half = d.rule("V1.a") / 2 + d.rule("V1.c");
     const Coord s_track = t1 + cnt / 2 + d.rule("M1.c1") + d.rule("M1.b") + d.rule("M1.a") / 2;
     const Coord e_pad = s_track + d.rule("M1.a") / 2 + d.rule("M1.b") + via_half;
     const Coord t_track = e_pad + via_half + d.rule("M1.b") + d.rule("M1.a") / 2;
     const Coord t5 = p_bottom(wp_latch) - d.rule("Cnt.e") - cnt / 2;  // high pads over latch devices
-    const Coord w_low = n_top(wn_drive) + d.rule("Cnt.e") + cnt / 2 + 40;
-    const Coord w_high = p_bottom(wp_drive) - d.rule("Cnt.e") - cnt / 2 - 40;
+    const Coord w_low = n_top(wn_drive) + d.rule("Cnt.e") + cnt / 2 + drive_pad_margin;
+    const Coord w_high = p_bottom(wp_drive) - d.rule("Cnt.e") - cnt / 2 - drive_pad_margin;
     const Coord w_mid = (w_low + w_high) / 2;
 
     // Metal2 tracks over the rows
-    const Coord m2_top_a = height - 230;  // EQ
-    const Coord m2_top_b = height - 650;  // CLKI
-    const Coord m2_bottom_a = 230;        // n1T, n1S
-    const Coord m2_bottom_b = 640;        // CLKB
+    const Coord m2_top_a = height - m2_outer_track;  // EQ
+    const Coord m2_top_b = height - m2_clki_track;   // CLKI
+    const Coord m2_bottom_a = m2_outer_track;        // n1T, n1S
+    const Coord m2_bottom_b = m2_clkb_track;         // CLKB
 
     // column positions, left to right
     Coord x = edge_margin;
@@ -109,7 +125,7 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     const Coord x_g1 = x += wall_to_via;
     const Coord x_s = x += wall_to_via;          // S wall
     const Coord x_g4 = x += wall_to_pad;
-    const Coord x_i4 = x += gate_to_pad + 80;
+    const Coord x_i4 = x += pads_side_by_side;
     const Coord x_vss_d = x += contact_to_gate;
     const Coord x_o1t = x += contact_to_gate;    // first stage on T
     const Coord x_n1t = x += contact_to_gate;    // n1T, joined on Metal2
@@ -149,7 +165,7 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     // NMOS row
     // a step between a drive and a latch device sits in their shared contact: Act.c to the
     // drive gate, Gat.d to the latch gate; that contact then only spans the latch height
-    const Coord step = 80;
+    const Coord step = (d.rule("Act.c") - d.rule("Gat.d")) / 2;
     n_piece(x_q - de, x_vss_a + step, wn_drive);
     n_piece(x_vss_a + step, x_eq_p + de, wn_latch);
     n_piece(x_clki - de, x_clkb + de, wn_drive);
@@ -223,7 +239,7 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     full_gate(x_q2, wn_drive, wp_drive);
     pad(x_q2, w_mid, "N1T");
     via(x_q2, w_mid, "N1T");
-    d.m1(Rect::of(x_q2 - 105, w_mid - 160, x_q2 + 200, w_mid + 160), "N1T");
+    d.m1(Rect::of(x_q2 - via_half, w_mid - pad_half_height, x_q2 + pad_reach, w_mid + pad_half_height), "N1T");
     d.m2_v(x_q2, m2_bottom_a, w_mid, "N1T");
     vss_stub(x_vss_a, wn_latch);
     vdd_stub(x_vss_a, wp_drive);
@@ -231,18 +247,19 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     // ---- NOR: EQ = NOR(CLKI, PUF_B); NMOS in parallel, PMOS in series
     full_gate(x_nor_a, wn_latch, wp_nor);
     pad(x_nor_a, w_mid, "PUF_B");
-    d.m1(Rect::of(x_nor_a - 120, w_mid - 250, x_nor_a + half_m1, w_mid + 250), "PUF_B", true);
+    d.m1(Rect::of(x_nor_a - puf_pin_reach, w_mid - pin_half_height, x_nor_a + half_m1, w_mid + pin_half_height),
+         "PUF_B", true);
     Stripes eq = contacts(x_eq_n, wn_latch, wp_nor, "EQ", "");
     full_gate(x_nor_b, wn_latch, wp_nor);
     pad(x_nor_b, w_low, "CLKI");
-    contacts(x_eq_p, wn_latch, wp_nor, "", "EQ");
+    Stripes eq_p = contacts(x_eq_p, wn_latch, wp_nor, "", "EQ");
     vss_stub(x_eq_p, wn_latch);
     // EQ joins its NMOS and PMOS sides in the channel
     d.m1_v(x_eq_n, eq.n.y0, w_mid + half_m1, "EQ");
     d.m1_h(x_eq_n - half_m1, x_eq_p + half_m1, w_mid, "EQ");
-    d.m1_v(x_eq_p, w_mid - half_m1, p_bottom(wp_nor) + 200, "EQ");
-    via(x_eq_p, p_top - 150, "EQ");
-    d.m2_v(x_eq_p, p_top - 250, m2_top_a, "EQ");
+    d.m1_v(x_eq_p, w_mid - half_m1, eq_p.p.y0 + cnt / 2, "EQ");
+    via(x_eq_p, p_top - eq_riser_drop + m2_half, "EQ");
+    d.m2_v(x_eq_p, p_top - eq_riser_drop, m2_top_a, "EQ");
 
     // ---- clock inverters: CLKB = !CLK, CLKI = !CLKB
     m1_wall(x_clki, wn_drive, wp_drive, "CLKI");
@@ -252,14 +269,16 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     vdd_stub(x_vss_b, wp_drive);
     full_gate(x_ci1, wn_drive, wp_drive);
     pad(x_ci1, w_mid, "CLK");
-    d.m1(Rect::of(x_ci1 - 280, w_mid - 150, x_ci1 + half_m1, w_mid + 150), "CLK", true);
+    d.m1(Rect::of(x_ci1 - clk_pin_reach, w_mid - clk_pin_half_height, x_ci1 + half_m1,
+                  w_mid + clk_pin_half_height), "CLK", true);
     m1_wall(x_clkb, wn_drive, wp_drive, "CLKB");
     d.m1_h(x_ci2, x_clkb, w_high, "CLKB");
     d.m1_h(x_nor_b, x_clki, w_low, "CLKI");
     // clocks leave on Metal2: CLKI over the PMOS row, CLKB over the NMOS row
     via(x_clki, m2_top_b, "CLKI", false, true);
-    via(x_clkb, m2_bottom_b + 300, "CLKB");
-    d.m2_v(x_clkb, m2_bottom_b, m2_bottom_b + 300, "CLKB");
+    const Coord clkb_via = n_top(wn_drive) - cnt;
+    via(x_clkb, clkb_via, "CLKB");
+    d.m2_v(x_clkb, m2_bottom_b, clkb_via, "CLKB");
 
     // ---- master latch, transparent while CLK is low
     m1_wall(x_d, wn_latch, wp_latch, "D");
@@ -269,12 +288,12 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     n_gate(x_tgin, wn_latch, t1 + poly_pad / 2);
     pad(x_tgin, t1, "CLKB");
     via(x_tgin, t1, "CLKB");
-    d.m1(Rect::of(x_tgin - 105, n_bottom + 220, x_tgin + 105, t1 + 145), "CLKB");
+    d.m1(Rect::of(x_tgin - via_half, n_bottom + row_overlap, x_tgin + via_half, t1 + via_end), "CLKB");
     d.m2_v(x_tgin, m2_bottom_b, t1, "CLKB");
     p_gate(x_tgin, wp_latch, bend_master - gate_len / 2);
     pad(x_tgin, t5, "CLKI");
     via(x_tgin, t5, "CLKI");
-    d.m1(Rect::of(x_tgin - 105, t5 - 145, x_tgin + 105, p_top - 220), "CLKI");
+    d.m1(Rect::of(x_tgin - via_half, t5 - via_end, x_tgin + via_half, p_top - row_overlap), "CLKI");
     d.m2_v(x_tgin, t5, m2_top_b, "CLKI");
     d.poly_h(x_tgin - gate_len / 2, x_mfc + gate_len / 2, bend_master);
     n_gate(x_mfc, wn_latch, bend_master + gate_len / 2);
@@ -283,24 +302,24 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     p_gate(x_mfc, wp_latch, t5 - poly_pad / 2);
     pad(x_mfc, t5, "CLKB");
     via(x_mfc, t5, "CLKB");
-    d.m1(Rect::of(x_mfc - 105, t5 - 145, x_mfc + 105, p_top - 220), "CLKB");
+    d.m1(Rect::of(x_mfc - via_half, t5 - via_end, x_mfc + via_half, p_top - row_overlap), "CLKB");
     d.m2_v(x_mfc, m2_bottom_b, t5, "CLKB");
     full_gate(x_mfm, wn_latch, wp_latch);
     pad(x_mfm, t2, "MB", true);
     vss_stub(x_vss_c, wn_latch);
     vdd_stub(x_vss_c, wp_latch);
     full_gate(x_mi, wn_drive, wp_drive);
-    pad(x_mi, w_mid + 200, "MA");
-    d.m1_h(x_ma, x_mi, w_mid + 200, "MA");
+    pad(x_mi, w_mid + ma_offset, "MA");
+    d.m1_h(x_ma, x_mi, w_mid + ma_offset, "MA");
     m1_wall(x_mb, wn_slave, wp_slave, "MB");
     d.m1_h(x_mfm, x_mb, t2, "MB");
 
     // ---- write gate G1: NMOS gate CLKI, PMOS gate CLKB; the PMOS gate turns under S into G4's NMOS
-    const Coord bend_slave = t3 - 40;
+    const Coord bend_slave = t3 - bend_drop;
     n_gate(x_g1, wn_latch, t1 + poly_pad / 2);
     pad(x_g1, t1, "CLKI");
     via(x_g1, t1, "CLKI");
-    d.m1(Rect::of(x_g1 - 105, n_bottom + 220, x_g1 + 105, t1 + 145), "CLKI");
+    d.m1(Rect::of(x_g1 - via_half, n_bottom + row_overlap, x_g1 + via_half, t1 + via_end), "CLKI");
     d.m2_v(x_g1, t1, m2_top_b, "CLKI");
     p_gate(x_g1, wp_latch, bend_slave - gate_len / 2);
     d.poly_h(x_g1 - gate_len / 2, x_g4 + gate_len / 2, bend_slave);
@@ -312,16 +331,17 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     // ---- G4: NMOS gate CLKB (from G1's PMOS), PMOS gate CLKI
     n_gate(x_g4, wn_latch, bend_slave + gate_len / 2);
     pad(x_g4, t1, "CLKB");
-    d.m1(Rect::of(x_g4 - half_m1, m2_bottom_b - 105, x_g4 + 265, m2_bottom_b + 105), "CLKB");
-    d.m1_v(x_g4, m2_bottom_b - 105, t1, "CLKB");
-    via(x_g4 + 120, m2_bottom_b, "CLKB", true, true);
-    d.m2_h(x_clkb - 100, x_g4 + 265, m2_bottom_b, "CLKB");
+    const Coord jog_end = via_jog + via_end;
+    d.m1(Rect::of(x_g4 - half_m1, m2_bottom_b - via_half, x_g4 + jog_end, m2_bottom_b + via_half), "CLKB");
+    d.m1_v(x_g4, m2_bottom_b - via_half, t1, "CLKB");
+    via(x_g4 + via_jog, m2_bottom_b, "CLKB", true, true);
+    d.m2_h(x_clkb - m2_half, x_g4 + jog_end, m2_bottom_b, "CLKB");
     p_gate(x_g4, wp_latch, t5 - poly_pad / 2);
     pad(x_g4, t5, "CLKI");
-    d.m1_v(x_g4, t5, m2_top_b + 145, "CLKI");
-    d.m1(Rect::of(x_g4 - half_m1, m2_top_b - 105, x_g4 + 200, m2_top_b + 105), "CLKI");
-    via(x_g4 + 120, m2_top_b, "CLKI", true, true);
-    d.m2_h(x_clki - 100, x_g4 + 265, m2_top_b, "CLKI");
+    d.m1_v(x_g4, t5, m2_top_b + via_end, "CLKI");
+    d.m1(Rect::of(x_g4 - half_m1, m2_top_b - via_half, x_g4 + pad_reach, m2_top_b + via_half), "CLKI");
+    via(x_g4 + via_jog, m2_top_b, "CLKI", true, true);
+    d.m2_h(x_clki - m2_half, x_g4 + jog_end, m2_top_b, "CLKI");
 
     // ---- slave inverters in clocked form: I4 (gate T) under G4, I3 (gate S) under G3
     full_gate(x_i4, wn_latch, wp_latch);
@@ -338,12 +358,12 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
         Stripes s = contacts(xc, wn_latch, wp_latch, net, net);
         via(xc, s.n.centre().y, net);
         via(xc, s.p.centre().y, net);
-        d.m1(Rect::of(xc - 105, s.n.centre().y - 290, xc + 105, s.n.centre().y + 145), net);
-        d.m1(Rect::of(xc - 105, s.p.centre().y - 145, xc + 105, s.p.centre().y + 290), net);
+        d.m1(Rect::of(xc - via_half, s.n.centre().y - 2 * via_end, xc + via_half, s.n.centre().y + via_end), net);
+        d.m1(Rect::of(xc - via_half, s.p.centre().y - via_end, xc + via_half, s.p.centre().y + 2 * via_end), net);
         d.m2_v(xc, s.n.centre().y, s.p.centre().y, net);
         d.m2_v(xc, m2_bottom_a, s.n.centre().y, net);
     }
-    d.m2_h(x_q2 - 100, x_n1t + 100, m2_bottom_a, "N1T");
+    d.m2_h(x_q2 - m2_half, x_n1t + m2_half, m2_bottom_a, "N1T");
 
     // ---- equaliser on the axis
     // contacts only up to the latch height, which keeps the stripes clear of E's gate pad
@@ -360,9 +380,9 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     vss_stub(x_vss_p, wn_latch);
     vss_stub(x_vss_q, wn_latch);
     via(axis, e_pad, "EQ", true);
-    d.m1(Rect::of(axis - 220, e_pad - via_half, axis + 220, e_pad + via_half), "EQ");
+    d.m1(Rect::of(axis - eq_pad_reach, e_pad - via_half, axis + eq_pad_reach, e_pad + via_half), "EQ");
     d.m2_v(axis, e_pad, m2_top_a, "EQ");
-    d.m2_h(x_eq_p - 100, x_gd + 100, m2_top_a, "EQ");
+    d.m2_h(x_eq_p - m2_half, x_gd + m2_half, m2_top_a, "EQ");
 
     // E's sides meet the inverter gates on the low track, in mirror image
     pad(x_i4, t1, "T", true);
@@ -394,7 +414,7 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     // G3's NMOS gate at VDD from the rail
     pad(x_g1d, t1, "VSS");
     via(x_g1d, t1, "VSS");
-    d.m1(Rect::of(x_g1d - 105, n_bottom + 220, x_g1d + 105, t1 + 145), "VSS");
+    d.m1(Rect::of(x_g1d - via_half, n_bottom + row_overlap, x_g1d + via_half, t1 + via_end), "VSS");
     d.m2_v(x_g1d, t1, m2_top_b, "VSS");
     d.m1_h(x_g1d, x_gd, t1, "VSS");
     pad(x_g1d, t5, "VDD");
@@ -404,32 +424,32 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     pad(x_g1, t5, "CLKB");
     d.m1_v(x_g1, t5, height - rail_width / 2 - d.rule("M1.b"), "CLKB");
     pad(x_g3, t1, "VDD");
-    d.m1(Rect::of(x_g3 - 265, m2_bottom_b - 105, x_g3 + half_m1, m2_bottom_b + 105), "VDD");
-    d.m1_v(x_g3, m2_bottom_b - 105, t1, "VDD");
-    via(x_g3 - 120, m2_bottom_b, "VDD", true, true);
-    d.m2_h(x_g3 - 265, x_gd + 105, m2_bottom_b, "VDD");
+    d.m1(Rect::of(x_g3 - jog_end, m2_bottom_b - via_half, x_g3 + half_m1, m2_bottom_b + via_half), "VDD");
+    d.m1_v(x_g3, m2_bottom_b - via_half, t1, "VDD");
+    via(x_g3 - via_jog, m2_bottom_b, "VDD", true, true);
+    d.m2_h(x_g3 - jog_end, x_gd + via_half, m2_bottom_b, "VDD");
     // G3's PMOS gate at VSS over the T wall on Metal2
     pad(x_g3, t5, "VSS");
-    d.m1_v(x_g3, t5, m2_top_b + 145, "VSS");
-    d.m1(Rect::of(x_g3 - 200, m2_top_b - 105, x_g3 + half_m1, m2_top_b + 105), "VSS");
-    via(x_g3 - 120, m2_top_b, "VSS", true, true);
+    d.m1_v(x_g3, t5, m2_top_b + via_end, "VSS");
+    d.m1(Rect::of(x_g3 - pad_reach, m2_top_b - via_half, x_g3 + half_m1, m2_top_b + via_half), "VSS");
+    via(x_g3 - via_jog, m2_top_b, "VSS", true, true);
     via(x_gd, m2_top_b, "VSS", false, true);
-    d.m2_h(x_g3 - 265, x_gd + 105, m2_top_b, "VSS");
+    d.m2_h(x_g3 - jog_end, x_gd + via_half, m2_top_b, "VSS");
 
     // ---- Metal2 shield over the S and T wiring on either side of the axis, tied to VSS
     {
         const Coord space = d.rule("M2.e");  // the shield is a wide line
         const Coord half_m2 = d.rule("M2.a") / 2;
         const Coord x0 = x_g1 + half_m2 + space;
-        const Coord x1 = x_n1t - 105 - space;
-        const Coord y0 = m2_bottom_b + 105 + space;
-        const Coord y1 = m2_top_b - 100 - space;
+        const Coord x1 = x_n1t - via_half - space;
+        const Coord y0 = m2_bottom_b + m2_half + space;
+        const Coord y1 = m2_top_b - m2_half - space;
         for (const bool right : {false, true}) {
             const Coord a = right ? mirror(x1) : x0;
             const Coord b = right ? mirror(x0) : x1;
             d.m2(Rect::of(a, y0, b, y1), "VSS");
             const Coord tie = right ? x_vss_e : x_vss_d;
-            const Coord tie_y = m2_bottom_a + d.rule("M2.a") / 2 + d.rule("M2.b") + 145;
+            const Coord tie_y = m2_bottom_a + m2_half + d.rule("M2.b") + via_end;
             d.m2_v(tie, tie_y, y0, "VSS");
             via(tie, tie_y, "VSS");
         }
@@ -441,9 +461,9 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     full_gate(x_qn2, wn_drive, wp_drive);
     pad(x_qn2, w_mid, "N1S");
     via(x_qn2, w_mid, "N1S");
-    d.m1(Rect::of(x_qn2 - 250, w_mid - 145, x_qn2 + 105, w_mid + 145), "N1S");
+    d.m1(Rect::of(x_qn2 - pad_reach, w_mid - pad_half_height, x_qn2 + via_half, w_mid + pad_half_height), "N1S");
     d.m2_v(x_qn2, m2_bottom_a, w_mid, "N1S");
-    d.m2_h(x_n1s - 100, x_qn2 + 100, m2_bottom_a, "N1S");
+    d.m2_h(x_n1s - m2_half, x_qn2 + m2_half, m2_bottom_a, "N1S");
     m1_wall(x_qn, wn_drive, wp_drive, "Q_N");
 
     // pins
