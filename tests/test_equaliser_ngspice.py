@@ -54,3 +54,26 @@ def test_offset_by_i4_mirrors_offset_by_i3(tmp_path):
     assert i3_below != i4_below
     assert by_i3 * by_i4 < 0
     assert abs(by_i4) == pytest.approx(abs(by_i3), rel=0.25)
+
+
+def test_clock_to_q_agrees_with_ngspice_measure(tmp_path):
+    runner = equaliser.Runner(tmp_path / "driver", 1)
+    netlist = equaliser.spice_netlist()
+    settings = equaliser.settings_text(vdd=1.2)
+    waves = runner.run("pufdff_function.sp", netlist, settings)
+    time, clk, q = waves[:, 0] * 1e9, waves[:, 1], waves[:, 3]
+    clk_time = equaliser.crossing(time, clk, 0.6, 5.5, rising=True)
+    driver_ps = (equaliser.crossing(time, q, 0.6, clk_time, rising=False) - clk_time) * 1e3
+
+    folder = tmp_path / "meas"
+    folder.mkdir()
+    shutil.copy(equaliser.SPICEINIT, folder / ".spiceinit")
+    (folder / "jetsam_pufdff_1.sp").write_text(netlist)
+    (folder / "sample.inc").write_text(settings)
+    shutil.copy(REPOSITORY / "tests" / "cases" / "pufdff_function_meas.sp", folder / "deck.sp")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    assert result.returncode == 0 and "meas_done" in result.stdout, result.stdout[-2000:] + result.stderr[-2000:]
+    found = re.findall(r"^clk_to_q\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+    assert len(found) == 1, result.stdout[-2000:]
+    assert float(found[0]) * 1e12 == pytest.approx(driver_ps, abs=2.0)

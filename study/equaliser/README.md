@@ -71,7 +71,7 @@ With two stages and the pull-downs the flip point depends neither on the load no
 
 ### Checks of the driver
 
-tests/test_equaliser.py tests the waveform evaluation, the summary and the bisection on made-up inputs, and tests/test_equaliser_ngspice.py compares two figures with a second simulation of the drawn netlist. The settle time of seed 1 at 1.20 V, from the written waveforms, must equal ngspice's own `.meas` of the last 0.9 VDD crossing within 5 ps. The systematic offset found with the series source on I3's input must be matched, with the opposite sense and within 25%, by the one found with the source on I4's input.
+tests/test_equaliser.py tests the waveform evaluation, the summary and the bisection on made-up inputs, and tests/test_equaliser_ngspice.py compares two figures with a second simulation of the drawn netlist. The settle time of seed 1 at 1.20 V, from the written waveforms, must equal ngspice's own `.meas` of the last 0.9 VDD crossing within 5 ps. The systematic offset found with the series source on I3's input must be matched, with the opposite sense and within 25%, by the one found with the source on I4's input. The clock-to-Q delay of the edge at 6 ns (Q falling), from the written waveforms, must equal ngspice's own `.meas` within 2 ps.
 
 ## First netlist
 
