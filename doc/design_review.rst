@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan of jetsam-slice was reviewed once before any design work, and a second set of cases
-was raised against it later. This table keeps every finding with what the project did about it
-and the test or sign-off run that covers it. Where the covering part is not built yet, the
+The design review of *jetsam-slice architecture* found the cases of the first table before any
+design work, and a second set of cases was raised against the same document later. This page keeps
+every finding with what the project did about it and the test or sign-off run that covers it. Where the covering part is not built yet, the
 entry names that part, and the open item stands in ``signoff/pending``.
 
 First review
@@ -121,14 +121,14 @@ First review
    * - 15
      - moderate
      - The kit's dw and dl mismatch offsets are fixed, not scaled by 1/sqrt(W L).
-     - Corrected in the PUF study section of the plan.
+     - Corrected in *jetsam-slice architecture*, section PUF study.
      - Not built yet: the mismatch-parameter report (``release1:study:mismatch_parameters``).
 
 Second review
 -------------
 
-These cases were raised by reading the plan; each was checked with the shortest simulation
-that shows it, where the part exists.
+These cases were raised by reading *jetsam-slice architecture*; each was checked with the
+shortest simulation that shows it, where the part exists.
 
 .. list-table::
    :header-rows: 1

@@ -14,6 +14,19 @@ import equaliser  # noqa: E402
 SEED = 1
 
 
+def ngspice_measure(folder, netlist, settings, deck):
+    """Run a measuring deck from tests/cases on the netlist, in a folder of its own."""
+    folder.mkdir()
+    shutil.copy(equaliser.SPICEINIT, folder / ".spiceinit")
+    (folder / "jetsam_pufdff_1.sp").write_text(netlist)
+    (folder / "sample.inc").write_text(settings)
+    shutil.copy(REPOSITORY / "tests" / "cases" / deck, folder / "deck.sp")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    assert result.returncode == 0 and "meas_done" in result.stdout, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
 def test_settle_time_agrees_with_ngspice_measure(tmp_path):
     # the driver's settle time of one sample, from the written waveforms
     runner = equaliser.Runner(tmp_path / "driver", 1)
@@ -23,17 +36,9 @@ def test_settle_time_agrees_with_ngspice_measure(tmp_path):
     assert phases[0]["settle"] is not None
 
     # the same sample, measured by ngspice itself
-    folder = tmp_path / "meas"
-    folder.mkdir()
-    shutil.copy(equaliser.SPICEINIT, folder / ".spiceinit")
-    (folder / "jetsam_pufdff_1.sp").write_text(netlist)
-    (folder / "sample.inc").write_text(settings)
-    shutil.copy(REPOSITORY / "tests" / "cases" / "puf_agree_meas.sp", folder / "deck.sp")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert result.returncode == 0 and "meas_done" in result.stdout, result.stdout[-2000:] + result.stderr[-2000:]
-    found = re.findall(r"^(t_up|s_up)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
-    assert len(found) == 1, result.stdout[-2000:]
+    output = ngspice_measure(tmp_path / "meas", netlist, settings, "puf_agree_meas.sp")
+    found = re.findall(r"^(t_up|s_up)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
+    assert len(found) == 1, output[-2000:]
     name, value = found[0]
     assert (name == "t_up") == (phases[0]["bit"] == 1)
     settle_ns = float(value) * 1e9 - equaliser.RELEASE_NS[0]
@@ -65,15 +70,7 @@ def test_clock_to_q_agrees_with_ngspice_measure(tmp_path):
     clk_time = equaliser.crossing(time, clk, 0.6, 5.5, rising=True)
     driver_ps = (equaliser.crossing(time, q, 0.6, clk_time, rising=False) - clk_time) * 1e3
 
-    folder = tmp_path / "meas"
-    folder.mkdir()
-    shutil.copy(equaliser.SPICEINIT, folder / ".spiceinit")
-    (folder / "jetsam_pufdff_1.sp").write_text(netlist)
-    (folder / "sample.inc").write_text(settings)
-    shutil.copy(REPOSITORY / "tests" / "cases" / "pufdff_function_meas.sp", folder / "deck.sp")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert result.returncode == 0 and "meas_done" in result.stdout, result.stdout[-2000:] + result.stderr[-2000:]
-    found = re.findall(r"^clk_to_q\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
-    assert len(found) == 1, result.stdout[-2000:]
+    output = ngspice_measure(tmp_path / "meas", netlist, settings, "pufdff_function_meas.sp")
+    found = re.findall(r"^clk_to_q\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
+    assert len(found) == 1, output[-2000:]
     assert float(found[0]) * 1e12 == pytest.approx(driver_ps, abs=2.0)
