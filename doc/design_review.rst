@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The design review of *jetsam-slice architecture* found the cases of the first table before any
-design work, and a second set of cases was raised against the same document later. This page keeps
-every finding with what the project did about it and the test or sign-off run that covers it. Where the covering part is not built yet, the
-entry names that part, and the open item stands in ``signoff/pending``.
+design work, and a second set of cases was raised against the same document later. This page
+keeps every finding with what the project did about it and the test or sign-off run that covers
+it. Where the covering part is not built yet, the entry names that part, and the open item stands
+in ``signoff/pending``.
 
 First review
 ------------
@@ -31,9 +32,9 @@ First review
      - serious
      - The CI total came to 72 to 114 minutes against 60.
      - The budget is counted from runs, and every fault is aimed at a light row.
-     - The whole ``signoff run`` of the two first cells, layout checks only, takes about 20 s
-       (``make test`` log); the characterisation, bench and block parts are measured as they
-       are built.
+     - The whole ``signoff run signoff/jetsam.toml`` of the two first cells, layout checks
+       only, took 18.8 s on an 8-core machine, and ``.ci/run`` on a clean clone 119 s; the
+       characterisation, bench and block parts are measured as they are built.
    * - 3
      - serious
      - With every input low, CLK and PUF_B low equalise the slave, so the logic check sees Q

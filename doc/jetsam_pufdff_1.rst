@@ -82,7 +82,8 @@ pulled low, so the output chain starts every evaluation from the same state. The
 pulse at 1.08 V. ``study/equaliser`` gives the runs behind these sizes.
 
 In PUF mode CLK is low, so CLKI sits at VSS and CLKB at VDD. The clock wiring of G1 and G4 then
-matches the VSS and VDD ties of G1d and G3 electrically as well as in shape.
+sits at the same potentials as the VSS and VDD ties of G1d and G3, and near S and T most of it is
+drawn as their mirror image (the departures are listed below).
 
 Layout
 ------
@@ -115,11 +116,13 @@ covers the slave's channel on either side of the axis; it is an obstruction in t
 all Metal2 of the cell. The signal pins are on Metal1 (D, Q and Q_N as full-height walls; CLK and
 PUF_B as pads in the channel).
 
-Within 3.4 um of the axis, Activ, NWell, pSD, Via1 and Metal2 are exact mirror images
-(``tests/test_symmetry.py``). The known departures are the gate pads of the two crossovers (one
-row below E's pad for S, one above for T), Metal1 of the crossovers themselves, G1d's VSS hop to
-its far side, and the top end of the VDD tie over G1d, which reaches the rail where its mirror
-image on G1 stops short of it.
+Within 3.4 um of the axis, Activ, NWell, pSD, Via1 and Metal2 are exact mirror images, and poly
+and contact depart only in the two crossover rows (``tests/test_symmetry.py``). The departures
+that ``python3 study/symmetry.py build/gds/jetsam_pufdff_1.gds jetsam_pufdff_1 10.33 3.4 8/0 5/0
+6/0`` lists are the gate pads of the two crossovers (one row below E's pad for S, one above for T;
+0.44 um2 of poly, 0.20 um2 of contact), and 0.47 um2 of Metal1: the crossovers themselves, G1d's
+VSS hop to its far side, and the top end of the VDD tie over G1d, which reaches the rail where its
+mirror image on G1 stops short of it.
 
 Results
 -------
