@@ -92,8 +92,9 @@ First review
      - The stretch row ``pufdff_area``. jetsam_pufdff_1 has 39 transistors (two output stages
        and two pull-downs, see case 2 below) in 32 sites, 15.36 um and 58.06 um2 inside its
        boundary, so it misses the target by three sites. The row itself is judged on the
-       bounding box with the NWell overhang, which is listed as a finding in the sign-off
-       command (``tool:`` row in ``signoff/pending``).
+       bounding box with the NWell overhang (69.54 um2). The stretch row gates nothing,
+       and the unmet target stands as ``release1:area:jetsam_pufdff_1`` in
+       ``signoff/pending``.
    * - 11
      - moderate
      - A 32-bit word printed as one number loses its low bits to ngspice's six digits.
@@ -166,9 +167,10 @@ shortest simulation that shows it, where the part exists.
        latch and the pull-downs, E at 0.96 um agrees in 50 of 50 at 1.08 V, 1.20 V, 1.32 V and
        125 C on the schematic (``study/equaliser/results/agree_25C.txt`` and
        ``agree_125C.txt``).
-     - Project rows for agreement at 1.08 V, 1.32 V and 125 C, for slice and macro, come with
-       the benches (reasons of the pending ``puf_slice_agree`` and ``puf_macro_pufmode``
-       rows).
+     - The locked rows ``puf_slice_agree`` (1.08, 1.20 and 1.32 V, 25 C),
+       ``puf_slice_agree_hot`` (1.20 V, 125 C), ``puf_macro_agree`` and ``puf_macro_agree_hot``,
+       each at least 0.95. Their benches are not written yet, so the four rows stand in
+       ``signoff/pending``.
    * - 4
      - The offset row has only a maximum, so a large negative offset passes.
      - Not built yet. offset_mv is to be the magnitude of the flip offset, and the bench is to

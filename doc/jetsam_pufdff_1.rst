@@ -152,5 +152,13 @@ Results
      - 300 ps falling, 341 ps rising
      - ``study/equaliser``, schematic without parasitics
 
+The sign-off command prints two values under one figure name for the area. In the run of
+``signoff run signoff/jetsam.toml`` on the layout above, the figures line gives
+``jetsam_pufdff_1.area_um2=58.061``, the area inside the prBoundary that lvs reports, while the
+stretch note of the row ``pufdff_area`` says "missed: 69.5376 um2 (at most 52.62) at the bounding
+box of jetsam_pufdff_1", which includes the NWell overhang (15.84 x 4.39 um). Measured the same
+two ways, the kit's sg13g2_dfrbp_1 is 52.62 um2 and 63.2 um2. The stretch row gates nothing, so
+this is no pending row; the unmet area target stands as ``release1:area:jetsam_pufdff_1``.
+
 Liberty, the Verilog model and the PUF benches on the extracted netlist are not built yet; they
 stand in ``signoff/pending``.
