@@ -6,10 +6,18 @@ JOBS ?= $(shell nproc)
 GEN := $(BUILD)/generator/jetsam-gen
 SIGNOFF_CONFIG := signoff/jetsam.toml
 SIGNOFF_LOG := $(BUILD)/signoff.log
+PYTHON ?= python3
 
-.PHONY: all generator views lef-update test clean
+# flip-flops with Liberty, and the cells that have area only
+LIB_CELLS := jetsam_pufdff_1
+LIB_PHYSICAL := jetsam_tapcap
+KIT_FLOPS := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+TYPICAL_LIB := lib/jetsam_typ_1p20V_25C.lib
 
-all: views
+.PHONY: all generator views lef-update extract lib lib-update compare test clean
+
+all: views lib
 
 generator:
 	cmake -S generator -B $(BUILD)/generator
@@ -22,6 +30,32 @@ views: generator
 lef-update: views
 	mkdir -p lef
 	cp $(BUILD)/lef/*.lef lef/
+
+extract: views
+	signoff extract $(SIGNOFF_CONFIG) $(LIB_CELLS)
+
+# Liberty at every corner of the specification, from the extracted netlists
+lib: extract
+	rm -rf $(BUILD)/char/run
+	$(PYTHON) -m char --cells $(LIB_CELLS) --physical $(LIB_PHYSICAL) --out $(BUILD)/lib \
+	  --work $(BUILD)/char/run --jobs $(JOBS) --summary $(BUILD)/char/summary.json
+
+# committed Liberty, and the specify numbers of the models taken from the typical one
+lib-update: lib
+	mkdir -p lib
+	cp $(BUILD)/lib/*.lib lib/
+	mkdir -p doc/runs
+	cp $(BUILD)/char/summary.json doc/runs/char_jetsam.json
+	$(PYTHON) -m char.specify $(TYPICAL_LIB) cells/jetsam_pufdff_1/jetsam_pufdff_1.v
+
+# the kit's flip-flops through the same characteriser, for doc/comparison.rst
+compare: extract
+	signoff extract $(SIGNOFF_CONFIG) $(KIT_FLOPS)
+	rm -rf $(BUILD)/char/kit
+	$(PYTHON) -m char --cells $(KIT_FLOPS) --lef $(KIT_LEF) --work $(BUILD)/char/kit \
+	  --jobs $(JOBS) --summary $(BUILD)/char/kit_summary.json
+	cp $(BUILD)/char/kit_summary.json doc/runs/char_kit.json
+	$(PYTHON) -m char.compare doc/runs/char_jetsam.json doc/runs/char_kit.json > doc/comparison_table.rst
 
 # signoff exits 0 for OPEN and PARTIAL alike, so the verdict is read from its last line
 test: all

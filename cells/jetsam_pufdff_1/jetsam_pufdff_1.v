@@ -1,0 +1,74 @@
+`timescale 1ns/1ps
+`celldefine
+// Simulation model of jetsam_pufdff_1, a positive-edge D flip-flop with a PUF mode.
+// While CLK and PUF_B are both low the slave is equalised, and after PUF_B rises it settles to a
+// value set by device mismatch, so Q and Q_N are x from equalisation until the next rising CLK.
+// An x on CLK or PUF_B gives x wherever it could change the slave.
+module jetsam_pufdff_1 (D, CLK, PUF_B, Q, Q_N);
+
+	input D, CLK, PUF_B;
+	output Q, Q_N;
+	// the timing checks drive the notifier, which Verilator does not see
+	/* verilator lint_off UNDRIVEN */
+	reg notifier;
+	/* verilator lint_on UNDRIVEN */
+	wire delayed_D, delayed_CLK;
+
+	// slave state
+	reg slave;
+	reg clock_seen, puf_seen, notifier_seen;
+	reg clock, puf;
+
+	// Several inputs can change before the block runs, so every change since the last run is
+	// handled here in a fixed order: PUF_B, then CLK and D, then the notifier.
+	always @(delayed_CLK or delayed_D or PUF_B or notifier) begin
+		clock = (delayed_CLK === 1'b1) ? 1'b1 : (delayed_CLK === 1'b0) ? 1'b0 : 1'bx;
+		puf = (PUF_B === 1'b1) ? 1'b1 : (PUF_B === 1'b0) ? 1'b0 : 1'bx;
+
+		// equaliser
+		if (puf !== puf_seen && clock_seen !== 1'b1)
+			slave = 1'bx;
+
+		// capture
+		if (clock_seen === 1'b0 && clock === 1'b1)
+			slave = (delayed_D === 1'b1) ? 1'b1 : (delayed_D === 1'b0) ? 1'b0 : 1'bx;
+		else if ((clock === 1'bx || (clock_seen === 1'bx && clock === 1'b1)) && delayed_D !== slave)
+			slave = 1'bx;
+
+		// clock falls, PUF_B not high
+		if (clock !== clock_seen && clock_seen !== 1'b0 && clock !== 1'b1 && puf !== 1'b1)
+			slave = 1'bx;
+
+		// timing violation
+		if (notifier !== notifier_seen)
+			slave = 1'bx;
+
+		clock_seen = clock;
+		puf_seen = puf;
+		notifier_seen = notifier;
+	end
+
+	buf (Q, slave);
+	not (Q_N, slave);
+
+`ifdef YOSYS
+	// Yosys parses neither the polarity -: nor the empty arguments of $setuphold, and it drops
+	// specify blocks in any case, so it gets the delayed signals as plain copies instead.
+	assign delayed_CLK = CLK;
+	assign delayed_D = D;
+`else
+	/* verilator lint_off SPECIFYIGN */
+	specify
+		// numbers are written by char/specify.py, not by hand
+		(posedge CLK => (Q +: D)) = (0.6149, 0.5345);
+		(posedge CLK => (Q_N -: D)) = (0.3698, 0.3597);
+		$setuphold (posedge CLK, posedge D, -0.0163, 0.0325, notifier,,, delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0138, -0.0050, notifier,,, delayed_CLK, delayed_D);
+		$width (posedge CLK, 0.1998, 0, notifier);
+		$width (negedge CLK, 0.1085, 0, notifier);
+	endspecify
+	/* verilator lint_on SPECIFYIGN */
+`endif
+
+endmodule
+`endcelldefine

@@ -1,0 +1,127 @@
+"""python3 -m char: Liberty of flip-flops from their extracted netlists."""
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import liberty, spice
+from .corners import CornerError, read_corners
+from .flipflop import Bench, characterise, flip_flop
+from .netlist import NetlistError, read_subcircuit
+from .search import SearchError
+from .waveform import MeasureError
+
+COMPARE_SLEW = 0.0966
+COMPARE_LOAD = 0.0234
+
+
+def lef_area(paths, cell):
+    """Width times height of MACRO `cell` in the first LEF file that has it."""
+    for path in paths:
+        path = Path(path.replace("{cell}", cell))
+        if not path.exists():
+            continue
+        inside = False
+        for line in path.read_text().splitlines():
+            fields = line.replace(";", " ").split()
+            if fields[:2] == ["MACRO", cell]:
+                inside = True
+            elif inside and fields[:1] == ["SIZE"] and len(fields) >= 4 and fields[2] == "BY":
+                return float(fields[1]) * float(fields[3])
+            elif inside and fields[:2] == ["END", cell]:
+                break
+    raise liberty.LibertyError(f"no LEF among {paths} gives the SIZE of {cell}")
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def summary_of(result, area):
+    slews, loads = result["slews"], result["loads"]
+    i, j = slews.index(COMPARE_SLEW), loads.index(COMPARE_LOAD)
+    cell = result["cell"]
+    figures = {"area_um2": area}
+    for pin in cell.outputs:
+        for edge in ("rise", "fall"):
+            figures[f"clk_to_{pin.lower()}_{edge}_ns"] = float(result["arcs"][(pin, edge, "delay")][i, j])
+            figures[f"clk_to_{pin.lower()}_{edge}_energy_pj"] = float(result["arcs"][(pin, edge, "energy")][i, j])
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            figures[f"{kind}_{edge}_ns"] = float(result["constraints"][(kind, edge)][0, 0])
+    idle = [result["passive"][(cell.clock, edge, "!D & !Q")][i]["energy"] for edge in ("rise", "fall")]
+    figures["clock_energy_idle_pj"] = float(sum(idle))
+    figures["min_pulse_high_ns"] = float(result["pulse"][1][0])
+    figures["min_pulse_low_ns"] = float(result["pulse"][0][0])
+    figures["leakage_pw"] = float(np.mean(list(result["leakage"].values())))
+    for pin, caps in result["capacitance"].items():
+        figures[f"{pin.lower()}_capacitance_pf"] = float(max(caps.values()))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m char", description=__doc__)
+    parser.add_argument("--cells", nargs="+", required=True, help="flip-flops to characterise")
+    parser.add_argument("--physical", nargs="*", default=[], help="cells with area only, such as taps")
+    parser.add_argument("--limits", default="signoff/jetsam.limits.toml")
+    parser.add_argument("--corners", nargs="*", help="corner names (default: every corner)")
+    parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
+    parser.add_argument("--lef", nargs="+", default=["build/lef/{cell}.lef"])
+    parser.add_argument("--out", help="folder for PREFIX_CORNER.lib")
+    parser.add_argument("--prefix", default="jetsam")
+    parser.add_argument("--work", default="build/char/run")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--summary", help="JSON file of the comparison figures and run times")
+    args = parser.parse_args(argv)
+
+    try:
+        corners = read_corners(args.limits)
+        if args.corners:
+            unknown = set(args.corners) - {c["name"] for c in corners}
+            if unknown:
+                raise CornerError(f"{args.limits}: no corner named {', '.join(sorted(unknown))}")
+            corners = [c for c in corners if c["name"] in args.corners]
+        subcircuits = {name: read_subcircuit(args.netlist.replace("{cell}", name), name)
+                       for name in args.cells}
+        cells = {name: flip_flop(sub) for name, sub in subcircuits.items()}
+        areas = {name: lef_area(args.lef, name) for name in args.cells + args.physical}
+        runner = spice.Runner(args.work, args.jobs)
+        summary = {"jobs": runner.workers, "corners": {}}
+        for corner in corners:
+            start, cpu = time.time(), child_seconds()
+            results = []
+            for name in args.cells:
+                bench = Bench(cells[name], corner, args.netlist.replace("{cell}", name), runner)
+                results.append(characterise(bench))
+            wall, core = time.time() - start, child_seconds() - cpu
+            entry = {"wall_s": round(wall, 1), "core_s": round(core, 1), "cells": {}}
+            for result in results:
+                entry["cells"][result["cell"].name] = summary_of(result, areas[result["cell"].name])
+            summary["corners"][corner["name"]] = entry
+            if args.out:
+                name = f"{args.prefix}_{corner['name']}"
+                text = liberty.library(name, corner, results, areas, args.physical,
+                                       generator="python3 -m char " + " ".join(sys.argv[1:] if argv is None else argv))
+                Path(args.out).mkdir(parents=True, exist_ok=True)
+                (Path(args.out) / f"{name}.lib").write_text(text)
+            print(f"char: {corner['name']}: {', '.join(args.cells)} in {wall:.1f} s wall, "
+                  f"{core:.0f} core-s on {runner.workers} workers", flush=True)
+        if args.summary:
+            Path(args.summary).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.summary).write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    except (CornerError, NetlistError, MeasureError, SearchError, spice.SpiceError,
+            liberty.LibertyError) as error:
+        print(f"char: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

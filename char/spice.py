@@ -1,0 +1,124 @@
+"""ngspice decks and a pool of one-thread workers, each in its own run folder."""
+
+import os
+import queue
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+MODEL_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+
+# ngspice prints these on a deck it could not run, while it may still exit 0
+FATAL_PATTERNS = [
+    r"^\s*Error[: ]", r"^\s*ERROR", r"Fatal error", r"timestep too small", r"singular matrix",
+    r"simulation\(s\) aborted", r"could not find a valid modelname", r"unknown subckt",
+    r"no such vector", r"measure.*failed", r"Unknown model type",
+]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corner_header(corner, netlist):
+    """Models, temperature and netlist of one corner."""
+    process = corner["process"]
+    if process not in MODEL_SECTIONS:
+        raise SpiceError(f"corner {corner['name']}: no MOS model section for process {process!r}")
+    netlist = Path(netlist).resolve()
+    return "\n".join([
+        f".lib cornerMOSlv.lib {MODEL_SECTIONS[process]}",
+        f".temp {corner['temp']}",
+        f".include {netlist}",
+    ]) + "\n"
+
+
+def check_log(text):
+    for line in text.splitlines():
+        for pattern in FATAL_PATTERNS:
+            if re.search(pattern, line, re.IGNORECASE):
+                return line.strip()
+    return None
+
+
+def read_columns(path, names):
+    """wrdata output with a single time scale: time, then one column a vector."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"ngspice wrote no {path.name}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SpiceError(f"{path}: unreadable data ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != len(names) + 1:
+        raise SpiceError(f"{path}: expected {len(names) + 1} columns and some rows, "
+                         f"found shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path}: holds a value that is not a number")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, index + 1]
+    return columns
+
+
+class Runner:
+    """Runs decks with `set num_threads=1`, one run folder a worker."""
+
+    def __init__(self, work, workers, ngspice="ngspice"):
+        self.work = Path(work)
+        self.workers = max(1, int(workers))
+        self.ngspice = ngspice
+        self.folders = queue.Queue()
+        for index in range(self.workers):
+            folder = self.work / f"w{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            shutil.copy(SPICEINIT, folder / ".spiceinit")
+            self.folders.put(folder)
+        self.env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        self.runs = 0
+
+    def run(self, body, names, tran, title="jetsam characterisation run"):
+        """Run one transient and return its columns; `body` holds the circuit and sources."""
+        folder = self.folders.get()
+        try:
+            out = folder / "out.txt"
+            if out.exists():
+                out.unlink()
+            vectors = " ".join(f"v({name})" if not name.startswith("i(") else name for name in names)
+            deck = "\n".join([
+                title,
+                body.rstrip(),
+                ".control",
+                "set num_threads=1",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                f"tran {tran}",
+                f"wrdata out.txt {vectors}",
+                ".endc",
+                ".end",
+                "",
+            ])
+            (folder / "deck.sp").write_text(deck)
+            result = subprocess.run([self.ngspice, "-b", "deck.sp"], cwd=folder, env=self.env,
+                                    capture_output=True, text=True)
+            self.runs += 1
+            log = result.stdout + result.stderr
+            (folder / "deck.log").write_text(log)
+            fatal = check_log(log)
+            if result.returncode != 0 or fatal:
+                reason = fatal or f"exit status {result.returncode}"
+                raise SpiceError(f"ngspice rejected or failed the deck in {folder}: {reason}")
+            return read_columns(out, names)
+        finally:
+            self.folders.put(folder)
+
+    def map(self, function, items):
+        with ThreadPoolExecutor(self.workers) as pool:
+            return list(pool.map(function, items))

@@ -1,0 +1,197 @@
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import REPOSITORY
+
+MODEL = REPOSITORY / "cells" / "jetsam_pufdff_1" / "jetsam_pufdff_1.v"
+
+BENCH = """`timescale 1ns/10ps
+module bench;
+	reg D, CLK, PUF_B;
+	wire Q, Q_N;
+	integer failures;
+
+	jetsam_pufdff_1 dut (.D(D), .CLK(CLK), .PUF_B(PUF_B), .Q(Q), .Q_N(Q_N));
+
+	task fail;
+		input [8*48-1:0] label;
+		begin
+			$display("FAIL %0s at %0t: Q=%b Q_N=%b", label, $time, Q, Q_N);
+			failures = failures + 1;
+		end
+	endtask
+
+	task check;
+		input [1:0] wanted;
+		input [8*48-1:0] label;
+		if ({Q, Q_N} !== wanted)
+			fail(label);
+	endtask
+
+	initial begin
+		failures = 0;
+		D = 0;
+		CLK = 0;
+		PUF_B = 1;
+		#10;
+STIMULUS
+		#10;
+		$display("DONE failures=%0d", failures);
+		$finish;
+	end
+endmodule
+"""
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH, so the Verilog model cannot be checked")
+    return path
+
+
+def simulate(tmp_path, stimulus, specify=False):
+    bench = tmp_path / "bench.v"
+    bench.write_text(BENCH.replace("STIMULUS", stimulus))
+    program = tmp_path / "bench.vvp"
+    command = [tool("iverilog"), "-o", str(program), "-s", "bench", str(MODEL), str(bench)]
+    if specify:
+        command.insert(1, "-gspecify")
+    compiled = subprocess.run(command, capture_output=True, text=True, timeout=30)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    result = subprocess.run([tool("vvp"), "-n", str(program)], capture_output=True, text=True, timeout=30)
+    output = result.stdout + result.stderr
+    assert "DONE failures=0" in output, output + compiled.stderr
+    return output
+
+
+def specify_numbers(statement):
+    for line in MODEL.read_text().splitlines():
+        if line.strip().startswith(statement):
+            return [float(number) for number in re.findall(r"-?\d+\.\d+", line)]
+    raise AssertionError(f"{MODEL} has no specify line starting with {statement}")
+
+
+def test_capture_and_hold(tmp_path):
+    simulate(tmp_path, """
+		D = 1; #1 CLK = 1; #1 check(2'b10, "capture 1");
+		D = 0; #1 check(2'b10, "D changes while CLK is high");
+		CLK = 0; #1 check(2'b10, "CLK falls");
+		D = 1; #1 D = 0; #1 check(2'b10, "D changes while CLK is low");
+		CLK = 1; #1 check(2'b01, "capture 0");
+		CLK = 0; D = 1; #1 check(2'b01, "hold 0");
+""")
+
+
+def test_equalised_while_clock_and_puf_low(tmp_path):
+    simulate(tmp_path, """
+		D = 1; #1 CLK = 1; #1 CLK = 0; #1 check(2'b10, "capture 1");
+		PUF_B = 0; #1 check(2'bxx, "PUF_B falls while CLK is low");
+		D = 0; #1 D = 1; #1 check(2'bxx, "equalised, D changes");
+		D = 0; #1 CLK = 1; #1 check(2'b01, "capture 0 with PUF_B low");
+		CLK = 0; #1 check(2'bxx, "CLK falls while PUF_B is low");
+""")
+
+
+def test_x_after_puf_release_until_capture(tmp_path):
+    simulate(tmp_path, """
+		D = 0; #1 CLK = 1; #1 CLK = 0; #1 check(2'b01, "capture 0");
+		PUF_B = 0; #2 PUF_B = 1; #1 check(2'bxx, "PUF_B rises while CLK is low");
+		D = 1; #1 D = 0; #1 check(2'bxx, "resolved, D changes");
+		#5 check(2'bxx, "resolved, later");
+		D = 1; #1 CLK = 1; #1 check(2'b10, "next capture");
+""")
+
+
+def test_puf_rising_while_clock_high_changes_nothing(tmp_path):
+    simulate(tmp_path, """
+		D = 1; #1 CLK = 1; #1 check(2'b10, "capture 1");
+		PUF_B = 0; #1 check(2'b10, "PUF_B falls while CLK is high");
+		PUF_B = 1; #1 check(2'b10, "PUF_B rises while CLK is high");
+		CLK = 0; #1 check(2'b10, "CLK falls after the pulse");
+""")
+
+
+def test_capture_with_puf_low(tmp_path):
+    simulate(tmp_path, """
+		PUF_B = 0; #1 check(2'bxx, "equalised from the start");
+		D = 1; #1 CLK = 1; #1 check(2'b10, "capture 1 with PUF_B low");
+		D = 0; #1 check(2'b10, "D changes while CLK is high");
+		PUF_B = 1; #1 CLK = 0; #1 check(2'b10, "PUF_B rises before CLK falls");
+""")
+
+
+def test_unknown_clock_or_puf_gives_x(tmp_path):
+    simulate(tmp_path, """
+		D = 1; #1 CLK = 1; #1 CLK = 0; #1 check(2'b10, "capture 1");
+		CLK = 1'bx; #1 check(2'b10, "CLK x with D equal to Q");
+		D = 0; #1 check(2'bxx, "D differs from Q while CLK is x");
+		CLK = 0; #1 CLK = 1; #1 check(2'b01, "capture 0");
+		CLK = 0; D = 1; #1 CLK = 1'bx; #1 check(2'bxx, "CLK goes x with D differing from Q");
+		CLK = 0; #1 CLK = 1; #1 CLK = 0; #1 check(2'b10, "capture 1 again");
+		D = 0; #1 CLK = 1'bz; #1 check(2'bxx, "CLK goes z with D differing from Q");
+		CLK = 0; #1 CLK = 1; #1 check(2'b01, "capture 0 again");
+		PUF_B = 1'bx; #1 check(2'b01, "PUF_B x while CLK is high");
+		CLK = 0; #1 check(2'bxx, "CLK falls with PUF_B x");
+		PUF_B = 1; #1 CLK = 1; #1 CLK = 0; #1 check(2'b01, "capture 0 with PUF_B high");
+		PUF_B = 1'bz; #1 check(2'bxx, "PUF_B z while CLK is low");
+""")
+
+
+def test_notifier_sets_x(tmp_path):
+    simulate(tmp_path, """
+		D = 1; #1 CLK = 1; #1 CLK = 0; #1 check(2'b10, "capture 1");
+		dut.notifier = 1'b0; #1 check(2'bxx, "notifier toggles");
+		CLK = 1; #1 check(2'b10, "next capture");
+""")
+
+
+def test_path_delays_follow_the_specify_block(tmp_path):
+    q_rise, q_fall = specify_numbers("(posedge CLK => (Q +:")
+    q_n_rise, q_n_fall = specify_numbers("(posedge CLK => (Q_N -:")
+    # the 10 ps time precision rounds the delays, so each edge is sampled 30 ps either side
+    simulate(tmp_path, f"""
+		D = 0; #1 CLK = 1; #5 CLK = 0; D = 1; #4;
+		CLK = 1;
+		fork
+			begin #{q_rise - 0.03:.2f} if (Q !== 1'b0) fail("Q early"); end
+			begin #{q_rise + 0.03:.2f} if (Q !== 1'b1) fail("Q late"); end
+			begin #{q_n_fall - 0.03:.2f} if (Q_N !== 1'b1) fail("Q_N early"); end
+			begin #{q_n_fall + 0.03:.2f} if (Q_N !== 1'b0) fail("Q_N late"); end
+		join
+		#5 CLK = 0; D = 0; #5;
+		CLK = 1;
+		fork
+			begin #{q_fall - 0.03:.2f} if (Q !== 1'b1) fail("Q early"); end
+			begin #{q_fall + 0.03:.2f} if (Q !== 1'b0) fail("Q late"); end
+			begin #{q_n_rise - 0.03:.2f} if (Q_N !== 1'b0) fail("Q_N early"); end
+			begin #{q_n_rise + 0.03:.2f} if (Q_N !== 1'b1) fail("Q_N late"); end
+		join
+""", specify=True)
+
+
+# listed miss: Icarus 13 warns "Timing checks are not supported" and runs no $setuphold or
+# $width, so the notifier never moves and Q keeps the late D
+@pytest.mark.xfail(strict=True, reason="Icarus 13 runs no timing checks")
+def test_setup_violation_gives_x(tmp_path):
+    setup, hold = specify_numbers("$setuphold (posedge CLK, posedge D")
+    assert setup > 0.02, "the setup limit is too small to be violated on a 10 ps grid"
+    simulate(tmp_path, f"""
+		D = 0; #1 CLK = 1; #5 CLK = 0; #5 check(2'b01, "capture 0");
+		D = 1; #{setup / 2:.2f} CLK = 1; #5 check(2'bxx, "D rises inside the setup time");
+""", specify=True)
+
+
+def test_yosys_reads_the_model():
+    for script in (f"read_verilog -lib {MODEL}", f"read_verilog {MODEL}"):
+        result = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, f"yosys -p '{script}':\n{result.stdout}{result.stderr}"
+
+
+def test_verilator_lint():
+    result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", str(MODEL)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -11,15 +11,27 @@ We draw every cell with our own C++17 generator, `jetsam-gen`. It has its own ge
 | jetsam_pufdff_1 | 15.36 x 3.78 um. D flip-flop with a symmetric slave latch and outputs Q and Q_N. In normal operation PUF_B is held high and the flip-flop samples D on the rising edge of CLK. While PUF_B and CLK are both low, an equaliser shorts the two slave nodes, and when PUF_B returns high the slave resolves to its mismatch bit. |
 | jetsam_tapcap | 0.96 x 3.78 um. Well and substrate ties, placed as the tap cell and as the end cap of each row. |
 
-doc/jetsam_pufdff_1.rst describes the flip-flop's circuit and layout. More slices will follow, together with Liberty and Verilog views, the 32-bit shift and PRBS macro, and an OpenROAD block.
+doc/jetsam_pufdff_1.rst describes the flip-flop's circuit and layout, and doc/comparison.rst compares it with the kit's flip-flops. More slices will follow, together with the 32-bit shift and PRBS macro and an OpenROAD block.
+
+## Views
+
+| View | Source | Files |
+| --- | --- | --- |
+| GDS, LEF | `jetsam-gen` | build/gds, build/lef; LEF committed in lef/ |
+| CDL | written by hand | cells/NAME/NAME.cdl |
+| Verilog | written by hand; the specify numbers come from the typical Liberty through `python3 -m char.specify` | cells/NAME/NAME.v |
+| Liberty | our characteriser `python3 -m char`, ngspice on the netlist that `signoff extract` writes | build/lib; committed in lib/ |
+
+Liberty is written for the three corners of the specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C) on the kit's grid of input slew and load. It describes flip-flop mode only, so jetsam_pufdff_1 has no arc on PUF_B, and the sign-off configuration holds PUF_B high for the logic and arcs checks.
 
 ## Tools
 
 | Tool | Used for |
 | --- | --- |
 | cmake, g++ and make | building `jetsam-gen` and its unit tests |
-| python3 with pytest and the klayout module | the pytest suite, which reads the generated GDS and LEF back |
-| ngspice | simulation of the cells and the studies |
+| python3 with numpy, pytest and the klayout module | the characteriser, and the pytest suite, which reads the generated GDS and LEF back |
+| ngspice | characterisation, simulation of the cells and the studies |
+| Icarus Verilog, Yosys and Verilator | the tests of the Verilog model |
 | KLayout | the kit's DRC deck |
 | Magic and Netgen | extraction and LVS |
 | `signoff` | the sign-off command on this machine |
@@ -31,7 +43,9 @@ make
 make test
 ```
 
-`make` builds the generator and writes the GDS and LEF views of every cell into build/. `make test` runs the generator's unit tests, the pytest suite and `signoff run signoff/jetsam.toml`.
+`make` builds the generator, writes the GDS and LEF views of every cell into build/, extracts the flip-flop with `signoff extract` and characterises it into build/lib (about five minutes on eight cores). `make test` runs the generator's unit tests, the pytest suite and `signoff run signoff/jetsam.toml`.
+
+`make lef-update` and `make lib-update` copy the built LEF and Liberty into lef/ and lib/, and the latter also rewrites the specify numbers of the Verilog models. `make compare` runs the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 through the same characteriser and writes the table of doc/comparison.rst.
 
 Only `SIGNOFF PASS` on the last line of signoff's output counts as signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, the project's list of open items, which CI prints before the run.
 
@@ -40,7 +54,9 @@ Only `SIGNOFF PASS` on the last line of signoff's output counts as signed off. `
 | Folder | Contents |
 | --- | --- |
 | generator/ | `jetsam-gen`, its rule table and its unit tests |
-| cells/NAME/ | the hand-written CDL schematic of each cell |
+| char/ | the characteriser, the specify filler and the comparison table |
+| cells/NAME/ | the hand-written CDL schematic and Verilog model of each cell |
+| lib/ | the committed Liberty, and the summaries of the characterisation runs |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | the pytest suite |
 | tests/cases/ | inputs that the generator must refuse or accept |
