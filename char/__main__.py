@@ -107,8 +107,10 @@ def main(argv=None):
             summary["corners"][corner["name"]] = entry
             if args.out:
                 name = f"{args.prefix}_{corner['name']}"
-                text = liberty.library(name, corner, results, areas, args.physical,
-                                       generator="python3 -m char " + " ".join(sys.argv[1:] if argv is None else argv))
+                generator = "python3 -m char --cells " + " ".join(args.cells)
+                if args.physical:
+                    generator += " --physical " + " ".join(args.physical)
+                text = liberty.library(name, corner, results, areas, args.physical, generator=generator)
                 Path(args.out).mkdir(parents=True, exist_ok=True)
                 (Path(args.out) / f"{name}.lib").write_text(text)
             print(f"char: {corner['name']}: {', '.join(args.cells)} in {wall:.1f} s wall, "

@@ -89,8 +89,11 @@ class Wave:
         self.level = level
         return start, end
 
+    def text(self, vdd):
+        return " ".join(f"{t:.6f}n {v * vdd:.6g}" for t, v in self.points)
+
     def pwl(self, vdd):
-        return "pwl(" + " ".join(f"{t:.6f}n {v * vdd:.6g}" for t, v in self.points) + ")"
+        return f"pwl({self.text(vdd)})"
 
 
 class Bench:
@@ -103,7 +106,8 @@ class Bench:
         self.header = spice.corner_header(corner, netlist)
         self.runner = runner
 
-    def simulate(self, waves, loads, stop_ns, extra=(), step=None, options=()):
+    def circuit(self, waves, loads, options=()):
+        """Deck body and the vectors to write: the cell, its sources and its loads."""
         lines = [self.header.rstrip(), *options, f"Vvdd vdd 0 {self.vdd}", "Vvss vss 0 0"]
         for pin in self.cell.inputs:
             node = self.cell.node(pin)
@@ -115,9 +119,22 @@ class Bench:
             lines.append(f"C{self.cell.node(pin)} {self.cell.node(pin)} 0 {load}p")
         lines.append("Xdut " + " ".join(self.cell.node(p) for p in self.cell.ports) + f" {self.cell.name}")
         names = [self.cell.node(p) for p in self.cell.inputs + list(self.cell.outputs)]
-        names += ["i(vvdd)"] + [f"i(v{self.cell.node(p)})" for p in waves] + list(extra)
+        names += ["i(vvdd)"] + [f"i(v{self.cell.node(p)})" for p in waves]
+        return "\n".join(lines), names
+
+    def simulate(self, waves, loads, stop_ns, step=None, options=(), session=None):
         step = STEP if step is None else step
-        return self.runner.run("\n".join(lines), names, f"{step}n {stop_ns:.4f}n")
+        tran = f"{step}n {stop_ns:.4f}n"
+        if session is not None:
+            return session.run({f"v{self.cell.node(pin)}": wave.text(self.vdd) for pin, wave in waves.items()}, tran)
+        body, names = self.circuit(waves, loads, options)
+        return self.runner.run(body, names, tran)
+
+    def session(self, loads):
+        """A pipe-mode ngspice holding the cell with CLK and D as sources to alter."""
+        placeholder = {self.cell.clock: Wave(0), self.cell.data: Wave(0)}
+        body, names = self.circuit(placeholder, loads)
+        return spice.Session(self.runner, body, names)
 
     # energy and current helpers
     def supply_energy(self, run, start, end):
@@ -276,7 +293,7 @@ class Bench:
         return self.quiet_power(run, stop - 50.0, stop) * 1e9
 
     # constraints
-    def capture_run(self, data_edge, data_slew, clock_slew, offset, kind):
+    def capture_run(self, data_edge, data_slew, clock_slew, offset, kind, session=None):
         """One capture at CLK with D's edge `offset` ns before it (setup) or after it (hold).
 
         Returns (captured correctly, CLK to Q delay or None)."""
@@ -306,10 +323,10 @@ class Bench:
         clk.edge(centre, 1, clock_slew)
         last = max(centre + clock_ramp / 2, data.points[-1][0])
         stop = last + SETTLE_NS * (1.2 / self.vdd) ** 2
-        run = self.simulate({cell.clock: clk, cell.data: data}, {"Q": CONSTRAINT_LOAD}, stop)
+        run = self.simulate({cell.clock: clk, cell.data: data}, {"Q": CONSTRAINT_LOAD}, stop, session=session)
         return self.judge_capture(run, centre, stop, expected)
 
-    def pulse_run(self, level, clock_slew, width, value):
+    def pulse_run(self, level, clock_slew, width, value, session=None):
         """A CLK pulse of `width` ns (50% to 50%), high (level 1) or low (level 0), that must
         take D = `value` into a flip-flop holding the other value."""
         cell = self.cell
@@ -333,7 +350,7 @@ class Bench:
             centre = fall + width
             clk.edge(centre, 1, clock_slew)
         stop = clk.points[-1][0] + SETTLE_NS * (1.2 / self.vdd) ** 2
-        run = self.simulate({cell.clock: clk, cell.data: data}, {"Q": CONSTRAINT_LOAD}, stop)
+        run = self.simulate({cell.clock: clk, cell.data: data}, {"Q": CONSTRAINT_LOAD}, stop, session=session)
         return self.judge_capture(run, centre, stop, value)
 
     def judge_capture(self, run, clock_centre, stop, expected):
@@ -362,7 +379,7 @@ class Bench:
             passing_end, failing_end = span + 1.5, -span - 0.3
         else:
             passing_end, failing_end = span + 1.0, -span - 1.0
-        return self.search(lambda x: self.capture_run(data_edge, data_slew, clock_slew, x, kind),
+        return self.search(lambda x, session: self.capture_run(data_edge, data_slew, clock_slew, x, kind, session),
                            passing_end, failing_end, 0.0, 0.04,
                            f"{kind} of D {data_edge} at data slew {data_slew}, clock slew {clock_slew}")
 
@@ -373,7 +390,7 @@ class Bench:
         for value in (1, 0):
             label = f"{'high' if level else 'low'} pulse width taking {value} at clock slew {clock_slew}"
             try:
-                widths.append(self.search(lambda w: self.pulse_run(level, clock_slew, w, value),
+                widths.append(self.search(lambda w, session: self.pulse_run(level, clock_slew, w, value, session),
                                           ramp + 3.0, ramp + 0.001, ramp + 0.15, 0.04, label))
             except SearchError as error:
                 # a narrower pulse would not reach the rail, so the ramp itself is the floor
@@ -385,18 +402,19 @@ class Bench:
     def search(self, run, passing_end, failing_end, guess, step, label):
         reference = {}
 
-        def passes(x):
-            ok, value = run(x)
-            if "delay" not in reference:
-                if not ok:
-                    return False
-                reference["delay"] = value
-            return ok and value <= (1 + PUSHOUT) * reference["delay"]
+        with self.session({"Q": CONSTRAINT_LOAD}) as session:
+            def passes(x):
+                ok, value = run(x, session)
+                if "delay" not in reference:
+                    if not ok:
+                        return False
+                    reference["delay"] = value
+                return ok and value <= (1 + PUSHOUT) * reference["delay"]
 
-        try:
-            return find_boundary(passes, passing_end, failing_end, SEARCH_TOLERANCE, guess, step)
-        except SearchError as error:
-            raise SearchError(f"{self.cell.name} {self.corner['name']}: {label}: {error}") from None
+            try:
+                return find_boundary(passes, passing_end, failing_end, SEARCH_TOLERANCE, guess, step)
+            except SearchError as error:
+                raise SearchError(f"{self.cell.name} {self.corner['name']}: {label}: {error}") from None
 
 
 def characterise(bench, slews=DELAY_SLEWS, loads=DELAY_LOADS, constraint_slews=CONSTRAINT_SLEWS):

@@ -122,3 +122,90 @@ class Runner:
     def map(self, function, items):
         with ThreadPoolExecutor(self.workers) as pool:
             return list(pool.map(function, items))
+
+
+class Session:
+    """One ngspice process in pipe mode over a worker's folder, for the runs of one search.
+
+    The circuit is loaded once and each run alters the input sources and runs a transient
+    again, which saves the model loading of a fresh process. A search's runs depend only on
+    its own results, so the sequence, and with it every result, is the same in every build."""
+
+    MARK = "jetsam_session_done"
+
+    def __init__(self, runner, body, names, title="jetsam characterisation session"):
+        import subprocess as sp
+        self.runner = runner
+        self.names = names
+        self.folder = runner.folders.get()
+        self.process = None
+        try:
+            deck = "\n".join([title, body.rstrip(), ".end", ""])
+            (self.folder / "session.sp").write_text(deck)
+            self.log = open(self.folder / "session.log", "w")
+            self.process = sp.Popen([runner.ngspice, "-p", "session.sp"], cwd=self.folder, env=runner.env,
+                                    stdin=sp.PIPE, stdout=sp.PIPE, stderr=sp.STDOUT, text=True, bufsize=1)
+            self.command(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+        except BaseException:
+            self.close()
+            raise
+
+    def command(self, lines):
+        if self.process.poll() is not None:
+            raise SpiceError(f"ngspice in {self.folder} ended early")
+        for line in lines:
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.write(f"echo {self.MARK}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(output))
+                raise SpiceError(f"ngspice in {self.folder} ended while running: {' / '.join(lines)}")
+            if line.strip() == self.MARK:
+                break
+            output.append(line)
+        text = "".join(output)
+        self.log.write(text)
+        # pipe mode echoes each command after its prompt, so only ngspice's own lines are read
+        own = "\n".join(line for line in output if " -> " not in line)
+        fatal = check_log(own)
+        if fatal:
+            raise SpiceError(f"ngspice rejected or failed a session run in {self.folder}: {fatal}")
+        return text
+
+    def run(self, sources, tran):
+        """Set each source's PWL points, run the transient and return its columns."""
+        out = self.folder / "out.txt"
+        if out.exists():
+            out.unlink()
+        lines = [f"alter @{name}[pwl] = [ {points} ]" for name, points in sources.items()]
+        vectors = " ".join(f"v({name})" if not name.startswith("i(") else name for name in self.names)
+        lines += [f"tran {tran}", f"wrdata out.txt {vectors}", "destroy all"]
+        self.command(lines)
+        self.runner.runs += 1
+        return read_columns(out, self.names)
+
+    def close(self):
+        if self.process is not None and self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except Exception:
+                self.process.kill()
+                self.process.wait()
+        if getattr(self, "log", None):
+            self.log.close()
+        self.runner.folders.put(self.folder)
+        self.folder = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

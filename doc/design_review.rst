@@ -33,15 +33,20 @@ First review
      - The CI total came to 72 to 114 minutes against 60.
      - The budget is counted from runs, and every fault is aimed at a light row.
      - The whole ``signoff run signoff/jetsam.toml`` of the two first cells, layout checks
-       only, took 18.8 s on an 8-core machine, and ``.ci/run`` on a clean clone 119 s; the
-       characterisation, bench and block parts are measured as they are built.
+       only, took 18.8 s on an 8-core machine, and ``.ci/run`` on a clean clone 119 s.
+       Characterising jetsam_pufdff_1 took 62.9 s, 74.9 s and 61.7 s of wall time (461, 552
+       and 449 core-seconds) at the typical, slow and fast corners on 8 cores
+       (``doc/runs/char_jetsam.json``, see *Comparison with the kit*). The bench and block parts
+       are measured as they are built.
    * - 3
      - serious
      - With every input low, CLK and PUF_B low equalise the slave, so the logic check sees Q
        between the rails and fails.
      - ``legal = "PUF_B"`` on the cell and the macro; Liberty describes flip-flop mode only.
-     - Not built yet: the Verilog model and Liberty (pending rows under ``jetsam:logic``,
-       ``jetsam:liberty`` and ``jetsam:arcs``).
+     - ``legal = "PUF_B"`` on jetsam_pufdff_1 in ``signoff/jetsam.toml``; the logic, liberty
+       and arcs checks of ``signoff run`` pass for it at all three corners, with PUF_B held
+       high. ``tests/test_char.py`` checks that no Liberty file has an arc on PUF_B. The macro's
+       entry comes with the macro (``release1:cell:jetsam_prbs32``).
    * - 4
      - serious
      - An equaliser as narrow as the latch devices never equalises, and every PUF row still

@@ -160,5 +160,43 @@ box of jetsam_pufdff_1", which includes the NWell overhang (15.84 x 4.39 um). Me
 two ways, the kit's sg13g2_dfrbp_1 is 52.62 um2 and 63.2 um2. The stretch row gates nothing, so
 this is no pending row; the unmet area target stands as ``release1:area:jetsam_pufdff_1``.
 
-Liberty, the Verilog model and the PUF benches on the extracted netlist are not built yet; they
-stand in ``signoff/pending``.
+The PUF benches on the extracted netlist are not built yet; they stand in ``signoff/pending``.
+
+Timing and views
+----------------
+
+Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C is in ``lib/``, written by the
+characteriser (*Characterisation*) from the extracted netlist, and the Verilog model is
+``cells/jetsam_pufdff_1/jetsam_pufdff_1.v``. Both describe flip-flop mode only. The model gives x
+on Q and Q_N while CLK and PUF_B are both low, and after PUF_B rises with CLK low, until the next
+rising CLK. Its specify numbers are the typical Liberty's at 0.0966 ns and 0.0234 pF for delays
+and at 0.0186 ns for setup, hold and pulse widths, written by ``python3 -m char.specify``.
+
+Q is about 0.25 ns slower than Q_N, because the master writes S through G1 and T follows only
+through I3 and G3. The typical figures below come from the run recorded in
+``doc/runs/char_jetsam.json``; *Comparison with the kit* sets them beside the kit's flip-flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (typ_1p20V_25C)
+     - value
+   * - CLK to Q, rise / fall (0.0966 ns, 0.0234 pF)
+     - 615 / 535 ps
+   * - CLK to Q_N, rise / fall (0.0966 ns, 0.0234 pF)
+     - 370 / 360 ps
+   * - setup of D, rise / fall (0.0186 ns)
+     - -16 / 14 ps
+   * - hold of D, rise / fall (0.0186 ns)
+     - 33 / -5 ps
+   * - minimum CLK pulse, high / low (0.0186 ns)
+     - 200 / 109 ps
+   * - input capacitance D / CLK / PUF_B
+     - 6.42 / 2.83 / 1.93 fF
+   * - leakage, mean of the eight flip-flop states
+     - 414 pW
+
+D's 6.4 fF is taken with CLK low, when the master's transmission gate joins D to the input of
+the master's inverter. Over all its input states the arcs check of ``signoff run
+signoff/jetsam.toml`` finds 1.48 to 6.42 fF on D at the typical corner, the low end with CLK
+high.

@@ -59,3 +59,12 @@ def test_garbled_summary_fails(tmp_path):
                              str(tmp_path / "kit.json")], cwd=REPOSITORY, capture_output=True, text=True)
     assert result.returncode == 1
     assert "error" in result.stderr
+
+
+def test_corners_follow_the_given_order():
+    kit = {"corners": {corner: {"cells": {}} for corner in ("typ_1p20V_25C", "fast_1p32V_m40C")}}
+    ours = summary(["fast_1p32V_m40C", "typ_1p20V_25C"])
+    headings = [line for line in rows(ours, kit, ["typ_1p20V_25C", "fast_1p32V_m40C"]) if line.endswith("C")]
+    assert headings == ["typ_1p20V_25C", "fast_1p32V_m40C"]
+    with pytest.raises(CompareError, match="not in the specification"):
+        rows(ours, kit, ["typ_1p20V_25C"])

@@ -59,7 +59,7 @@ module jetsam_pufdff_1 (D, CLK, PUF_B, Q, Q_N);
 `else
 	/* verilator lint_off SPECIFYIGN */
 	specify
-		// numbers are written by char/specify.py, not by hand
+		// numbers written by char/specify.py from the typical Liberty, lib/jetsam_typ_1p20V_25C.lib
 		(posedge CLK => (Q +: D)) = (0.6149, 0.5345);
 		(posedge CLK => (Q_N -: D)) = (0.3698, 0.3597);
 		$setuphold (posedge CLK, posedge D, -0.0163, 0.0325, notifier,,, delayed_CLK, delayed_D);
