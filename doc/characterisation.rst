@@ -87,4 +87,7 @@ limits files that must stop a run). ``tests/test_char_ngspice.py`` compares the 
 of D from the transient's charge with a hand sum of the gate and wiring capacitance read from the
 extracted netlist (Meyer's 2/3 of Cox W L for the inverter gates, half of Cox W L for the
 conducting transmission gate, two overlaps a device, junctions left out); they must agree within
-20%.
+20%. The sign-off command does not simulate PUF_B's capacitance, because no input sequence that
+``legal = "PUF_B"`` allows moves it, so the same file holds the transient's charge on PUF_B
+(CLK high) against the mean of ngspice's small-signal capacitance at 13 bias points from 0 to
+1.2 V; they must agree within 15%.

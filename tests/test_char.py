@@ -234,3 +234,27 @@ def test_committed_liberty_has_every_corner_and_no_puf_b_arc():
         assert f"nom_voltage : {corner['vdd']:g};" in text
         assert 'related_pin : "PUF_B"' not in text
         assert "pin (PUF_B)" in text
+
+
+def test_session_that_ngspice_rejects(tmp_path):
+    runner = spice.Runner(tmp_path / "work", 1)
+    corner = read_corners(LIMITS)[0]
+    body = spice.corner_header(corner, CASES / "char_no_cell.spice")
+    body += "Vvdd vdd 0 1.2\nXdut a b c d e vdd 0 jetsam_pufdff_1\n"
+    with pytest.raises(spice.SpiceError):
+        with spice.Session(runner, body, ["a"]) as session:
+            session.run({}, "10p 1n")
+    # the worker's folder goes back to the pool
+    assert runner.folders.qsize() == 1
+
+
+def test_session_alter_of_a_missing_source(tmp_path):
+    runner = spice.Runner(tmp_path / "work", 1)
+    corner = read_corners(LIMITS)[0]
+    body = spice.corner_header(corner, CASES / "char_no_cell.spice")
+    body += "Va a 0 pwl(0 0 1n 1.2)\nRa a 0 1k\n"
+    with spice.Session(runner, body, ["a"]) as session:
+        columns = session.run({"va": "0 0 0.5n 1.2"}, "10p 1n")
+        assert columns["a"][-1] == pytest.approx(1.2, abs=1e-6)
+        with pytest.raises(spice.SpiceError):
+            session.run({"vnothere": "0 0 0.5n 1.2"}, "10p 1n")

@@ -1,4 +1,6 @@
+import math
 import re
+import subprocess
 import sys
 
 import pytest
@@ -46,3 +48,32 @@ def test_d_capacitance_against_hand_sum(extracted, tmp_path):
 def test_hand_sum_of_a_missing_net(extracted):
     with pytest.raises(handcalc.HandError):
         handcalc.data_capacitance(extracted, {"D", "no_such_net"})
+
+
+def test_puf_b_capacitance_against_small_signal(extracted, tmp_path):
+    # signoff does not simulate PUF_B's capacitance (no legal sequence moves it), so the
+    # transient's charge is held against the mean of small-signal capacitances over the swing
+    corner = read_corners(LIMITS)[0]
+    runner = spice.Runner(tmp_path, 1)
+    bench = Bench(flip_flop(extracted), corner, EXTRACTED, runner)
+    items = bench.passive_run(0.0966)
+    charge = [item["capacitance"] for item in items if item["pin"] == "PUF_B"]
+    assert len(charge) == 2
+
+    folder = tmp_path / "w0"
+    deck = "\n".join([
+        "PUF_B small-signal capacitance",
+        spice.corner_header(corner, EXTRACTED),
+        "Vvdd vdd 0 1.2", "Vvss vss 0 0", "Vclk clk 0 1.2", "Vd d 0 0", "Vpuf puf_b 0 dc 0 ac 1",
+        "Xdut d clk puf_b q q_n vdd vss jetsam_pufdff_1",
+        ".control", "set num_threads=1", "let v = 0", "while v le 1.2001", "alter vpuf dc = $&v",
+        "ac lin 1 1meg 1meg", "print imag(i(vpuf))", "let v = v + 0.1", "end", ".endc", ".end", ""])
+    (folder / "ac.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, env=runner.env, capture_output=True, text=True)
+    assert result.returncode == 0 and spice.check_log(result.stdout + result.stderr) is None, result.stdout[-2000:]
+    values = [abs(float(x)) for x in re.findall(r"imag\(i\(vpuf\)\) = (\S+)", result.stdout)]
+    assert len(values) == 13
+    # C = |Im I| / (2 pi f V), averaged over the swing in pF
+    small_signal = sum(values) / len(values) / (2 * math.pi * 1e6) * 1e12
+    for measured in charge:
+        assert abs(measured - small_signal) <= 0.15 * small_signal, (measured, small_signal)
