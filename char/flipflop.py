@@ -27,6 +27,13 @@ LEAKAGE_STATES = ["!CLK & !D & !Q", "!CLK & D & !Q", "CLK & !D & !Q", "CLK & D &
 integrate = getattr(np, "trapezoid", None) or np.trapz
 
 
+def pushed_out(delay_ns, reference_ns):
+    """True where a CLK to Q delay is more than PUSHOUT longer than the reference."""
+    if reference_ns is None or reference_ns <= 0:
+        raise MeasureError(f"no usable reference delay ({reference_ns})")
+    return delay_ns > (1 + PUSHOUT) * reference_ns
+
+
 def worst(values):
     """The greatest of the measured values; a missing one fails."""
     values = list(values)
@@ -409,7 +416,7 @@ class Bench:
                     if not ok:
                         return False
                     reference["delay"] = value
-                return ok and value <= (1 + PUSHOUT) * reference["delay"]
+                return ok and not pushed_out(value, reference["delay"])
 
             try:
                 return find_boundary(passes, passing_end, failing_end, SEARCH_TOLERANCE, guess, step)

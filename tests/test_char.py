@@ -258,3 +258,38 @@ def test_session_alter_of_a_missing_source(tmp_path):
         assert columns["a"][-1] == pytest.approx(1.2, abs=1e-6)
         with pytest.raises(spice.SpiceError):
             session.run({"vnothere": "0 0 0.5n 1.2"}, "10p 1n")
+
+
+# the capture criterion
+
+def test_push_out_just_either_side_of_ten_percent():
+    from char.flipflop import pushed_out
+    assert not pushed_out(0.5499, 0.5)
+    assert pushed_out(0.5501, 0.5)
+    with pytest.raises(MeasureError):
+        pushed_out(0.5, 0.0)
+
+
+def judge_bench():
+    from char.flipflop import Bench, FlipFlop
+    cell = FlipFlop("jetsam_pufdff_1", ["D", "CLK", "PUF_B", "Q", "Q_N", "VDD", "VSS"],
+                    {"Q": 1, "Q_N": -1}, {"PUF_B": 1})
+    corner = read_corners(LIMITS)[0]
+    return Bench(cell, corner, CASES / "char_no_cell.spice", runner=None)
+
+
+def test_judge_capture_on_synthetic_outputs():
+    bench = judge_bench()
+    time = np.linspace(0, 6, 6001)
+    rising = ramp(time, 2.4, 0.2, 0.0, 1.2)
+    run = {"time": time * 1e-9, "q": rising}
+    ok, value = bench.judge_capture(run, 2.0, 6.0, 1)
+    assert ok and math.isclose(value, 0.5, abs_tol=1e-6)
+    # the same output is wrong for a captured 0
+    assert bench.judge_capture(run, 2.0, 6.0, 0) == (False, None)
+    # a rise that falls back is a glitch, not a capture
+    glitch = rising - ramp(time, 3.5, 0.2, 0.0, 1.2) + ramp(time, 4.5, 0.2, 0.0, 1.2)
+    assert bench.judge_capture({"time": time * 1e-9, "q": glitch}, 2.0, 6.0, 1) == (False, None)
+    # an output still between the rails at the end is no capture
+    slow = ramp(time, 2.4, 5.0, 0.0, 1.2)
+    assert bench.judge_capture({"time": time * 1e-9, "q": slow}, 2.0, 6.0, 1) == (False, None)
