@@ -19,7 +19,11 @@ TYPICAL_LIB := lib/jetsam_typ_1p20V_25C.lib
 
 all: views lib
 
+# a build folder copied from another checkout keeps that checkout's cache, which cmake refuses
 generator:
+	if [ -f $(BUILD)/generator/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/generator' $(BUILD)/generator/CMakeCache.txt; then \
+	  rm -rf $(BUILD)/generator; \
+	fi
 	cmake -S generator -B $(BUILD)/generator
 	cmake --build $(BUILD)/generator -j$(JOBS)
 

@@ -36,8 +36,10 @@ First review
        only, took 18.8 s on an 8-core machine, and ``.ci/run`` on a clean clone 119 s.
        Characterising jetsam_pufdff_1 took 62.9 s, 74.9 s and 61.7 s of wall time (461, 552
        and 449 core-seconds) at the typical, slow and fast corners on 8 cores
-       (``doc/runs/char_jetsam.json``, see *Comparison with the kit*). The bench and block parts
-       are measured as they are built.
+       (``doc/runs/char_jetsam.json``, see *Comparison with the kit*). The slice rows (800 runs
+       of ``benches/puf_slice.sp`` and three of ``benches/puf_offset.sp``) took 217 s and 1,132
+       core-seconds in ``signoff run --only spec``, within the 5 minutes planned (*PUF study of
+       jetsam_pufdff_1*). The macro and block parts are measured as they are built.
    * - 3
      - serious
      - With every input low, CLK and PUF_B low equalise the slave, so the logic check sees Q
@@ -56,8 +58,13 @@ First review
        stored value, which no width of E removes; the first output stages are now held low by
        EQ, and the slave latch is drawn at 0.30 um. E is 0.96 um and agrees in 50 of 50 samples
        at 1.08 V, 1.20 V, 1.32 V and 125 C (``study/equaliser``, CDL without parasitics).
-     - ``study/equaliser`` for the sizing; row ``puf_slice_agree`` and the fault
-       ``equaliser_narrowed`` come with the PUF benches and are pending.
+     - ``study/equaliser`` for the sizing. On the extracted cell, ``benches/puf_slice.sp``
+       writes ones, pulses, reads, writes zeros, pulses and reads, and the rows
+       ``puf_slice_agree`` (0.98 at 1.08 V, 1.00 at 1.20 and 1.32 V) and
+       ``puf_slice_agree_hot`` (1.00) pass in ``signoff run``. The fault
+       ``equaliser_narrowed`` (``tests/faults/equaliser_narrowed.patch``, E at 0.30 um in the
+       generator and the CDL) must fail ``puf_slice_agree`` in the faults check (*PUF study of
+       jetsam_pufdff_1*).
    * - 5
      - serious
      - The macro has no supply in the block: Metal1 followpins stop short of it.
@@ -76,14 +83,19 @@ First review
        refuses as a row with no mismatch, so the fault is not caught.
      - Every bench prints settle_ns beside its counts; the design-level G3 fault is aimed at
        ``puf_slice_offset``.
-     - Not built yet: the PUF benches and the G3 faults (``release1:fault:g3_removed_design``,
-       ``release1:fault:g3_removed_layout``).
+     - ``benches/puf_slice.sp`` prints settle_ns in every run. ``benches/puf_offset.sp`` gives
+       0.22 to 0.26 mV at the three corners, and the faults ``g3_removed_design`` (must fail
+       ``puf_slice_offset``; 8.09 mV on the CDL) and ``g3_removed_layout`` (must fail lvs of
+       jetsam_pufdff_1) are planted by the faults check of ``signoff run``.
    * - 8
      - serious
      - A metastable sample still between the rails at read time would be counted as 0 or 1.
      - Benches print settle_ns; rows ``puf_slice_settle`` and ``puf_macro_settle``; the readout
        waits 5 ns.
-     - Not built yet: the slice and macro benches (pending ``jetsam:spec`` rows).
+     - ``benches/puf_slice.sp`` prints settle_ns and does not print a response whose
+       evaluation has not settled at the read; ``tests/test_bench_puf.py`` tests both on a
+       stand-in cell. The rows ``puf_slice_settle`` (2.49 ns worst) and
+       ``puf_slice_settle_hot`` (1.40 ns) pass; the macro's rows come with the macro.
    * - 9
      - moderate
      - With 40 macro samples about five fair bit positions fall outside 0.40 to 0.60 by chance.
@@ -129,7 +141,8 @@ First review
      - moderate
      - The kit's dw and dl mismatch offsets are fixed, not scaled by 1/sqrt(W L).
      - Corrected in *jetsam-slice architecture*, section PUF study.
-     - Not built yet: the mismatch-parameter report (``release1:study:mismatch_parameters``).
+     - ``study/mismatch.py`` reads the kit's model files at run time and reports dw and dl as
+       fixed, delvto and factuo as scaled (*PUF study of jetsam_pufdff_1*).
 
 Second review
 -------------
@@ -163,8 +176,10 @@ shortest simulation that shows it, where the part exists.
        while EQ is high; the offset is -0.27 mV with Q loaded, Q_N loaded or both open, after
        ones and after zeros (``study/equaliser/results/offset.txt``). A single stage with the
        same pull-downs gives +9.1 mV and -7.9 mV, so both stages stay.
-     - The slice benches are to run with Q loaded and Q_N open and then the reverse (reason of
-       the pending ``jetsam:spec:puf_slice_*`` rows).
+     - ``benches/puf_slice.sp`` loads Q and leaves Q_N open; ``load_on_qn=1`` gives the
+       reverse. On the extracted cell the PUF-mode share is 0.53 either way and the offset row
+       passes, but the power-up share moves from 0.575 to 0.62 at 1.20 V (*PUF study of
+       jetsam_pufdff_1*, Output load), and the row ``puf_slice_powerup_hot`` is pending.
    * - 3
      - Agreement is gated only at nominal, so a marginal E could repeat the stored value at
        1.08 V.
@@ -174,10 +189,11 @@ shortest simulation that shows it, where the part exists.
        ``agree_125C.txt``).
      - The locked rows ``puf_slice_agree`` (1.08, 1.20 and 1.32 V, 25 C),
        ``puf_slice_agree_hot`` (1.20 V, 125 C), ``puf_macro_agree`` and ``puf_macro_agree_hot``,
-       each at least 0.95. Their benches are not written yet, so the four rows stand in
-       ``signoff/pending``.
+       each at least 0.95. The slice rows pass in ``signoff run`` (0.98 at 1.08 V); the macro
+       rows stand in ``signoff/pending`` until the macro exists.
    * - 4
      - The offset row has only a maximum, so a large negative offset passes.
-     - Not built yet. offset_mv is to be the magnitude of the flip offset, and the bench is to
-       be tested with known offsets just past +2 mV and -2 mV, both of which must fail.
-     - Reason of the pending row ``jetsam:spec:puf_slice_offset``.
+     - offset_mv is the magnitude of the flip offset. With a source 2.2 mV to either side of
+       the CDL's own flip point the bench reads 2.13 mV, which fails the row, and at 1.8 mV it
+       reads 1.75 mV.
+     - ``tests/test_bench_puf.py``, ``test_offset_either_side_of_limit``.

@@ -160,7 +160,12 @@ box of jetsam_pufdff_1", which includes the NWell overhang (15.84 x 4.39 um). Me
 two ways, the kit's sg13g2_dfrbp_1 is 52.62 um2 and 63.2 um2. The stretch row gates nothing, so
 this is no pending row; the unmet area target stands as ``release1:area:jetsam_pufdff_1``.
 
-The PUF benches on the extracted netlist are not built yet; they stand in ``signoff/pending``.
+On the extracted netlist, the benches ``benches/puf_slice.sp`` and ``benches/puf_offset.sp``
+give a PUF-mode share of ones of 0.53, agreement of at least 0.98, a longest settle time of 2.49 ns
+and a systematic offset of at most 0.26 mV, all within the specification. The power-up share is
+0.575 at 25 C and 0.61 at 125 C, where it leaves the 0.40 to 0.60 band, and the row
+``puf_slice_powerup_hot`` stands in ``signoff/pending``. *PUF study of jetsam_pufdff_1* gives
+the runs, the capacitance balance of S and T and the kit's mismatch parameters.
 
 Timing and views
 ----------------

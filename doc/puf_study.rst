@@ -1,0 +1,383 @@
+PUF study of jetsam_pufdff_1
+============================
+
+Overview
+--------
+
+jetsam_pufdff_1 gives its PUF bit twice: at power-up, when the slave resolves from both nodes
+near 0 V as VDD ramps, and in PUF mode, when E releases S and T from the equalised level. This
+page collects what we know about that bit from the extracted cell, one slice at a time. The
+figures come from two benches that the sign-off command runs on the netlist that
+``signoff extract`` writes, and from two small readers of the kit's models and of the extracted
+netlist. The macro figures of the study (bit-aliasing, uniqueness and reliability) come with the
+macro.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - prints, for one run
+     - how
+   * - ``benches/puf_slice.sp``
+     - powerup, pufmode, agree, settle_ns
+     - One mismatch sample. VDD ramps from 0 to VDD in 10 ns with CLK and D low and PUF_B
+       following VDD; Q is read at 30 ns. Then ones are written, PUF_B is pulsed low for 2 ns
+       with CLK low and Q is read 5 ns after release (pufmode); the same after zeros gives the
+       second response, and agree is 1 where both responses are equal.
+   * - ``benches/puf_offset.sp``
+     - offset_mv, gm_us, gm_ratio, level_mv
+     - No mismatch. A trim current out of T and into S is doubled and then bisected until the
+       response flips, and is turned into an input offset with the slave's transconductance,
+       measured in the same deck on a second instance in hold with S and T forced to the
+       equalised level.
+
+Q carries 3.5 fF in puf_slice (2.9 fF for the next bit's SI input, taken from the data input
+of the kit's sg13g2_mux2_1 until our load mux is drawn, and 0.6 fF of wire), and Q_N is open.
+``load_on_qn=1`` moves the load to Q_N. The settle time runs from release (or from VDD at 90%
+for power-up) to the last rise of abs(v(S) - v(T)) through 0.9 VDD before the read, interpolated
+between time points. An evaluation still below 0.9 VDD at the read prints the whole window as its
+settle time (5 ns, or 21 ns at power-up), which fails the 3 ns row, and its response is not
+printed at all, so the sign-off command reports that row as not measured rather than counting a
+0 or a 1. ``tests/test_bench_puf.py`` runs the deck on a stand-in cell whose S and T part at set
+times: the settle time is the longest of the three in each position, 2.95 ns and 3.05 ns read
+back either side of the limit, and an unsettled evaluation is not read.
+
+The offset conversion rests on the Norton form of an input offset. A current I out of T and
+into S acts on the slave as an offset of 2 I / gm at the input of I3, where gm is the
+transconductance of one inverter with its pass device at the equalised level. The search runs
+from 0.25 mV, doubles up to 64 mV and then bisects to 5 uV. A search that finds no flip prints
+more than 64 mV.
+
+Results
+-------
+
+The run is ``signoff run signoff/jetsam.toml --only spec`` on the built tree of this change,
+typical process, seeds 1 to 200 (50 for the agreement rows).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - conditions
+     - value
+     - limit
+     - status
+   * - puf_slice_powerup
+     - 1.08, 1.20, 1.32 V, 25 C
+     - 0.575 at each
+     - 0.40 to 0.60
+     - met
+   * - puf_slice_powerup_hot
+     - 1.20 V, 125 C
+     - 0.61
+     - 0.40 to 0.60
+     - missed, pending
+   * - puf_slice_pufmode
+     - 1.08, 1.20, 1.32 V, 25 C
+     - 0.53 to 0.535
+     - 0.40 to 0.60
+     - met
+   * - puf_slice_pufmode_hot
+     - 1.20 V, 125 C
+     - 0.53
+     - 0.40 to 0.60
+     - met
+   * - puf_slice_agree
+     - 1.08, 1.20, 1.32 V, 25 C
+     - 0.98 at 1.08 V, 1.00 at 1.20 and 1.32 V
+     - at least 0.95
+     - met
+   * - puf_slice_agree_hot
+     - 1.20 V, 125 C
+     - 1.00
+     - at least 0.95
+     - met
+   * - puf_slice_settle
+     - 1.08, 1.20, 1.32 V, 25 C
+     - 2.49 ns (1.08 V, sample 3)
+     - at most 3.0 ns
+     - met
+   * - puf_slice_settle_hot
+     - 1.20 V, 125 C
+     - 1.40 ns (sample 140)
+     - at most 3.0 ns
+     - met
+   * - puf_slice_offset
+     - typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C
+     - 0.22 to 0.26 mV, the largest at slow_1p08V_125C
+     - at most 2.0 mV
+     - met
+
+The power-up response leans to Q = 1, and at 125 C it leaves the band. PUF mode does not lean
+(0.53), and its systematic offset is a quarter of a millivolt, so the lean comes from the supply
+ramp and not from the slave at its balanced point. The capacitance balance below shows the likely
+path. T couples 0.46 fF more than S to VDD and 0.37 fF more to VSS, while S couples 0.30 fF more
+to CLKB and 0.29 fF more to CLKI. In PUF mode CLKB and CLKI sit at VDD and VSS, so the two sides
+match, but during the ramp CLKB follows VDD only once the clock inverter's PMOS turns on. The
+row stays pending with this figure.
+
+The same bench on the CDL without parasitics (``signoff sim signoff/jetsam.toml puf_slice
+--schematic``, the same seeds) gives a power-up share of 0.475 to 0.48 at 25 C and 0.525 at
+125 C, and a PUF-mode share of 0.445 to 0.47 at 25 C and 0.45 at 125 C, with agreement 1.00 and
+a longest settle time of 1.42 ns. Extraction moves both shares up, the power-up one by about a
+tenth.
+
+Output load
+-----------
+
+The second review asked for the slice to be run with Q loaded and then with Q_N loaded. The
+same bench with ``load_on_qn=1`` (``signoff sim signoff/jetsam.toml puf_slice --at load_on_qn=1``,
+the same seeds) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Q loaded, Q_N open
+     - Q_N loaded, Q open
+   * - power-up share, 25 C (1.08 / 1.20 / 1.32 V)
+     - 0.575 / 0.575 / 0.575
+     - 0.615 / 0.62 / 0.62
+   * - power-up share, 125 C
+     - 0.61
+     - 0.65
+   * - PUF-mode share, 25 C
+     - 0.53 to 0.535
+     - 0.53 to 0.535
+   * - agreement, worst
+     - 0.98 (1.08 V)
+     - 0.98 (1.08 V)
+   * - settle time, worst, 25 C / 125 C
+     - 2.49 / 1.40 ns
+     - 2.51 / 1.38 ns
+
+PUF mode does not see the load, as the two output stages and the pull-downs intend. The power-up
+response does: with the load on Q_N it leans further to 1, so the output chain takes part in the
+ramp, through N1S and N1T, which start from 0 V and reach the storage nodes through the gate
+capacitance of the first stages.
+
+Settle time and agreement
+-------------------------
+
+The slowest sample at 25 C is seed 3 at 1.08 V. Its settle time depends on the time step: the
+bench reads 2.49 ns at 50 ps steps with a corner every 5 ps on the release edge. With those
+corners it reads 2.44 and 2.47 ns at 20 and 10 ps steps, and without them 2.57 and 2.54 ns at 5
+and 2 ps steps. Near
+metastability the resolve time follows the logarithm of a tiny starting difference, so a
+numerical error of a few microvolts moves it by a tenth of a nanosecond. Without the corners on
+the release edge it read 2.36 ns at 50 ps. For an ordinary sample the bench and a second
+simulation at 5 ps steps with ngspice's own ``meas`` of the last crossing agree within 15 ps
+(``tests/test_bench_puf.py``, seed 1 at 1.08 V: 0.765 and 0.763 ns).
+
+The per-sample logs of ``signoff sim signoff/jetsam.toml puf_slice puf_offset``, which repeats
+the spec run's seeds, give a mean settle time (the longest of a run's three evaluations) of
+0.90, 0.62 and 0.47 ns at 1.08, 1.20 and 1.32 V and 0.57 ns at 125 C. At 1.08 V one of the first
+50 samples (seed 31) and one more of 200 (seed 105) answered differently after ones and after
+zeros, and at 125 C seed 140, which is also the slowest there.
+The schematic without parasitics agreed in 50 of 50 at every condition (``study/equaliser``).
+These are samples whose own offset is small enough that what is left of the stored value after
+the 2 ns pulse decides them.
+
+Systematic offset
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset_mv
+     - gm_us
+     - equalised level
+   * - typ_1p20V_25C
+     - 0.25
+     - 73.9
+     - 581 mV
+   * - slow_1p08V_125C
+     - 0.26
+     - 35.2
+     - 527 mV
+   * - fast_1p32V_m40C
+     - 0.22
+     - 148.8
+     - 635 mV
+
+The conversion was checked against a second method on the CDL (``tests/test_bench_puf.py``). A
+source in series with I3's input is bisected to 5 uV until the response flips, which finds the
+CDL's own offset at -0.271 mV; the bench reads 0.264 mV on the same netlist. With the source set
+5 mV to either side of that point, the bench reads 4.85 mV, 3% low, against the 25% allowed. At
+2.2 mV to either side it reads 2.13 mV, which fails the row, and at 1.8 mV it reads 1.75 mV,
+which passes.
+
+Capacitance balance
+-------------------
+
+``python3 study/balance.py build/extracted/jetsam_pufdff_1.spice --nodes s t`` reads the
+wiring capacitors that Magic extracted and the device terminals on each node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - S (fF)
+     - T (fF)
+     - S - T (fF)
+   * - CLKB
+     - 0.392
+     - 0.095
+     - +0.297
+   * - CLKI
+     - 0.325
+     - 0.033
+     - +0.292
+   * - EQ
+     - 0.216
+     - 0.210
+     - +0.005
+   * - MB
+     - 0.083
+     - 0.000
+     - +0.083
+   * - N1S
+     - 0.090
+     - 0.034
+     - +0.056
+   * - N1T
+     - 0.021
+     - 0.101
+     - -0.080
+   * - VDD
+     - 0.388
+     - 0.850
+     - -0.463
+   * - VSS
+     - 0.634
+     - 0.999
+     - -0.365
+   * - S to T
+     - 0.688
+     - 0.688
+     - 0
+   * - total
+     - 2.839
+     - 3.013
+     - -0.174 (-5.96% of the mean)
+
+The drain and source area (0.674 um2), perimeter (6.12 um) and gate area (0.187 um2) on S and
+on T are equal. T carries 6% more wiring capacitance in all, and the split by net is what
+matters during the ramp (see Results).
+
+Mismatch parameters
+-------------------
+
+``python3 study/mismatch.py`` reads the kit's ``cornerMOSlv.lib`` section mos_tt_mismatch and
+the files it includes, at run time. For sg13_lv_nmos and sg13_lv_pmos they draw four parameters
+with agauss while the instance's mm_ok is 1, its default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - sg13_lv_nmos
+     - sg13_lv_pmos
+     - scaling
+   * - delvto
+     - threshold shift
+     - 3.9 mV um
+     - 2.2 mV um
+     - 1/sqrt(m W L)
+   * - factuo
+     - mobility factor
+     - 0.5% um
+     - 0.33% um
+     - 1/sqrt(m W L)
+   * - dw
+     - width offset
+     - 4 nm
+     - 4 nm
+     - fixed
+   * - dl
+     - length offset
+     - 2 nm
+     - 2 nm
+     - fixed
+
+.. list-table::
+   :header-rows: 1
+
+   * - device size in the CDL (W / L, um)
+     - devices
+     - sigma of delvto
+     - sigma of factuo
+   * - nmos 0.30 / 0.13 (slave latch)
+     - 6
+     - 19.75 mV
+     - 2.53%
+   * - nmos 0.42 / 0.13
+     - 9
+     - 16.69 mV
+     - 2.14%
+   * - nmos 0.64 / 0.13
+     - 5
+     - 13.52 mV
+     - 1.73%
+   * - nmos 0.96 / 0.13 (E)
+     - 1
+     - 11.04 mV
+     - 1.42%
+   * - pmos 0.30 / 0.13 (slave latch)
+     - 6
+     - 11.14 mV
+     - 1.67%
+   * - pmos 0.42 / 0.13
+     - 5
+     - 9.42 mV
+     - 1.41%
+   * - pmos 0.84 / 0.13
+     - 7
+     - 6.66 mV
+     - 1.00%
+
+With 20 mV of threshold spread on each latch NMOS and 11 mV on each PMOS, the slave's random
+offset is tens of millivolts, a hundred times the systematic 0.25 mV. Wire parasitics and the
+global process spread are not varied in any run.
+
+Faults
+------
+
+Each patch is in ``tests/faults/`` and is planted by the faults check of ``signoff run`` in its
+own copy, which rebuilds the views and reruns one check. In the run of ``signoff run
+signoff/jetsam.toml --only faults`` on this change all three were caught (638 s of wall time,
+most of it the clean spec run that the check makes first on two cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - caught by
+     - figure
+   * - g3_removed_layout
+     - the generator no longer draws G3; the CDL keeps it
+     - lvs of jetsam_pufdff_1
+     - 20 NMOS and 17 PMOS in the layout against 21 and 18 in the schematic
+   * - g3_removed_design
+     - G3 removed in the generator and the CDL, so I3 drives T directly
+     - spec puf_slice_offset
+     - 4.47 to 6.08 mV over the three corners (8.09 mV on the CDL at 1.20 V in
+       ``study/equaliser``)
+   * - equaliser_narrowed
+     - E at 0.30 um in the generator and the CDL
+     - spec puf_slice_agree
+     - agreement 0 at 1.08 V and at most 0.48 at 1.20 and 1.32 V, 50 samples
+
+Budget
+------
+
+The spec check of the slice rows (``signoff run signoff/jetsam.toml --only spec``) took 217 s of
+wall time and 1,132 core-seconds on 8 cores, for 800 runs of puf_slice and three of puf_offset,
+against the 5 minutes that *jetsam-slice architecture* allows. A run of puf_slice takes about
+1.4 core-seconds.

@@ -1,0 +1,176 @@
+import math
+from pathlib import Path
+
+import pytest
+
+import benchrun
+from conftest import REPOSITORY
+
+SLICE = REPOSITORY / "benches" / "puf_slice.sp"
+OFFSET = REPOSITORY / "benches" / "puf_offset.sp"
+CASES = REPOSITORY / "tests" / "cases"
+STUB = CASES / "puf_slice_stub.sp"
+LIMIT_NS = 3.0
+LIMIT_MV = 2.0
+
+
+def one(figures, name):
+    values = figures.get(name, [])
+    assert len(values) == 1, f"{name}: {values}"
+    return values[0]
+
+
+def with_control(deck, control, folder):
+    """The circuit part of a bench with another control block."""
+    circuit = Path(deck).read_text().split(".control\n")[0]
+    path = Path(folder) / Path(control).stem
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path = path.with_suffix(".sp")
+    path.write_text(circuit + Path(control).read_text())
+    return path
+
+
+# puf_slice on a stand-in whose S and T part at set times
+
+def test_slice_figures(tmp_path):
+    figures = benchrun.run(SLICE, STUB, tmp_path)
+    assert one(figures, "powerup") == 1
+    assert one(figures, "pufmode") == 1
+    assert one(figures, "agree") == 1
+    assert one(figures, "settle_ns") == pytest.approx(1.0, abs=0.005)
+
+
+@pytest.mark.parametrize("slowest", ["settle_pu", "settle_ones", "settle_zeros"])
+def test_slice_settle_is_the_longest(tmp_path, slowest):
+    params = {"settle_pu": "0.6n", "settle_ones": "1.1n", "settle_zeros": "0.8n", slowest: "1.7n"}
+    figures = benchrun.run(SLICE, STUB, tmp_path, params=params)
+    assert one(figures, "settle_ns") == pytest.approx(1.7, abs=0.005)
+
+
+@pytest.mark.parametrize("settle, passes", [("2.95n", True), ("3.05n", False)])
+def test_slice_settle_either_side_of_limit(tmp_path, settle, passes):
+    figures = benchrun.run(SLICE, STUB, tmp_path, params={"settle_zeros": settle})
+    value = one(figures, "settle_ns")
+    assert value == pytest.approx(float(settle[:-1]), abs=0.005)
+    assert (value <= LIMIT_NS) == passes
+
+
+def test_slice_unsettled_pufmode_is_not_read(tmp_path):
+    figures = benchrun.run(SLICE, STUB, tmp_path, params={"settle_ones": "1000n"})
+    assert "pufmode" not in figures
+    assert one(figures, "agree") == 0
+    assert one(figures, "settle_ns") == pytest.approx(5.0, abs=0.005)
+    assert one(figures, "settle_ns") > LIMIT_NS
+
+
+def test_slice_unsettled_after_zeros_disagrees(tmp_path):
+    figures = benchrun.run(SLICE, STUB, tmp_path, params={"settle_zeros": "1000n"})
+    assert one(figures, "pufmode") == 1
+    assert one(figures, "agree") == 0
+    assert one(figures, "settle_ns") > LIMIT_NS
+
+
+def test_slice_unsettled_powerup_is_not_read(tmp_path):
+    figures = benchrun.run(SLICE, STUB, tmp_path, params={"settle_pu": "1000n"})
+    assert "powerup" not in figures
+    assert one(figures, "settle_ns") == pytest.approx(21.0, abs=0.005)
+
+
+@pytest.mark.parametrize("sides, powerup, pufmode, agree", [
+    ({"side_pu": -1}, 0, 1, 1),
+    ({"side_ones": -1}, 1, 0, 0),
+    ({"side_zeros": -1}, 1, 1, 0),
+    ({"side_ones": -1, "side_zeros": -1}, 1, 0, 1),
+])
+def test_slice_responses(tmp_path, sides, powerup, pufmode, agree):
+    figures = benchrun.run(SLICE, STUB, tmp_path, params=sides)
+    assert (one(figures, "powerup"), one(figures, "pufmode"), one(figures, "agree")) == (
+        powerup, pufmode, agree)
+
+
+def test_slice_without_storage_node_fails(tmp_path):
+    with pytest.raises(benchrun.BenchError):
+        benchrun.run(SLICE, CASES / "puf_slice_stub_no_t.sp", tmp_path)
+
+
+def test_slice_settle_against_fine_meas(tmp_path):
+    # seed 1 at 1.08 V: the bench's interpolated crossings at 50 ps steps against ngspice's
+    # own last crossing at 5 ps steps, in a second simulation
+    assert benchrun.EXTRACTED.exists(), "build/extracted is missing; `make extract` writes it"
+    figures = benchrun.run(SLICE, benchrun.EXTRACTED, tmp_path / "bench", vdd=1.08, seed=1)
+    deck = with_control(SLICE, CASES / "puf_slice_meas.control", tmp_path)
+    fine = benchrun.run(deck, benchrun.EXTRACTED, tmp_path / "fine", vdd=1.08, seed=1)
+    longest = max(one(fine, name) for name in
+                  ("settle_powerup_ns", "settle_ones_ns", "settle_zeros_ns"))
+    assert one(figures, "settle_ns") == pytest.approx(longest, abs=0.015)
+
+
+# puf_offset on the CDL with a planted source at I3's input
+
+@pytest.fixture(scope="module")
+def planted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("planted")
+    netlist = folder / "planted.spice"
+    netlist.write_text(benchrun.cdl_subcircuit(plant=True))
+    return folder, netlist
+
+
+def voltage_response(folder, netlist, plant):
+    deck = with_control(OFFSET, CASES / "puf_offset_voltage.control", folder)
+    figures = benchrun.run(deck, netlist, folder / "voltage", params={"plant": f"{plant:.7e}"})
+    return one(figures, "response")
+
+
+@pytest.fixture(scope="module")
+def flip_voltage(planted):
+    """The planted voltage that cancels the CDL's own offset, by bisection to 5 uV."""
+    folder, netlist = planted
+    low, high = -10e-3, 10e-3
+    response_low = voltage_response(folder, netlist, low)
+    assert voltage_response(folder, netlist, high) != response_low
+    while high - low > 5e-6:
+        middle = (low + high) / 2
+        if voltage_response(folder, netlist, middle) == response_low:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def offset_mv(planted, plant):
+    folder, netlist = planted
+    return one(benchrun.run(OFFSET, netlist, folder / "bench", params={"plant": f"{plant:.7e}"}),
+               "offset_mv")
+
+
+def test_offset_voltage_deck_has_the_benchs_step():
+    text = OFFSET.read_text()
+    control = (CASES / "puf_offset_voltage.control").read_text()
+    assert "tran 10p 11.1n 0 50p" in text and "tran 10p 11.1n 0 50p" in control
+
+
+@pytest.mark.parametrize("planted_mv", [5.0, -5.0])
+def test_offset_against_voltage_search(planted, flip_voltage, planted_mv):
+    # the trim current over gm against a source in series with I3's input, at 5 mV from the flip
+    value = offset_mv(planted, flip_voltage + planted_mv * 1e-3)
+    assert value == pytest.approx(abs(planted_mv), rel=0.25)
+
+
+def test_offset_of_the_cdl_against_voltage_search(planted, flip_voltage):
+    assert offset_mv(planted, 0.0) == pytest.approx(abs(flip_voltage) * 1e3, rel=0.25)
+
+
+@pytest.mark.parametrize("planted_mv, passes", [(2.2, False), (-2.2, False), (1.8, True), (-1.8, True)])
+def test_offset_either_side_of_limit(planted, flip_voltage, planted_mv, passes):
+    value = offset_mv(planted, flip_voltage + planted_mv * 1e-3)
+    assert (value <= LIMIT_MV) == passes, value
+
+
+def test_offset_without_flip_prints_beyond_search(planted, flip_voltage):
+    value = offset_mv(planted, flip_voltage + 100e-3)
+    assert value > 64 and math.isfinite(value)
+
+
+def test_offset_without_storage_node_fails(tmp_path):
+    with pytest.raises(benchrun.BenchError):
+        benchrun.run(OFFSET, CASES / "puf_slice_stub_no_t.sp", tmp_path)

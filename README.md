@@ -11,7 +11,7 @@ We draw every cell with our own C++17 generator, `jetsam-gen`. It has its own ge
 | jetsam_pufdff_1 | 15.36 x 3.78 um. D flip-flop with a symmetric slave latch and outputs Q and Q_N. In normal operation PUF_B is held high and the flip-flop samples D on the rising edge of CLK. While PUF_B and CLK are both low, an equaliser shorts the two slave nodes, and when PUF_B returns high the slave resolves to its mismatch bit. |
 | jetsam_tapcap | 0.96 x 3.78 um. Well and substrate ties, placed as the tap cell and as the end cap of each row. |
 
-doc/jetsam_pufdff_1.rst describes the flip-flop's circuit and layout, and doc/comparison.rst compares it with the kit's flip-flops. More slices will follow, together with the 32-bit shift and PRBS macro and an OpenROAD block.
+doc/jetsam_pufdff_1.rst describes the flip-flop's circuit and layout, doc/puf_study.rst its PUF bit after extraction, and doc/comparison.rst compares it with the kit's flip-flops. More slices will follow, together with the 32-bit shift and PRBS macro and an OpenROAD block.
 
 ## Views
 
@@ -55,14 +55,15 @@ Only `SIGNOFF PASS` on the last line of signoff's output counts as signed off. `
 | --- | --- |
 | generator/ | `jetsam-gen`, its rule table and its unit tests |
 | char/ | the characteriser, the specify filler and the comparison table |
+| benches/ | the SPICE benches that `signoff run` simulates for the specification rows (puf_slice, puf_offset) |
 | cells/NAME/ | the hand-written CDL schematic and Verilog model of each cell |
 | lib/ | the committed Liberty, and the summaries of the characterisation runs |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | the pytest suite |
-| tests/cases/ | inputs that the generator must refuse or accept |
+| tests/cases/ | inputs written for the tests: rule tables, netlists, model files and stand-in cells for the benches |
 | tests/fixtures/ | reference files that the tests compare against |
-| tests/faults/ | deliberate faults that sign-off must catch |
-| study/ | simulation studies behind the design choices, such as the equaliser sizing |
+| tests/faults/ | deliberate faults, as patches that the faults check of `signoff run` plants in a copy |
+| study/ | simulation studies behind the design choices (the equaliser sizing), the kit's mismatch parameters (mismatch.py) and the storage-node capacitance balance (balance.py) |
 | doc/ | design notes |
 | lef/ | the committed LEF abstracts, refreshed from build/lef with `make lef-update` |
 | build/ | everything that is built (not committed) |
