@@ -197,3 +197,28 @@ shortest simulation that shows it, where the part exists.
        the CDL's own flip point the bench reads 2.13 mV, which fails the row, and at 1.8 mV it
        reads 1.75 mV.
      - ``tests/test_bench_puf.py``, ``test_offset_either_side_of_limit``.
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 33
+
+   * - #
+     - case
+     - result and fix
+     - covered by
+   * - 1
+     - A Monte Carlo run on the extracted cell, outside the project, found the power-up share
+       of ones at 0.67 (100 samples, 1.20 V) while PUF mode was fair, and suspected the
+       coupling of S to CLKB and CLKI against that of T to the rails during the supply ramp.
+     - Held, by another path. The project's bench gave 0.575 at 25 C and 0.61 at 125 C. Moving
+       the clock couplings of S and T onto the rails changed nothing; n1T's run to the Q driver
+       beside CLKB (1.01 fF) and S's coupling to MB, which made the power-up value follow D
+       (0.79 with D high), were the paths. CLKB was moved off n1T's run over the master, the
+       gate columns of G1 and G1d were filled with Metal1, and CLKB reaches 0.36 um down G1's
+       column to match T's upper crossover. The shares are now 0.505 at 25 C, 0.53 at 125 C
+       and 0.535 with D high (*jetsam_pufdff_1*, Power-up).
+     - Rows ``puf_slice_powerup`` and ``puf_slice_powerup_hot`` in ``signoff run``;
+       ``study/powerup`` for the trim offsets, the 1 us ramp and D high.

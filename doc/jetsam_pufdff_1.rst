@@ -116,13 +116,122 @@ covers the slave's channel on either side of the axis; it is an obstruction in t
 all Metal2 of the cell. The signal pins are on Metal1 (D, Q and Q_N as full-height walls; CLK and
 PUF_B as pads in the channel).
 
+Three features of the drawing set the power-up balance (see Power-up below). Over the clock
+inverters and the master, CLKB runs on Metal2 at the height of the low pads (1.12 um), not on the
+slave's CLKB track (0.64 um) next to n1T's run to the Q driver, and drops to that track between
+the master's inverter and MB. The gate column of G1, between the MB and S walls, is filled with
+Metal1: CLKI from its NMOS pad and CLKB from its PMOS pad, the CLKB part reaching 0.36 um below
+the pad. G1d's column, between T and the VSS wall, is filled with VSS from its NMOS pad.
+
 Within 3.4 um of the axis, Activ, NWell, pSD, Via1 and Metal2 are exact mirror images, and poly
 and contact depart only in the two crossover rows (``tests/test_symmetry.py``). The departures
 that ``python3 study/symmetry.py build/gds/jetsam_pufdff_1.gds jetsam_pufdff_1 10.33 3.4 8/0 5/0
 6/0`` lists are the gate pads of the two crossovers (one row below E's pad for S, one above for T;
-0.44 um2 of poly, 0.20 um2 of contact), and 0.47 um2 of Metal1: the crossovers themselves, G1d's
-VSS hop to its far side, and the top end of the VDD tie over G1d, which reaches the rail where its
-mirror image on G1 stops short of it.
+0.44 um2 of poly, 0.20 um2 of contact), and 0.61 um2 of Metal1: the crossovers themselves, the
+split between CLKI and CLKB in G1's column against the unbroken VSS in G1d's, and the top end of
+the VDD tie over G1d, which reaches the rail where its mirror image on G1 stops short of it.
+
+Power-up
+--------
+
+While VDD ramps with CLK low, neither slave inverter conducts until VDD passes the thresholds, so
+S and T first follow VDD through their capacitance to every net that rises with it: VDD itself,
+CLKB, PUF_B, MB while D is low, and through the first output stages N1T and N1S. The latch then
+amplifies whatever difference that capacitive division left. The division is sharp. In the
+trim runs of ``study/powerup`` 0.1 fF more from S to VDD moves the power-up offset by -5.5 mV and
+0.1 fF more from T to VDD by +5.3 mV (``offset_sensitivity.txt``), against a random spread of
+roughly 13 mV (the first drawing's +2.47 mV and share of 0.575 imply it). In PUF mode all these
+nets are static, which is why the PUF-mode share was fair while the power-up share was not.
+
+The first drawing leaned to Q = 1 at power-up (0.575 at 25 C and 0.61 at 125 C over 200
+samples). ``study/powerup`` found the paths on edited copies of its extracted netlist, by a trim
+source at I3's input (``powerup_trim.sp``, 10 ns ramp, 1.20 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - offset, D low
+     - offset, D ramping with VDD
+   * - first drawing, as extracted
+     - +2.47 mV
+     - +9.87 mV
+   * - the same without the 1.01 fF from N1T to CLKB
+     - +0.09 mV
+     -
+   * - the same with the couplings of S and T to CLKB and CLKI moved to VDD and VSS
+     - +2.53 mV
+     -
+   * - this drawing, as extracted
+     - -0.82 mV
+     - +1.17 mV
+
+Two paths mattered, and neither was the one the first analysis pointed at. Moving the clock
+couplings of S and T onto the rails changes nothing, because CLKB and CLKI follow the rails during
+the ramp. The first path was n1T's Metal2 run from the first stage to the Q driver at the left
+edge, which lay next to CLKB's Metal2 over the clock inverters and the master and took 1.01 fF from
+it, where n1S, with the Q_N driver close by, had nothing like it. The second was MB. S saw the MB
+wall across G1's gate column (0.08 fF), where T sees the VSS wall of G1d's far side. MB follows D,
+so the power-up offset was +2.5 mV with D low and +9.9 mV with D high, and a share of 0.79 with
+D high. In a macro D comes from the previous bit, so its bits would not have been independent.
+
+The drawing now keeps both away. CLKB leaves the n1T run over the master (n1T to CLKB 0.57 fF, the
+mirror image of n1S to VDD at 0.60 fF), and G1's and G1d's gate columns are filled with Metal1,
+which cuts S to MB from 0.08 to 0.02 fF. With those two gone the offset was +6.5 mV: T took
+about 0.15 fF more than S from VDD and the nets that follow it. We put that down to T's
+crossover, which runs above E's pad and nearer the PMOS row than S's. The CLKB Metal1 in G1's
+column reaches 0.36 um below its pad to give S the same, a reach found with the trim runs on
+three drawings (none, the whole column and 0.36 um). The S and T wiring totals still differ by
+0.17 fF (5.5%), because the split by net, not the total, sets the power-up value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (typical, 200 samples)
+     - first drawing
+     - this drawing
+     - run
+   * - power-up share, 1.08 / 1.20 / 1.32 V, 25 C
+     - 0.575 / 0.575 / 0.575
+     - 0.505 / 0.505 / 0.505
+     - ``signoff sim signoff/jetsam.toml puf_slice``
+   * - power-up share, 1.20 V, 125 C
+     - 0.61
+     - 0.53
+     - the same
+   * - PUF-mode share, 1.08 / 1.20 / 1.32 V, 25 C
+     - 0.535 / 0.53 / 0.53
+     - 0.54 / 0.53 / 0.545
+     - the same
+   * - PUF-mode share, 1.20 V, 125 C
+     - 0.53
+     - 0.54
+     - the same
+   * - power-up share, D ramping with VDD, 1.20 V, 25 C
+     - 0.79
+     - 0.535
+     - ``study/powerup`` share --d-high 1
+   * - power-up share, 1 us ramp, 1.20 V, 25 C / 125 C
+     - 0.570 / 0.415
+     - 0.515 / 0.395
+     - ``study/powerup`` share --ramp 1u
+   * - systematic power-up offset, 10 ns / 1 us ramp
+     - +2.47 / +1.56 mV
+     - -0.82 / -0.39 mV
+     - ``study/powerup`` offset
+   * - systematic PUF-mode offset, worst corner (``puf_offset``)
+     - 0.26 mV
+     - 0.68 mV
+     - ``signoff sim signoff/jetsam.toml puf_offset``
+
+The bench ramps VDD in 10 ns. With a 1 us ramp the share at 25 C is much the same, but at 125 C
+it leans the other way, to Q = 0: 0.415 on the first drawing and 0.395 on this one, just below the
+band. The trim offset at 125 C shows the same (this drawing: +0.33 mV at 10 ns, -3.35 mV at
+1 us). With the slow ramp the offset follows the terminals of the off devices on S and T, which
+are not alike: G1 joins S to MB, and G1d joins T to VSS. Moving G1d's far side to MB in a copy of
+the netlist moves the 1 us offset to +2.33 mV, so the leakage of those devices, which has time to
+act during a slow ramp at 125 C, is the likely path. That case is open (pending row
+``release1:study:powerup_slow_ramp``); ``study/powerup`` gives the runs.
 
 Results
 -------
@@ -161,11 +270,11 @@ two ways, the kit's sg13g2_dfrbp_1 is 52.62 um2 and 63.2 um2. The stretch row ga
 this is no pending row; the unmet area target stands as ``release1:area:jetsam_pufdff_1``.
 
 On the extracted netlist, the benches ``benches/puf_slice.sp`` and ``benches/puf_offset.sp``
-give a PUF-mode share of ones of 0.53, agreement of at least 0.98, a longest settle time of 2.49 ns
-and a systematic offset of at most 0.26 mV, all within the specification. The power-up share is
-0.575 at 25 C and 0.61 at 125 C, where it leaves the 0.40 to 0.60 band, and the row
-``puf_slice_powerup_hot`` stands in ``signoff/pending``. *PUF study of jetsam_pufdff_1* gives
-the runs, the capacitance balance of S and T and the kit's mismatch parameters.
+give a power-up share of ones of 0.505 at 25 C and 0.53 at 125 C, a PUF-mode share of 0.53 to
+0.545, agreement of at least 0.98, a longest settle time of 1.94 ns and a systematic offset of
+at most 0.68 mV, all within the specification. *PUF study of jetsam_pufdff_1* gives the runs,
+the capacitance balance of S and T and the kit's mismatch parameters, and Power-up above the
+changes that brought the power-up share into the band.
 
 Timing and views
 ----------------
@@ -187,15 +296,15 @@ through I3 and G3. The typical figures below come from the run recorded in
    * - figure (typ_1p20V_25C)
      - value
    * - CLK to Q, rise / fall (0.0966 ns, 0.0234 pF)
-     - 615 / 535 ps
+     - 620 / 532 ps
    * - CLK to Q_N, rise / fall (0.0966 ns, 0.0234 pF)
-     - 370 / 360 ps
+     - 370 / 365 ps
    * - setup of D, rise / fall (0.0186 ns)
      - -16 / 14 ps
    * - hold of D, rise / fall (0.0186 ns)
      - 33 / -5 ps
    * - minimum CLK pulse, high / low (0.0186 ns)
-     - 200 / 109 ps
+     - 202 / 108 ps
    * - input capacitance D / CLK / PUF_B
      - 6.42 / 2.83 / 1.93 fF
    * - leakage, mean of the eight flip-flop states

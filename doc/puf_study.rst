@@ -54,8 +54,9 @@ more than 64 mV.
 Results
 -------
 
-The run is ``signoff run signoff/jetsam.toml --only spec`` on the built tree of this change,
-typical process, seeds 1 to 200 (50 for the agreement rows).
+The run is ``signoff sim signoff/jetsam.toml puf_slice puf_offset`` on the drawing of this
+change, which uses the seeds of the spec check, typical process, seeds 1 to 200 (50 for the
+agreement rows). The spec check of ``signoff run`` gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -67,22 +68,22 @@ typical process, seeds 1 to 200 (50 for the agreement rows).
      - status
    * - puf_slice_powerup
      - 1.08, 1.20, 1.32 V, 25 C
-     - 0.575 at each
+     - 0.505 at each
      - 0.40 to 0.60
      - met
    * - puf_slice_powerup_hot
      - 1.20 V, 125 C
-     - 0.61
+     - 0.53
      - 0.40 to 0.60
-     - missed, pending
+     - met
    * - puf_slice_pufmode
      - 1.08, 1.20, 1.32 V, 25 C
-     - 0.53 to 0.535
+     - 0.54, 0.53, 0.545
      - 0.40 to 0.60
      - met
    * - puf_slice_pufmode_hot
      - 1.20 V, 125 C
-     - 0.53
+     - 0.54
      - 0.40 to 0.60
      - met
    * - puf_slice_agree
@@ -97,40 +98,34 @@ typical process, seeds 1 to 200 (50 for the agreement rows).
      - met
    * - puf_slice_settle
      - 1.08, 1.20, 1.32 V, 25 C
-     - 2.49 ns (1.08 V, sample 3)
+     - 1.94 ns (1.08 V, seed 54)
      - at most 3.0 ns
      - met
    * - puf_slice_settle_hot
      - 1.20 V, 125 C
-     - 1.40 ns (sample 140)
+     - 1.02 ns (seed 60)
      - at most 3.0 ns
      - met
    * - puf_slice_offset
      - typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C
-     - 0.22 to 0.26 mV, the largest at slow_1p08V_125C
+     - 0.58 to 0.68 mV, the largest at fast_1p32V_m40C
      - at most 2.0 mV
      - met
 
-The power-up response leans to Q = 1, and at 125 C it leaves the band. PUF mode does not lean
-(0.53), and its systematic offset is a quarter of a millivolt, so the lean comes from the supply
-ramp and not from the slave at its balanced point. The capacitance balance below shows the likely
-path. T couples 0.46 fF more than S to VDD and 0.37 fF more to VSS, while S couples 0.30 fF more
-to CLKB and 0.29 fF more to CLKI. In PUF mode CLKB and CLKI sit at VDD and VSS, so the two sides
-match, but during the ramp CLKB follows VDD only once the clock inverter's PMOS turns on. The
-row stays pending with this figure.
-
-The same bench on the CDL without parasitics (``signoff sim signoff/jetsam.toml puf_slice
---schematic``, the same seeds) gives a power-up share of 0.475 to 0.48 at 25 C and 0.525 at
-125 C, and a PUF-mode share of 0.445 to 0.47 at 25 C and 0.45 at 125 C, with agreement 1.00 and
-a longest settle time of 1.42 ns. Extraction moves both shares up, the power-up one by about a
-tenth.
+The first drawing leaned to Q = 1 at power-up (0.575 at 25 C, 0.61 at 125 C, where it left the
+band), while its PUF mode was fair. The cause and the changes that removed it are in the cell
+note, *jetsam_pufdff_1*, section Power-up, and the runs in ``study/powerup``. The same bench on
+the CDL without parasitics (``signoff sim signoff/jetsam.toml puf_slice --schematic``, the same
+seeds) gives a power-up share of 0.475 to 0.48 at 25 C and 0.525 at 125 C, and a PUF-mode share
+of 0.445 to 0.47 at 25 C and 0.45 at 125 C, with agreement 1.00 and a longest settle time of
+1.42 ns.
 
 Output load
 -----------
 
 The second review asked for the slice to be run with Q loaded and then with Q_N loaded. The
-same bench with ``load_on_qn=1`` (``signoff sim signoff/jetsam.toml puf_slice --at load_on_qn=1``,
-the same seeds) gives:
+same bench with ``load_on_qn=1`` (``signoff sim signoff/jetsam.toml puf_slice --at
+load_on_qn=1``, the same seeds) gives:
 
 .. list-table::
    :header-rows: 1
@@ -139,47 +134,46 @@ the same seeds) gives:
      - Q loaded, Q_N open
      - Q_N loaded, Q open
    * - power-up share, 25 C (1.08 / 1.20 / 1.32 V)
-     - 0.575 / 0.575 / 0.575
-     - 0.615 / 0.62 / 0.62
+     - 0.505 / 0.505 / 0.505
+     - 0.53 / 0.53 / 0.535
    * - power-up share, 125 C
-     - 0.61
-     - 0.65
+     - 0.53
+     - 0.58
    * - PUF-mode share, 25 C
-     - 0.53 to 0.535
-     - 0.53 to 0.535
+     - 0.53 to 0.545
+     - 0.53 to 0.545
    * - agreement, worst
      - 0.98 (1.08 V)
      - 0.98 (1.08 V)
    * - settle time, worst, 25 C / 125 C
-     - 2.49 / 1.40 ns
-     - 2.51 / 1.38 ns
+     - 1.94 / 1.02 ns
+     - 2.11 / 1.02 ns
 
 PUF mode does not see the load, as the two output stages and the pull-downs intend. The power-up
-response does: with the load on Q_N it leans further to 1, so the output chain takes part in the
-ramp, through N1S and N1T, which start from 0 V and reach the storage nodes through the gate
-capacitance of the first stages.
+response does: with the load on Q_N it leans further to 1 by 0.025 to 0.05, because the output
+chain takes part in the ramp through N1S and N1T, which start from 0 V and reach the storage nodes
+through the gate capacitance of the first stages. On the first drawing the same swap moved the
+power-up share from 0.575 to 0.62 at 25 C and from 0.61 to 0.65 at 125 C. Both cases stay in the
+band on this drawing, with 0.58 the highest.
 
 Settle time and agreement
 -------------------------
 
-The slowest sample at 25 C is seed 3 at 1.08 V. Its settle time depends on the time step: the
-bench reads 2.49 ns at 50 ps steps with a corner every 5 ps on the release edge. With those
-corners it reads 2.44 and 2.47 ns at 20 and 10 ps steps, and without them 2.57 and 2.54 ns at 5
-and 2 ps steps. Near
-metastability the resolve time follows the logarithm of a tiny starting difference, so a
-numerical error of a few microvolts moves it by a tenth of a nanosecond. Without the corners on
-the release edge it read 2.36 ns at 50 ps. For an ordinary sample the bench and a second
-simulation at 5 ps steps with ngspice's own ``meas`` of the last crossing agree within 15 ps
-(``tests/test_bench_puf.py``, seed 1 at 1.08 V: 0.765 and 0.763 ns).
+The per-sample logs of the run above give a mean settle time (the longest of a run's three
+evaluations) of 0.91, 0.63 and 0.48 ns at 1.08, 1.20 and 1.32 V and 0.58 ns at 125 C. At 1.08 V
+one of the first 50 samples (seed 31) and one more of 200 (seed 105) answered differently after
+ones and after zeros. The schematic without parasitics agreed in 50 of 50 at every condition
+(``study/equaliser``). These are samples whose own offset is small enough that what is left of
+the stored value after the 2 ns pulse decides them.
 
-The per-sample logs of ``signoff sim signoff/jetsam.toml puf_slice puf_offset``, which repeats
-the spec run's seeds, give a mean settle time (the longest of a run's three evaluations) of
-0.90, 0.62 and 0.47 ns at 1.08, 1.20 and 1.32 V and 0.57 ns at 125 C. At 1.08 V one of the first
-50 samples (seed 31) and one more of 200 (seed 105) answered differently after ones and after
-zeros, and at 125 C seed 140, which is also the slowest there.
-The schematic without parasitics agreed in 50 of 50 at every condition (``study/equaliser``).
-These are samples whose own offset is small enough that what is left of the stored value after
-the 2 ns pulse decides them.
+The settle time of the slowest samples depends on the time step. On the first drawing the
+slowest sample at 25 C was seed 3 at 1.08 V. The bench read 2.49 ns at 50 ps steps with a corner
+every 5 ps on the release edge. With those corners it read 2.44 and 2.47 ns at 20 and 10 ps
+steps, and without them 2.57 and 2.54 ns at 5 and 2 ps steps, and 2.36 ns at 50 ps. Near
+metastability the resolve time follows the logarithm of a tiny starting difference, so a
+numerical error of a few microvolts moves it by a tenth of a nanosecond. For an ordinary sample
+the bench and a second simulation at 5 ps steps with ngspice's own ``meas`` of the last crossing
+agree within 15 ps (``tests/test_bench_puf.py``, seed 1 at 1.08 V).
 
 Systematic offset
 -----------------
@@ -192,17 +186,21 @@ Systematic offset
      - gm_us
      - equalised level
    * - typ_1p20V_25C
-     - 0.25
+     - 0.65
      - 73.9
      - 581 mV
    * - slow_1p08V_125C
-     - 0.26
+     - 0.58
      - 35.2
      - 527 mV
    * - fast_1p32V_m40C
-     - 0.22
+     - 0.68
      - 148.8
      - 635 mV
+
+On the first drawing the offsets were 0.22 to 0.26 mV. The changes for the power-up balance
+(*jetsam_pufdff_1*, Power-up) moved static wiring on S and T, and the PUF-mode offset grew to
+about 0.65 mV, still a third of the limit and some twenty times below the random spread.
 
 The conversion was checked against a second method on the CDL (``tests/test_bench_puf.py``). A
 source in series with I3's input is bisected to 5 uV until the response flips, which finds the
@@ -215,59 +213,73 @@ Capacitance balance
 -------------------
 
 ``python3 study/balance.py build/extracted/jetsam_pufdff_1.spice --nodes s t`` reads the
-wiring capacitors that Magic extracted and the device terminals on each node.
+wiring capacitors that Magic extracted and the device terminals on each node. The files are in
+``study/powerup/results`` (``balance_before.txt`` and ``balance_after.txt``).
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - S (fF)
-     - T (fF)
-     - S - T (fF)
+     - S, first drawing (fF)
+     - T, first drawing (fF)
+     - S, this drawing (fF)
+     - T, this drawing (fF)
    * - CLKB
      - 0.392
      - 0.095
-     - +0.297
+     - 0.470
+     - 0.095
    * - CLKI
      - 0.325
      - 0.033
-     - +0.292
+     - 0.474
+     - 0.033
    * - EQ
      - 0.216
      - 0.210
-     - +0.005
+     - 0.216
+     - 0.210
    * - MB
      - 0.083
      - 0.000
-     - +0.083
+     - 0.024
+     - 0.000
    * - N1S
      - 0.090
      - 0.034
-     - +0.056
+     - 0.090
+     - 0.034
    * - N1T
      - 0.021
      - 0.101
-     - -0.080
+     - 0.021
+     - 0.101
    * - VDD
      - 0.388
      - 0.850
-     - -0.463
+     - 0.385
+     - 0.845
    * - VSS
      - 0.634
      - 0.999
-     - -0.365
+     - 0.631
+     - 1.163
    * - S to T
      - 0.688
      - 0.688
-     - 0
+     - 0.688
+     - 0.688
    * - total
      - 2.839
      - 3.013
-     - -0.174 (-5.96% of the mean)
+     - 3.002
+     - 3.171
 
-The drain and source area (0.674 um2), perimeter (6.12 um) and gate area (0.187 um2) on S and
-on T are equal. T carries 6% more wiring capacitance in all, and the split by net is what
-matters during the ramp (see Results).
+The difference of the totals is -0.174 fF (-5.96% of the mean) on the first drawing and -0.170 fF
+(-5.50%) on this one. The drain and source area (0.674 um2), perimeter (6.12 um) and gate area
+(0.187 um2) on S and on T are equal. A total is a poor guide to the power-up value, which follows
+the capacitance to nets that rise with VDD as against those that stay low; the cell note gives
+that split.
 
 Mismatch parameters
 -------------------

@@ -110,7 +110,7 @@ MACRO jetsam_pufdff_1
       RECT 5.880 1.440 6.730 1.600 ;
       RECT 7.020 0.990 7.180 1.250 ;
       RECT 6.995 0.975 7.205 1.265 ;
-      RECT 6.995 0.700 7.205 1.265 ;
+      RECT 6.995 0.700 7.205 1.990 ;
       RECT 7.390 0.500 7.550 0.760 ;
       RECT 7.390 3.020 7.550 3.280 ;
       RECT 7.390 0.480 7.550 3.300 ;
@@ -156,6 +156,7 @@ MACRO jetsam_pufdff_1
       RECT 8.290 2.160 13.190 2.320 ;
       RECT 7.020 2.530 7.180 2.790 ;
       RECT 7.020 2.660 7.180 3.380 ;
+      RECT 6.995 2.170 7.205 2.660 ;
       RECT 14.615 1.660 14.775 1.920 ;
       RECT 14.590 1.645 14.800 1.935 ;
       RECT 14.495 1.630 14.800 1.950 ;
@@ -191,8 +192,7 @@ MACRO jetsam_pufdff_1
       RECT 13.850 0.000 14.010 0.480 ;
       RECT 13.480 0.990 13.640 1.250 ;
       RECT 13.455 0.975 13.665 1.265 ;
-      RECT 13.455 0.700 13.665 1.265 ;
-      RECT 13.560 1.040 13.930 1.200 ;
+      RECT 13.455 0.700 13.665 2.350 ;
       RECT 13.480 2.530 13.640 2.790 ;
       RECT 13.480 2.660 13.640 3.780 ;
       RECT 12.770 0.990 12.930 1.250 ;
@@ -217,17 +217,18 @@ MACRO jetsam_pufdff_1
       RECT 2.060 3.050 2.260 3.550 ;
       RECT 2.525 3.030 2.815 3.230 ;
       RECT 3.760 0.815 3.960 1.105 ;
-      RECT 3.760 0.640 3.960 0.960 ;
+      RECT 3.760 0.960 3.960 1.120 ;
       RECT 4.640 0.975 4.840 1.265 ;
-      RECT 4.640 0.640 4.840 1.120 ;
       RECT 4.640 2.515 4.840 2.805 ;
       RECT 4.640 2.660 4.840 3.130 ;
       RECT 5.380 2.515 5.580 2.805 ;
-      RECT 5.380 0.640 5.580 2.660 ;
+      RECT 5.380 1.120 5.580 2.660 ;
       RECT 7.000 0.975 7.200 1.265 ;
       RECT 7.000 1.120 7.200 3.130 ;
       RECT 7.785 0.540 8.075 0.740 ;
-      RECT 3.760 0.540 8.075 0.740 ;
+      RECT 3.760 1.020 6.660 1.220 ;
+      RECT 6.460 0.640 6.660 1.120 ;
+      RECT 6.460 0.540 8.075 0.740 ;
       RECT 7.785 3.030 8.075 3.230 ;
       RECT 2.570 3.030 8.075 3.230 ;
       RECT 8.955 0.545 9.155 0.835 ;

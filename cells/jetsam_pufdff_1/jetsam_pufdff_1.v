@@ -60,11 +60,11 @@ module jetsam_pufdff_1 (D, CLK, PUF_B, Q, Q_N);
 	/* verilator lint_off SPECIFYIGN */
 	specify
 		// numbers written by char/specify.py from the typical Liberty, lib/jetsam_typ_1p20V_25C.lib
-		(posedge CLK => (Q +: D)) = (0.6149, 0.5345);
-		(posedge CLK => (Q_N -: D)) = (0.3698, 0.3597);
+		(posedge CLK => (Q +: D)) = (0.6202, 0.5316);
+		(posedge CLK => (Q_N -: D)) = (0.3697, 0.3652);
 		$setuphold (posedge CLK, posedge D, -0.0163, 0.0325, notifier,,, delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0138, -0.0050, notifier,,, delayed_CLK, delayed_D);
-		$width (posedge CLK, 0.1998, 0, notifier);
+		$width (posedge CLK, 0.2023, 0, notifier);
 		$width (negedge CLK, 0.1085, 0, notifier);
 	endspecify
 	/* verilator lint_on SPECIFYIGN */

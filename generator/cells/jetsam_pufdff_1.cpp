@@ -41,6 +41,7 @@ inline constexpr Coord eq_pad_reach = 220;      // E's gate pad, widened to Meta
 inline constexpr Coord ma_offset = 200;         // the MA hop, above the middle track
 inline constexpr Coord bend_drop = 40;          // slave clock bend, below track 3
 inline constexpr Coord eq_riser_drop = 250;     // EQ's via below the PMOS row's top
+inline constexpr Coord clkb_column_reach = 360;  // CLKB down G1's column below its pad
 
 }  // namespace
 
@@ -276,9 +277,13 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     d.m1_h(x_nor_b, x_clki, w_low, "CLKI");
     // clocks leave on Metal2: CLKI over the PMOS row, CLKB over the NMOS row
     via(x_clki, m2_top_b, "CLKI", false, true);
+    // Over the clock inverters and the master, CLKB runs on the low pad track, twice as far from
+    // n1T's Metal2 run to the Q driver as the slave's own CLKB track. On that track n1T took
+    // 1.0 fF from CLKB that n1S has no counterpart of, and the power-up response leaned to Q = 1.
     const Coord clkb_via = n_top(wn_drive) - cnt;
+    const Coord clkb_track = t1;
     via(x_clkb, clkb_via, "CLKB");
-    d.m2_v(x_clkb, m2_bottom_b, clkb_via, "CLKB");
+    d.m2_v(x_clkb, clkb_via, clkb_track, "CLKB");
 
     // ---- master latch, transparent while CLK is low
     m1_wall(x_d, wn_latch, wp_latch, "D");
@@ -289,7 +294,6 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     pad(x_tgin, t1, "CLKB");
     via(x_tgin, t1, "CLKB");
     d.m1(Rect::of(x_tgin - via_half, n_bottom + row_overlap, x_tgin + via_half, t1 + via_end), "CLKB");
-    d.m2_v(x_tgin, m2_bottom_b, t1, "CLKB");
     p_gate(x_tgin, wp_latch, bend_master - gate_len / 2);
     pad(x_tgin, t5, "CLKI");
     via(x_tgin, t5, "CLKI");
@@ -303,7 +307,7 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     pad(x_mfc, t5, "CLKB");
     via(x_mfc, t5, "CLKB");
     d.m1(Rect::of(x_mfc - via_half, t5 - via_end, x_mfc + via_half, p_top - row_overlap), "CLKB");
-    d.m2_v(x_mfc, m2_bottom_b, t5, "CLKB");
+    d.m2_v(x_mfc, clkb_track, t5, "CLKB");
     full_gate(x_mfm, wn_latch, wp_latch);
     pad(x_mfm, t2, "MB", true);
     vss_stub(x_vss_c, wn_latch);
@@ -316,10 +320,19 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
 
     // ---- write gate G1: NMOS gate CLKI, PMOS gate CLKB; the PMOS gate turns under S into G4's NMOS
     const Coord bend_slave = t3 - bend_drop;
+    // G1's column between the MB and S walls is filled with Metal1, CLKI from its NMOS pad and
+    // CLKB from its PMOS pad, and G1d's column between T and the VSS wall with VSS. Without them
+    // S took 0.08 fF from MB, which follows D, so the power-up response did too. CLKB reaches
+    // further down G1's column than its pad because T's crossover, the upper one, takes about
+    // 0.15 fF more than S's from the PMOS side's wiring; CLKB follows VDD as the supply ramps,
+    // and the reach is the one that brought the power-up offset near zero (study/powerup).
+    const Coord column_top = t5 - cnt / 2 - d.rule("M1.c1") - d.rule("M1.b");
+    const Coord clkb_column_bottom = column_top + d.rule("M1.b") - clkb_column_reach;
     n_gate(x_g1, wn_latch, t1 + poly_pad / 2);
     pad(x_g1, t1, "CLKI");
     via(x_g1, t1, "CLKI");
-    d.m1(Rect::of(x_g1 - via_half, n_bottom + row_overlap, x_g1 + via_half, t1 + via_end), "CLKI");
+    d.m1(Rect::of(x_g1 - via_half, n_bottom + row_overlap, x_g1 + via_half,
+                  clkb_column_bottom - d.rule("M1.b")), "CLKI");
     d.m2_v(x_g1, t1, m2_top_b, "CLKI");
     p_gate(x_g1, wp_latch, bend_slave - gate_len / 2);
     d.poly_h(x_g1 - gate_len / 2, x_g4 + gate_len / 2, bend_slave);
@@ -335,7 +348,10 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     d.m1(Rect::of(x_g4 - half_m1, m2_bottom_b - via_half, x_g4 + jog_end, m2_bottom_b + via_half), "CLKB");
     d.m1_v(x_g4, m2_bottom_b - via_half, t1, "CLKB");
     via(x_g4 + via_jog, m2_bottom_b, "CLKB", true, true);
-    d.m2_h(x_clkb - m2_half, x_g4 + jog_end, m2_bottom_b, "CLKB");
+    const Coord x_clkb_drop = (x_mi + x_mb) / 2;
+    d.m2_h(x_clkb - m2_half, x_clkb_drop + m2_half, clkb_track, "CLKB");
+    d.m2_v(x_clkb_drop, m2_bottom_b, clkb_track, "CLKB");
+    d.m2_h(x_clkb_drop - m2_half, x_g4 + jog_end, m2_bottom_b, "CLKB");
     p_gate(x_g4, wp_latch, t5 - poly_pad / 2);
     pad(x_g4, t5, "CLKI");
     d.m1_v(x_g4, t5, m2_top_b + via_end, "CLKI");
@@ -414,15 +430,15 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     // G3's NMOS gate at VDD from the rail
     pad(x_g1d, t1, "VSS");
     via(x_g1d, t1, "VSS");
-    d.m1(Rect::of(x_g1d - via_half, n_bottom + row_overlap, x_g1d + via_half, t1 + via_end), "VSS");
+    d.m1(Rect::of(x_g1d - via_half, n_bottom + row_overlap, x_g1d + via_half, column_top), "VSS");
     d.m2_v(x_g1d, t1, m2_top_b, "VSS");
-    d.m1_h(x_g1d, x_gd, t1, "VSS");
     pad(x_g1d, t5, "VDD");
     d.m1_v(x_g1d, t5, height, "VDD");
     // mirror images of the other side's gate wiring, so that both storage nodes see the same
     // neighbours: G1's PMOS pad (CLKB) and G3's NMOS pad (VDD)
     pad(x_g1, t5, "CLKB");
     d.m1_v(x_g1, t5, height - rail_width / 2 - d.rule("M1.b"), "CLKB");
+    d.m1(Rect::of(x_g1 - via_half, clkb_column_bottom, x_g1 + via_half, t5), "CLKB");
     pad(x_g3, t1, "VDD");
     d.m1(Rect::of(x_g3 - jog_end, m2_bottom_b - via_half, x_g3 + half_m1, m2_bottom_b + via_half), "VDD");
     d.m1_v(x_g3, m2_bottom_b - via_half, t1, "VDD");

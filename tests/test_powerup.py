@@ -1,0 +1,313 @@
+import sys
+
+import pytest
+
+import benchrun
+from conftest import REPOSITORY
+
+sys.path.insert(0, str(REPOSITORY / "study" / "powerup"))
+import powerup  # noqa: E402
+
+CASES = REPOSITORY / "tests" / "cases"
+CELL = CASES / "powerup_cell.spice"
+STUB = CASES / "powerup_stub.spice"
+BASE = {("s", "vdd"): 1, ("t", "vdd"): 2, ("clkb", "s"): 3, ("clki", "t"): 4, ("s", "t"): 5,
+        ("clkb", "n1t"): 6, ("q", "vss"): 7, ("vdd", "vss"): 8, ("clkb", "clki"): 9, ("n1s", "q_n"): 10}
+
+
+def capacitors(netlist):
+    found = []
+    for index in netlist.capacitors():
+        words = netlist.cards[index].split()
+        pair = tuple(sorted(word.lower() for word in words[1:3]))
+        found.append((pair, round(powerup.balance.spice_number(words[3], "test") * 1e15, 6)))
+    return sorted(found)
+
+
+def expected(drop=(), add=()):
+    return sorted([(pair, value) for pair, value in BASE.items() if pair not in drop] + list(add))
+
+
+def gates(netlist):
+    return {netlist.cards[index].split()[0]: nodes[1] for index, nodes in netlist.devices()}
+
+
+def edited(variant):
+    return powerup.variant_netlist(CELL.read_text(), variant, str(CELL))
+
+
+def one(figures, name):
+    values = figures.get(name, [])
+    assert len(values) == 1, f"{name}: {values}"
+    return values[0]
+
+
+# netlist edits on a hand-written netlist
+
+@pytest.mark.parametrize("variant, drop, add", [
+    ("extracted", (), ()),
+    ("no_wiring", tuple(BASE), ()),
+    ("slave_no_wiring", (("s", "vdd"), ("t", "vdd"), ("clkb", "s"), ("clki", "t"), ("s", "t")), ()),
+    ("clock_to_rails", (("clkb", "s"), ("clki", "t")), ((("s", "vdd"), 3), (("t", "vss"), 4))),
+    ("g3_on_clocks", (), ()),
+    ("outputs_no_wiring", (("clkb", "n1t"), ("q", "vss"), ("n1s", "q_n")), ()),
+    ("drop:n1t-clkb", (("clkb", "n1t"),), ()),
+    ("drop:S,T-vdd", (("s", "vdd"), ("t", "vdd")), ()),
+    ("drop:*-vdd", (("s", "vdd"), ("t", "vdd"), ("vdd", "vss")), ()),
+    ("move:n1t-clkb-vss", (("clkb", "n1t"),), ((("n1t", "vss"), 6),)),
+    ("add:n1s-VDD-1.01", (), ((("n1s", "vdd"), 1.01),)),
+    ("drop:n1t-clkb+add:n1t-clkb-0.55", (("clkb", "n1t"),), ((("clkb", "n1t"), 0.55),)),
+    # the moved 3 fF from s to VDD goes with s's own 1 fF
+    ("clock_to_rails+drop:s-vdd", (("clkb", "s"), ("clki", "t"), ("s", "vdd")), ((("t", "vss"), 4),)),
+])
+def test_edit_gives_capacitors(variant, drop, add):
+    assert capacitors(edited(variant)) == expected(drop, add)
+
+
+def test_g3_on_clocks_moves_only_the_gates_on_t():
+    before, after = gates(edited("extracted")), gates(edited("g3_on_clocks"))
+    moved = {name: gate for name, gate in after.items() if gate != before[name]}
+    assert moved == {"X2": "clkb", "X3": "clki", "X4": "clki", "X5": "clkb"}
+    assert after["X12"] == "VDD"
+
+
+def channels(netlist):
+    return {netlist.cards[index].split()[0]: (drain, source) for index, (drain, _, source, _) in netlist.devices()}
+
+
+def test_g1d_on_mb_moves_only_the_far_side_of_t_to_vss():
+    before, after = channels(edited("extracted")), channels(edited("g1d_on_mb"))
+    moved = {name: pair for name, pair in after.items() if pair != before[name]}
+    assert moved == {"X4": ("mb", "t"), "X5": ("mb", "t")}
+
+
+def test_channel_edit_without_the_net_fails():
+    with pytest.raises(powerup.PowerupError):
+        edited("channel:t-vss-nonet")
+
+
+def test_add_twice_gives_two_names():
+    netlist = edited("add:s-t-1+add:s-t-2")
+    names = [netlist.cards[index].split()[0] for index in netlist.capacitors()]
+    assert len(names) == len(set(names)) == len(BASE) + 2
+
+
+@pytest.mark.parametrize("variant", ["no_wire", "Extracted", "frob:s-t", "drop", "extracted+", "+no_wiring"])
+def test_unknown_variant_fails(variant):
+    with pytest.raises(powerup.PowerupError):
+        edited(variant)
+
+
+@pytest.mark.parametrize("variant", [
+    "drop:s", "drop:s-vdd-vss", "move:s-clkb", "gate:t-vdd", "add:s-vdd", "add:s-vdd-abc",
+    "add:s-vdd-0", "add:s-vdd--1", "add:s-*-1", "drop:s,-vdd", "drop:s-nonet", "move:s-clkb-*",
+    "move:s-clkb-nonet",
+    # well formed, but nothing to change
+    "drop:s-clki", "move:q-clkb-vdd", "gate:s-vdd-clkb",
+])
+def test_garbled_variant_fails(variant):
+    with pytest.raises(powerup.PowerupError):
+        edited(variant)
+
+
+def test_garbled_variant_fails_the_command_before_any_run(tmp_path):
+    code = powerup.main(["offset", "--netlist", str(CELL), "--variant", "extracted", "drop:s-vdd-vss",
+                         "--work", str(tmp_path)])
+    assert code == 1
+    assert not (tmp_path / "w1").exists()
+
+
+@pytest.mark.parametrize("text, seconds", [("10n", 1e-8), ("1u", 1e-6), ("10u", 1e-5)])
+def test_ramp(text, seconds):
+    assert powerup.ramp_time(text) == pytest.approx(seconds)
+
+
+@pytest.mark.parametrize("text", ["10.1u", "10", "0", "-1n", "ten"])
+def test_ramp_outside_or_garbled_fails(text):
+    with pytest.raises(powerup.PowerupError):
+        powerup.ramp_time(text)
+
+
+# plant
+
+def test_plant_finds_the_two_devices_of_i3():
+    netlist = powerup.plant(edited("extracted"))
+    planted = {name for name, gate in gates(netlist).items() if gate == powerup.PLANT_NODE}
+    assert planted == {"X0", "X1"}
+    assert netlist.cards[-2:] == ["Vplant s_plant s {plant}", ".ends powerup_cell"]
+
+
+@pytest.mark.parametrize("case", ["powerup_cell_no_i3.spice", "powerup_cell_three_i3.spice"])
+def test_plant_without_exactly_two_devices_fails(case):
+    netlist = powerup.Netlist((CASES / case).read_text(), case)
+    with pytest.raises(powerup.PowerupError, match="exactly two"):
+        powerup.plant(netlist)
+
+
+def test_plant_twice_fails():
+    with pytest.raises(powerup.PowerupError):
+        powerup.plant(powerup.plant(edited("extracted")))
+
+
+# share statistics
+
+@pytest.mark.parametrize("ones, trials, low, high", [
+    (0, 10, 0.0, 0.2775), (10, 10, 0.7225, 1.0), (5, 10, 0.2366, 0.7634), (115, 200, 0.5057, 0.6415),
+])
+def test_wilson(ones, trials, low, high):
+    assert powerup.wilson(ones, trials) == pytest.approx((low, high), abs=1e-4)
+
+
+@pytest.mark.parametrize("ones, trials", [(0, 0), (11, 10), (-1, 10)])
+def test_wilson_without_samples_fails(ones, trials):
+    with pytest.raises(powerup.PowerupError):
+        powerup.wilson(ones, trials)
+
+
+def test_unsettled_samples_are_reported_not_counted():
+    samples = [(1, {"powerup": [1.0], "settle_ns": [0.2]}), (2, {"powerup": [0.0], "settle_ns": [0.5]}),
+               (3, {"settle_ns": [21.0]}), (4, {"powerup": [1.0], "settle_ns": [0.1]})]
+    result = powerup.summary(samples)
+    assert (result["samples"], result["settled"], result["ones"], result["unsettled"]) == (4, 3, 2, [3])
+    assert result["share"] == pytest.approx(2 / 3)
+    assert (result["low"], result["high"]) == pytest.approx(powerup.wilson(2, 3))
+    assert (result["settle_max_ns"], result["settle_max_seed"]) == (21.0, 3)
+    assert result["settle_mean_ns"] == pytest.approx(21.8 / 4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_settle_in_both_orders(order):
+    samples = [(1, {"powerup": [1.0], "settle_ns": [0.3]}), (2, {"powerup": [1.0], "settle_ns": [0.7]})]
+    result = powerup.summary(samples[::order])
+    assert (result["settle_max_ns"], result["settle_max_seed"]) == (0.7, 2)
+
+
+@pytest.mark.parametrize("figures", [
+    {"powerup": [1.0]}, {}, {"powerup": [0.5], "settle_ns": [0.1]},
+    {"powerup": [1.0, 1.0], "settle_ns": [0.1]}, {"powerup": [1.0], "settle_ns": [0.1, 0.2]},
+])
+def test_garbled_sample_fails(figures):
+    with pytest.raises(powerup.PowerupError):
+        powerup.summary([(1, {"powerup": [1.0], "settle_ns": [0.1]}), (2, figures)])
+
+
+def test_no_settled_sample_fails():
+    with pytest.raises(powerup.PowerupError, match="none of 2"):
+        powerup.summary([(1, {"settle_ns": [21.0]}), (2, {"settle_ns": [21.0]})])
+
+
+def test_first_failure_is_raised(tmp_path):
+    def task(fails):
+        def on(folder):
+            if fails:
+                raise powerup.PowerupError("failed")
+            return folder.name
+        return on
+    with pytest.raises(powerup.PowerupError, match="failed"):
+        powerup.on_workers([task(False), task(True), task(False)], tmp_path, 2)
+
+
+def test_workers_have_own_folders(tmp_path):
+    folders = powerup.on_workers([lambda folder: folder.name] * 6, tmp_path, 2)
+    assert set(folders) <= {"w1", "w2"} and len(folders) == 6
+
+
+# powerup.sp on a stand-in whose S and T part at set times
+
+def stub_run(tmp_path, ramp="10n", **params):
+    ramp_s = powerup.ramp_time(ramp)
+    params.setdefault("start", f"{0.9 * ramp_s:.6g}")
+    return powerup.simulate(powerup.deck_text(powerup.DECK, ramp_s), STUB, tmp_path, "stub", 1.2, 25,
+                            params=params)
+
+
+def test_deck_figures(tmp_path):
+    figures = stub_run(tmp_path)
+    assert one(figures, "powerup") == 1
+    assert one(figures, "settle_ns") == pytest.approx(1.0, abs=0.005)
+
+
+def test_deck_response_when_s_wins(tmp_path):
+    assert one(stub_run(tmp_path, side=-1), "powerup") == 0
+
+
+@pytest.mark.parametrize("plateau, settled", [(0.89, False), (0.91, True)])
+def test_deck_settle_level(tmp_path, plateau, settled):
+    figures = stub_run(tmp_path, plateau=plateau)
+    assert ("powerup" in figures) == settled
+    assert one(figures, "settle_ns") == pytest.approx(1.0 if settled else 21.0, abs=0.005)
+
+
+@pytest.mark.parametrize("settle, settled", [("20.9n", True), ("21.1n", False)])
+def test_deck_read_time(tmp_path, settle, settled):
+    figures = stub_run(tmp_path, settle=settle)
+    assert ("powerup" in figures) == settled
+    assert one(figures, "settle_ns") == pytest.approx(20.9 if settled else 21.0, abs=0.005)
+
+
+def test_deck_window_follows_the_ramp(tmp_path):
+    figures = stub_run(tmp_path, ramp="1u", settle="1000n")
+    assert "powerup" not in figures
+    assert one(figures, "settle_ns") == pytest.approx(120.0, abs=0.005)
+
+
+def test_deck_without_placeholders_fails():
+    with pytest.raises(powerup.PowerupError, match="RAMP"):
+        powerup.deck_text(REPOSITORY / "benches" / "puf_slice.sp", 1e-8)
+
+
+def test_share_command_on_stub(tmp_path, capsys):
+    code = powerup.main(["share", "--netlist", str(STUB), "--samples", "3", "--jobs", "2",
+                         "--work", str(tmp_path)])
+    assert code == 0
+    out = capsys.readouterr().out
+    assert "unsettled  0\n" in out and "ones       3\n" in out
+    assert "share      1.000, 95% Wilson interval 0.439 to 1.000" in out
+
+
+def test_share_command_without_storage_node_fails(tmp_path):
+    code = powerup.main(["share", "--netlist", str(CASES / "puf_slice_stub_no_t.sp"), "--samples", "2",
+                         "--jobs", "2", "--work", str(tmp_path)])
+    assert code == 1
+
+
+# powerup_trim.sp against a plain bisection of the same source with powerup.sp
+
+def test_trim_against_bisection(tmp_path):
+    netlist = tmp_path / "planted.spice"
+    netlist.write_text(benchrun.cdl_subcircuit(plant=True))
+    figures = powerup.simulate(powerup.deck_text(powerup.TRIM, 10e-9), netlist, tmp_path, "trim", 1.2, 25)
+    trim_mv = one(figures, "offset_mv")
+    deck = powerup.deck_text(powerup.DECK, 10e-9)
+
+    def response(plant):
+        figures = powerup.simulate(deck, netlist, tmp_path, "bisection", 1.2, 25,
+                                   params={"plant": f"{plant:.7e}"})
+        return one(figures, "powerup")
+
+    low, high = -10e-3, 10e-3
+    response_low = response(low)
+    assert response(high) != response_low
+    while high - low > 5e-6:
+        middle = (low + high) / 2
+        if response(middle) == response_low:
+            low = middle
+        else:
+            high = middle
+    bisection_mv = (low + high) / 2 * 1e3
+    assert abs(trim_mv - bisection_mv) <= max(0.25 * abs(bisection_mv), 0.05), (trim_mv, bisection_mv)
+
+
+def test_trim_without_flip_prints_beyond_search(tmp_path):
+    # the stand-in ignores the planted source, so nothing flips
+    figures = powerup.simulate(powerup.deck_text(powerup.TRIM, 10e-9), STUB, tmp_path, "trim", 1.2, 25)
+    value = one(figures, "offset_mv")
+    assert value == pytest.approx(768)
+    assert powerup.shown_offset(value) == "beyond +512"
+    assert powerup.shown_offset(-value) == "beyond -512"
+
+
+@pytest.mark.parametrize("value, shown", [(512.0, "+512.000"), (512.001, "beyond +512"), (-512.0, "-512.000"),
+                                          (-512.001, "beyond -512"), (-0.0024, "-0.002")])
+def test_offset_either_side_of_search(value, shown):
+    assert powerup.shown_offset(value) == shown

@@ -63,7 +63,7 @@ Only `SIGNOFF PASS` on the last line of signoff's output counts as signed off. `
 | tests/cases/ | inputs written for the tests: rule tables, netlists, model files and stand-in cells for the benches |
 | tests/fixtures/ | reference files that the tests compare against |
 | tests/faults/ | deliberate faults, as patches that the faults check of `signoff run` plants in a copy |
-| study/ | simulation studies behind the design choices (the equaliser sizing), the kit's mismatch parameters (mismatch.py) and the storage-node capacitance balance (balance.py) |
+| study/ | simulation studies behind the design choices (the equaliser sizing, the power-up balance), the kit's mismatch parameters (mismatch.py) and the storage-node capacitance balance (balance.py) |
 | doc/ | design notes |
 | lef/ | the committed LEF abstracts, refreshed from build/lef with `make lef-update` |
 | build/ | everything that is built (not committed) |
