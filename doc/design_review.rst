@@ -222,3 +222,10 @@ Later cases
        and 0.535 with D high (*jetsam_pufdff_1*, Power-up).
      - Rows ``puf_slice_powerup`` and ``puf_slice_powerup_hot`` in ``signoff run``;
        ``study/powerup`` for the trim offsets, the 1 us ramp and D high.
+   * - 2
+     - Found with case 1: the same cell with a 1 us supply ramp instead of the bench's 10 ns.
+     - Open. At 125 C the power-up share is 0.395 (0.415 on the first drawing), just below the
+       0.40 of the rows, and the trim offset -3.35 mV. It follows the off devices G1 (S to MB)
+       and G1d (T to VSS) rather than the wiring: G1d's far side on MB gives +2.33 mV in a copy
+       of the netlist. No drawing balances it yet.
+     - ``study/powerup`` (The slow ramp at 125 C); no locked row covers the slow ramp.

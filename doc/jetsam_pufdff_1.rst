@@ -230,8 +230,9 @@ band. The trim offset at 125 C shows the same (this drawing: +0.33 mV at 10 ns, 
 1 us). With the slow ramp the offset follows the terminals of the off devices on S and T, which
 are not alike: G1 joins S to MB, and G1d joins T to VSS. Moving G1d's far side to MB in a copy of
 the netlist moves the 1 us offset to +2.33 mV, so the leakage of those devices, which has time to
-act during a slow ramp at 125 C, is the likely path. That case is open (pending row
-``release1:study:powerup_slow_ramp``); ``study/powerup`` gives the runs.
+act during a slow ramp at 125 C, is the likely path. That case is open. The locked list of open
+items takes no new rows, so it stands here, in *Design review findings* (Later cases) and in
+``study/powerup``, which gives the runs.
 
 Results
 -------
