@@ -15,7 +15,7 @@ KIT_FLOPS := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 TYPICAL_LIB := lib/jetsam_typ_1p20V_25C.lib
 
-.PHONY: all generator views lef-update extract lib lib-update compare test clean
+.PHONY: all generator views lef-update extract lib lib-update compare block block-sim test clean
 
 all: views lib
 
@@ -61,8 +61,18 @@ compare: extract
 	cp $(BUILD)/char/kit_summary.json doc/runs/char_kit.json
 	$(PYTHON) -m char.compare doc/runs/char_jetsam.json doc/runs/char_kit.json > doc/comparison_table.rst
 
+# the OpenROAD block, into build/block, and its taps
+BLOCK_RESULTS := $(BUILD)/block/results/ihp-sg13g2/jetsam_block/base
+block: views
+	$(MAKE) -C block NUM_CORES=$(JOBS)
+	$(PYTHON) block/check_taps.py $(BLOCK_RESULTS)/6_final.def
+
+# the block's testbench at RTL and on the netlist that the flow's synthesis wrote
+block-sim: block
+	$(MAKE) -f block/Makefile.sim rtl gate GATE_NETLIST=$(BLOCK_RESULTS)/1_2_yosys.v
+
 # signoff exits 0 for OPEN and PARTIAL alike, so the verdict is read from its last line
-test: all
+test: all block-sim
 	ctest --test-dir $(BUILD)/generator --output-on-failure
 	python3 -m pytest -q tests
 	@echo

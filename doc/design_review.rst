@@ -123,7 +123,11 @@ First review
      - A block clock running during the VDD ramp can copy the biased masters into the slaves
        before the power-up read.
      - The macro clock is ANDed with an enable flop cleared by the asynchronous reset.
-     - Not built yet: the block (``release1:block:jetsam_block``).
+     - In jetsam_block the 8-bit register's clock goes through the kit's clock gate and an AND
+       with a flop that the reset clears and the first falling edge after it sets. The block's
+       testbench checks that no register edge comes between reset and the first readout, with
+       the clock low and high at power-on, at RTL and on the flow's netlist (*jetsam_block*).
+       The macro's clock comes with the macro.
    * - 13
      - moderate
      - PRBS seed 0x00000080 has bits 0 to 6 all zero, so the feedback stays 0 and a moved tap
@@ -136,7 +140,10 @@ First review
      - The flow's tapcell step only cuts rows on ihp-sg13g2, so no jetsam_tapcap lands in the
        block.
      - An own tapcell script in block/ and a test that counts the taps.
-     - Not built yet: the block (``release1:block:jetsam_block``).
+     - ``block/tapcell.tcl`` places jetsam_tapcap at both ends of every row and as taps;
+       ``block/check_taps.py`` (tests in ``tests/test_check_taps.py``) runs on the final DEF in
+       ``make block`` and finds 66 jetsam_tapcap, 36 at row ends; the routed check of ``signoff
+       run`` passes DRC with LU.a and LU.b.
    * - 15
      - moderate
      - The kit's dw and dl mismatch offsets are fixed, not scaled by 1/sqrt(W L).

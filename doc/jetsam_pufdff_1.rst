@@ -114,7 +114,9 @@ S and T stay on Metal1 and below. Their crossovers run on two Metal1 tracks, S b
 and T above it, at equal distance, so EQ couples equally into both. A Metal2 shield tied to VSS
 covers the slave's channel on either side of the axis; it is an obstruction in the LEF, as is
 all Metal2 of the cell. The signal pins are on Metal1 (D, Q and Q_N as full-height walls; CLK and
-PUF_B as pads in the channel).
+PUF_B as pads in the channel). The PUF_B pad is 0.21 um wide, so that OpenROAD's detailed router
+can land a Via1 on it; at 0.20 um it found no access point (DRT-0073) in jetsam_block.
+The wider pad moved the power-up trim offset from -0.82 to -0.81 mV.
 
 Three features of the drawing set the power-up balance (see Power-up below). Over the clock
 inverters and the master, CLKB runs on Metal2 at the height of the low pads (1.12 um), not on the

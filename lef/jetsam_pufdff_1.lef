@@ -31,7 +31,7 @@ MACRO jetsam_pufdff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.020 1.540 1.220 2.040 ;
+        RECT 1.010 1.540 1.220 2.040 ;
     END
   END PUF_B
   PIN Q

@@ -60,7 +60,7 @@ module jetsam_pufdff_1 (D, CLK, PUF_B, Q, Q_N);
 	/* verilator lint_off SPECIFYIGN */
 	specify
 		// numbers written by char/specify.py from the typical Liberty, lib/jetsam_typ_1p20V_25C.lib
-		(posedge CLK => (Q +: D)) = (0.6202, 0.5316);
+		(posedge CLK => (Q +: D)) = (0.6203, 0.5317);
 		(posedge CLK => (Q_N -: D)) = (0.3697, 0.3652);
 		$setuphold (posedge CLK, posedge D, -0.0163, 0.0325, notifier,,, delayed_CLK, delayed_D);
 		$setuphold (posedge CLK, negedge D, 0.0138, -0.0050, notifier,,, delayed_CLK, delayed_D);

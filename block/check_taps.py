@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Taps of a placed block: jetsam_tapcap at both ends of every row, and near every tapless cell."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+TAP = "jetsam_tapcap"
+# cell widths in um, from their LEF
+WIDTHS = {"jetsam_tapcap": 0.96, "jetsam_pufdff_1": 15.36}
+TAPLESS = ("jetsam_pufdff_1",)
+ROW_HEIGHT = 3.78
+
+UNITS = re.compile(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", re.MULTILINE)
+ROW = re.compile(r"^\s*ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+(\d+)"
+                 r"\s+STEP\s+(-?\d+)\s+(-?\d+)\s*;", re.MULTILINE)
+COMPONENTS = re.compile(r"^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END\s+COMPONENTS", re.MULTILINE | re.DOTALL)
+COMPONENT = re.compile(r"-\s+(\S+)\s+(\S+)(.*?);", re.DOTALL)
+PLACED = re.compile(r"\+\s+(PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)")
+
+
+class TapError(RuntimeError):
+    pass
+
+
+def read_def(text):
+    units = UNITS.search(text)
+    if not units:
+        raise TapError("no UNITS DISTANCE MICRONS line")
+    scale = float(units.group(1))
+    rows = []
+    for match in ROW.finditer(text):
+        name, _, x, y, _, count, _, step, _ = match.groups()
+        rows.append({"name": name, "x0": int(x) / scale, "y": int(y) / scale,
+                     "x1": (int(x) + int(count) * int(step)) / scale})
+    if not rows:
+        raise TapError("no ROW lines")
+    block = COMPONENTS.search(text)
+    if not block:
+        raise TapError("no COMPONENTS section")
+    instances = []
+    for match in COMPONENT.finditer(block.group(2)):
+        name, master, rest = match.groups()
+        placed = PLACED.search(rest)
+        if not placed:
+            raise TapError(f"component {name} is not placed")
+        instances.append({"name": name, "master": master, "x": int(placed.group(2)) / scale,
+                          "y": int(placed.group(3)) / scale})
+    if len(instances) != int(block.group(1)):
+        raise TapError(f"COMPONENTS says {block.group(1)} but {len(instances)} were read")
+    return rows, instances
+
+
+def check(rows, instances, distance):
+    """Problems found, and the figures: taps, end caps and the worst tap distance in um."""
+    problems = []
+    by_row = {row["y"]: [] for row in rows}
+    for instance in instances:
+        if instance["master"] in WIDTHS or instance["master"].startswith("sg13g2_"):
+            if instance["y"] not in by_row:
+                problems.append(f"{instance['name']} is on no row (y = {instance['y']:g} um)")
+                continue
+            by_row[instance["y"]].append(instance)
+
+    # A tap serves the wells of its own row and, across the shared rail, of the rows above and
+    # below, which is how the flow's checkerboard of taps is laid out.
+    taps_near = {}
+    for row in rows:
+        taps_near[row["y"]] = [cell for y, cells in by_row.items() if abs(y - row["y"]) < ROW_HEIGHT + 1e-6
+                               for cell in cells if cell["master"] == TAP]
+
+    ends = 0
+    worst = 0.0
+    for row in rows:
+        cells = by_row[row["y"]]
+        taps = [cell for cell in cells if cell["master"] == TAP]
+        left = [tap for tap in taps if abs(tap["x"] - row["x0"]) < 1e-6]
+        right = [tap for tap in taps if abs(tap["x"] + WIDTHS[TAP] - row["x1"]) < 1e-6]
+        if not left:
+            problems.append(f"row {row['name']}: no {TAP} at its left end ({row['x0']:g} um)")
+        if not right:
+            problems.append(f"row {row['name']}: no {TAP} at its right end ({row['x1']:g} um)")
+        ends += len(left) + len(right)
+        for cell in cells:
+            if cell["master"] not in TAPLESS:
+                continue
+            near = taps_near[row["y"]]
+            if not near:
+                problems.append(f"{cell['name']}: no {TAP} in row {row['name']} or beside it")
+                continue
+            x0, x1 = cell["x"], cell["x"] + WIDTHS[cell["master"]]
+            # the farthest point of the cell from its nearest tap along the row, edge to edge
+            gap = min(max(tap["x"] - x0, x1 - (tap["x"] + WIDTHS[TAP]), 0.0) for tap in near)
+            worst = max(worst, gap)
+            if gap > distance:
+                problems.append(f"{cell['name']}: {gap:.2f} um from the nearest {TAP} in its row or "
+                                f"the rows beside it, over {distance:g} um")
+    taps = sum(1 for instance in instances if instance["master"] == TAP)
+    return problems, {"taps": taps, "end_caps": ends, "worst_um": worst}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("def_file", type=Path)
+    parser.add_argument("--distance", type=float, default=20.0, help="um")
+    args = parser.parse_args(arguments)
+    try:
+        rows, instances = read_def(args.def_file.read_text())
+        problems, figures = check(rows, instances, args.distance)
+    except (OSError, TapError) as error:
+        print(f"check_taps: {args.def_file}: {error}", file=sys.stderr)
+        return 2
+    for problem in problems:
+        print(f"check_taps: {problem}", file=sys.stderr)
+    print(f"{len(rows)} rows, {figures['taps']} {TAP} ({figures['end_caps']} at row ends), "
+          f"farthest tapless point {figures['worst_um']:.2f} um from a tap (at most {args.distance:g})")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

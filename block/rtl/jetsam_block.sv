@@ -1,0 +1,79 @@
+`timescale 1ns/1ps
+// PUF block: the control FSM and a register of eight jetsam_pufdff_1 bits, chained Q to D, whose
+// last Q goes back to the FSM. The register clock is the block clock through the kit's
+// latch-based clock gate, ANDed with a flop that the asynchronous reset clears and that is set
+// on the first falling clock edge after reset, so no edge can reach the register between
+// power-on and the first readout, whatever the gate's latch holds when the supply comes up.
+module jetsam_block (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmd_read,
+    input  logic       cmd_puf,
+    input  logic [3:0] puf_cycles,
+    output logic       busy,
+    output logic       dout,
+    output logic       dout_valid
+);
+
+  logic       reg_clk_en;
+  logic       reg_d;
+  logic       reg_q;
+  logic       puf_b;
+  logic       gated_clk;
+  logic       clock_armed;
+  logic       reg_clk;
+  logic [7:0] q;
+
+  jetsam_ctrl u_ctrl (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .cmd_read  (cmd_read),
+      .cmd_puf   (cmd_puf),
+      .puf_cycles(puf_cycles),
+      .busy      (busy),
+      .dout      (dout),
+      .dout_valid(dout_valid),
+      .reg_clk_en(reg_clk_en),
+      .reg_d     (reg_d),
+      .reg_q     (reg_q),
+      .puf_b     (puf_b)
+  );
+
+  // register clock
+  sg13g2_slgcp_1 u_clock_gate (
+      .CLK (clk),
+      .GATE(reg_clk_en),
+      .SCE (1'b0),
+      .GCLK(gated_clk)
+  );
+
+  // The arming flop changes only on a falling edge, while the gate's output is low, so it cannot
+  // cut a pulse; only the reset can, by clearing it at once.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      clock_armed <= 1'b0;
+    else
+      clock_armed <= 1'b1;
+  end
+
+  sg13g2_and2_1 u_clock_and (
+      .A(gated_clk),
+      .B(clock_armed),
+      .X(reg_clk)
+  );
+
+  // register, bit 7 nearest the output, Q_N left open
+  /* verilator lint_off PINCONNECTEMPTY */
+  jetsam_pufdff_1 u_bit0 (.D(reg_d), .CLK(reg_clk), .PUF_B(puf_b), .Q(q[0]), .Q_N());
+  jetsam_pufdff_1 u_bit1 (.D(q[0]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[1]), .Q_N());
+  jetsam_pufdff_1 u_bit2 (.D(q[1]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[2]), .Q_N());
+  jetsam_pufdff_1 u_bit3 (.D(q[2]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[3]), .Q_N());
+  jetsam_pufdff_1 u_bit4 (.D(q[3]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[4]), .Q_N());
+  jetsam_pufdff_1 u_bit5 (.D(q[4]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[5]), .Q_N());
+  jetsam_pufdff_1 u_bit6 (.D(q[5]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[6]), .Q_N());
+  jetsam_pufdff_1 u_bit7 (.D(q[6]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[7]), .Q_N());
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  assign reg_q = q[7];
+
+endmodule

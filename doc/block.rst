@@ -1,0 +1,192 @@
+jetsam_block
+============
+
+Overview
+--------
+
+jetsam_block is the first routed block of the library. It holds a register of 8 jetsam_pufdff_1,
+chained Q to D, and jetsam_ctrl, a small FSM on sg13g2_stdcell that reads the register out and
+runs its PUF evaluation. OpenROAD-flow-scripts places and routes it on the ihp-sg13g2 platform
+from ``block/config.mk``, and ``signoff run`` checks the result (DRC and LVS of the whole block,
+every row cell used as drawn) in its routed check. The macro, the load muxes, the PRBS path and
+the twin register of conventional flip-flops join it later.
+
+The register cells are placed by the tool like ordinary cells. The FSM feeds the register's last
+Q back into its first D while it reads out, so a readout rotates the word once round and leaves
+it in place.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - function
+   * - clk
+     - input
+     - 1
+     - block clock, 20 ns in the SDC; the FSM runs on its rising edges and the register clock is
+       gated from it
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, active low; held low from power-on until the power-up readout
+   * - cmd_read
+     - input
+     - 1
+     - readout command, taken on a rising clk edge in IDLE
+   * - cmd_puf
+     - input
+     - 1
+     - PUF evaluation command, taken on a rising clk edge in IDLE; wins over cmd_read
+   * - puf_cycles
+     - input
+     - 4
+     - length of the PUF_B pulse in clk cycles, taken with cmd_puf; 0 gives one cycle, like 1
+   * - busy
+     - output
+     - 1
+     - high from the edge that takes a command to the edge that ends its readout; commands are
+       ignored meanwhile
+   * - dout
+     - output
+     - 1
+     - readout bit, register bit 7 (nearest the output) first and bit 0 last
+   * - dout_valid
+     - output
+     - 1
+     - high for exactly 8 cycles of a readout, one for each bit on dout
+
+Operation
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - what it does
+     - exit
+   * - IDLE
+     - register clock enable low, PUF_B high, busy low
+     - cmd_puf: to EQUALISE with PUF_B low; otherwise cmd_read: to READ with the enable high
+   * - EQUALISE
+     - PUF_B low with the register clock off; counts the cycles
+     - after max(puf_cycles, 1) cycles: to SETTLE, PUF_B high
+   * - SETTLE
+     - PUF_B high and the register clock off for one cycle while the slaves resolve
+     - next edge: to READ, enable high
+   * - READ
+     - 8 register clock edges; on each dout takes the last Q and dout_valid is high; the 8th
+       clears the enable
+     - the 9th edge: to IDLE
+
+rst_n low takes every state to IDLE at once, with the register clock low and PUF_B high. A
+reset during a readout leaves the word rotated part of the way round, and a bit whose clock
+pulse the reset cut short holds an undefined value.
+
+A readout takes 9 cycles (180 ns) from the command edge to IDLE. The command edge (E0) sets the
+enable, the register is clocked on E1 to E8, and dout shows bit 7 after E1, bit 6 after E2 and
+so on to bit 0 after E8. A power-up readout is the same sequence as the first command after
+rst_n is released:
+
+1. Power on with rst_n low. The block clock may run; the register clock stays low.
+2. Release rst_n away from a rising clk edge.
+3. Hold cmd_read high over one rising edge while busy is low (E0).
+4. Take dout on the rising edges E2 to E9, while dout_valid is high: bits 7 to 0 of the
+   power-up word.
+5. At E9 busy falls, and the register holds the power-up word again.
+
+A PUF evaluation with puf_cycles = n and N = max(n, 1) takes N + 10 cycles (11 cycles, 220 ns,
+for n = 0 or 1; 500 ns for n = 15):
+
+1. In IDLE, hold cmd_puf high with puf_cycles = n over one rising edge (edge 0); PUF_B falls.
+2. At edge N PUF_B rises, after N x 20 ns low; the cells need 2 ns.
+3. Edge N + 1 starts the readout, so the slaves have a whole cycle to resolve against the 3 ns
+   of the settle row.
+4. Edges N + 2 to N + 9 clock the register, and dout gives the resolved word, bit 7 first.
+
+Clock gating
+------------
+
+No register clock edge may come between power-on and the first readout, because it would copy
+the masters into the slaves and overwrite the power-up values. PUF_B may be low only while the
+register clock is low. The register clock is the block clock through the kit's clock gate
+sg13g2_slgcp_1, whose enable comes from a flop that rst_n clears, and then through an
+sg13g2_and2_1 with clock_armed. clock_armed is a flop that rst_n clears and that is set on the
+first falling clk edge after rst_n rises. The gate's latch has no reset and may come up open, so
+without the AND a clock running during power-up could reach the register. Both PUF_B and the
+enable come straight from flops, so neither can glitch. The SDC gives the PUF_B pins of the
+register a false path with its reason. The Liberty has no arc on PUF_B, so the timer reports the
+pins as no endpoints (STA-1551) and the exception matches nothing today.
+
+Taps and supply
+---------------
+
+jetsam_pufdff_1 has no well ties, so ``block/tapcell.tcl`` places jetsam_tapcap as the end cap at
+both ends of every row and as taps, with tapcell's distance of 20 um, staggered between
+neighbouring rows. ``block/check_taps.py`` reads the final DEF and fails unless every row starts and ends with
+a jetsam_tapcap and every point of a jetsam_pufdff_1 lies within 20 um, along the row, of a tap in
+its own row or a row beside it. The routed DRC runs the kit's LU.a and LU.b.
+
+The platform's PDN drops via stacks from its Metal stripes onto the Metal1 rails. jetsam_pufdff_1
+draws Metal2 (the n1T, n1S and EQ tracks) over its own rails, and such a stack shorts it to the
+supply. ``block/pdn.tcl`` therefore keeps the platform's ring on TopMetal1 and TopMetal2 and feeds
+the Metal1 rails from the ring at both ends, with no stripes across the core. That serves a block
+of this size; the macro's supply straps will need the rails' Metal2 free, which stands as an open
+item in ``signoff/pending``.
+
+Testbench
+---------
+
+``block/tb/tb_jetsam_block.sv`` runs with a fixed seed at RTL (Icarus Verilog and Verilator) and on
+the netlist that the flow's synthesis writes (Icarus Verilog), with the kit's Verilog models and
+the cell's own, each run once with the clock low and once with it high at power-on. The cell's
+model gives x after PUF mode, so the testbench writes known values into the cells' slave before
+each readout. It checks that no register clock edge comes between reset and the first readout,
+that each readout gives the 8 stored bits in order with exactly 8 edges and keeps the word, that
+PUF_B is low only while the register clock is low and for the programmed count, the smallest
+included, and that a reset in every state returns the FSM to IDLE with the clock low.
+``make block-sim`` runs it, and ``make test`` runs it after the flow.
+
+Under Verilator 198 checks a run are listed misses. The model of jetsam_pufdff_1 is a
+level-sensitive always block, which Verilator runs as combinational logic, so on a shared clock
+edge each bit takes its neighbour's new value; and Verilator has no x. The netlist does not run
+under Verilator, because Verilator 5.046 leaves the delayed reset of the kit's flop models
+undriven.
+
+Results
+-------
+
+From ``make block`` on this change (OpenROAD-flow-scripts in $FLOW_HOME, 4 cores), the flow's
+reports and ``block/check_taps.py``; the checks from ``signoff run signoff/jetsam.toml --only
+routed``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - core area
+     - 4768 um2 (die 105.4 x 105.4 um); 2203 um2 of cells, 46%
+   * - kit cells
+     - 105, and 732 fill cells
+   * - jetsam_pufdff_1
+     - 8
+   * - jetsam_tapcap
+     - 66 (36 end caps, 30 taps)
+   * - farthest point of a jetsam_pufdff_1 from a tap
+     - 16.32 um
+   * - worst setup slack, typical corner
+     - 6.03 ns at 20 ns
+   * - worst hold slack, typical corner
+     - 0.20 ns
+   * - flow wall time
+     - 3 min 59 s
+   * - routed check
+     - pass: DRC clean in the kit's KLayout deck, LVS 1190 devices match, both row cells used as
+       drawn
+   * - testbench, Icarus Verilog, RTL and flow netlist
+     - 920 and 918 checks a run, no failure

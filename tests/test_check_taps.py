@@ -1,0 +1,56 @@
+import subprocess
+import sys
+
+import pytest
+
+from conftest import REPOSITORY
+
+SCRIPT = REPOSITORY / "block" / "check_taps.py"
+CASES = REPOSITORY / "tests" / "cases"
+
+
+def run(case, *extra):
+    return subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), *extra],
+                          capture_output=True, text=True)
+
+
+def test_row_with_both_end_caps_passes():
+    result = run("taps_ok.def")
+    assert result.returncode == 0, result.stderr
+    assert "2 jetsam_tapcap (2 at row ends)" in result.stdout
+    assert "15.36 um" in result.stdout
+
+
+# 20.04 um is just past the limit and 19.56 um just inside it, with the nearest tap on either side
+@pytest.mark.parametrize("case, passes", [
+    ("taps_far_left.def", False), ("taps_near_left.def", True),
+    ("taps_far_right.def", False), ("taps_near_right.def", True),
+])
+def test_distance_either_side_of_limit(case, passes):
+    result = run(case)
+    assert (result.returncode == 0) == passes, result.stdout + result.stderr
+    assert ("20.04 um" if not passes else "19.56 um") in result.stdout
+
+
+def test_missing_end_cap_fails():
+    result = run("taps_no_right_end.def")
+    assert result.returncode == 1
+    assert "no jetsam_tapcap at its right end" in result.stderr
+
+
+@pytest.mark.parametrize("case", ["taps_no_units.def", "taps_unplaced.def", "taps_count_wrong.def",
+                                  "taps_missing.def"])
+def test_garbled_or_missing_def_fails(case):
+    assert run(case).returncode == 2
+
+
+def test_tap_in_the_row_beside_serves():
+    result = run("taps_beside.def")
+    assert result.returncode == 0, result.stderr
+    assert "15.36 um" in result.stdout
+
+
+def test_tap_two_rows_away_does_not_serve():
+    result = run("taps_two_rows_away.def")
+    assert result.returncode == 1
+    assert "20.04 um" in result.stdout

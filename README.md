@@ -11,7 +11,7 @@ We draw every cell with our own C++17 generator, `jetsam-gen`. It has its own ge
 | jetsam_pufdff_1 | 15.36 x 3.78 um. D flip-flop with a symmetric slave latch and outputs Q and Q_N. In normal operation PUF_B is held high and the flip-flop samples D on the rising edge of CLK. While PUF_B and CLK are both low, an equaliser shorts the two slave nodes, and when PUF_B returns high the slave resolves to its mismatch bit. |
 | jetsam_tapcap | 0.96 x 3.78 um. Well and substrate ties, placed as the tap cell and as the end cap of each row. |
 
-doc/jetsam_pufdff_1.rst describes the flip-flop's circuit and layout, doc/puf_study.rst its PUF bit after extraction, and doc/comparison.rst compares it with the kit's flip-flops. More slices will follow, together with the 32-bit shift and PRBS macro and an OpenROAD block.
+doc/jetsam_pufdff_1.rst describes the flip-flop's circuit and layout, doc/puf_study.rst its PUF bit after extraction, and doc/comparison.rst compares it with the kit's flip-flops. doc/block.rst describes jetsam_block, the first OpenROAD block built with the cells. More slices will follow, together with the 32-bit shift and PRBS macro.
 
 ## Views
 
@@ -31,7 +31,8 @@ Liberty is written for the three corners of the specification (typ_1p20V_25C, sl
 | cmake, g++ and make | building `jetsam-gen` and its unit tests |
 | python3 with numpy, pytest and the klayout module | the characteriser, and the pytest suite, which reads the generated GDS and LEF back |
 | ngspice | characterisation, simulation of the cells and the studies |
-| Icarus Verilog, Yosys and Verilator | the tests of the Verilog model |
+| Icarus Verilog, Yosys and Verilator | the tests of the Verilog model and the block's testbench |
+| OpenROAD-flow-scripts (in $FLOW_HOME) with OpenROAD | placing and routing the block |
 | KLayout | the kit's DRC deck |
 | Magic and Netgen | extraction and LVS |
 | `signoff` | the sign-off command on this machine |
@@ -43,7 +44,7 @@ make
 make test
 ```
 
-`make` builds the generator, writes the GDS and LEF views of every cell into build/, extracts the flip-flop with `signoff extract` and characterises it into build/lib (three and a half minutes on eight cores). `make test` runs the generator's unit tests, the pytest suite and `signoff run signoff/jetsam.toml`.
+`make` builds the generator, writes the GDS and LEF views of every cell into build/, extracts the flip-flop with `signoff extract` and characterises it into build/lib (three and a half minutes on eight cores). `make block` places and routes jetsam_block (doc/block.rst) into build/block with OpenROAD-flow-scripts and checks its taps, and `make block-sim` runs the block's testbench at RTL and on the flow's synthesised netlist. `make test` runs all of these, the generator's unit tests, the pytest suite and `signoff run signoff/jetsam.toml`.
 
 `make lef-update` and `make lib-update` copy the built LEF and Liberty into lef/ and lib/, and the latter also rewrites the specify numbers of the Verilog models. `make compare` runs the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 through the same characteriser and writes the table of doc/comparison.rst.
 
@@ -55,6 +56,7 @@ Only `SIGNOFF PASS` on the last line of signoff's output counts as signed off. `
 | --- | --- |
 | generator/ | `jetsam-gen`, its rule table and its unit tests |
 | char/ | the characteriser, the specify filler and the comparison table |
+| block/ | the OpenROAD block: RTL, testbench, flow configuration, SDC, tap and PDN scripts |
 | benches/ | the SPICE benches that `signoff run` simulates for the specification rows (puf_slice, puf_offset) |
 | cells/NAME/ | the hand-written CDL schematic and Verilog model of each cell |
 | lib/ | the committed Liberty, and the summaries of the characterisation runs |
