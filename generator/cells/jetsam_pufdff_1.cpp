@@ -33,7 +33,7 @@ inline constexpr Coord via_jog = 120;           // a Via1 beside a gate pad, off
 inline constexpr Coord pin_half_height = 250;   // pin pads in the channel
 inline constexpr Coord clk_pin_half_height = 150;
 inline constexpr Coord clk_pin_reach = 280;     // CLK pad, widened to Metal1's minimum area
-inline constexpr Coord puf_pin_reach = 130;   // wide enough for the router to land a Via1 on it
+inline constexpr Coord puf_pin_reach = 130;     // PUF_B pad, wide enough for the router's Via1
 inline constexpr Coord pad_reach = 200;         // gate pads with a via, widened to Metal1's minimum area
 inline constexpr Coord pad_half_height = 160;
 inline constexpr Coord row_overlap = 220;       // via pads reaching into a row over a gate
@@ -426,8 +426,8 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     // GD wall: the dummy's far side is tied to VSS, and carries VSS into the channel
     m1_wall(x_gd, wn_slave, wp_slave, "VSS");
     d.m1(Rect::of(x_gd - half_m1, 0, x_gd + half_m1, n_bottom), "VSS");
-    // G1d's NMOS gate at VSS from the GD wall and, like G1's, from Metal2; its PMOS gate and
-    // G3's NMOS gate at VDD from the rail
+    // G1d's NMOS gate at VSS from Metal2, like G1's; its PMOS gate and G3's NMOS gate at VDD from
+    // the rail
     pad(x_g1d, t1, "VSS");
     via(x_g1d, t1, "VSS");
     d.m1(Rect::of(x_g1d - via_half, n_bottom + row_overlap, x_g1d + via_half, column_top), "VSS");
