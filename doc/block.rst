@@ -160,9 +160,9 @@ undriven.
 Results
 -------
 
-From ``make block`` on this change (OpenROAD-flow-scripts in $FLOW_HOME, 4 cores), the flow's
-reports and ``block/check_taps.py``; the checks from ``signoff run signoff/jetsam.toml --only
-routed``.
+From ``make block`` on this change (OpenROAD-flow-scripts in $FLOW_HOME), the flow's reports and
+``block/check_taps.py``; the routed check from ``signoff run signoff/jetsam.toml``. The wall times
+are from an 8-core machine with nothing else running.
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +183,12 @@ routed``.
      - 6.03 ns at 20 ns
    * - worst hold slack, typical corner
      - 0.20 ns
-   * - flow wall time
-     - 3 min 59 s
+   * - wall time of ``make block`` (8 cores)
+     - 1 min 46 s
+   * - wall time of the whole ``signoff run signoff/jetsam.toml``
+     - 6 min 7 s, of which the routed check 21 s
+   * - wall time of ``.ci/run`` on a clean clone
+     - 15 min 41 s (941 s)
    * - routed check
      - pass: DRC clean in the kit's KLayout deck, LVS 1190 devices match, both row cells used as
        drawn

@@ -69,22 +69,22 @@ not a timed test.
      - both kit cells, wall (s)
      - both kit cells, core-seconds
    * - typ_1p20V_25C
-     - 62.9
-     - 461
+     - 82.1
+     - 586
      - 107.1
      - 764
    * - slow_1p08V_125C
-     - 74.9
-     - 552
+     - 83.8
+     - 617
      - 110.1
      - 809
    * - fast_1p32V_m40C
-     - 61.7
-     - 449
+     - 65.3
+     - 481
      - 95.0
      - 686
 
-jetsam_pufdff_1 takes 62 to 75 s a corner, a little over the minute a corner that the budget
+jetsam_pufdff_1 takes 65 to 84 s a corner, over the minute a corner that the budget
 allows (about 7 minutes of an 8-core machine for six cells at three corners). A corner holds 98
 delay runs (7 slews, 7 loads, 2 outputs), 7 energy and capacitance runs, 8 leakage runs and 80
 searches (64 for setup and hold, 16 for the pulse widths), each search a bisection over several

@@ -34,12 +34,14 @@ First review
      - The budget is counted from runs, and every fault is aimed at a light row.
      - The whole ``signoff run signoff/jetsam.toml`` of the two first cells, layout checks
        only, took 18.8 s on an 8-core machine, and ``.ci/run`` on a clean clone 119 s.
-       Characterising jetsam_pufdff_1 took 62.9 s, 74.9 s and 61.7 s of wall time (461, 552
-       and 449 core-seconds) at the typical, slow and fast corners on 8 cores
+       Characterising jetsam_pufdff_1 took 82.1 s, 83.8 s and 65.3 s of wall time (586, 617
+       and 481 core-seconds) at the typical, slow and fast corners on 8 cores
        (``doc/runs/char_jetsam.json``, see *Comparison with the kit*). The slice rows (800 runs
        of ``benches/puf_slice.sp`` and three of ``benches/puf_offset.sp``) took 217 s and 1,132
        core-seconds in ``signoff run --only spec``, within the 5 minutes planned (*PUF study of
-       jetsam_pufdff_1*). The macro and block parts are measured as they are built.
+       jetsam_pufdff_1*). With the first routed block, ``make block`` takes 1 min 46 s, the whole
+       ``signoff run`` 6 min 7 s and ``.ci/run`` on a clean clone 941 s on 8 cores
+       (*jetsam_block*). The macro's parts are measured as they are built.
    * - 3
      - serious
      - With every input low, CLK and PUF_B low equalise the slave, so the logic check sees Q

@@ -362,7 +362,7 @@ Faults
 
 Each patch is in ``tests/faults/`` and is planted by the faults check of ``signoff run`` in its
 own copy, which rebuilds the views and reruns one check. In the run of ``signoff run
-signoff/jetsam.toml --only faults`` on this change all three were caught (638 s of wall time,
+signoff/jetsam.toml --only faults`` on the first drawing all three were caught (638 s of wall time,
 most of it the clean spec run that the check makes first on two cores).
 
 .. list-table::
@@ -389,7 +389,7 @@ most of it the clean spec run that the check makes first on two cores).
 Budget
 ------
 
-The spec check of the slice rows (``signoff run signoff/jetsam.toml --only spec``) took 217 s of
-wall time and 1,132 core-seconds on 8 cores, for 800 runs of puf_slice and three of puf_offset,
-against the 5 minutes that *jetsam-slice architecture* allows. A run of puf_slice takes about
-1.4 core-seconds.
+On the first drawing the spec check of the slice rows (``signoff run signoff/jetsam.toml --only
+spec``) took 217 s of wall time and 1,132 core-seconds on 8 cores, for 800 runs of puf_slice and
+three of puf_offset, against the 5 minutes that *jetsam-slice architecture* allows. A run of
+puf_slice takes about 1.4 core-seconds.
