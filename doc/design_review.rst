@@ -86,9 +86,10 @@ First review
      - Every bench prints settle_ns beside its counts; the design-level G3 fault is aimed at
        ``puf_slice_offset``.
      - ``benches/puf_slice.sp`` prints settle_ns in every run. ``benches/puf_offset.sp`` gives
-       0.22 to 0.26 mV at the three corners, and the faults ``g3_removed_design`` (must fail
-       ``puf_slice_offset``; 8.09 mV on the CDL) and ``g3_removed_layout`` (must fail lvs of
-       jetsam_pufdff_1) are planted by the faults check of ``signoff run``.
+       0.58 to 0.68 mV at the three corners (0.22 to 0.26 mV on the first drawing), and the
+       faults ``g3_removed_design`` (must fail ``puf_slice_offset``; 8.09 mV on the CDL) and
+       ``g3_removed_layout`` (must fail lvs of jetsam_pufdff_1) are planted by the faults check
+       of ``signoff run``.
    * - 8
      - serious
      - A metastable sample still between the rails at read time would be counted as 0 or 1.
@@ -96,8 +97,9 @@ First review
        waits 5 ns.
      - ``benches/puf_slice.sp`` prints settle_ns and does not print a response whose
        evaluation has not settled at the read; ``tests/test_bench_puf.py`` tests both on a
-       stand-in cell. The rows ``puf_slice_settle`` (2.49 ns worst) and
-       ``puf_slice_settle_hot`` (1.40 ns) pass; the macro's rows come with the macro.
+       stand-in cell. The rows ``puf_slice_settle`` (2.29 ns worst on the current drawing,
+       2.49 ns on the first) and ``puf_slice_settle_hot`` (1.02 and 1.40 ns) pass; the macro's
+       rows come with the macro.
    * - 9
      - moderate
      - With 40 macro samples about five fair bit positions fall outside 0.40 to 0.60 by chance.
@@ -227,7 +229,7 @@ Later cases
        beside CLKB (1.01 fF) and S's coupling to MB, which made the power-up value follow D
        (0.79 with D high), were the paths. CLKB was moved off n1T's run over the master, the
        gate columns of G1 and G1d were filled with Metal1, and CLKB reaches 0.36 um down G1's
-       column to match T's upper crossover. The shares are now 0.505 at 25 C, 0.53 at 125 C
+       column to match T's upper crossover. The shares are now 0.505 to 0.51 at 25 C, 0.53 at 125 C
        and 0.535 with D high (*jetsam_pufdff_1*, Power-up).
      - Rows ``puf_slice_powerup`` and ``puf_slice_powerup_hot`` in ``signoff run``;
        ``study/powerup`` for the trim offsets, the 1 us ramp and D high.

@@ -226,6 +226,11 @@ three drawings (none, the whole column and 0.36 um). The S and T wiring totals s
      - 0.68 mV
      - ``signoff sim signoff/jetsam.toml puf_offset``
 
+The runs of "this drawing" were made before the PUF_B pad was widened by 0.01 um for the block
+(see Layout). On the current drawing the spec check of ``signoff run`` gives a power-up share of
+0.51, 0.505 and 0.505 at 1.08, 1.20 and 1.32 V and 0.53 at 125 C, PUF-mode shares as above, and a
+worst PUF-mode offset of 0.68 mV.
+
 The bench ramps VDD in 10 ns. With a 1 us ramp the share at 25 C is much the same, but at 125 C
 it leans the other way, to Q = 0: 0.415 on the first drawing and 0.395 on this one, just below the
 band. The trim offset at 125 C shows the same (this drawing: +0.33 mV at 10 ns, -3.35 mV at
@@ -273,9 +278,9 @@ two ways, the kit's sg13g2_dfrbp_1 is 52.62 um2 and 63.2 um2. The stretch row ga
 this is no pending row; the unmet area target stands as ``release1:area:jetsam_pufdff_1``.
 
 On the extracted netlist, the benches ``benches/puf_slice.sp`` and ``benches/puf_offset.sp``
-give a power-up share of ones of 0.505 at 25 C and 0.53 at 125 C, a PUF-mode share of 0.53 to
-0.545, agreement of at least 0.98, a longest settle time of 1.94 ns and a systematic offset of
-at most 0.68 mV, all within the specification. *PUF study of jetsam_pufdff_1* gives the runs,
+give a power-up share of ones of 0.505 to 0.51 at 25 C and 0.53 at 125 C, a PUF-mode share of
+0.53 to 0.545, agreement of at least 0.98, a longest settle time of 2.29 ns and a systematic
+offset of at most 0.68 mV (the spec check of ``signoff run``), all within the specification. *PUF study of jetsam_pufdff_1* gives the runs,
 the capacitance balance of S and T and the kit's mismatch parameters, and Power-up above the
 changes that brought the power-up share into the band.
 

@@ -54,9 +54,11 @@ more than 64 mV.
 Results
 -------
 
-The run is ``signoff sim signoff/jetsam.toml puf_slice puf_offset`` on the drawing of this
-change, which uses the seeds of the spec check, typical process, seeds 1 to 200 (50 for the
-agreement rows). The spec check of ``signoff run`` gives the same figures.
+The run is the spec check of ``signoff run signoff/jetsam.toml`` on the current drawing, with
+the PUF_B pad widened for the block, typical process, seeds 1 to 200 (50 for the agreement
+rows). The sections below that say so were run with ``signoff sim`` on the same seeds just before
+that pad was widened by 0.01 um; there the power-up share was 0.505 at 1.08 V and the longest
+settle time 1.94 ns, the rest as here.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +70,7 @@ agreement rows). The spec check of ``signoff run`` gives the same figures.
      - status
    * - puf_slice_powerup
      - 1.08, 1.20, 1.32 V, 25 C
-     - 0.505 at each
+     - 0.51, 0.505, 0.505
      - 0.40 to 0.60
      - met
    * - puf_slice_powerup_hot
@@ -98,7 +100,7 @@ agreement rows). The spec check of ``signoff run`` gives the same figures.
      - met
    * - puf_slice_settle
      - 1.08, 1.20, 1.32 V, 25 C
-     - 1.94 ns (1.08 V, seed 54)
+     - 2.29 ns (1.08 V, seed 54)
      - at most 3.0 ns
      - met
    * - puf_slice_settle_hot
@@ -108,7 +110,7 @@ agreement rows). The spec check of ``signoff run`` gives the same figures.
      - met
    * - puf_slice_offset
      - typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C
-     - 0.58 to 0.68 mV, the largest at fast_1p32V_m40C
+     - 0.58 to 0.68 mV, the largest at fast_1p32V_m40C (0.678 mV)
      - at most 2.0 mV
      - met
 
@@ -123,8 +125,8 @@ of 0.445 to 0.47 at 25 C and 0.45 at 125 C, with agreement 1.00 and a longest se
 Output load
 -----------
 
-The second review asked for the slice to be run with Q loaded and then with Q_N loaded. The
-same bench with ``load_on_qn=1`` (``signoff sim signoff/jetsam.toml puf_slice --at
+The second review asked for the slice to be run with Q loaded and then with Q_N loaded. Before
+the PUF_B pad was widened, the same bench with ``load_on_qn=1`` (``signoff sim signoff/jetsam.toml puf_slice --at
 load_on_qn=1``, the same seeds) gives:
 
 .. list-table::
@@ -159,14 +161,16 @@ band on this drawing, with 0.58 the highest.
 Settle time and agreement
 -------------------------
 
-The per-sample logs of the run above give a mean settle time (the longest of a run's three
-evaluations) of 0.91, 0.63 and 0.48 ns at 1.08, 1.20 and 1.32 V and 0.58 ns at 125 C. At 1.08 V
+The per-sample logs of the spec run give a mean settle time (the longest of a run's three
+evaluations) of 0.92, 0.63 and 0.48 ns at 1.08, 1.20 and 1.32 V and 0.58 ns at 125 C. At 1.08 V
 one of the first 50 samples (seed 31) and one more of 200 (seed 105) answered differently after
 ones and after zeros. The schematic without parasitics agreed in 50 of 50 at every condition
 (``study/equaliser``). These are samples whose own offset is small enough that what is left of
 the stored value after the 2 ns pulse decides them.
 
-The settle time of the slowest samples depends on the time step. On the first drawing the
+The settle time of the slowest samples depends on small changes. Seed 54 at 1.08 V, the slowest
+here, read 1.94 ns before the PUF_B pad was widened and 2.29 ns after. It also depends on the
+time step. On the first drawing the
 slowest sample at 25 C was seed 3 at 1.08 V. The bench read 2.49 ns at 50 ps steps with a corner
 every 5 ps on the release edge. With those corners it read 2.44 and 2.47 ns at 20 and 10 ps
 steps, and without them 2.57 and 2.54 ns at 5 and 2 ps steps, and 2.36 ns at 50 ps. Near
@@ -178,6 +182,8 @@ agree within 15 ps (``tests/test_bench_puf.py``, seed 1 at 1.08 V).
 Systematic offset
 -----------------
 
+From the spec run:
+
 .. list-table::
    :header-rows: 1
 
@@ -186,7 +192,7 @@ Systematic offset
      - gm_us
      - equalised level
    * - typ_1p20V_25C
-     - 0.65
+     - 0.64
      - 73.9
      - 581 mV
    * - slow_1p08V_125C
