@@ -16,6 +16,8 @@ namespace slice {
 inline constexpr Coord site_width = 480;
 inline constexpr Coord height = 3780;
 inline constexpr Coord rail_width = 440;
+// no cell Metal2 this close to the top or bottom edge (half a rail plus M2.e)
+inline constexpr Coord m2_edge_clearance = 460;
 // well and implant bands at the cell edges, read off the kit's sg13g2_stdcell GDS
 inline constexpr Coord nwell_bottom = 1750;
 inline constexpr Coord nwell_top = 4170;

@@ -26,10 +26,8 @@ inline constexpr int pufdff_sites = 32;
 // routing sizes
 inline constexpr Coord m1_pitch = 400;          // channel tracks over the latch devices
 inline constexpr Coord drive_pad_margin = 40;   // pads over the drive devices, off their contacts
-inline constexpr Coord m2_outer_track = 230;    // Metal2 tracks over the rails (EQ; n1T and n1S)
-inline constexpr Coord m2_clki_track = 650;     // below the top edge, clear of the EQ track
-inline constexpr Coord m2_clkb_track = 640;     // above the bottom edge, clear of the n1 tracks
 inline constexpr Coord via_jog = 120;           // a Via1 beside a gate pad, off the wall next to it
+inline constexpr Coord n1_clkb_distance = 890;  // CLKB's run over the master, above n1T's run
 inline constexpr Coord pin_half_height = 250;   // pin pads in the channel
 inline constexpr Coord clk_pin_half_height = 150;
 inline constexpr Coord clk_pin_reach = 280;     // CLK pad, widened to Metal1's minimum area
@@ -38,7 +36,8 @@ inline constexpr Coord pad_reach = 200;         // gate pads with a via, widened
 inline constexpr Coord pad_half_height = 160;
 inline constexpr Coord row_overlap = 220;       // via pads reaching into a row over a gate
 inline constexpr Coord eq_pad_reach = 220;      // E's gate pad, widened to Metal1's minimum area
-inline constexpr Coord ma_offset = 200;         // the MA hop, above the middle track
+inline constexpr Coord g4_via_reach = 60;       // CLKB's via under G4, widened to Metal1's minimum area
+inline constexpr Coord ma_offset = 120;         // the MA hop, above the middle track
 inline constexpr Coord bend_drop = 40;          // slave clock bend, below track 3
 inline constexpr Coord eq_riser_drop = 250;     // EQ's via below the PMOS row's top
 inline constexpr Coord clkb_column_reach = 360;  // CLKB down G1's column below its pad
@@ -95,11 +94,16 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     const Coord w_high = p_bottom(wp_drive) - d.rule("Cnt.e") - cnt / 2 - drive_pad_margin;
     const Coord w_mid = (w_low + w_high) / 2;
 
-    // Metal2 tracks over the rows
-    const Coord m2_top_a = height - m2_outer_track;  // EQ
-    const Coord m2_top_b = height - m2_clki_track;   // CLKI
-    const Coord m2_bottom_a = m2_outer_track;        // n1T, n1S
-    const Coord m2_bottom_b = m2_clkb_track;         // CLKB
+    // Metal2 tracks, two at each edge inside the rail bands; vias on the inner tracks have
+    // their Metal2 pads along the track
+    const Coord m2_bottom_a = m2_edge_clearance + m2_half;                   // n1T, n1S
+    const Coord m2_bottom_b = m2_bottom_a + 2 * m2_half + d.rule("M2.b");    // CLKB; VDD
+    const Coord m2_top_a = height - m2_edge_clearance - m2_half;            // EQ
+    const Coord m2_top_b = m2_top_a - 2 * m2_half - d.rule("M2.b");         // CLKI; VSS
+    // vias that rise from a lower track, or drop from the channel, stop one space short of
+    // the next track
+    const Coord above_bottom_b = m2_bottom_b + m2_half + d.rule("M2.b") + via_end;
+    const Coord below_top_a = m2_top_a - m2_half - d.rule("M2.b") - via_end;
 
     // column positions, left to right
     Coord x = edge_margin;
@@ -277,13 +281,12 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     d.m1_h(x_nor_b, x_clki, w_low, "CLKI");
     // clocks leave on Metal2: CLKI over the PMOS row, CLKB over the NMOS row
     via(x_clki, m2_top_b, "CLKI", false, true);
-    // Over the clock inverters and the master, CLKB runs on the low pad track, twice as far from
-    // n1T's Metal2 run to the Q driver as the slave's own CLKB track. On that track n1T took
-    // 1.0 fF from CLKB that n1S has no counterpart of, and the power-up response leaned to Q = 1.
-    const Coord clkb_via = n_top(wn_drive) - cnt;
-    const Coord clkb_track = t1;
-    via(x_clkb, clkb_via, "CLKB");
-    d.m2_v(x_clkb, clkb_via, clkb_track, "CLKB");
+    // Over the clock inverters and the master, CLKB runs well above n1T's Metal2 run to the Q
+    // driver, and drops to its slave track only over the slave. Run beside n1T there, CLKB gave
+    // n1T 1.0 fF that n1S has no counterpart of, and the power-up response leaned to Q = 1.
+    const Coord clkb_track = m2_bottom_a + n1_clkb_distance;
+    via(x_clkb, t1, "CLKB");
+    d.m2_v(x_clkb, t1, clkb_track, "CLKB");
 
     // ---- master latch, transparent while CLK is low
     m1_wall(x_d, wn_latch, wp_latch, "D");
@@ -294,6 +297,7 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     pad(x_tgin, t1, "CLKB");
     via(x_tgin, t1, "CLKB");
     d.m1(Rect::of(x_tgin - via_half, n_bottom + row_overlap, x_tgin + via_half, t1 + via_end), "CLKB");
+    d.m2_v(x_tgin, t1, clkb_track, "CLKB");
     p_gate(x_tgin, wp_latch, bend_master - gate_len / 2);
     pad(x_tgin, t5, "CLKI");
     via(x_tgin, t5, "CLKI");
@@ -303,11 +307,13 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     n_gate(x_mfc, wn_latch, bend_master + gate_len / 2);
     m1_wall(x_ma, wn_latch, wp_latch, "MA");
     // feedback clocked inverter: PMOS gate CLKB on x_mfc
+    // its via sits below the pad, clear of the CLKI track, and above the MA hop
     p_gate(x_mfc, wp_latch, t5 - poly_pad / 2);
     pad(x_mfc, t5, "CLKB");
-    via(x_mfc, t5, "CLKB");
-    d.m1(Rect::of(x_mfc - via_half, t5 - via_end, x_mfc + via_half, p_top - row_overlap), "CLKB");
-    d.m2_v(x_mfc, clkb_track, t5, "CLKB");
+    const Coord mfc_via = w_mid + ma_offset + half_m1 + d.rule("M1.b") + via_end;
+    via(x_mfc, mfc_via, "CLKB", false, true);
+    d.m1(Rect::of(x_mfc - via_half, mfc_via - via_end, x_mfc + via_half, p_top - row_overlap), "CLKB");
+    d.m2_v(x_mfc, clkb_track, mfc_via, "CLKB");
     full_gate(x_mfm, wn_latch, wp_latch);
     pad(x_mfm, t2, "MB", true);
     vss_stub(x_vss_c, wn_latch);
@@ -328,12 +334,13 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     // and the reach is the one that brought the power-up offset near zero (study/powerup).
     const Coord column_top = t5 - cnt / 2 - d.rule("M1.c1") - d.rule("M1.b");
     const Coord clkb_column_bottom = column_top + d.rule("M1.b") - clkb_column_reach;
+    // CLKI reaches the column from its track above, clear of CLKB's track below
     n_gate(x_g1, wn_latch, t1 + poly_pad / 2);
     pad(x_g1, t1, "CLKI");
-    via(x_g1, t1, "CLKI");
     d.m1(Rect::of(x_g1 - via_half, n_bottom + row_overlap, x_g1 + via_half,
                   clkb_column_bottom - d.rule("M1.b")), "CLKI");
-    d.m2_v(x_g1, t1, m2_top_b, "CLKI");
+    via(x_g1, above_bottom_b, "CLKI");
+    d.m2_v(x_g1, above_bottom_b, m2_top_b, "CLKI");
     p_gate(x_g1, wp_latch, bend_slave - gate_len / 2);
     d.poly_h(x_g1 - gate_len / 2, x_g4 + gate_len / 2, bend_slave);
 
@@ -342,16 +349,17 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     m1_wall(x_t, wn_slave, wp_slave, "T");
 
     // ---- G4: NMOS gate CLKB (from G1's PMOS), PMOS gate CLKI
+    // CLKB's via hangs below G4's pad, one space off the S wall
     n_gate(x_g4, wn_latch, bend_slave + gate_len / 2);
     pad(x_g4, t1, "CLKB");
     const Coord jog_end = via_jog + via_end;
-    d.m1(Rect::of(x_g4 - half_m1, m2_bottom_b - via_half, x_g4 + jog_end, m2_bottom_b + via_half), "CLKB");
-    d.m1_v(x_g4, m2_bottom_b - via_half, t1, "CLKB");
-    via(x_g4 + via_jog, m2_bottom_b, "CLKB", true, true);
+    const Coord x_g4_via = x_s + half_m1 + d.rule("M1.b") + via_half;
+    via(x_g4_via, m2_bottom_b, "CLKB", false, true);
+    d.m1(Rect::of(x_g4 - half_m1, m2_bottom_b - via_end - g4_via_reach, x_g4_via + via_half, t1), "CLKB");
     const Coord x_clkb_drop = (x_mi + x_mb) / 2;
     d.m2_h(x_clkb - m2_half, x_clkb_drop + m2_half, clkb_track, "CLKB");
     d.m2_v(x_clkb_drop, m2_bottom_b, clkb_track, "CLKB");
-    d.m2_h(x_clkb_drop - m2_half, x_g4 + jog_end, m2_bottom_b, "CLKB");
+    d.m2_h(x_clkb_drop - m2_half, x_g4_via + via_end, m2_bottom_b, "CLKB");
     p_gate(x_g4, wp_latch, t5 - poly_pad / 2);
     pad(x_g4, t5, "CLKI");
     d.m1_v(x_g4, t5, m2_top_b + via_end, "CLKI");
@@ -370,14 +378,14 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     // ---- first output stages, on the slave's axis side
     full_gate(x_o1t, wn_latch, wp_latch);
     full_gate(x_o1s, wn_latch, wp_latch);
+    // the two drains meet on Metal2 between the n1 track and a via below the EQ track
     for (const auto& [xc, net] : {std::pair<Coord, const char*>{x_n1t, "N1T"}, {x_n1s, "N1S"}}) {
         Stripes s = contacts(xc, wn_latch, wp_latch, net, net);
-        via(xc, s.n.centre().y, net);
-        via(xc, s.p.centre().y, net);
-        d.m1(Rect::of(xc - via_half, s.n.centre().y - 2 * via_end, xc + via_half, s.n.centre().y + via_end), net);
-        d.m1(Rect::of(xc - via_half, s.p.centre().y - via_end, xc + via_half, s.p.centre().y + 2 * via_end), net);
-        d.m2_v(xc, s.n.centre().y, s.p.centre().y, net);
-        d.m2_v(xc, m2_bottom_a, s.n.centre().y, net);
+        via(xc, m2_bottom_a, net, false, true);
+        via(xc, below_top_a, net);
+        d.m1(Rect::of(xc - via_half, m2_bottom_a - via_end, xc + via_half, t1 - half_m1 - d.rule("M1.b")), net);
+        d.m1(Rect::of(xc - via_half, below_top_a - via_end, xc + via_half, s.p.y1), net);
+        d.m2_v(xc, m2_bottom_a, below_top_a, net);
     }
     d.m2_h(x_q2 - m2_half, x_n1t + m2_half, m2_bottom_a, "N1T");
 
@@ -429,9 +437,9 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     // G1d's NMOS gate at VSS from Metal2, like G1's; its PMOS gate and G3's NMOS gate at VDD from
     // the rail
     pad(x_g1d, t1, "VSS");
-    via(x_g1d, t1, "VSS");
     d.m1(Rect::of(x_g1d - via_half, n_bottom + row_overlap, x_g1d + via_half, column_top), "VSS");
-    d.m2_v(x_g1d, t1, m2_top_b, "VSS");
+    via(x_g1d, above_bottom_b, "VSS");
+    d.m2_v(x_g1d, above_bottom_b, m2_top_b, "VSS");
     pad(x_g1d, t5, "VDD");
     d.m1_v(x_g1d, t5, height, "VDD");
     // mirror images of the other side's gate wiring, so that both storage nodes see the same
@@ -440,10 +448,10 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     d.m1_v(x_g1, t5, height - rail_width / 2 - d.rule("M1.b"), "CLKB");
     d.m1(Rect::of(x_g1 - via_half, clkb_column_bottom, x_g1 + via_half, t5), "CLKB");
     pad(x_g3, t1, "VDD");
-    d.m1(Rect::of(x_g3 - jog_end, m2_bottom_b - via_half, x_g3 + half_m1, m2_bottom_b + via_half), "VDD");
-    d.m1_v(x_g3, m2_bottom_b - via_half, t1, "VDD");
-    via(x_g3 - via_jog, m2_bottom_b, "VDD", true, true);
-    d.m2_h(x_g3 - jog_end, x_gd + via_half, m2_bottom_b, "VDD");
+    const Coord x_g3_via = mirror(x_g4_via);
+    via(x_g3_via, m2_bottom_b, "VDD", false, true);
+    d.m1(Rect::of(x_g3_via - via_half, m2_bottom_b - via_end - g4_via_reach, x_g3 + half_m1, t1), "VDD");
+    d.m2_h(x_g3_via - via_end, x_gd + via_half, m2_bottom_b, "VDD");
     // G3's PMOS gate at VSS over the T wall on Metal2
     pad(x_g3, t5, "VSS");
     d.m1_v(x_g3, t5, m2_top_b + via_end, "VSS");
@@ -452,22 +460,23 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     via(x_gd, m2_top_b, "VSS", false, true);
     d.m2_h(x_g3 - jog_end, x_gd + via_half, m2_top_b, "VSS");
 
-    // ---- Metal2 shield over the S and T wiring on either side of the axis, tied to VSS
+    // ---- Metal2 shield over the S and T wiring on either side of the axis, tied to VDD
+    // through the VDD stubs between I4 and the first stage on T, and their mirror images; the
+    // n1 tracks pass the VSS stubs below
     {
         const Coord space = d.rule("M2.e");  // the shield is a wide line
-        const Coord half_m2 = d.rule("M2.a") / 2;
-        const Coord x0 = x_g1 + half_m2 + space;
+        const Coord x0 = x_g1 + m2_half + space;
         const Coord x1 = x_n1t - via_half - space;
         const Coord y0 = m2_bottom_b + m2_half + space;
         const Coord y1 = m2_top_b - m2_half - space;
         for (const bool right : {false, true}) {
             const Coord a = right ? mirror(x1) : x0;
             const Coord b = right ? mirror(x0) : x1;
-            d.m2(Rect::of(a, y0, b, y1), "VSS");
+            d.m2(Rect::of(a, y0, b, y1), "VDD");
             const Coord tie = right ? x_vss_e : x_vss_d;
-            const Coord tie_y = m2_bottom_a + m2_half + d.rule("M2.b") + via_end;
-            d.m2_v(tie, tie_y, y0, "VSS");
-            via(tie, tie_y, "VSS");
+            d.m2_v(tie, y1, below_top_a, "VDD");
+            via(tie, below_top_a, "VDD");
+            d.m1(Rect::of(tie - via_half, below_top_a - via_end, tie + via_half, p_top), "VDD");
         }
     }
 
