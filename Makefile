@@ -61,11 +61,12 @@ compare: extract
 	cp $(BUILD)/char/kit_summary.json doc/runs/char_kit.json
 	$(PYTHON) -m char.compare doc/runs/char_jetsam.json doc/runs/char_kit.json > doc/comparison_table.rst
 
-# the OpenROAD block, into build/block, and its taps
+# the OpenROAD block, into build/block, its taps, and the power stripes over the flip-flops
 BLOCK_RESULTS := $(BUILD)/block/results/ihp-sg13g2/jetsam_block/base
 block: views
 	$(MAKE) -C block NUM_CORES=$(JOBS)
 	$(PYTHON) block/check_taps.py $(BLOCK_RESULTS)/6_final.def
+	$(PYTHON) block/grid_crossings.py $(BLOCK_RESULTS)/6_final.def --lef $(BUILD)/lef/jetsam_pufdff_1.lef
 
 # the block's testbench at RTL and on the netlist that the flow's synthesis wrote
 block-sim: block

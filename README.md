@@ -44,7 +44,7 @@ make
 make test
 ```
 
-`make` builds the generator, writes the GDS and LEF views of every cell into build/, extracts the flip-flop with `signoff extract` and characterises it into build/lib (about four minutes on eight cores). `make block` places and routes jetsam_block (doc/block.rst) into build/block with OpenROAD-flow-scripts and checks its taps, and `make block-sim` runs the block's testbench at RTL and on the flow's synthesised netlist. `make test` runs all of these, the generator's unit tests, the pytest suite and `signoff run signoff/jetsam.toml`.
+`make` builds the generator, writes the GDS and LEF views of every cell into build/, extracts the flip-flop with `signoff extract` and characterises it into build/lib (about four minutes on eight cores). `make block` places and routes jetsam_block (doc/block.rst) into build/block with OpenROAD-flow-scripts, checks its taps and lists the power stripes over its flip-flops, and `make block-sim` runs the block's testbench at RTL and on the flow's synthesised netlist. `make test` runs all of these, the generator's unit tests, the pytest suite and `signoff run signoff/jetsam.toml`.
 
 `make lef-update` and `make lib-update` copy the built LEF and Liberty into lef/ and lib/, and the latter also rewrites the specify numbers of the Verilog models. `make compare` runs the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 through the same characteriser and writes the table of doc/comparison.rst.
 
@@ -56,7 +56,7 @@ Only `SIGNOFF PASS` on the last line of signoff's output counts as signed off. `
 | --- | --- |
 | generator/ | `jetsam-gen`, its rule table and its unit tests |
 | char/ | the characteriser, the specify filler and the comparison table |
-| block/ | the OpenROAD block: RTL, testbench, flow configuration, SDC, tap and PDN scripts |
+| block/ | the OpenROAD block: RTL, testbench, flow configuration, SDC, tap and PDN scripts, the tap check and the stripe count |
 | benches/ | the SPICE benches that `signoff run` simulates for the specification rows (puf_slice, puf_offset) |
 | cells/NAME/ | the hand-written CDL schematic and Verilog model of each cell |
 | lib/ | the committed Liberty, and the summaries of the characterisation runs |
