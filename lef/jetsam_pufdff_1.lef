@@ -87,8 +87,8 @@ MACRO jetsam_pufdff_1
       RECT 3.780 0.480 3.940 3.300 ;
       RECT 3.010 2.120 3.860 2.280 ;
       RECT 1.820 1.300 2.670 1.460 ;
-      RECT 2.565 2.985 2.775 3.275 ;
-      RECT 3.755 0.815 3.965 1.105 ;
+      RECT 2.565 2.665 2.775 2.955 ;
+      RECT 3.755 0.975 3.965 1.265 ;
       RECT 4.660 0.990 4.820 1.250 ;
       RECT 4.635 0.975 4.845 1.265 ;
       RECT 4.635 0.700 4.845 1.265 ;
@@ -99,18 +99,18 @@ MACRO jetsam_pufdff_1
       RECT 5.030 2.960 5.190 3.220 ;
       RECT 5.030 0.480 5.190 3.300 ;
       RECT 5.400 2.530 5.560 2.790 ;
-      RECT 5.375 2.515 5.585 2.805 ;
-      RECT 5.375 2.515 5.585 3.080 ;
+      RECT 5.375 2.170 5.585 2.460 ;
+      RECT 5.375 2.170 5.585 3.080 ;
       RECT 5.750 1.440 6.010 1.600 ;
-      RECT 6.310 1.860 6.470 2.120 ;
-      RECT 5.110 1.910 6.390 2.070 ;
+      RECT 6.310 1.780 6.470 2.040 ;
+      RECT 5.110 1.830 6.390 1.990 ;
       RECT 6.650 0.500 6.810 0.760 ;
       RECT 6.650 3.020 6.810 3.280 ;
       RECT 6.650 0.480 6.810 3.300 ;
       RECT 5.880 1.440 6.730 1.600 ;
       RECT 7.020 0.990 7.180 1.250 ;
-      RECT 6.995 0.975 7.205 1.265 ;
       RECT 6.995 0.700 7.205 1.990 ;
+      RECT 6.995 1.280 7.205 1.570 ;
       RECT 7.390 0.500 7.550 0.760 ;
       RECT 7.390 3.020 7.550 3.280 ;
       RECT 7.390 0.480 7.550 3.300 ;
@@ -118,25 +118,24 @@ MACRO jetsam_pufdff_1
       RECT 13.110 3.020 13.270 3.280 ;
       RECT 13.110 0.480 13.270 3.300 ;
       RECT 7.730 0.990 7.890 1.250 ;
-      RECT 7.730 0.535 8.075 0.745 ;
-      RECT 7.730 0.535 7.890 1.120 ;
-      RECT 7.785 0.535 8.075 0.745 ;
+      RECT 7.730 0.825 7.940 1.115 ;
+      RECT 7.730 0.765 7.940 1.120 ;
       RECT 7.730 2.530 7.890 2.790 ;
-      RECT 7.730 2.660 7.890 3.275 ;
-      RECT 7.730 3.025 8.010 3.235 ;
-      RECT 7.785 3.025 8.075 3.235 ;
+      RECT 7.730 2.660 7.890 2.955 ;
+      RECT 7.730 2.705 8.010 2.915 ;
+      RECT 7.785 2.705 8.075 2.915 ;
       RECT 8.975 0.560 9.135 0.820 ;
       RECT 8.975 2.960 9.135 3.220 ;
-      RECT 8.950 0.545 9.160 0.835 ;
-      RECT 8.950 2.945 9.160 3.235 ;
-      RECT 8.950 0.400 9.160 0.835 ;
-      RECT 8.950 2.945 9.160 3.380 ;
+      RECT 8.950 0.415 9.160 0.705 ;
+      RECT 8.950 2.620 9.160 2.910 ;
+      RECT 8.950 0.415 9.160 0.860 ;
+      RECT 8.950 2.620 9.160 3.220 ;
       RECT 11.525 0.560 11.685 0.820 ;
       RECT 11.525 2.960 11.685 3.220 ;
-      RECT 11.500 0.545 11.710 0.835 ;
-      RECT 11.500 2.945 11.710 3.235 ;
-      RECT 11.500 0.400 11.710 0.835 ;
-      RECT 11.500 2.945 11.710 3.380 ;
+      RECT 11.500 0.415 11.710 0.705 ;
+      RECT 11.500 2.620 11.710 2.910 ;
+      RECT 11.500 0.415 11.710 0.860 ;
+      RECT 11.500 2.620 11.710 3.220 ;
       RECT 9.995 0.560 10.155 0.820 ;
       RECT 10.505 0.560 10.665 0.820 ;
       RECT 10.200 1.795 10.460 1.955 ;
@@ -191,74 +190,74 @@ MACRO jetsam_pufdff_1
       RECT 13.850 0.480 14.010 3.300 ;
       RECT 13.850 0.000 14.010 0.480 ;
       RECT 13.480 0.990 13.640 1.250 ;
-      RECT 13.455 0.975 13.665 1.265 ;
       RECT 13.455 0.700 13.665 2.350 ;
+      RECT 13.455 1.280 13.665 1.570 ;
       RECT 13.480 2.530 13.640 2.790 ;
       RECT 13.480 2.660 13.640 3.780 ;
       RECT 12.770 0.990 12.930 1.250 ;
-      RECT 12.585 0.535 12.930 0.745 ;
-      RECT 12.770 0.535 12.930 1.120 ;
-      RECT 12.585 0.535 12.875 0.745 ;
+      RECT 12.720 0.825 12.930 1.115 ;
+      RECT 12.720 0.765 12.930 1.120 ;
       RECT 12.770 2.530 12.930 2.790 ;
-      RECT 12.770 2.660 12.930 3.275 ;
-      RECT 12.650 3.025 12.930 3.235 ;
-      RECT 12.585 3.025 12.875 3.235 ;
-      RECT 13.825 2.985 14.035 3.275 ;
-      RECT 8.440 0.540 8.650 0.830 ;
-      RECT 12.010 0.540 12.220 0.830 ;
+      RECT 12.770 2.660 12.930 2.955 ;
+      RECT 12.650 2.705 12.930 2.915 ;
+      RECT 12.585 2.705 12.875 2.915 ;
+      RECT 13.825 2.665 14.035 2.955 ;
+      RECT 8.440 2.620 8.650 2.910 ;
+      RECT 8.440 2.620 8.650 3.300 ;
+      RECT 12.010 2.620 12.220 2.910 ;
+      RECT 12.010 2.620 12.220 3.300 ;
       RECT 14.360 0.500 14.520 1.100 ;
       RECT 14.360 0.000 14.520 1.100 ;
       RECT 14.360 2.580 14.520 3.180 ;
       RECT 14.360 2.580 14.520 3.780 ;
     LAYER Metal2 ;
       RECT 0.530 1.645 0.730 1.935 ;
-      RECT 0.530 0.230 0.730 1.790 ;
+      RECT 0.530 0.560 0.730 1.790 ;
       RECT 2.060 3.005 2.260 3.295 ;
-      RECT 2.060 3.050 2.260 3.550 ;
-      RECT 2.525 3.030 2.815 3.230 ;
-      RECT 3.760 0.815 3.960 1.105 ;
-      RECT 3.760 0.960 3.960 1.120 ;
+      RECT 2.060 3.050 2.260 3.220 ;
+      RECT 2.525 2.710 2.815 2.910 ;
+      RECT 3.760 0.975 3.960 1.265 ;
+      RECT 3.760 1.120 3.960 1.450 ;
       RECT 4.640 0.975 4.840 1.265 ;
+      RECT 4.640 1.120 4.840 1.450 ;
       RECT 4.640 2.515 4.840 2.805 ;
-      RECT 4.640 2.660 4.840 3.130 ;
-      RECT 5.380 2.515 5.580 2.805 ;
-      RECT 5.380 1.120 5.580 2.660 ;
-      RECT 7.000 0.975 7.200 1.265 ;
-      RECT 7.000 1.120 7.200 3.130 ;
-      RECT 7.785 0.540 8.075 0.740 ;
-      RECT 3.760 1.020 6.660 1.220 ;
-      RECT 6.460 0.640 6.660 1.120 ;
-      RECT 6.460 0.540 8.075 0.740 ;
-      RECT 7.785 3.030 8.075 3.230 ;
-      RECT 2.570 3.030 8.075 3.230 ;
-      RECT 8.955 0.545 9.155 0.835 ;
-      RECT 8.955 2.945 9.155 3.235 ;
-      RECT 8.955 0.690 9.155 3.090 ;
-      RECT 8.955 0.230 9.155 0.690 ;
-      RECT 11.505 0.545 11.705 0.835 ;
-      RECT 11.505 2.945 11.705 3.235 ;
-      RECT 11.505 0.690 11.705 3.090 ;
-      RECT 11.505 0.230 11.705 0.690 ;
-      RECT 0.530 0.130 9.155 0.330 ;
+      RECT 4.640 2.660 4.840 2.810 ;
+      RECT 5.335 2.215 5.625 2.415 ;
+      RECT 5.380 1.450 5.580 2.315 ;
+      RECT 7.000 1.280 7.200 1.570 ;
+      RECT 7.000 1.425 7.200 2.810 ;
+      RECT 7.690 0.870 7.980 1.070 ;
+      RECT 3.760 1.350 6.660 1.550 ;
+      RECT 6.460 0.970 6.660 1.450 ;
+      RECT 6.460 0.870 7.980 1.070 ;
+      RECT 7.785 2.710 8.075 2.910 ;
+      RECT 2.570 2.710 8.075 2.910 ;
+      RECT 8.910 0.460 9.200 0.660 ;
+      RECT 8.955 2.620 9.155 2.910 ;
+      RECT 8.955 0.560 9.155 2.765 ;
+      RECT 11.460 0.460 11.750 0.660 ;
+      RECT 11.505 2.620 11.705 2.910 ;
+      RECT 11.505 0.560 11.705 2.765 ;
+      RECT 0.530 0.460 9.155 0.660 ;
       RECT 10.230 1.730 10.430 2.020 ;
-      RECT 10.230 1.875 10.430 3.550 ;
-      RECT 2.060 3.450 14.030 3.650 ;
+      RECT 10.230 1.875 10.430 3.220 ;
+      RECT 2.060 3.120 14.030 3.320 ;
       RECT 14.595 1.645 14.795 1.935 ;
-      RECT 14.595 0.230 14.795 1.790 ;
-      RECT 11.505 0.130 14.795 0.330 ;
-      RECT 13.460 0.975 13.660 1.265 ;
-      RECT 13.460 1.120 13.660 3.130 ;
-      RECT 12.585 0.540 12.875 0.740 ;
-      RECT 12.585 0.540 14.035 0.740 ;
-      RECT 12.585 3.030 12.875 3.230 ;
-      RECT 13.785 3.030 14.075 3.230 ;
-      RECT 12.585 3.030 14.035 3.230 ;
-      RECT 7.440 0.980 8.710 2.790 ;
-      RECT 8.445 0.685 8.645 0.980 ;
-      RECT 8.445 0.540 8.645 0.830 ;
-      RECT 11.950 0.980 13.220 2.790 ;
-      RECT 12.015 0.685 12.215 0.980 ;
-      RECT 12.015 0.540 12.215 0.830 ;
+      RECT 14.595 0.560 14.795 1.790 ;
+      RECT 11.505 0.460 14.795 0.660 ;
+      RECT 13.460 1.280 13.660 1.570 ;
+      RECT 13.460 1.425 13.660 2.810 ;
+      RECT 12.680 0.870 12.970 1.070 ;
+      RECT 12.680 0.870 14.035 1.070 ;
+      RECT 12.585 2.710 12.875 2.910 ;
+      RECT 13.785 2.710 14.075 2.910 ;
+      RECT 12.585 2.710 14.035 2.910 ;
+      RECT 7.440 1.310 8.710 2.470 ;
+      RECT 8.445 2.470 8.645 2.765 ;
+      RECT 8.445 2.620 8.645 2.910 ;
+      RECT 11.950 1.310 13.220 2.470 ;
+      RECT 12.015 2.470 12.215 2.765 ;
+      RECT 12.015 2.620 12.215 2.910 ;
   END
 END jetsam_pufdff_1
 
