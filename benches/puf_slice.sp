@@ -7,31 +7,62 @@ jetsam_pufdff_1 PUF slice: power-up and PUF-mode response, agreement and settle 
 * load_on_qn = 1 moves the load to Q_N and leaves Q open, for the reverse case.
 .param cload=3.5f load_on_qn=0
 
-* supply ramp 0 to 10 ns (90% at 9 ns), CLK and D low, PUF_B following VDD; read at 30 ns
+* supply ramp from 0 to VDD in ramp (90% at 0.9 ramp), CLK and D low, PUF_B following VDD; read
+* 20 ns after the ramp. Every later event is given for the 10 ns ramp and moves by shift:
 * ones written at 32 ns, PUF_B low 36 to 38 ns, released at 38.05 ns, read at 43.05 ns
 * zeros written at 45 ns, PUF_B low 49 to 51 ns, released at 51.05 ns, read at 56.05 ns
-Vdd vdd 0 pwl(0 0 9n {0.9*vdd} 10n {vdd})
+.param ramp=10n
+.param shift={ramp - 10n}
+Vdd vdd 0 pwl(0 0 {0.9*ramp} {0.9*vdd} {ramp} {vdd})
 Vss vss 0 0
 * the release edges have a corner every 5 ps, so that the time step resolves E's turn-off;
 * with 50 ps steps across it the settle time of the slowest samples moved by 0.2 ns
-Vpuf puf_b 0 pwl(0 0 9n {0.9*vdd} 10n {vdd} 36n {vdd} 36.05n 0 38n 0
-+ 38.005n {0.1*vdd} 38.010n {0.2*vdd} 38.015n {0.3*vdd} 38.020n {0.4*vdd} 38.025n {0.5*vdd} 38.030n {0.6*vdd} 38.035n {0.7*vdd} 38.040n {0.8*vdd} 38.045n {0.9*vdd} 38.050n {1.0*vdd}
-+ 49n {vdd} 49.05n 0 51n 0
-+ 51.005n {0.1*vdd} 51.010n {0.2*vdd} 51.015n {0.3*vdd} 51.020n {0.4*vdd} 51.025n {0.5*vdd} 51.030n {0.6*vdd} 51.035n {0.7*vdd} 51.040n {0.8*vdd} 51.045n {0.9*vdd} 51.050n {1.0*vdd})
-Vclk clk 0 pwl(0 0 32n 0 32.05n {vdd} 34n {vdd} 34.05n 0 45n 0 45.05n {vdd} 47n {vdd} 47.05n 0)
-Vd d 0 pwl(0 0 31n 0 31.05n {vdd} 44n {vdd} 44.05n 0)
+Vpuf puf_b 0 pwl(0 0 {0.9*ramp} {0.9*vdd} {ramp} {vdd} {36n+shift} {vdd} {36.05n+shift} 0 {38n+shift} 0
++ {38.005n+shift} {0.1*vdd} {38.010n+shift} {0.2*vdd} {38.015n+shift} {0.3*vdd} {38.020n+shift} {0.4*vdd} {38.025n+shift} {0.5*vdd}
++ {38.030n+shift} {0.6*vdd} {38.035n+shift} {0.7*vdd} {38.040n+shift} {0.8*vdd} {38.045n+shift} {0.9*vdd} {38.050n+shift} {1.0*vdd}
++ {49n+shift} {vdd} {49.05n+shift} 0 {51n+shift} 0
++ {51.005n+shift} {0.1*vdd} {51.010n+shift} {0.2*vdd} {51.015n+shift} {0.3*vdd} {51.020n+shift} {0.4*vdd} {51.025n+shift} {0.5*vdd}
++ {51.030n+shift} {0.6*vdd} {51.035n+shift} {0.7*vdd} {51.040n+shift} {0.8*vdd} {51.045n+shift} {0.9*vdd} {51.050n+shift} {1.0*vdd})
+Vclk clk 0 pwl(0 0 {32n+shift} 0 {32.05n+shift} {vdd} {34n+shift} {vdd} {34.05n+shift} 0
++ {45n+shift} 0 {45.05n+shift} {vdd} {47n+shift} {vdd} {47.05n+shift} 0)
+Vd d 0 pwl(0 0 {31n+shift} 0 {31.05n+shift} {vdd} {44n+shift} {vdd} {44.05n+shift} 0)
 
 Xdut d clk puf_b q q_n vdd vss jetsam_pufdff_1
 Cq q 0 {cload * (1 - load_on_qn)}
 Cqn q_n 0 {cload * load_on_qn}
 
+* times for .control
+.csparam ramp={ramp} tstop={56.5n + shift} tmax={max(50p, ramp / 200)}
+.csparam start_powerup={0.9*ramp} read_powerup={ramp + 20n}
+.csparam start_ones={38.05n + shift} read_ones={43.05n + shift}
+.csparam start_zeros={51.05n + shift} read_zeros={56.05n + shift}
+
 .control
 set num_threads=1
-tran 10p 56.5n 0 50p
+if ramp le 0
+  echo Error: the supply ramp is $&ramp s and must be longer than 0
+  quit 1
+end
+
+* time step: at most a 200th of the ramp, but not less than 50 ps, so that a ramp of up to 10 ns
+* runs with 50 ps steps throughout. A slower ramp is stepped by the truncation-error control.
+* Its default charge tolerance (1e-14 C) is more than any node of the cell holds (S and T about
+* 4 fC), which would let the steps across the writes, the equalisation and the releases grow to
+* the maximum, so it is brought down to 1e-19 C.
+if ramp gt 10n
+  option chgtol=1e-19
+end
+tran 10p $&tstop 0 $&tmax
 
 * evaluations: power-up, PUF mode after ones, PUF mode after zeros
-compose start values 9n 38.05n 51.05n
-compose read values 30n 43.05n 56.05n
+let start = vector(3)
+let read = vector(3)
+let start[0] = start_powerup
+let start[1] = start_ones
+let start[2] = start_zeros
+let read[0] = read_powerup
+let read[1] = read_ones
+let read[2] = read_zeros
 
 let vsup = v(vdd)[length(time) - 1]
 let threshold = 0.9 * vsup
@@ -41,15 +72,21 @@ let settle = vector(3)
 let settled = vector(3)
 let response = vector(3)
 
+* Q and |S - T| are read at the read time, interpolated between the time points around it.
+* The start is a breakpoint, but its time point and the start computed here can differ in the
+* last bit, so a point within 1 fs of the start counts as the start.
 * settle time: from the start to the last rise of |S - T| through 0.9 VDD before the read,
 * interpolated between time points; an evaluation still below it at the read is unsettled
 * and gets the whole window, which is beyond the 3 ns limit
 let j = 0
 while j lt 3
   let at_read = vecmax(index * (time le read[j]))
-  let response[j] = v(q)[at_read] gt vsup / 2
-  let settled[j] = split[at_read] ge threshold
-  let below = (time ge start[j]) * (time le read[j]) * (split lt threshold)
+  let part = (read[j] - time[at_read]) / (time[at_read+1] - time[at_read])
+  let q_read = v(q)[at_read] + part * (v(q)[at_read+1] - v(q)[at_read])
+  let split_read = split[at_read] + part * (split[at_read+1] - split[at_read])
+  let response[j] = q_read gt vsup / 2
+  let settled[j] = split_read ge threshold
+  let below = (time ge start[j] - 1f) * (time le read[j]) * (split lt threshold)
   if settled[j] eq 0
     let settle[j] = read[j] - start[j]
   else

@@ -23,10 +23,11 @@ Benches
      - how
    * - ``benches/puf_slice.sp``
      - powerup, pufmode, agree, settle_ns
-     - One mismatch sample. VDD ramps from 0 to VDD in 10 ns with CLK and D low and PUF_B
-       following VDD; Q is read at 30 ns. Then ones are written, PUF_B is pulsed low for 2 ns
-       with CLK low and Q is read 5 ns after release (pufmode); the same after zeros gives the
-       second response, and agree is 1 where both responses are equal.
+     - One mismatch sample. VDD ramps from 0 to VDD in ``ramp`` (10 ns unless a row sets it)
+       with CLK and D low and PUF_B following VDD; Q is read 20 ns after the ramp. Then ones
+       are written, PUF_B is pulsed low for 2 ns with CLK low and Q is read 5 ns after release
+       (pufmode); the same after zeros gives the second response, and agree is 1 where both
+       responses are equal. Every event after the power-up read moves with the end of the ramp.
    * - ``benches/puf_offset.sp``
      - offset_mv, gm_us, gm_ratio, level_mv
      - No mismatch. A trim current out of T and into S is doubled and then bisected until the
@@ -34,16 +35,31 @@ Benches
        measured in the same deck on a second instance in hold with S and T forced to the
        equalised level.
 
-Q carries 3.5 fF in puf_slice (2.9 fF for the next bit's SI input, taken from the data input
-of the kit's sg13g2_mux2_1 until our load mux is drawn, and 0.6 fF of wire), and Q_N is open.
+Q carries 3.5 fF in puf_slice (2.9 fF for the next bit's SI input, taken from the data input of
+the kit's sg13g2_mux2_1 until our load mux is drawn, and 0.6 fF of wire), and Q_N is open.
 ``load_on_qn=1`` moves the load to Q_N. The settle time runs from release (or from VDD at 90%
 for power-up) to the last rise of abs(v(S) - v(T)) through 0.9 VDD before the read, interpolated
-between time points. An evaluation still below 0.9 VDD at the read prints the whole window as its
-settle time (5 ns, or 21 ns at power-up), which fails the 3 ns row, and its response is not
-printed at all, so the sign-off command reports that row as not measured rather than counting a
-0 or a 1. ``tests/test_bench_puf.py`` runs the deck on a stand-in cell whose S and T part at set
-times: the settle time is the longest of the three in each position, 2.95 ns and 3.05 ns read
-back either side of the limit, and an unsettled evaluation is not read.
+between time points. An evaluation still below 0.9 VDD at the read prints the whole window as
+its settle time (5 ns, or 20 ns plus a tenth of the ramp at power-up), which fails the 3 ns row,
+and its response is not printed at all, so the sign-off command reports that row as not measured
+rather than counting a 0 or a 1. ``tests/test_bench_puf.py`` runs the deck on a stand-in cell
+whose S and T part at set times: the settle time is the longest of the three in each position,
+2.95 ns and 3.05 ns read back either side of the limit, and an unsettled evaluation is not read.
+With a 20 ns ramp, a stand-in that reaches 0.9 VDD 10 ps before or after a moved read must be
+read as settled or not, one that does so 50 ps before or after VDD reaches 90% must give no
+settle time or 0.05 ns, and a ramp of zero, a negative one or a garbled one must stop the run.
+
+Up to a 10 ns ramp the time step is at most 50 ps throughout. With a 1 us ramp that would be
+21,000 steps and 18 core-seconds a sample, so for ramps above 10 ns the step is left to
+ngspice's truncation-error control, with at most a 200th of the ramp. Its default charge
+tolerance of 1e-14 C is more than the storage nodes hold (about 4 fC), which lets the steps
+across the writes and the releases grow to that maximum, so the deck brings it down to 1e-19 C
+for these ramps. On seeds 1 to 200 at 1 us, 1.2 V and 125 C the bench gave the same power-up,
+PUF-mode and agreement figures as a copy with 50 ps steps throughout, and settle times within
+0.024 ns (seed 60, 0.998 ns against 1.021 ns), at 1.6 instead of 18.5 core-seconds a sample.
+With the default tolerance and the same maximum step, on seeds 1 to 40, PUF-mode settle times
+moved by up to 0.42 ns and one sample's PUF-mode response flipped. ``tests/test_bench_puf.py``
+repeats the comparison for seed 25.
 
 The offset conversion rests on the Norton form of an input offset. A current I out of T and
 into S acts on the slave as an offset of 2 I / gm at the input of I3, where gm is the

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -103,6 +104,90 @@ def test_slice_settle_against_fine_meas(tmp_path):
     longest = max(one(fine, name) for name in
                   ("settle_powerup_ns", "settle_ones_ns", "settle_zeros_ns"))
     assert one(figures, "settle_ns") == pytest.approx(longest, abs=0.015)
+
+
+# puf_slice with a 20 ns supply ramp: the power-up evaluation runs from 18 ns (VDD at 90%) to its
+# read at 40 ns, and every later event moves by 10 ns. The ramp is short enough for steps of at
+# most 100 ps, so that no step spans both a crossing and the corner where the stand-in stops.
+
+SLOW = {"ramp": "20n", "part_pu": "18n", "part_ones": "48.05n", "part_zeros": "61.05n"}
+
+
+def test_slice_ramp_moves_the_evaluations(tmp_path):
+    params = dict(SLOW, settle_pu="0.6n", settle_ones="1.1n", settle_zeros="1.7n")
+    figures = benchrun.run(SLICE, STUB, tmp_path, params=params)
+    assert (one(figures, "powerup"), one(figures, "pufmode"), one(figures, "agree")) == (1, 1, 1)
+    assert one(figures, "settle_ns") == pytest.approx(1.7, abs=0.005)
+
+
+@pytest.mark.parametrize("settle, settled", [("21.99n", True), ("22.01n", False)])
+def test_slice_ramp_powerup_read_either_side(tmp_path, settle, settled):
+    figures = benchrun.run(SLICE, STUB, tmp_path, params=dict(SLOW, settle_pu=settle))
+    assert ("powerup" in figures) == settled
+    assert one(figures, "settle_ns") == pytest.approx(21.99 if settled else 22.0, abs=0.002)
+
+
+@pytest.mark.parametrize("settle, settled", [("4.99n", True), ("5.01n", False)])
+def test_slice_ramp_pufmode_read_either_side(tmp_path, settle, settled):
+    figures = benchrun.run(SLICE, STUB, tmp_path, params=dict(SLOW, settle_ones=settle))
+    assert ("pufmode" in figures) == settled
+    assert one(figures, "agree") == (1 if settled else 0)
+    assert one(figures, "settle_ns") == pytest.approx(4.99 if settled else 5.0, abs=0.002)
+
+
+@pytest.mark.parametrize("settle, settle_ns", [("5.95n", 0.02), ("6.05n", 0.05)])
+def test_slice_ramp_powerup_starts_at_ninety_percent(tmp_path, settle, settle_ns):
+    # parting from 12 ns, |S - T| reaches 0.9 VDD at 17.95 ns, before VDD reaches 90% (no settle
+    # time, so the 0.02 ns of the PUF-mode evaluations is the longest), or at 18.05 ns, after it
+    params = dict(SLOW, part_pu="12n", settle_pu=settle, settle_ones="0.02n", settle_zeros="0.02n")
+    figures = benchrun.run(SLICE, STUB, tmp_path, params=params)
+    assert one(figures, "powerup") == 1
+    assert one(figures, "settle_ns") == pytest.approx(settle_ns, abs=0.005)
+
+
+def test_slice_slow_row_ramp_settles_from_ninety_percent(tmp_path):
+    # 1 us: VDD reaches 90% at 900 ns and |S - T| reaches 0.9 VDD 0.1 ns later, before the first
+    # time point after that breakpoint
+    params = {"ramp": "1u", "part_pu": "600n", "settle_pu": "300.1n", "part_ones": "1028.05n",
+              "part_zeros": "1041.05n", "settle_ones": "0.02n", "settle_zeros": "0.02n"}
+    figures = benchrun.run(SLICE, STUB, tmp_path, params=params)
+    assert (one(figures, "powerup"), one(figures, "pufmode"), one(figures, "agree")) == (1, 1, 1)
+    assert one(figures, "settle_ns") == pytest.approx(0.1, abs=0.002)
+
+
+def test_slice_ramp_start_point_counts(tmp_path):
+    # 100 ns: the time point of the breakpoint at 90 ns and the start computed in .control differ
+    # in the last bit; |S - T| reaches 0.9 VDD 20 ps after it, before the next time point
+    params = {"ramp": "100n", "part_pu": "60n", "settle_pu": "30.02n", "part_ones": "128.05n",
+              "part_zeros": "141.05n", "settle_ones": "0.005n", "settle_zeros": "0.005n"}
+    figures = benchrun.run(SLICE, STUB, tmp_path, params=params)
+    assert one(figures, "settle_ns") == pytest.approx(0.02, abs=0.002)
+
+
+@pytest.mark.parametrize("ramp", ["0", "-10n", "ten"])
+def test_slice_ramp_it_cannot_take_fails(tmp_path, ramp):
+    with pytest.raises(benchrun.BenchError):
+        benchrun.run(SLICE, STUB, tmp_path, params={"ramp": ramp})
+    log = (tmp_path / "run.log").read_text()
+    assert not re.search(r"^\s*(powerup|pufmode|agree|settle_ns)\s*=", log, re.MULTILINE)
+
+
+def test_slice_slow_ramp_against_fixed_steps(tmp_path):
+    # seed 25 at 1 us, 1.2 V and 125 C, the largest settle difference of seeds 1 to 40 and the one
+    # whose PUF-mode response flipped at the default charge tolerance: the bench's own steps
+    # against a second simulation with 50 ps steps throughout, as at the 10 ns ramp
+    assert benchrun.EXTRACTED.exists(), "build/extracted is missing; `make extract` writes it"
+    fixed = SLICE.read_text().replace("tmax={max(50p, ramp / 200)}", "tmax=50p")
+    fixed = re.sub(r"if ramp gt 10n\n  option chgtol=\S+\nend\n", "", fixed)
+    assert "tmax=50p" in fixed and "chgtol" not in fixed
+    deck = tmp_path / "fixed.sp"
+    deck.write_text(fixed)
+    conditions = dict(vdd=1.2, temp=125, seed=25, params={"ramp": "1u"})
+    figures = benchrun.run(SLICE, benchrun.EXTRACTED, tmp_path / "bench", **conditions)
+    reference = benchrun.run(deck, benchrun.EXTRACTED, tmp_path / "fixed", **conditions)
+    for name in ("powerup", "pufmode", "agree"):
+        assert one(figures, name) == one(reference, name), name
+    assert one(figures, "settle_ns") == pytest.approx(one(reference, "settle_ns"), abs=0.015)
 
 
 # puf_offset on the CDL with a planted source at I3's input
