@@ -81,6 +81,37 @@ def test_g1d_on_mb_moves_only_the_far_side_of_t_to_vss():
     assert moved == {"X4": ("mb", "t"), "X5": ("mb", "t")}
 
 
+def test_dummy_clocks_drive_g3_and_g1d():
+    netlist = edited("dummy_clocks")
+    added = sorted(netlist.cards[index].split()[:5] for index, _ in netlist.devices()
+                   if netlist.cards[index].startswith("Xinv"))
+    assert added == [["Xinv0", "dclkb", "VSS", "VSS", "VSS"], ["Xinv1", "dclkb", "VSS", "VDD", "VDD"],
+                     ["Xinv2", "dclki", "dclkb", "VSS", "VSS"], ["Xinv3", "VDD", "dclkb", "dclki", "VDD"]]
+    before, after = gates(edited("extracted")), gates(netlist)
+    moved = {name: gate for name, gate in after.items() if name in before and gate != before[name]}
+    assert moved == {"X2": "dclkb", "X3": "dclki", "X4": "dclki", "X5": "dclkb"}
+    assert capacitors(netlist) == expected()
+
+
+@pytest.mark.parametrize("variant, moved", [
+    ("g3_on_dummy_clocks", {"X2": "dclkb", "X3": "dclki"}),
+    ("dummy_clocki", {"X3": "dclki", "X4": "dclki"}),
+])
+def test_partial_dummy_clocks(variant, moved):
+    before, after = gates(edited("extracted")), gates(edited(variant))
+    assert {name: gate for name, gate in after.items() if name in before and gate != before[name]} == moved
+
+
+@pytest.mark.parametrize("variant", [
+    "inverter:vss-dclkb", "inverter:vss-clki-clkb", "inverter:vss-dclkb-s", "inverter:vss-dclkb-mb",
+    "inverter:nonet-dclkb-clkb", "inverter:vss-dclkb-nonet", "inverter:vss-d,x-clkb", "inverter:*-dclkb-clkb",
+    "inverter:vss-dclkb-clkb+inverter:vss-dclkb-clkb", "gate:t-vdd-dclkb",
+])
+def test_garbled_inverter_fails(variant):
+    with pytest.raises(powerup.PowerupError):
+        edited(variant)
+
+
 def test_channel_edit_without_the_net_fails():
     with pytest.raises(powerup.PowerupError):
         edited("channel:t-vss-nonet")
@@ -117,15 +148,60 @@ def test_garbled_variant_fails_the_command_before_any_run(tmp_path):
     assert not (tmp_path / "w1").exists()
 
 
-@pytest.mark.parametrize("text, seconds", [("10n", 1e-8), ("1u", 1e-6), ("10u", 1e-5)])
+def test_coarser_step_fails_the_command_before_any_run(tmp_path):
+    code = powerup.main(["offset", "--netlist", str(CELL), "--ramp", "10n", "1u", "--max-step", "0.1n",
+                         "--work", str(tmp_path)])
+    assert code == 1
+    assert not (tmp_path / "w1").exists()
+
+
+@pytest.mark.parametrize("text, seconds", [("10n", 1e-8), ("1u", 1e-6), ("100u", 1e-4), ("10m", 1e-2)])
 def test_ramp(text, seconds):
     assert powerup.ramp_time(text) == pytest.approx(seconds)
 
 
-@pytest.mark.parametrize("text", ["10.1u", "10", "0", "-1n", "ten"])
+@pytest.mark.parametrize("text", ["10.01m", "10", "0", "-1n", "ten"])
 def test_ramp_outside_or_garbled_fails(text):
     with pytest.raises(powerup.PowerupError):
         powerup.ramp_time(text)
+
+
+# time step
+
+@pytest.mark.parametrize("ramp, step", [(10e-9, 50e-12), (50e-9, 50e-12), (50.1e-9, 50.1e-12), (1e-6, 1e-9),
+                                        (10e-3, 10e-6)])
+def test_max_step(ramp, step):
+    assert powerup.max_step(ramp) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("deck", [powerup.DECK, powerup.TRIM])
+def test_deck_times_follow_the_ramp(deck):
+    text = powerup.deck_text(deck, 1e-6)
+    assert "tran 10p 1.02e-06 0 1e-09" in text
+    assert "pulse(0 1 1e-06 1e-09 1e-09 1e-09 {4 * 1e-09})" in text
+    assert not powerup.PLACEHOLDER.search("\n".join(line for line in text.splitlines() if not line.startswith("*")))
+
+
+@pytest.mark.parametrize("text, ramps, step", [(None, [1e-6], None), ("50p", [1e-6], 50e-12), ("1n", [1e-6], 1e-9),
+                                               ("50p", [10e-9, 1e-6], 50e-12)])
+def test_finer_step(text, ramps, step):
+    assert powerup.finer_step(text, ramps) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("text, ramps", [("1.001n", [1e-6]), ("51p", [10e-9, 1e-6]), ("0", [1e-6]), ("-50p", [1e-6]),
+                                         ("fifty", [1e-6])])
+def test_coarser_or_garbled_step_fails(text, ramps):
+    with pytest.raises(powerup.PowerupError):
+        powerup.finer_step(text, ramps)
+
+
+def test_deck_takes_the_finer_step():
+    assert "tran 10p 1.02e-06 0 5e-11" in powerup.deck_text(powerup.TRIM, 1e-6, 50e-12)
+
+
+def test_deck_without_max_step_fails():
+    with pytest.raises(powerup.PowerupError, match="TMAX"):
+        powerup.deck_text(CASES / "powerup_no_tmax.sp", 1e-8)
 
 
 # plant
@@ -251,6 +327,14 @@ def test_deck_window_follows_the_ramp(tmp_path):
     assert one(figures, "settle_ns") == pytest.approx(120.0, abs=0.005)
 
 
+@pytest.mark.parametrize("settle, settled", [("10019.5n", True), ("10020.5n", False)])
+def test_deck_read_time_of_a_slow_ramp(tmp_path, settle, settled):
+    # the read is 20 ns after a 100 us ramp, where the longest step is 100 ns
+    figures = stub_run(tmp_path, ramp="100u", settle=settle)
+    assert ("powerup" in figures) == settled
+    assert one(figures, "settle_ns") == pytest.approx(10019.5 if settled else 10020.0, abs=0.05)
+
+
 def test_deck_without_placeholders_fails():
     with pytest.raises(powerup.PowerupError, match="RAMP"):
         powerup.deck_text(REPOSITORY / "benches" / "puf_slice.sp", 1e-8)
@@ -263,6 +347,23 @@ def test_share_command_on_stub(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "unsettled  0\n" in out and "ones       3\n" in out
     assert "share      1.000, 95% Wilson interval 0.439 to 1.000" in out
+
+
+def test_share_command_runs_the_variant(tmp_path, capsys):
+    code = powerup.main(["share", "--netlist", str(STUB), "--variant", "add:q-vss-1", "--samples", "2",
+                         "--jobs", "2", "--work", str(tmp_path)])
+    assert code == 0
+    assert "variant    add:q-vss-1\n" in capsys.readouterr().out
+    assert "Cadd0 Q VSS 1.000000e-15" in (tmp_path / "netlist" / "variant.spice").read_text()
+    assert "variant.spice" in (tmp_path / "w1" / "run.sp").read_text()
+
+
+@pytest.mark.parametrize("option", [["--variant", "drop:s-vdd-vss"], ["--variant", "no_wire"],
+                                    ["--variant", "drop:s-nonet"], ["--max-step", "51p"]])
+def test_share_command_with_garbled_option_fails_before_any_run(tmp_path, option):
+    code = powerup.main(["share", "--netlist", str(CELL), "--samples", "2", "--work", str(tmp_path)] + option)
+    assert code == 1
+    assert not (tmp_path / "w1").exists()
 
 
 def test_share_command_without_storage_node_fails(tmp_path):

@@ -24,11 +24,14 @@ TRIM = STUDY / "powerup_trim.sp"
 DECK = STUDY / "powerup.sp"
 WORK = REPOSITORY / "build" / "study" / "powerup"
 READ_AFTER = 20e-9
-LONGEST_RAMP = 10e-6
+LONGEST_RAMP = 10e-3
+STEP_FLOOR = 50e-12
+STEPS_PER_RAMP = 1000
+READ_GRID = 1e-9
 SEARCH_MV = 512
 Z95 = 1.959963984540054
 PLANT_NODE = "s_plant"
-PLACEHOLDER = re.compile(r"\b(RAMP90|RAMP|READ)\b")
+PLACEHOLDER = re.compile(r"\b(RAMP90|RAMP|READ|TMAX|GRID)\b")
 
 # named variants, in the edit language of the --variant argument
 VARIANTS = {
@@ -39,8 +42,11 @@ VARIANTS = {
     "g3_on_clocks": "gate:t-vdd-clkb+gate:t-vss-clki",
     "outputs_no_wiring": "drop:n1s,n1t,q,q_n-*",
     "g1d_on_mb": "channel:t-vss-mb",
+    "dummy_clocks": "inverter:vss-dclkb-clkb+inverter:dclkb-dclki-clki+gate:t-vdd-dclkb+gate:t-vss-dclki",
+    "g3_on_dummy_clocks": "inverter:vss-dclkb-clkb+inverter:dclkb-dclki-clki+gate:x3-vdd-dclkb+gate:y3-vss-dclki",
+    "dummy_clocki": "inverter:vdd-dclki-clki+gate:t-vss-dclki",
 }
-FIELDS = {"drop": 2, "move": 3, "gate": 3, "channel": 3, "add": 3}
+FIELDS = {"drop": 2, "move": 3, "gate": 3, "channel": 3, "add": 3, "inverter": 3}
 
 
 class PowerupError(RuntimeError):
@@ -204,6 +210,8 @@ def apply_edit(netlist, kind, fields):
                     netlist.cards[index] = " ".join(words)
                     changed += 1
                     break
+    elif kind == "inverter":
+        changed = add_inverter(netlist, fields, edit)
     elif kind == "add":
         for field in fields[:2]:
             nets(netlist, field, edit, wildcard=False)
@@ -216,6 +224,34 @@ def apply_edit(netlist, kind, fields):
         changed = 1
     if not changed:
         raise PowerupError(f"{edit}: matches nothing in {netlist.where}")
+
+
+def add_inverter(netlist, fields, edit):
+    """A copy of the inverter that drives LIKE, with its input on IN and its output on the new net OUT."""
+    nets(netlist, fields[0], edit, wildcard=False)
+    nets(netlist, fields[2], edit, wildcard=False)
+    given, output, like = netlist.spelling[key(fields[0])], fields[1], key(fields[2])
+    if key(output) in netlist.spelling or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", output):
+        raise PowerupError(f"{edit}: the output {output!r} must be a new net name")
+    drivers = [(index, nodes) for index, nodes in netlist.devices() if like in (key(nodes[0]), key(nodes[2]))]
+    gates = {key(nodes[1]) for _, nodes in drivers}
+    rails = sorted(key(nodes[2] if key(nodes[0]) == like else nodes[0]) for _, nodes in drivers)
+    if len(gates) != 1 or len(drivers) < 2 or set(rails) != {"vdd", "vss"}:
+        raise PowerupError(f"{edit}: {like} is not the output of an inverter between VDD and VSS "
+                           f"in {netlist.where}")
+    names = {card.split()[0].lower() for card in netlist.cards if card.strip()}
+    number = 0
+    for index, nodes in drivers:
+        while f"xinv{number}" in names:
+            number += 1
+        names.add(f"xinv{number}")
+        words = netlist.cards[index].split()
+        words[0] = f"Xinv{number}"
+        words[2] = given
+        words[1 if key(nodes[0]) == like else 3] = output
+        netlist.insert(" ".join(words))
+    netlist.spelling[key(output)] = output
+    return len(drivers)
 
 
 def variant_netlist(text, variant, where="netlist"):
@@ -255,13 +291,44 @@ def ramp_time(text):
         raise PowerupError(str(error)) from None
     # a bare number is seconds, so a ramp meant in ns would run for hours
     if not 0 < value <= LONGEST_RAMP:
-        raise PowerupError(f"ramp {text}: must be above 0 and at most {LONGEST_RAMP * 1e6:g} us")
+        raise PowerupError(f"ramp {text}: must be above 0 and at most {LONGEST_RAMP * 1e3:g} ms")
     return value
 
 
-def deck_text(deck, ramp):
-    """The deck with the ramp, 90% of it and the read time written in; comment lines are kept."""
-    values = {"RAMP": ramp, "RAMP90": 0.9 * ramp, "READ": ramp + READ_AFTER}
+def max_step(ramp):
+    """Longest time step: the 50 ps of the first runs up to a 50 ns ramp, then a thousandth of the ramp."""
+    return max(STEP_FLOOR, ramp / STEPS_PER_RAMP)
+
+
+def finer_step(text, ramps):
+    """A longest step given on the command line, to check the scaled one; it may only be finer."""
+    if text is None:
+        return None
+    try:
+        value = balance.spice_number(text, "--max-step")
+    except balance.BalanceError as error:
+        raise PowerupError(str(error)) from None
+    limit = min(max_step(ramp) for ramp in ramps)
+    # 1n against 1u / 1000 must pass despite rounding
+    if not 0 < value <= limit * (1 + 1e-9):
+        raise PowerupError(f"--max-step {text}: must be above 0 and at most the scaled step, "
+                           f"{limit * 1e12:g} ps here")
+    return value
+
+
+def step_line(step):
+    if step is None:
+        return (f"longest max({STEP_FLOOR * 1e12:g} ps, ramp / {STEPS_PER_RAMP}); breakpoints every "
+                f"{READ_GRID * 1e9:g} ns from the end of the ramp to the read")
+    return (f"longest {step * 1e12:g} ps (--max-step); breakpoints every {READ_GRID * 1e9:g} ns from the "
+            f"end of the ramp to the read")
+
+
+def deck_text(deck, ramp, step=None):
+    """The deck with the ramp, 90% of it, the read time, the longest step and the spacing of the
+    breakpoints before the read written in; comment lines are kept."""
+    values = {"RAMP": ramp, "RAMP90": 0.9 * ramp, "READ": ramp + READ_AFTER, "TMAX": step or max_step(ramp),
+              "GRID": READ_GRID}
     found = set()
 
     def value(match):
@@ -270,8 +337,9 @@ def deck_text(deck, ramp):
 
     lines = [line if line.lstrip().startswith("*") else PLACEHOLDER.sub(value, line)
              for line in Path(deck).read_text().splitlines()]
-    if not {"RAMP", "READ"} <= found:
-        raise PowerupError(f"{deck} has no RAMP or no READ to write the times in")
+    missing = {"RAMP", "READ", "TMAX"} - found
+    if missing:
+        raise PowerupError(f"{deck} has no {' or '.join(sorted(missing))} to write the times in")
     return "\n".join(lines) + "\n"
 
 
@@ -386,7 +454,8 @@ def offset(args, work):
     copy, digest = copy_netlist(args.netlist, work)
     text = copy.read_text()
     ramps = [(label, ramp_time(label)) for label in args.ramp]
-    deck = {label: deck_text(TRIM, ramp) for label, ramp in ramps}
+    step = finer_step(args.max_step, [ramp for _, ramp in ramps])
+    deck = {label: deck_text(TRIM, ramp, step) for label, ramp in ramps}
     runs = []
     for variant in args.variant:
         planted = plant(variant_netlist(text, variant, str(args.netlist))).text()
@@ -412,6 +481,7 @@ def offset(args, work):
     print(f"netlist  {args.netlist} (sha256 {digest})")
     print(f"deck     {TRIM.relative_to(REPOSITORY)}, typical, no mismatch, bisection to 5 uV; "
           f"positive leans to Q = 1")
+    print(f"step     {step_line(step)}")
     print(f"D        {'ramps with VDD' if args.d_high else 'low'}")
     named = [name for name in dict.fromkeys(part for variant in args.variant for part in variant.split("+"))
              if VARIANTS.get(name)]
@@ -431,8 +501,13 @@ def share(args, work):
     if args.samples < 1:
         raise PowerupError("--samples must be at least 1")
     ramp = ramp_time(args.ramp)
-    deck = deck_text(DECK, ramp)
+    step = finer_step(args.max_step, [ramp])
+    deck = deck_text(DECK, ramp, step)
     params = {"load_on_qn": args.load_on_qn, "d_high": args.d_high}
+    if args.variant != "extracted":
+        netlist = variant_netlist(copy.read_text(), args.variant, str(args.netlist))
+        copy = copy.with_name("variant.spice")
+        copy.write_text(netlist.text())
 
     def task(seed):
         def on(folder):
@@ -447,7 +522,11 @@ def share(args, work):
     window = (READ_AFTER + 0.1 * ramp) * 1e9
     load = "Q_N" if args.load_on_qn else "Q"
     print(f"netlist    {args.netlist} (sha256 {digest})")
+    print(f"variant    {args.variant}" + "".join(f"\n           {name} = {VARIANTS[name]}"
+                                                 for name in dict.fromkeys(args.variant.split("+"))
+                                                 if VARIANTS.get(name)))
     print(f"deck       {DECK.relative_to(REPOSITORY)}, mos_tt_mismatch, seeds 1 to {args.samples}")
+    print(f"step       {step_line(step)}")
     print(f"condition  ramp {args.ramp}, read {READ_AFTER * 1e9:g} ns after it, {args.vdd:g} V, "
           f"{args.temp:g} C, 3.5 fF on {load}, D {'ramping with VDD' if args.d_high else 'low'}")
     print()
@@ -486,18 +565,21 @@ def main(arguments=None):
     command.add_argument("--variant", nargs="+", default=["extracted"],
                          help=f"named ({', '.join(VARIANTS)}) or edits drop:NODES-NETS, "
                               f"move:NODES-OLD-NEW, gate:NODES-OLD-NEW, channel:NODES-OLD-NEW, "
-                              f"add:A-B-FF, joined by +")
+                              f"add:A-B-FF, inverter:IN-OUT-LIKE, joined by +")
     command.add_argument("--ramp", nargs="+", default=["10n"])
     command.add_argument("--vdd", nargs="+", type=float, default=[1.2])
     command.add_argument("--temp", nargs="+", type=float, default=[25.0])
     command.add_argument("--d-high", type=int, choices=(0, 1), default=0, help="1 ramps D with VDD")
+    command.add_argument("--max-step", help="a finer longest time step than the scaled one, for checks")
     command = commands.add_parser("share", parents=[common], help="share of ones by powerup.sp")
     command.add_argument("--samples", type=int, default=200)
+    command.add_argument("--variant", default="extracted", help="one variant, as for offset")
     command.add_argument("--ramp", default="10n")
     command.add_argument("--vdd", type=float, default=1.2)
     command.add_argument("--temp", type=float, default=25.0)
     command.add_argument("--load-on-qn", type=int, choices=(0, 1), default=0)
     command.add_argument("--d-high", type=int, choices=(0, 1), default=0, help="1 ramps D with VDD")
+    command.add_argument("--max-step", help="a finer longest time step than the scaled one, for checks")
     commands.add_parser("balance", parents=[common], help="S/T capacitance table by study/balance.py")
     args = parser.parse_args(arguments)
     if args.jobs < 1:

@@ -1,8 +1,8 @@
 jetsam_pufdff_1 power-up response and settle time of one mismatch sample
 
 * The driver puts the models, temperature, seed, vdd and the cell in front, and writes the ramp
-* time in place of RAMP, 90% of it in place of RAMP90 and the read time, 20 ns after the ramp, in
-* place of READ.
+* time in place of RAMP, 90% of it in place of RAMP90, the read time, 20 ns after the ramp, in
+* place of READ, the longest time step in place of TMAX and the breakpoint spacing in place of GRID.
 
 * Q carries the next bit's SI input as in benches/puf_slice.sp: 2.9 fF (the data input of the
 * kit's sg13g2_mux2_1) and 0.6 fF for about 3 um of wire. Q_N is open.
@@ -14,6 +14,9 @@ Vdd vdd 0 pwl(0 0 RAMP90 {0.9*vdd} RAMP {vdd})
 Vss vss 0 0
 Vpuf puf_b 0 pwl(0 0 RAMP90 {0.9*vdd} RAMP {vdd})
 Vclk clk 0 0
+* breakpoints every GRID from the end of the ramp to the read, so that the step stays fine there
+* when TMAX is long; the node drives nothing
+Vgrid grid 0 pulse(0 1 RAMP GRID GRID GRID {4 * GRID})
 * d_high = 1 ramps D with VDD, so that MB stays low
 Vd d 0 pwl(0 0 RAMP {vdd * d_high})
 
@@ -23,7 +26,7 @@ Cqn q_n 0 {cload * load_on_qn}
 
 .control
 set num_threads=1
-tran 10p READ 0 50p
+tran 10p READ 0 TMAX
 
 let start = RAMP90
 let read = READ

@@ -1,8 +1,9 @@
 jetsam_pufdff_1 systematic power-up offset, by a source at I3's input during the supply ramp
 
 * No mismatch. The driver puts the models, temperature, vdd and the cell in front, writes the
-* ramp time in place of RAMP and the read time, 20 ns after it, in place of READ, and gives the
-* cell a source of value {plant} in series with the input of I3 (as in puf_offset's check).
+* ramp time in place of RAMP, the read time, 20 ns after it, in place of READ, the longest time
+* step in place of TMAX and the breakpoint spacing in place of GRID, and gives the cell a source
+* of value {plant} in series with the input of I3 (as in puf_offset's check).
 * A trim current like puf_offset's cannot be used here: early in the ramp S and T are not
 * driven, and 1 nA out of T charges them by volts.
 * VDD ramps from 0 in RAMP, CLK and D low, PUF_B following VDD; T - S is read at READ.
@@ -11,6 +12,9 @@ Vdd vdd 0 pwl(0 0 RAMP {vdd})
 Vss vss 0 0
 Vpuf puf_b 0 pwl(0 0 RAMP {vdd})
 Vclk clk 0 0
+* breakpoints every GRID from the end of the ramp to the read, so that the step stays fine there
+* when TMAX is long; the node drives nothing
+Vgrid grid 0 pulse(0 1 RAMP GRID GRID GRID {4 * GRID})
 * d_high = 1 ramps D with VDD, so that MB stays low
 Vd d 0 pwl(0 0 RAMP {vdd * d_high})
 Xdut d clk puf_b q q_n vdd vss jetsam_pufdff_1
@@ -24,7 +28,7 @@ setplot const
 let response_free = 0
 let response = 0
 
-tran 10p READ 0 50p
+tran 10p READ 0 TMAX
 let const.response_free = v(xdut.t)[length(time) - 1] gt v(xdut.s)[length(time) - 1]
 setplot const
 
@@ -38,7 +42,7 @@ while flipped eq 0
   let value = sense * outside
   alterparam plant = $&value
   reset
-  tran 10p READ 0 50p
+  tran 10p READ 0 TMAX
   let const.response = v(xdut.t)[length(time) - 1] gt v(xdut.s)[length(time) - 1]
   setplot const
   if response ne response_free
@@ -57,7 +61,7 @@ if flipped eq 1
     let value = sense * middle
     alterparam plant = $&value
     reset
-    tran 10p READ 0 50p
+    tran 10p READ 0 TMAX
     let const.response = v(xdut.t)[length(time) - 1] gt v(xdut.s)[length(time) - 1]
     setplot const
     if response ne response_free

@@ -16,6 +16,8 @@ X10 clkb CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u
 X11 clki clkb VSS VSS sg13_lv_nmos w=0.64u l=0.13u
 X12 n1s VDD VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 X13 mb clki VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+X14 clkb CLK VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+X15 VDD clkb clki VDD sg13_lv_pmos w=0.84u l=0.13u
 Cw0 s VDD 1f
 Cw1 VDD t 2e-15
 Cw2 s clkb 3f

@@ -2,7 +2,7 @@
 
 ## Overview
 
-The first drawing of jetsam_pufdff_1, extracted, powered up to Q = 1 more often than to Q = 0 (0.575 at 25 C and 0.61 at 125 C in the sign-off rows), while its PUF-mode response did not lean. This study found the paths on edited copies of the extracted netlist, and measured the drawing that removed them. For each netlist it finds the systematic power-up offset, and it counts the share of ones over mismatch samples at a fast and a slow supply ramp and with D low or ramping with VDD.
+The first drawing of jetsam_pufdff_1, extracted, powered up to Q = 1 more often than to Q = 0 (0.575 at 25 C and 0.61 at 125 C in the sign-off rows), while its PUF-mode response did not lean. This study found the paths on edited copies of the extracted netlist, and measured the drawing that removed them. For each netlist it finds the systematic power-up offset, and it counts the share of ones over mismatch samples at a fast and a slow supply ramp and with D low or ramping with VDD. On the drawings before and after the cell's Metal2 was moved off the rail bands it follows the offset over supply ramps from 10 ns to 10 ms, and it tries netlist changes that remove the lean of the slow ramps.
 
 The netlists are extraction output, so they are not kept in the repository. Each result file gives the sha256 of the netlist it ran on.
 
@@ -12,6 +12,8 @@ The netlists are extraction output, so they are not kept in the repository. Each
 | build/study/jetsam_pufdff_1.fix1.spice | an intermediate drawing of this change: CLKB off n1T's run over the master only | printed in offset_clkb_track.txt |
 | build/study/jetsam_pufdff_1.fix2.spice | an intermediate drawing: as fix1, with G1's column filled with CLKI and G1d's with VSS | printed in offset_columns_clki.txt |
 | build/study/jetsam_pufdff_1.after.spice | the drawing of this change, `make extract` | 0b16b9cd...7c860 |
+| build/study/jetsam_pufdff_1.m2before.spice | the drawing of commit 53f5105 (this drawing with the PUF_B pad widened), before its Metal2 was moved off the rail bands, `make views extract` | aa692547...5b310 |
+| build/study/jetsam_pufdff_1.m2after.spice | the present drawing, with every Metal2 shape 0.46 um or more from the top and bottom edges, `make extract` | 4fe4cca9...782aa |
 
 ## Operation
 
@@ -30,23 +32,28 @@ Every command copies the netlist it is given into its work folder before the fir
 | simulator | ngspice 45 with the kit's PSP models, `set num_threads=1` and `OMP_NUM_THREADS=1`, one run folder per worker under build/study/powerup/COMMAND (four workers here) |
 | deck assembly | the header and trailer of tests/benchrun.py: `.lib cornerMOSlv.lib mos_tt` for `offset`, `mos_tt_mismatch` with `.option seed=N` for `share` |
 | stimulus | VDD ramps from 0 in RAMP with a corner at 90%, CLK stays low and PUF_B follows VDD. D stays low, or ramps with VDD with `--d-high 1`. Q carries 3.5 fF as in benches/puf_slice.sp (Q_N with `--load-on-qn 1`) |
-| read | 20 ns after the end of the ramp, with `tran 10p READ 0 50p` |
+| read | 20 ns after the end of the ramp |
+| time step | `tran 10p READ 0 TMAX`, with TMAX and the breakpoints below |
 | failures | a run that ngspice fails, or that does not print its figure once, stops the command with a non-zero exit |
 
 powerup_trim.sp puts a source {plant} in series with the input of I3 and bisects it, from 0.25 mV doubled up to 512 mV, then to 5 uV, until the response (T above S at the read) flips. The driver inserts the source at the gate of the two devices with gate s and a channel terminal on x3 and on y3, and stops if it does not find exactly those two. An offset beyond the search prints as "beyond +512" or "beyond -512".
 
-powerup.sp prints `powerup` (1 when v(Q) is above VDD/2 at the read) and `settle_ns`, from VDD at 90% to the last rise of |v(S) − v(T)| through 0.9 VDD before the read. A sample still below 0.9 VDD at the read prints no response and the whole window as its settle time (21 ns for a 10 ns ramp, 120 ns for 1 us). `share` reports such samples by seed and leaves them out of the share, so they are never counted as a 0 or a 1.
+The time step follows the ramp. Up to a 50 ns ramp the longest step is the 50 ps of the first runs, and above that it is a thousandth of the ramp, so a 100 us ramp takes about a thousand steps instead of two million. Within that limit ngspice's truncation error sets the step, which shortens it where the latch regenerates. A pulse source that drives nothing puts a breakpoint every 1 ns from the end of the ramp to the read. ngspice cuts the step after each breakpoint to a tenth of the spacing and then lets it double, so the step there stays at 0.5 ns or less for 60 to 90 extra time points. `--max-step` sets a finer longest step for every ramp of a command, to check the scaled one. The check is under Results (The time step).
+
+powerup.sp prints `powerup` (1 when v(Q) is above VDD/2 at the read) and `settle_ns`, from VDD at 90% to the last rise of |v(S) − v(T)| through 0.9 VDD before the read. A sample still below 0.9 VDD at the read prints no response and the whole window as its settle time (21 ns for a 10 ns ramp, 120 ns for 1 us). `share` reports such samples by seed and leaves them out of the share, so they are never counted as a 0 or a 1. With slow ramps the settle time mostly measures how long VDD takes to lift |S − T| of a resolved latch through 0.9 VDD (3.5 to 4 ns at 100 us).
 
 ### Netlist variants
 
-A variant is a name from the table below or an edit, and several can be joined with `+` (for example `drop:n1t-clkb+add:n1t-clkb-0.55` sets that capacitor to 0.55 fF). NODES and NETS are net names separated by commas, and `*` stands for any net. An edit that names a net the netlist does not have, or that changes nothing, stops the command.
+A variant is a name from the table below or an edit, and several can be joined with `+` (for example `drop:n1t-clkb+add:n1t-clkb-0.55` sets that capacitor to 0.55 fF). `offset` takes several variants and `share` one (`--variant`). NODES and NETS are net names separated by commas, and `*` stands for any net. An edit that names a net the netlist does not have, or that changes nothing, stops the command.
 
 | edit | effect |
 |---|---|
 | `drop:NODES-NETS` | removes the capacitors between NODES and NETS |
 | `move:NODES-OLD-NEW` | moves the far end of the capacitors between NODES and OLD to NEW |
 | `gate:NODES-OLD-NEW` | moves the gate from OLD to NEW on the devices with a channel terminal on NODES |
+| `channel:NODES-OLD-NEW` | moves the far channel terminal from OLD to NEW on the devices with a channel terminal on NODES |
 | `add:A-B-FF` | adds FF fF between A and B |
+| `inverter:IN-OUT-LIKE` | adds a copy of the inverter that drives LIKE (its devices, with their sizes and diffusion), with its input on IN and its output on the new net OUT; LIKE must be driven only by devices with one gate, to VDD and to VSS |
 
 | variant | edits | meaning |
 |---|---|---|
@@ -56,6 +63,10 @@ A variant is a name from the table below or an edit, and several can be joined w
 | clock_to_rails | `move:s,t-clkb-vdd+move:s,t-clki-vss` | the couplings of S and T to CLKB and CLKI go to VDD and VSS |
 | g3_on_clocks | `gate:t-vdd-clkb+gate:t-vss-clki` | G3 and G1d take their gates from CLKB and CLKI, as G4 and G1 do on S |
 | outputs_no_wiring | `drop:n1s,n1t,q,q_n-*` | no wiring capacitors on the output stages |
+| g1d_on_mb | `channel:t-vss-mb` | G1d's far side on MB, as G1's is |
+| dummy_clocks | `inverter:vss-dclkb-clkb+inverter:dclkb-dclki-clki+gate:t-vdd-dclkb+gate:t-vss-dclki` | a copy of the clock inverters with its input on VSS gives DCLKB and DCLKI, which sit where CLKB and CLKI sit while CLK is low; G3 takes its NMOS gate from DCLKB and its PMOS gate from DCLKI (always on), G1d the other way round (always off) |
+| g3_on_dummy_clocks | `inverter:vss-dclkb-clkb+inverter:dclkb-dclki-clki+gate:x3-vdd-dclkb+gate:y3-vss-dclki` | as dummy_clocks, for G3 only |
+| dummy_clocki | `inverter:vdd-dclki-clki+gate:t-vss-dclki` | one inverter with its input on VDD gives DCLKI, for G3's PMOS gate and G1d's NMOS gate; the other gates stay on VDD |
 
 ## Results
 
@@ -102,9 +113,14 @@ Seeds 1 to 200, mismatch, Q loaded.
 | share_before_1us_125C.txt | first | 1 us | 125 C | low | 83 / 200 | 0.415 | 0.349 to 0.484 |
 | share_after_10ns_dhigh.txt | this | 10 ns | 25 C | ramping | 107 / 200 | 0.535 | 0.466 to 0.603 |
 | share_after_1us_25C.txt | this | 1 us | 25 C | low | 103 / 200 | 0.515 | 0.446 to 0.583 |
-| share_after_1us_125C.txt | this | 1 us | 125 C | low | AFTER_1US_125 |
+| share_after_1us_125C.txt | this | 1 us | 125 C | low | 79 / 200 | 0.395 | 0.330 to 0.464 |
+| share_m2before_1us_125C.txt | m2before | 1 us | 125 C | low | 79 / 200 | 0.395 | 0.330 to 0.464 |
+| share_m2before_100us_125C.txt | m2before | 100 us | 125 C | low | 10 / 200 | 0.050 | 0.027 to 0.090 |
+| share_m2before_candidate_1us_125C.txt | candidate | 1 us | 125 C | low | 110 / 200 | 0.550 | 0.481 to 0.617 |
+| share_m2before_candidate_1us_125C_dhigh.txt | candidate | 1 us | 125 C | ramping | 115 / 200 | 0.575 | 0.506 to 0.641 |
+| share_m2before_candidate_100us_125C.txt | candidate | 100 us | 125 C | low | 103 / 200 | 0.515 | 0.446 to 0.583 |
 
-No sample was unsettled at the read. With the 10 ns ramp and D low the shares are the sign-off rows' (first drawing 0.575 at 25 C and 0.61 at 125 C; this drawing 0.505 and 0.53). On the first drawing the 1 us ramp at 125 C leaned the other way, to Q = 0 (0.415), against 0.61 at 10 ns. No run here explains that reversal; the trim offset of the first drawing at 1 us and 125 C was not run.
+"m2before" is the drawing before the Metal2 redraw and "candidate" the recommended variant below (a+b, MB wall on T) on it, run with `share --variant`. The rows of m2before and of the candidate were run with the scaled time step, the others with 50 ps. The candidate's shares agree with its offsets (+0.73, +1.80 and +0.06 mV), which with a spread of 12 mV give 0.52, 0.56 and 0.50. No sample was unsettled at the read. With the 10 ns ramp and D low the shares are the sign-off rows' (first drawing 0.575 at 25 C and 0.61 at 125 C; this drawing 0.505 and 0.53). On the first drawing the 1 us ramp at 125 C leaned the other way, to Q = 0 (0.415), against 0.61 at 10 ns. No run here explains that reversal; the trim offset of the first drawing at 1 us and 125 C was not run.
 
 ### The slow ramp at 125 C
 
@@ -118,7 +134,138 @@ No mismatch, 1.20 V, 125 C, D low (offset_before_125C.txt, offset_after_125C.txt
 | this drawing, g3_on_clocks | −2.744 | −13.525 |
 | this drawing, g1d_on_mb+g3_on_clocks | −1.525 | −0.650 |
 
-At 125 C with the slow ramp the offset is about −3 mV on both drawings, which matches the shares of 0.415 and 0.395. It follows the terminals of the off devices on S and T, not their wiring: moving G1d's far side from VSS to MB, as G1's is, moves it by +5.7 mV, and clocking G3 and G1d by −10 mV. Neither variant is a drawing; g3_on_clocks would turn G3 off while CLK is high, which the flip-flop cannot have, so it stands for dummy clock nodes. The case is open.
+At 125 C with the slow ramp the offset is about −3 mV on both drawings, which matches the shares of 0.415 and 0.395. It follows the terminals of the off devices on S and T, not their wiring: moving G1d's far side from VSS to MB, as G1's is, moves it by +5.7 mV, and clocking G3 and G1d by −10 mV. Neither variant is a drawing; g3_on_clocks would turn G3 off while CLK is high, which the flip-flop cannot have, so it stands for dummy clock nodes. The sections below follow the case on the drawing before the Metal2 redraw (m2before); the last one gives the redraw.
+
+### The time step (offset_step_m2before.txt, share_m2before_1us_125C_50ps.txt)
+
+m2before, 1 us ramp, 125 C, D low, with the 50 ps step of the first runs (`--max-step 50p`) and with the scaled step (1 ns here).
+
+| run | 50 ps step | scaled step |
+|---|---|---|
+| trim offset | −3.350 mV, 256 s on one worker | −3.350 mV, 17 s on one worker |
+| share of ones, seeds 1 to 200 | 79 / 200, 1101 s on three workers | 79 / 200, 61 s on four workers (share_m2before_1us_125C.txt) |
+
+Both bisections end at −3.34961 mV. Every one of the 200 samples gives the same response with both steps, and the same settle time to 0.01 ps (compared seed by seed in the run folders). The machine was shared with other runs, so the times are rough. In runs of a copy of powerup_trim.sp without the breakpoints (not kept), a longest step of a two-hundredth of the ramp gave −3.357 mV at 1 us and 125 C, a fiftieth −3.045 mV and a twentieth −0.295 mV, so the step must not be much coarser than it is. At 10 us and 100 us a two-hundredth and a five-thousandth of the ramp gave the same offsets to 5 uV, and at 1 ms (25 C and 125 C) and 10 ms (25 C) a ten-thousandth gave the offsets of the scaled step within 0.004 mV.
+
+### Offset against the ramp (offset_ramps_m2before.txt, offset_ramps_m2before_slow.txt, offset_ramps_m2before_dhigh.txt)
+
+m2before, no mismatch, 1.20 V. The 10 ms rows with D ramping are from offset_candidates_m2before_dhigh.txt.
+
+| ramp | 25 C, D low (mV) | 125 C, D low (mV) | 25 C, D ramping (mV) | 125 C, D ramping (mV) |
+|---|---|---|---|---|
+| 10 ns | −0.807 | +0.338 | +1.186 | +1.670 |
+| 100 ns | −0.881 | +0.518 | +0.713 | +2.049 |
+| 1 us | −0.381 | −3.350 | +0.779 | +1.240 |
+| 10 us | +0.396 | −19.033 | +1.697 | +0.295 |
+| 100 us | −3.451 | −28.951 | +1.045 | −0.010 |
+| 1 ms | −16.576 | −29.963 | +0.439 | −0.127 |
+| 10 ms | −22.686 | −30.057 | +0.080 | −0.139 |
+
+1 us is not the worst case. With D low the offset grows with the ramp time and levels off near −30 mV at 125 C from 100 us on. At 25 C the leakage is smaller and the same growth comes later (−3.5 mV at 100 us, −16.6 mV at 1 ms, −22.7 mV at 10 ms). With D ramping the offset stays within ±2.1 mV at every ramp. At 100 us and 125 C the share of ones is 10 of 200 (0.050, 0.027 to 0.090). A spread of 12 mV would give 0.008 for −29 mV, so the random spread seems to be larger at slow ramps, where leakage mismatch adds to it, but the share is far outside the band either way.
+
+### Where the slow-ramp offset comes from
+
+During a slow ramp the latch resolves only once VDD passes about 0.35 V (at 1 us and 125 C, T − S goes from −8 mV at 0.30 V to −0.42 V at 0.42 V). Until then S and T sit near the operating point that the leakage around them sets, and the two sides differ in two ways.
+
+- The far side of G1 is MB, which follows VDD with D low (within 2 mV of it from 0.25 V on), while the far side of G1d is VSS. In a run with a probe on every terminal at S and T (1 us, 125 C, not kept), G1's terminals fed 0.09 to 0.23 nA into S and G1d's drew 0.10 to 0.26 nA out of T while VDD rose from 0.05 to 0.33 V. So S ends up higher and the cell powers up to Q = 0. With D ramping MB stays low, both far sides are low and the offset stays small.
+- Below about 0.25 V the clock inverters do not reach the rails. CLKI sits about 80 mV above VSS at VDD = 0.18 to 0.2 V, and CLKB below VDD. G4 and G1 see these levels, while G3 and G1d see the rails.
+
+The slower the ramp, the closer S and T stay to that operating point, so the offset levels off at its quasi-static value.
+
+### Fix candidates for the slow ramp (offset_candidates_m2before*.txt)
+
+m2before with netlist edits, no mismatch, 1.20 V. a is g1d_on_mb and b is dummy_clocks. "MB wall on T" adds `add:t-mb-0.024`, the mirror image on T of the 0.024 fF between S and the MB wall (balance_m2before.txt), which T would take if G1d's far-side column were MB instead of VSS. Variants marked "not drawable" use CLKB and CLKI themselves and would turn G3 off while CLK is high.
+
+D low, offset in mV:
+
+| variant | 10 ns 25 C | 10 ns 125 C | 1 us 25 C | 1 us 125 C | 100 us 25 C | 100 us 125 C | 10 ms 25 C | 10 ms 125 C |
+|---|---|---|---|---|---|---|---|---|
+| extracted | −0.807 | +0.338 | −0.381 | −3.350 | −3.451 | −28.951 | −22.686 | −30.057 |
+| a | −0.799 | +0.486 | −0.240 | +2.334 | +1.975 | +0.311 | +0.189 | +0.186 |
+| b | −1.131 | −1.369 | −1.623 | −8.850 | −7.854 | −32.318 | −24.787 | −32.994 |
+| a+b | −0.955 | −0.182 | −0.729 | +0.424 | +0.354 | +0.049 | +0.018 | −0.002 |
+| a+b, MB wall on T | +0.252 | +0.721 | −0.049 | +0.729 | +0.557 | +0.057 | +0.021 | +0.002 |
+| a+b, MB wall on T, 4.4 fF on DCLKB and 5.2 fF on DCLKI to VSS | −0.193 | +0.393 | +0.021 | +2.330 | +1.865 | +0.123 | +0.061 | +0.002 |
+| a, dummy clocks on G3 only (g3_on_dummy_clocks) | −0.990 | −0.264 | −0.818 | +0.178 | +0.186 | −0.342 | −0.221 | −0.385 |
+| a, dummy clocks on G1d only | −0.768 | +0.580 | −0.158 | +2.639 | +2.201 | +0.686 | +0.420 | +0.561 |
+| a, one dummy inverter (dummy_clocki) | −0.826 | +0.150 | −0.537 | +0.631 | +0.502 | −0.436 | −0.311 | −0.475 |
+| G1d's far side on VDD (`channel:t-vss-vdd`) | −0.803 | +0.646 | −0.080 | +5.256 | +4.576 | +1.486 | +1.029 | +1.252 |
+| g3_on_clocks, not drawable | −1.373 | −2.736 | −2.041 | −13.525 | −11.756 | −32.580 | −24.904 | −32.994 |
+| a, g3_on_clocks, not drawable | −1.311 | −1.518 | −1.189 | −0.650 | −0.459 | +0.076 | +0.037 | +0.002 |
+| a, g3_on_clocks, MB wall on T, not drawable | −0.092 | −0.568 | −0.494 | −0.322 | −0.240 | +0.084 | +0.045 | +0.002 |
+
+D ramping with VDD, offset in mV:
+
+| variant | 10 ns 25 C | 10 ns 125 C | 1 us 25 C | 1 us 125 C | 100 us 25 C | 100 us 125 C | 10 ms 25 C | 10 ms 125 C |
+|---|---|---|---|---|---|---|---|---|
+| extracted | +1.186 | +1.670 | +0.779 | +1.240 | +1.045 | −0.010 | +0.080 | −0.139 |
+| a | +1.182 | +1.752 | +0.850 | +3.936 | +3.389 | +3.244 | +2.338 | +2.908 |
+| a+b | +1.041 | +1.197 | +0.455 | +2.111 | +1.795 | +0.326 | +0.186 | +0.002 |
+| a+b, MB wall on T | +0.146 | +0.506 | −0.080 | +1.803 | +1.568 | +0.307 | +0.174 | +0.002 |
+| a+b, MB wall on T, loaded dummy clocks | −0.287 | +0.193 | −0.006 | +3.037 | +2.482 | +0.205 | +0.115 | +0.002 |
+| a, dummy clocks on G3 only | +1.014 | +1.104 | +0.357 | +1.932 | +1.717 | +1.615 | +1.135 | +1.369 |
+| a, one dummy inverter | +1.170 | +1.467 | +0.592 | +2.342 | +1.998 | +0.447 | +0.283 | +0.096 |
+| G1d's far side on VDD | +1.189 | +1.982 | +1.080 | +9.822 | +9.061 | +31.541 | +25.959 | +32.689 |
+| a, g3_on_clocks, MB wall on T, not drawable | −0.049 | −0.615 | −0.502 | −0.088 | −0.037 | +0.084 | +0.045 | +0.002 |
+
+Neither change works alone. a removes the slow-ramp lean (10 ms: +0.19 mV) but leaves +2.3 mV at 1 us and 125 C and +2.3 to +3.9 mV with D ramping from 1 us on, and b alone makes the slow ramps worse, because G1d, with G1's gate levels, then leaks to VSS as readily as G1 leaks to MB. Together they take the offset at 10 ms to within 0.02 mV at both temperatures and with either D. At that point each storage node has the same leakage network around it: an off gate to MB and a pass gate into its inverter, with the same gate levels on both sides at every VDD.
+
+We recommend a+b, with G1d's far-side column drawn as MB, the mirror image of G1's MB wall (a+b, MB wall on T). It stays within 0.73 mV with D low and 1.8 mV with D ramping over every ramp and temperature run, and the mirrored wall takes the D dependence at 10 ns and 25 C from 2.0 mV (−0.955 and +1.041) to 0.1 mV. The rest of the D dependence, at 1 us and 125 C and at 100 us and 25 C, comes from the dummy clocks themselves. DCLKB and DCLKI carry only the gates they drive and no wiring, so at the 1 us ramp they reach the rails sooner than CLKB and CLKI (in a probe run at 125 C, not kept, CLKI was 76 mV and DCLKI 14 mV at VDD = 0.2 V). With G3 and G1d on the real clocks the D dependence goes away (last rows), but that is not a drawable circuit. Loading the dummy clocks to VSS with the wiring of the real ones makes it worse, so we did not pursue matching them further. Two cheaper forms were tried. Dummy clocks on G3 only leave 1.4 mV at 10 ms with D ramping, because G1d's gates then differ from G1's. One inverter for DCLKI only is within 0.83 mV with D low and 2.34 mV with D ramping.
+
+MB follows D, so the wire that takes MB to G1d's far side at the T end must couple to S and T equally, or keep away from both. The first drawing's 0.08 fF from S to MB gave 7.4 mV of D dependence at 10 ns (The drawings, step by step).
+
+### The Metal2 redraw (balance_m2before.txt, balance_m2after.txt, offset_ramps_m2after*.txt, offset_candidate_m2after*.txt, share_m2after_*.txt)
+
+The present drawing keeps every Metal2 shape 0.46 um or more from the cell's top and bottom edges, so that the block's power grid can drop via stacks onto the rails. The n1, CLKB, CLKI and EQ tracks moved inside those bands, CLKB's run over the master moved with n1T's to stay 0.89 um above it, G1's and G1d's Metal2 risers start higher, and the shield, which the n1 tracks now cut off from VSS, is tied to VDD. The gate-column trim of the drawing before (CLKB 0.36 um down G1's column) is unchanged.
+
+Wiring capacitance of S and T by net, fF (typical extraction, `balance`):
+
+| net | s − t, m2before | s − t, present |
+|---|---|---|
+| clkb | +0.375 | +0.315 |
+| clki | +0.441 | +0.371 |
+| eq | +0.005 | +0.000 |
+| mb | +0.024 | +0.024 |
+| n1s | +0.056 | +0.051 |
+| n1t | −0.080 | −0.098 |
+| VDD | −0.459 | −0.430 |
+| VSS | −0.532 | −0.461 |
+| total | −0.170 (−5.50%) | −0.227 (−7.52%) |
+
+Both nodes gained coupling to VDD from the shield (S +0.130 fF, T +0.100 fF) and lost it to VSS, and S lost 0.056 fF to CLKB, so S's share of the nets that rise with VDD went down by about 0.03 fF against T's. With the sensitivity of −5.5 mV for 0.1 fF more from S to VDD, that is about +1.7 mV, and the trim offset at 10 ns and 25 C moved by +1.5 mV.
+
+Trim offset of the present drawing against the ramp, no mismatch, 1.20 V, mV (m2before in brackets):
+
+| ramp | 25 C, D low | 125 C, D low | 25 C, D ramping | 125 C, D ramping |
+|---|---|---|---|---|
+| 10 ns | +0.662 (−0.807) | +0.924 (+0.338) | +2.900 (+1.186) | +2.459 (+1.670) |
+| 100 ns | +0.275 (−0.881) | +0.896 (+0.518) | +2.041 (+0.713) | +2.471 (+2.049) |
+| 1 us | +0.240 (−0.381) | −2.900 (−3.350) | +1.525 (+0.779) | +1.619 (+1.240) |
+| 10 us | +0.686 (+0.396) | −19.064 (−19.033) | +2.006 (+1.697) | +0.264 (+0.295) |
+| 100 us | −3.115 (−3.451) | −28.971 (−28.951) | +1.314 (+1.045) | −0.018 (−0.010) |
+| 1 ms | −16.631 (−16.576) | −29.967 (−29.963) | +0.396 (+0.439) | −0.127 (−0.127) |
+| 10 ms | −22.693 (−22.686) | −30.057 (−30.057) | +0.072 (+0.080) | −0.139 (−0.139) |
+
+The fast ramps moved by +0.4 to +1.7 mV, as the wiring did; from 10 us on the offsets are those of the drawing before to 0.35 mV, because they are set by leakage, not wiring. Shares of the present drawing, 200 samples:
+
+| file | ramp | temperature | D | ones / settled | share | 95% interval |
+|---|---|---|---|---|---|---|
+| share_m2after_1us_125C.txt | 1 us | 125 C | low | 82 / 200 | 0.410 | 0.344 to 0.479 |
+| share_m2after_100us_125C.txt | 100 us | 125 C | low | 10 / 200 | 0.050 | 0.027 to 0.090 |
+| share_m2after_10ns_dhigh.txt | 10 ns | 25 C | ramping | 119 / 200 | 0.595 | 0.526 to 0.661 |
+
+At 1 us the sign-off row puf_slice_powerup_slow, which counts the same condition with benches/puf_slice.sp over its own 200 samples, also gives 0.41 (`signoff run` of this change), just inside the 0.40 of the row. With D ramping at 10 ns the share went from 0.535 (share_after_10ns_dhigh.txt) to 0.595, at the top of the band that the rows ask with D low. The gate-column trim was not set again: a longer CLKB reach moves every offset negative, which would centre D low and D ramping at 10 ns but take the 1 us row below 0.40. The slow ramps need the circuit change below in any case.
+
+The recommended candidate on the present drawing (offset_candidate_m2after.txt, offset_candidate_m2after_dhigh.txt), mV:
+
+| D | 10 ns 25 C | 10 ns 125 C | 1 us 25 C | 1 us 125 C | 100 us 25 C | 100 us 125 C | 10 ms 25 C | 10 ms 125 C |
+|---|---|---|---|---|---|---|---|---|
+| low | +1.795 | +1.580 | +0.764 | +1.451 | +1.100 | +0.049 | +0.018 | +0.002 |
+| ramping | +1.834 | +1.490 | +0.787 | +2.475 | +2.064 | +0.307 | +0.174 | +0.002 |
+
+It holds within 2.5 mV everywhere and removes the slow-ramp lean as it did on m2before; its remaining +1.5 to +1.8 mV at 10 ns is the wiring shift above, which a new gate-column trim would take out.
+
+The candidate is not drawn. G1d's far side is at the T end of the slave, 7.2 um from the MB wall, and on the present floorplan no Metal2 track crosses the slave for MB: the n1T and n1S columns, which join each first stage's drains between the n1 track and a via below the EQ track, block every track but EQ's, and Metal1 there carries the S and T crossovers. Taking MB to G1d needs a new floorplan of the slave (for example G1 and G1d beside one MB wall, or the first stages' drains joined outside the crossovers), with new trim and balance runs, and the dummy clock inverters need room too.
 
 ### S/T balance (balance_before.txt, balance_after.txt, balance_n1_before.txt, balance_n1_after.txt)
 
@@ -126,15 +273,15 @@ The tables of doc/puf_study.rst and of the cell note's Power-up section.
 
 ### Not run
 
-The offsets were not run at other supplies or temperatures, or with the load on Q_N. The shares were not run at other supplies or at a 10 ns ramp with this driver (the sign-off bench covers those), and not with the load on Q_N (see doc/puf_study.rst, Output load). The intermediate drawings were not run with D ramping or with mismatch.
+The offsets were not run at other supplies or temperatures, or with the load on Q_N. The shares were not run at other supplies or at a 10 ns ramp with this driver (the sign-off bench covers those), and not with the load on Q_N (see doc/puf_study.rst, Output load). The intermediate drawings were not run with D ramping or with mismatch. The fix candidates are netlist edits of the m2before and present drawings: DCLKB and DCLKI carry no wiring, the MB wire to G1d's far side is not in them, and the dummy inverters are copies of the clock inverters, not the devices a drawing would use. The candidate was not run with mismatch at 10 ns, at 25 C or at ramps other than 1 us and 100 us, and no candidate was run at other supplies, in PUF mode or for flip-flop timing.
 
 ## Checks of the driver
 
-tests/test_powerup.py checks every named variant and edit on a small hand-written netlist (tests/cases/powerup_cell.spice), which must give the expected capacitors and gates; unknown names and garbled or empty edits must fail before any run. The plant must find exactly I3's two devices and fail on copies without them or with a third finger. The share statistics are checked on the Wilson interval of known counts and on made-up samples, where an unsettled sample is reported and not counted. powerup.sp is run on a stand-in cell whose S and T part at set times, just either side of the 0.9 VDD level and of the read time. The offset of powerup_trim.sp on the CDL with the planted source (−1.807 mV at a 10 ns ramp) must agree with a plain bisection of the same source with powerup.sp (−1.804 mV), within 25% or 0.05 mV.
+tests/test_powerup.py checks every named variant and edit on a small hand-written netlist (tests/cases/powerup_cell.spice), which must give the expected capacitors and gates; unknown names and garbled or empty edits must fail before any run. The plant must find exactly I3's two devices and fail on copies without them or with a third finger. The share statistics are checked on the Wilson interval of known counts and on made-up samples, where an unsettled sample is reported and not counted. The inverter edit must add copies of both devices of the clock inverters on the new nets, and fail on an output net that exists, on a net that no inverter drives and on garbled fields; `share --variant` must run the edited netlist and fail before any run on a garbled variant. The longest step is checked at 10 ns, at and just past 50 ns and at the longest ramp (10 ms, with 10.01 ms refused), `--max-step` at and just past the scaled step and garbled, and a deck without TMAX must fail. powerup.sp is run on a stand-in cell whose S and T part at set times, just either side of the 0.9 VDD level and of the read time, for a 10 ns and a 100 us ramp. The offset of powerup_trim.sp on the CDL with the planted source (−1.807 mV at a 10 ns ramp) must agree with a plain bisection of the same source with powerup.sp (−1.804 mV), within 25% or 0.05 mV.
 
 ## Commands
 
-From the repository root (35 s for the 10 ns share, 5 min for the offsets and 11 to 14 min for each 1 us share, on four workers):
+From the repository root. The first runs, with the 50 ps step, took 35 s for the 10 ns share, 5 min for the offsets and 11 to 14 min for each 1 us share on four workers. With the scaled step the offsets against the ramp take about 1 min, the candidates 5 min, and each share at 1 us or 100 us 1 to 1.5 min on four workers.
 
 ```
 python3 study/powerup/powerup.py balance --netlist build/study/jetsam_pufdff_1.before.spice > study/powerup/results/balance_before.txt
@@ -142,6 +289,11 @@ python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.be
 python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.before.spice --samples 200 --ramp 10n --vdd 1.2 --temp 25 --jobs 4 > study/powerup/results/share_before_10ns.txt
 python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.before.spice --samples 200 --ramp 1u --vdd 1.2 --temp 25 --jobs 4 > study/powerup/results/share_before_1us.txt
 python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.before.spice --samples 200 --ramp 1u --vdd 1.2 --temp 125 --jobs 4 > study/powerup/results/share_before_1us_125C.txt
+python3 study/powerup/powerup.py balance --netlist build/study/jetsam_pufdff_1.m2before.spice > study/powerup/results/balance_m2before.txt
+python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.m2before.spice --variant extracted --ramp 10n 100n 1u 10u 100u --vdd 1.2 --temp 25 125 --jobs 4 > study/powerup/results/offset_ramps_m2before.txt
+python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.m2before.spice --variant g1d_on_mb+dummy_clocks+add:t-mb-0.024 --samples 200 --ramp 1u --vdd 1.2 --temp 125 --jobs 4 > study/powerup/results/share_m2before_candidate_1us_125C.txt
+python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.m2after.spice --variant extracted --ramp 10n 100n 1u 10u 100u 1m 10m --vdd 1.2 --temp 25 125 --jobs 8 > study/powerup/results/offset_ramps_m2after.txt
+python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.m2after.spice --samples 200 --ramp 100u --vdd 1.2 --temp 125 --jobs 8 > study/powerup/results/share_m2after_100us_125C.txt
 ```
 
 The files of the other runs in the tables above begin with their command lines too.
