@@ -131,12 +131,26 @@ neighbouring rows. ``block/check_taps.py`` reads the final DEF and fails unless 
 a jetsam_tapcap and every point of a jetsam_pufdff_1 lies within 20 um, along the row, of a tap in
 its own row or a row beside it. The routed DRC runs the kit's LU.a and LU.b.
 
-The platform's PDN drops via stacks from its Metal stripes onto the Metal1 rails. jetsam_pufdff_1
-draws Metal2 (the n1T, n1S and EQ tracks) over its own rails, and such a stack shorts it to the
-supply. ``block/pdn.tcl`` therefore keeps the platform's ring on TopMetal1 and TopMetal2 and feeds
-the Metal1 rails from the ring at both ends, with no stripes across the core. That serves a block
-of this size; the macro's supply straps will need the rails' Metal2 free, which stands as an open
-item in ``signoff/pending``.
+``block/pdn.tcl`` builds the platform's own grid. A ring on TopMetal1 and TopMetal2 runs round
+the core, Metal1 followpins cover the rails, and VDD and VSS stripes 2.2 um wide cross the core on
+TopMetal1 (vertical) and TopMetal2 (horizontal), one pair every 75.6 um, the first 13.6 um into the
+core. Each TopMetal1 stripe drops a via stack onto every rail of its own net that it crosses, and
+TopMetal2 joins TopMetal1 where the two cross. Widths, pitches and offsets are the platform's. Only
+the ring's connection to pads is left out, because the block has none. The macro grid will be
+added to the same script.
+
+A stack's Metal2 pad is 1.84 x 0.29 um, centred on the rail. M2.e asks 0.24 um between a pad that
+wide and any other Metal2, so the slices keep their own Metal2 at least 0.46 um from their top and
+bottom edges, which also leaves room for a pad as wide as the rail. ``block/grid_crossings.py``
+reads the final DEF and lists the stripes that cross a jetsam_pufdff_1 and the stacks whose pad
+lands on one, and ``make block`` prints that list.
+
+In ``make block`` with the present jetsam_pufdff_1, whose Metal2 keeps out of those bands, the
+VDD TopMetal1 stripe at x = 69.16 um crosses 7 of the 8 flip-flops (u_bit1 to u_bit7) and the
+VDD TopMetal2 stripe at y = 70.3 um crosses u_bit1. Four via stacks, at y = 60.48, 68.04, 75.6
+and 83.16 um, put their pads on the rails of those 7 cells, and the routed check passes. The
+same flow on the drawing before, which ran Metal2 0.13 um inside its VDD edge, gave six shorts
+to VDD and three M2.e markers beside those pads in the routed check.
 
 Testbench
 ---------

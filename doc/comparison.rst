@@ -38,13 +38,13 @@ Results
 
 .. include:: comparison_table.rst
 
-At the typical corner jetsam_pufdff_1 is 10% larger than sg13g2_dfrbp_1, its clock costs 33% more
-energy (28.5 against 21.4 fJ) and its CLK to Q is 2.2 to 2.4 times as long (620 and 532 ps
+At the typical corner jetsam_pufdff_1 is 10% larger than sg13g2_dfrbp_1, its clock costs 32% more
+energy (28.2 against 21.4 fJ) and its CLK to Q is 2.1 to 2.4 times as long (615 and 527 ps
 against 259 and 247 ps). The delay is the price of the symmetric slave. S and T are held by 0.30 um devices
 so that the equaliser can overcome them, and Q comes from T, which follows S only through I3 and
-G3 (CLK to Q_N is 370 and 365 ps). Setup is much shorter (-16 and 14 ps against 169 and 150 ps)
+G3 (CLK to Q_N is 366 and 359 ps). Setup is much shorter (-15 and 15 ps against 169 and 150 ps)
 because D meets the master's transmission gate directly. The kit's cells put an inverter in
-front. For the same reason D loads its driver with 6.4 fF while CLK is low, about four times the
+front. For the same reason D loads its driver with 6.6 fF while CLK is low, about four times the
 kit's. Leakage is 18% lower (414 against 508 pW), because the slave's stacks are narrow.
 
 Our figures for the kit's cells lie close to the kit's Liberty for delay (5% to 11% lower at
@@ -69,18 +69,18 @@ not a timed test.
      - both kit cells, wall (s)
      - both kit cells, core-seconds
    * - typ_1p20V_25C
-     - 82.1
-     - 586
+     - 97.2
+     - 684
      - 107.1
      - 764
    * - slow_1p08V_125C
-     - 83.8
-     - 617
+     - 100.8
+     - 727
      - 110.1
      - 809
    * - fast_1p32V_m40C
-     - 65.3
-     - 481
+     - 86.4
+     - 622
      - 95.0
      - 686
 

@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The design review of *jetsam-slice architecture* found the cases of the first table before any
-design work, and a second set of cases was raised against the same document later. This page
+design work, a second set of cases was raised against the same document later, and a third review
+read it again with the figures of the built flip-flop and block before the macro. This page
 keeps every finding with what the project did about it and the test or sign-off run that covers
 it. Where the covering part is not built yet, the entry names that part, and the open item stands
 in ``signoff/pending``.
@@ -39,9 +40,10 @@ First review
        (``doc/runs/char_jetsam.json``, see *Comparison with the kit*). The slice rows (800 runs
        of ``benches/puf_slice.sp`` and three of ``benches/puf_offset.sp``) took 217 s and 1,132
        core-seconds in ``signoff run --only spec``, within the 5 minutes planned (*PUF study of
-       jetsam_pufdff_1*). With the first routed block, ``make block`` takes 1 min 46 s, the whole
+       jetsam_pufdff_1*). With the first routed block, ``make block`` took 1 min 46 s, the whole
        ``signoff run`` 6 min 7 s and ``.ci/run`` on a clean clone 941 s on 8 cores
-       (*jetsam_block*). The macro's parts are measured as they are built.
+       (*jetsam_block*). The budget is now kept in core-seconds (third review, finding 23). The
+       macro's parts are measured as they are built.
    * - 3
      - serious
      - With every input low, CLK and PUF_B low equalise the slave, so the logic check sees Q
@@ -71,8 +73,11 @@ First review
      - serious
      - The macro has no supply in the block: Metal1 followpins stop short of it.
      - Metal4 straps over the outer tap columns and an own PDN script with a macro grid.
-     - Not built yet: the macro and the block (``release1:cell:jetsam_prbs32``,
-       ``release1:block:jetsam_block``).
+     - ``block/pdn.tcl`` builds the platform's grid (Metal1 followpins, TopMetal1 and TopMetal2
+       stripes with via stacks onto the rails), and the routed check of ``signoff run`` passes
+       DRC and LVS of jetsam_block with the VDD TopMetal1 stripe over 7 of its 8 flip-flops
+       (see third review, finding 22). The macro's straps and its macro grid are not built yet
+       (``release1:cell:jetsam_prbs32``, ``release1:block:jetsam_block``).
    * - 6
      - serious
      - Three Metal3 spines in the channel short the LOAD stubs of one column to CLK or PUF_B.
@@ -86,8 +91,10 @@ First review
      - Every bench prints settle_ns beside its counts; the design-level G3 fault is aimed at
        ``puf_slice_offset``.
      - ``benches/puf_slice.sp`` prints settle_ns in every run. ``benches/puf_offset.sp`` gives
-       0.58 to 0.68 mV at the three corners (0.22 to 0.26 mV on the first drawing), and the
-       faults ``g3_removed_design`` (must fail ``puf_slice_offset``; 8.09 mV on the CDL) and
+       0.44 to 0.47 mV at the three corners on the drawing with its Metal2 off the rails (0.58 to
+       0.68 mV on the drawing before it, 0.22 to 0.26 mV on the first), and the faults
+       ``g3_removed_design`` (must fail ``puf_slice_offset``; 8.09 mV on the CDL, 4.80 to
+       6.53 mV extracted on the present drawing) and
        ``g3_removed_layout`` (must fail lvs of jetsam_pufdff_1) are planted by the faults check
        of ``signoff run``.
    * - 8
@@ -97,9 +104,9 @@ First review
        waits 5 ns.
      - ``benches/puf_slice.sp`` prints settle_ns and does not print a response whose
        evaluation has not settled at the read; ``tests/test_bench_puf.py`` tests both on a
-       stand-in cell. The rows ``puf_slice_settle`` (2.29 ns worst on the current drawing,
-       2.49 ns on the first) and ``puf_slice_settle_hot`` (1.02 and 1.40 ns) pass; the macro's
-       rows come with the macro.
+       stand-in cell. The rows ``puf_slice_settle`` (1.98 ns worst on the present drawing, 2.29 ns
+       on the one before, 2.49 ns on the first) and ``puf_slice_settle_hot`` (1.23 ns, against
+       1.02 and 1.40 ns) pass in ``signoff run``; the macro's rows come with the macro.
    * - 9
      - moderate
      - With 40 macro samples about five fair bit positions fall outside 0.40 to 0.60 by chance.
@@ -209,6 +216,70 @@ shortest simulation that shows it, where the part exists.
        reads 1.75 mV.
      - ``tests/test_bench_puf.py``, ``test_offset_either_side_of_limit``.
 
+Third review
+------------
+
+These findings were raised before the macro, from the figures of the built flip-flop and block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 20
+     - serious
+     - CLK and PUF_B of jetsam_pufdff_1 sit at the end away from the spine channel, so stubs on
+       Metal3 from the Metal3 spines would short to the other spines (96 shorts in the macro,
+       plus the row-0 LOAD join), and the top-row chain jumper cannot cross a flip-flop on
+       Metal2.
+     - Every crossing runs on Metal4 with via stacks: the CLK, PUF_B and LOAD stubs, the row-0
+       LOAD join and the top-row chain crossing. The CLK and PUF_B stubs cross the slave on its
+       axis, and their coupling is counted in the per-net balance of finding 21.
+     - Not built yet: the macro tiler, whose layout checks (drc, abutment, lvs, pex, lef) are to
+       run on jetsam_prbs32 (``release1:cell:jetsam_prbs32``).
+   * - 21
+     - serious
+     - The total capacitance on S against T does not predict the bias. A wire that moves
+       0.05 fF on S from a net that stays low to one that rises with VDD, with the mirror move on
+       T, leaves the total unchanged and shifts the offset by about -5.4 mV.
+     - The balance is read per coupled net, each net classed by how it moves, and turned into an
+       offset estimate with the slice's measured sensitivities; every instance over 1 mV is
+       listed.
+     - ``study/balance.py`` reads the balance by net on the extracted slice (``tests/test_balance.py``),
+       and ``study/powerup`` measures the sensitivities (*PUF study of jetsam_pufdff_1*). The
+       per-instance estimates come with the macro and the twin register, which are not built yet
+       (``release1:study:capacitance_balance``, ``release1:study:routing_mismatch``).
+   * - 22
+     - serious
+     - With the platform's stripes back, the via stacks on the rails short the Metal2 that
+       jetsam_pufdff_1 drew over them, and a stack's Metal2 pad needs 0.24 um (M2.e) to the
+       cell's own Metal2, so the band kept free must be 0.46 um.
+     - Every slice keeps its Metal2 at least 0.46 um from its top and bottom edges, so row cells
+       sit under the platform's stripes.
+     - jetsam_pufdff_1 is redrawn with four Metal2 tracks inside the bands (*jetsam_pufdff_1*,
+       Layout). The generator's test ``test_slice_bands`` (``make test``) fails on any Metal2 of
+       any drawn slice inside a band, and checks its own band test 1 nm inside and exactly at
+       the clearance. ``block/pdn.tcl`` builds the platform's grid; in ``make test`` the VDD
+       TopMetal1 stripe crosses 7 of the 8 flip-flops of jetsam_block, four via stacks land on
+       their rails (``block/grid_crossings.py``), and the routed check of ``signoff run`` passes
+       DRC and LVS (*jetsam_block*). The macro grid comes with the macro
+       (``release1:block:jetsam_block``).
+   * - 23
+     - serious
+     - With the as-built figures the full first release comes to 52 to 69 minutes of an 8-core
+       machine, and the slow-ramp and baseline rows were missing from the budget.
+     - The budget is kept in core-seconds, with every locked row, and every change reports the
+       core-seconds of its CI.
+     - ``.ci/run`` prints its core-seconds on its last line. The slow-ramp row runs at about 2
+       core-seconds a sample with the bench's time step left to the error control (*PUF study of
+       jetsam_pufdff_1*). Not built yet: the faster characteriser that brings a flip-flop corner
+       to 300 core-seconds, and the macro, whose cost per simulated ns is to be measured before
+       its rows enter CI (``release1:cell:jetsam_prbs32``).
+
 Later cases
 -----------
 
@@ -229,14 +300,23 @@ Later cases
        beside CLKB (1.01 fF) and S's coupling to MB, which made the power-up value follow D
        (0.79 with D high), were the paths. CLKB was moved off n1T's run over the master, the
        gate columns of G1 and G1d were filled with Metal1, and CLKB reaches 0.36 um down G1's
-       column to match T's upper crossover. The shares are now 0.505 to 0.51 at 25 C, 0.53 at 125 C
-       and 0.535 with D high (*jetsam_pufdff_1*, Power-up).
+       column to match T's upper crossover. The shares were then 0.505 to 0.51 at 25 C, 0.53 at
+       125 C and 0.535 with D high; on the present drawing, with its Metal2 off the rail bands,
+       they are 0.525 to 0.53, 0.535 and 0.595 (*jetsam_pufdff_1*, Power-up).
      - Rows ``puf_slice_powerup`` and ``puf_slice_powerup_hot`` in ``signoff run``;
        ``study/powerup`` for the trim offsets, the 1 us ramp and D high.
    * - 2
      - Found with case 1: the same cell with a 1 us supply ramp instead of the bench's 10 ns.
-     - Open. At 125 C the power-up share is 0.395 (0.415 on the first drawing), just below the
-       0.40 of the rows, and the trim offset -3.35 mV. It follows the off devices G1 (S to MB)
-       and G1d (T to VSS) rather than the wiring: G1d's far side on MB gives +2.33 mV in a copy
-       of the netlist. No drawing balances it yet.
-     - ``study/powerup`` (The slow ramp at 125 C); no locked row covers the slow ramp.
+     - Open for slower ramps. The locked row ``puf_slice_powerup_slow`` (1 us, 125 C) now runs
+       the bench with a ramp parameter and gives 0.41 on the present drawing (0.395 on the one
+       before), just inside the band. Slower ramps lean much further with D low: the trim offset
+       at 125 C is -19 mV at 10 us and about -30 mV from 100 us to 10 ms, and 10 of 200 samples
+       power up to 1 at 100 us. The leakage of G1 (S to MB, which follows VDD while D is low)
+       against G1d (T to VSS), and the clock levels that G1 and G4 see below 0.25 V against the
+       rails on G3 and G1d, set S and T before the latch has gain. In copies of the netlist, G1d's
+       far side on MB with G3's and G1d's gates on always-on dummy clocks holds the offset within
+       2.5 mV from 10 ns to 10 ms at 25 and 125 C with either D. It is not drawn, because no
+       Metal2 track crosses the slave for MB on the present floorplan.
+     - The row ``puf_slice_powerup_slow`` in ``signoff run``; ``study/powerup`` (Offset against
+       the ramp, Fix candidates, The Metal2 redraw) for the slower ramps, which no locked row
+       covers yet.

@@ -111,17 +111,45 @@ in the row below; PMOS devices hang from y = 3.30 um, pSD.i inside the kit's pSD
 past each side, as in the kit's cells, so the cell abuts any of them in every flip.
 
 S and T stay on Metal1 and below. Their crossovers run on two Metal1 tracks, S below E's gate pad
-and T above it, at equal distance, so EQ couples equally into both. A Metal2 shield tied to VSS
-covers the slave's channel on either side of the axis; it is an obstruction in the LEF, as is
-all Metal2 of the cell. The signal pins are on Metal1 (D, Q and Q_N as full-height walls; CLK and
+and T above it, at equal distance, so EQ couples equally into both. A Metal2 shield tied to VDD
+covers the slave's channel on either side of the axis, from y = 1.31 to 2.47 um, over both
+crossovers; it is an obstruction in the LEF, as is all Metal2 of the cell.
+
+No Metal2 comes within 0.46 um of the top or bottom edge. The block's power grid drops a via
+stack onto the rails wherever a TopMetal1 stripe crosses a row, and the stack's Metal2 pad,
+centred on the rail, needs M2.e (0.24 um) to any other Metal2. The cell's own Metal2 therefore
+runs on two tracks along each band's inner edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - track (centre)
+     - left of the axis
+     - right of the axis
+   * - 0.56 um
+     - n1T, from its first stage to the Q driver
+     - n1S, to the Q_N driver
+   * - 0.97 um
+     - CLKB over the slave, to G4's gate
+     - VDD to G3's gate, its mirror image
+   * - 2.81 um
+     - CLKI, from the clock inverters to TGIN, G1 and G4
+     - VSS to G3's and G1d's gates, its mirror image
+   * - 3.22 um
+     - EQ, from the NOR to E's gate
+     - EQ, on to the end of the slave as its mirror image
+
+The n1 tracks pass the VSS stubs between I4 and T's first stage and their mirror images, so the
+shield is tied to VDD from above, through the VDD stubs of the same columns. The drains of each
+first stage meet on Metal2 between the n1 track and a via just below the EQ track. The signal pins are on Metal1 (D, Q and Q_N as full-height walls; CLK and
 PUF_B as pads in the channel). The PUF_B pad is 0.21 um wide, so that OpenROAD's detailed router
 can land a Via1 on it; at 0.20 um it found no access point (DRT-0073) in jetsam_block.
 The wider pad moved the power-up trim offset from -0.82 to -0.81 mV.
 
 Three features of the drawing set the power-up balance (see Power-up below). Over the clock
-inverters and the master, CLKB runs on Metal2 at the height of the low pads (1.12 um), not on the
-slave's CLKB track (0.64 um) next to n1T's run to the Q driver, and drops to that track between
-the master's inverter and MB. The gate column of G1, between the MB and S walls, is filled with
+inverters and the master, CLKB runs on Metal2 at 1.45 um, 0.89 um above n1T's run to the Q
+driver, and drops to the slave's CLKB track (0.97 um) only between the master's inverter and
+MB. The gate column of G1, between the MB and S walls, is filled with
 Metal1: CLKI from its NMOS pad and CLKB from its PMOS pad, the CLKB part reaching 0.36 um below
 the pad. G1d's column, between T and the VSS wall, is filled with VSS from its NMOS pad.
 
@@ -177,69 +205,101 @@ wall across G1's gate column (0.08 fF), where T sees the VSS wall of G1d's far s
 so the power-up offset was +2.5 mV with D low and +9.9 mV with D high, and a share of 0.79 with
 D high. In a macro D comes from the previous bit, so its bits would not have been independent.
 
-The drawing now keeps both away. CLKB leaves the n1T run over the master (n1T to CLKB 0.57 fF, the
+The next drawing kept both away. CLKB left the n1T run over the master (n1T to CLKB 0.57 fF, the
 mirror image of n1S to VDD at 0.60 fF), and G1's and G1d's gate columns are filled with Metal1,
 which cuts S to MB from 0.08 to 0.02 fF. With those two gone the offset was +6.5 mV: T took
 about 0.15 fF more than S from VDD and the nets that follow it. We put that down to T's
 crossover, which runs above E's pad and nearer the PMOS row than S's. The CLKB Metal1 in G1's
 column reaches 0.36 um below its pad to give S the same, a reach found with the trim runs on
-three drawings (none, the whole column and 0.36 um). The S and T wiring totals still differ by
-0.17 fF (5.5%), because the split by net, not the total, sets the power-up value.
+three drawings (none, the whole column and 0.36 um). The S and T wiring totals still differed by
+0.17 fF (5.5%), and on the present drawing by 0.23 fF (7.5%), because the split by net, not the
+total, sets the power-up value.
 
 .. list-table::
    :header-rows: 1
 
    * - figure (typical, 200 samples)
      - first drawing
-     - this drawing
+     - gate columns trimmed
+     - present drawing
      - run
    * - power-up share, 1.08 / 1.20 / 1.32 V, 25 C
      - 0.575 / 0.575 / 0.575
      - 0.505 / 0.505 / 0.505
-     - ``signoff sim signoff/jetsam.toml puf_slice``
+     - 0.525 / 0.525 / 0.53
+     - spec check of ``signoff run``
    * - power-up share, 1.20 V, 125 C
      - 0.61
      - 0.53
+     - 0.535
      - the same
    * - PUF-mode share, 1.08 / 1.20 / 1.32 V, 25 C
      - 0.535 / 0.53 / 0.53
      - 0.54 / 0.53 / 0.545
+     - 0.54 / 0.53 / 0.53
      - the same
    * - PUF-mode share, 1.20 V, 125 C
      - 0.53
      - 0.54
+     - 0.535
      - the same
-   * - power-up share, D ramping with VDD, 1.20 V, 25 C
+   * - power-up share, 1 us ramp, 1.20 V, 125 C
+     - 0.415
+     - 0.395
+     - 0.41
+     - ``study/powerup`` share --ramp 1u; on the present drawing also the row
+       ``puf_slice_powerup_slow``
+   * - power-up share, 100 us ramp, 1.20 V, 125 C
+     - not run
+     - 0.050
+     - 0.050
+     - ``study/powerup`` share --ramp 100u
+   * - power-up share, D ramping with VDD, 10 ns ramp, 1.20 V, 25 C
      - 0.79
      - 0.535
+     - 0.595
      - ``study/powerup`` share --d-high 1
-   * - power-up share, 1 us ramp, 1.20 V, 25 C / 125 C
-     - 0.570 / 0.415
-     - 0.515 / 0.395
-     - ``study/powerup`` share --ramp 1u
-   * - systematic power-up offset, 10 ns / 1 us ramp
-     - +2.47 / +1.56 mV
-     - -0.82 / -0.39 mV
+   * - systematic power-up offset, 10 ns ramp, 25 C, D low / D ramping
+     - +2.47 / +9.87 mV
+     - -0.82 / +1.17 mV
+     - +0.66 / +2.90 mV
      - ``study/powerup`` offset
    * - systematic PUF-mode offset, worst corner (``puf_offset``)
      - 0.26 mV
      - 0.68 mV
-     - ``signoff sim signoff/jetsam.toml puf_offset``
+     - 0.47 mV
+     - spec check of ``signoff run``
 
-The runs of "this drawing" were made before the PUF_B pad was widened by 0.01 um for the block
-(see Layout). On the current drawing the spec check of ``signoff run`` gives a power-up share of
-0.51, 0.505 and 0.505 at 1.08, 1.20 and 1.32 V and 0.53 at 125 C, PUF-mode shares as above, and a
-worst PUF-mode offset of 0.68 mV.
+"Gate columns trimmed" is the drawing described above, with the PUF_B pad widened by 0.01 um for
+the block (see Layout); its shares at 10 ns are those of the spec check on that drawing, and its
+100 us share was run on it as the study's m2before netlist. The present drawing moves every
+Metal2 shape out of the rail bands (see Layout). That moved wiring between the nets on S and T:
+both took more coupling to VDD from the shield, which is now tied to VDD, and S lost some to
+CLKB, so S's share of the nets that rise with VDD fell by about 0.03 fF against T's, and the
+offset at 10 ns moved by +1.5 mV with either D. n1T now takes 0.60 fF from CLKB (0.57 fF
+before). The gate-column trim was not set again, because a longer CLKB reach, which would centre
+D low and D ramping, would take the 1 us row below 0.40 (``study/powerup``, The Metal2 redraw).
 
-The bench ramps VDD in 10 ns. With a 1 us ramp the share at 25 C is much the same, but at 125 C
-it leans the other way, to Q = 0: 0.415 on the first drawing and 0.395 on this one, just below the
-band. The trim offset at 125 C shows the same (this drawing: +0.33 mV at 10 ns, -3.35 mV at
-1 us). With the slow ramp the offset follows the terminals of the off devices on S and T, which
-are not alike: G1 joins S to MB, and G1d joins T to VSS. Moving G1d's far side to MB in a copy of
-the netlist moves the 1 us offset to +2.33 mV, so the leakage of those devices, which has time to
-act during a slow ramp at 125 C, is the likely path. That case is open. The locked list of open
-items takes no new rows, so it stands here, in *Design review findings* (Later cases) and in
-``study/powerup``, which gives the runs.
+The bench ramps VDD in 10 ns, and the row ``puf_slice_powerup_slow`` repeats it with a 1 us ramp
+at 125 C. A die's supply ramps over microseconds to milliseconds, and there this cell leans hard
+to Q = 0 with D low. The trim offset at 125 C is +0.92 mV at 10 ns, -2.90 mV at 1 us,
+-19.1 mV at 10 us and about -30 mV from 100 us to 10 ms; at 25 C it reaches -16.6 mV at 1 ms
+and -22.7 mV at 10 ms. With D ramping with VDD it stays within +2.9 and -0.2 mV at every ramp.
+At 100 us and 125 C only 10 of 200 samples power up to 1. The row at 1 us passes, at 0.41, but
+1 us is not the worst case.
+
+The cause is the leakage around S and T before the latch has gain. During a slow ramp the latch
+resolves only once VDD passes about 0.35 V, and until then S and T sit where the leakage around
+them puts them. G1 joins S to MB, which follows VDD while D is low, and G1d joins T to VSS, so S
+is pulled up and T down. The clock inverters also do not reach the rails below about 0.25 V, so
+G1 and G4 see CLKB and CLKI where G3 and G1d see the rails. In copies of the netlist, G1d's far
+side on MB together with G3's and G1d's gates on a pair of always-on dummy clocks (a copy of the
+clock inverters with its input on VSS) and the MB wall mirrored on T holds the offset within
+2.5 mV from 10 ns to 10 ms, at 25 and 125 C and with either D (``study/powerup``, Fix
+candidates and The Metal2 redraw). Neither change helps alone. The candidate is not drawn: G1d's
+far side is 7.2 um from the MB wall, and no Metal2 track crosses the slave for MB, because the
+n1 columns block every track but EQ's and Metal1 there carries the S and T crossovers. It needs
+a new floorplan of the slave, which is open (see *Design review findings*, Later cases).
 
 Results
 -------
@@ -278,9 +338,10 @@ two ways, the kit's sg13g2_dfrbp_1 is 52.62 um2 and 63.2 um2. The stretch row ga
 this is no pending row; the unmet area target stands as ``release1:area:jetsam_pufdff_1``.
 
 On the extracted netlist, the benches ``benches/puf_slice.sp`` and ``benches/puf_offset.sp``
-give a power-up share of ones of 0.505 to 0.51 at 25 C and 0.53 at 125 C, a PUF-mode share of
-0.53 to 0.545, agreement of at least 0.98, a longest settle time of 2.29 ns and a systematic
-offset of at most 0.68 mV (the spec check of ``signoff run``), all within the specification. *PUF study of jetsam_pufdff_1* gives the runs,
+give a power-up share of ones of 0.525 to 0.53 at 25 C, 0.535 at 125 C and 0.41 with a 1 us ramp
+at 125 C, a PUF-mode share of 0.53 to 0.54, agreement of at least 0.98, a longest settle time of
+1.98 ns and a systematic offset of at most 0.47 mV (the spec check of ``signoff run``), all
+within the specification; slower ramps than the specification's lean far out of it (Power-up). *PUF study of jetsam_pufdff_1* gives the runs,
 the capacitance balance of S and T and the kit's mismatch parameters, and Power-up above the
 changes that brought the power-up share into the band.
 
@@ -304,21 +365,21 @@ through I3 and G3. The typical figures below come from the run recorded in
    * - figure (typ_1p20V_25C)
      - value
    * - CLK to Q, rise / fall (0.0966 ns, 0.0234 pF)
-     - 620 / 532 ps
+     - 615 / 527 ps
    * - CLK to Q_N, rise / fall (0.0966 ns, 0.0234 pF)
-     - 370 / 365 ps
+     - 366 / 359 ps
    * - setup of D, rise / fall (0.0186 ns)
-     - -16 / 14 ps
+     - -15 / 15 ps
    * - hold of D, rise / fall (0.0186 ns)
-     - 33 / -5 ps
+     - 31 / -5 ps
    * - minimum CLK pulse, high / low (0.0186 ns)
-     - 202 / 108 ps
+     - 201 / 110 ps
    * - input capacitance D / CLK / PUF_B
-     - 6.42 / 2.83 / 1.93 fF
+     - 6.60 / 2.83 / 1.93 fF
    * - leakage, mean of the eight flip-flop states
      - 414 pW
 
-D's 6.4 fF is taken with CLK low, when the master's transmission gate joins D to the input of
+D's 6.6 fF is taken with CLK low, when the master's transmission gate joins D to the input of
 the master's inverter. Over all its input states the arcs check of ``signoff run
-signoff/jetsam.toml`` finds 1.48 to 6.42 fF on D at the typical corner, the low end with CLK
+signoff/jetsam.toml`` finds 1.49 to 6.60 fF on D at the typical corner, the low end with CLK
 high.

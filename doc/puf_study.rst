@@ -54,7 +54,8 @@ Up to a 10 ns ramp the time step is at most 50 ps throughout. With a 1 us ramp t
 ngspice's truncation-error control, with at most a 200th of the ramp. Its default charge
 tolerance of 1e-14 C is more than the storage nodes hold (about 4 fC), which lets the steps
 across the writes and the releases grow to that maximum, so the deck brings it down to 1e-19 C
-for these ramps. On seeds 1 to 200 at 1 us, 1.2 V and 125 C the bench gave the same power-up,
+for these ramps. On seeds 1 to 200 at 1 us, 1.2 V and 125 C, on the drawing before its Metal2
+was moved off the rail bands, the bench gave the same power-up,
 PUF-mode and agreement figures as a copy with 50 ps steps throughout, and settle times within
 0.024 ns (seed 60, 0.998 ns against 1.021 ns), at 1.6 instead of 18.5 core-seconds a sample.
 With the default tolerance and the same maximum step, on seeds 1 to 40, PUF-mode settle times
@@ -70,11 +71,11 @@ more than 64 mV.
 Results
 -------
 
-The run is the spec check of ``signoff run signoff/jetsam.toml`` on the current drawing, with
-the PUF_B pad widened for the block, typical process, seeds 1 to 200 (50 for the agreement
-rows). The sections below that say so were run with ``signoff sim`` on the same seeds just before
-that pad was widened by 0.01 um; there the power-up share was 0.505 at 1.08 V and the longest
-settle time 1.94 ns, the rest as here.
+The run is the spec check of ``signoff run signoff/jetsam.toml`` (``make test``) on the present
+drawing, with its Metal2 off the rail bands, typical process, seeds 1 to 200 (50 for the
+agreement rows). The drawing before it gave 0.51, 0.505 and 0.505 for the power-up share,
+0.54, 0.53 and 0.545 in PUF mode, 0.53 and 0.54 at 125 C, a longest settle time of 2.29 ns and
+offsets of 0.58 to 0.68 mV. The sections below that say so were run on earlier drawings.
 
 .. list-table::
    :header-rows: 1
@@ -86,22 +87,27 @@ settle time 1.94 ns, the rest as here.
      - status
    * - puf_slice_powerup
      - 1.08, 1.20, 1.32 V, 25 C
-     - 0.51, 0.505, 0.505
+     - 0.525, 0.525, 0.53
      - 0.40 to 0.60
      - met
    * - puf_slice_powerup_hot
      - 1.20 V, 125 C
-     - 0.53
+     - 0.535
+     - 0.40 to 0.60
+     - met
+   * - puf_slice_powerup_slow
+     - 1.20 V, 125 C, 1 us supply ramp
+     - 0.41
      - 0.40 to 0.60
      - met
    * - puf_slice_pufmode
      - 1.08, 1.20, 1.32 V, 25 C
-     - 0.54, 0.53, 0.545
+     - 0.54, 0.53, 0.53
      - 0.40 to 0.60
      - met
    * - puf_slice_pufmode_hot
      - 1.20 V, 125 C
-     - 0.54
+     - 0.535
      - 0.40 to 0.60
      - met
    * - puf_slice_agree
@@ -116,19 +122,24 @@ settle time 1.94 ns, the rest as here.
      - met
    * - puf_slice_settle
      - 1.08, 1.20, 1.32 V, 25 C
-     - 2.29 ns (1.08 V, seed 54)
+     - 1.98 ns (1.08 V, seed 3)
      - at most 3.0 ns
      - met
    * - puf_slice_settle_hot
      - 1.20 V, 125 C
-     - 1.02 ns (seed 60)
+     - 1.23 ns (seed 60)
      - at most 3.0 ns
      - met
    * - puf_slice_offset
      - typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C
-     - 0.58 to 0.68 mV, the largest at fast_1p32V_m40C (0.678 mV)
+     - 0.44 to 0.47 mV, the largest at fast_1p32V_m40C (0.471 mV)
      - at most 2.0 mV
      - met
+
+The slow-ramp row passes only just. With slower ramps than its 1 us the power-up response leans
+far to Q = 0 with D low (0.050 at 100 us and 125 C), because of the leakage around S and T before
+the latch has gain; the cell note, *jetsam_pufdff_1*, section Power-up, and ``study/powerup``
+give the runs and the circuit change that removes it.
 
 The first drawing leaned to Q = 1 at power-up (0.575 at 25 C, 0.61 at 125 C, where it left the
 band), while its PUF mode was fair. The cause and the changes that removed it are in the cell
@@ -178,15 +189,15 @@ Settle time and agreement
 -------------------------
 
 The per-sample logs of the spec run give a mean settle time (the longest of a run's three
-evaluations) of 0.92, 0.63 and 0.48 ns at 1.08, 1.20 and 1.32 V and 0.58 ns at 125 C. At 1.08 V
+evaluations) of 0.91, 0.63 and 0.48 ns at 1.08, 1.20 and 1.32 V and 0.58 ns at 125 C. At 1.08 V
 one of the first 50 samples (seed 31) and one more of 200 (seed 105) answered differently after
 ones and after zeros. The schematic without parasitics agreed in 50 of 50 at every condition
 (``study/equaliser``). These are samples whose own offset is small enough that what is left of
 the stored value after the 2 ns pulse decides them.
 
 The settle time of the slowest samples depends on small changes. Seed 54 at 1.08 V, the slowest
-here, read 1.94 ns before the PUF_B pad was widened and 2.29 ns after. It also depends on the
-time step. On the first drawing the
+on the drawing before, read 1.94 ns before the PUF_B pad was widened and 2.29 ns after, and on
+the present drawing seed 3 is the slowest at 1.98 ns. It also depends on the time step. On the first drawing the
 slowest sample at 25 C was seed 3 at 1.08 V. The bench read 2.49 ns at 50 ps steps with a corner
 every 5 ps on the release edge. With those corners it read 2.44 and 2.47 ns at 20 and 10 ps
 steps, and without them 2.57 and 2.54 ns at 5 and 2 ps steps, and 2.36 ns at 50 ps. Near
@@ -208,21 +219,22 @@ From the spec run:
      - gm_us
      - equalised level
    * - typ_1p20V_25C
-     - 0.64
+     - 0.47
      - 73.9
      - 581 mV
    * - slow_1p08V_125C
-     - 0.58
+     - 0.44
      - 35.2
      - 527 mV
    * - fast_1p32V_m40C
-     - 0.68
+     - 0.47
      - 148.8
      - 635 mV
 
 On the first drawing the offsets were 0.22 to 0.26 mV. The changes for the power-up balance
 (*jetsam_pufdff_1*, Power-up) moved static wiring on S and T, and the PUF-mode offset grew to
-about 0.65 mV, still a third of the limit and some twenty times below the random spread.
+0.58 to 0.68 mV. The present drawing, with its Metal2 off the rail bands, gives 0.44 to 0.47 mV,
+under a quarter of the limit and some twenty-five times below the random spread.
 
 The conversion was checked against a second method on the CDL (``tests/test_bench_puf.py``). A
 source in series with I3's input is bisected to 5 uV until the response flips, which finds the
@@ -236,33 +248,45 @@ Capacitance balance
 
 ``python3 study/balance.py build/extracted/jetsam_pufdff_1.spice --nodes s t`` reads the
 wiring capacitors that Magic extracted and the device terminals on each node. The files are in
-``study/powerup/results`` (``balance_before.txt`` and ``balance_after.txt``).
+``study/powerup/results`` (``balance_before.txt``, ``balance_after.txt`` and
+``balance_m2after.txt``). "Trimmed" is the drawing with the gate-column trim and the Metal2 over
+the rails, "present" the drawing with its Metal2 off the rail bands.
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - S, first drawing (fF)
-     - T, first drawing (fF)
-     - S, this drawing (fF)
-     - T, this drawing (fF)
+     - S, first (fF)
+     - T, first (fF)
+     - S, trimmed (fF)
+     - T, trimmed (fF)
+     - S, present (fF)
+     - T, present (fF)
    * - CLKB
      - 0.392
      - 0.095
      - 0.470
      - 0.095
+     - 0.414
+     - 0.099
    * - CLKI
      - 0.325
      - 0.033
      - 0.474
      - 0.033
+     - 0.402
+     - 0.031
    * - EQ
      - 0.216
      - 0.210
      - 0.216
      - 0.210
+     - 0.227
+     - 0.227
    * - MB
      - 0.083
+     - 0.000
+     - 0.024
      - 0.000
      - 0.024
      - 0.000
@@ -271,34 +295,47 @@ wiring capacitors that Magic extracted and the device terminals on each node. Th
      - 0.034
      - 0.090
      - 0.034
+     - 0.108
+     - 0.057
    * - N1T
      - 0.021
      - 0.101
      - 0.021
      - 0.101
+     - 0.032
+     - 0.131
    * - VDD
      - 0.388
      - 0.850
      - 0.385
      - 0.845
+     - 0.515
+     - 0.945
    * - VSS
      - 0.634
      - 0.999
      - 0.631
      - 1.163
+     - 0.487
+     - 0.948
    * - S to T
      - 0.688
      - 0.688
      - 0.688
      - 0.688
+     - 0.691
+     - 0.691
    * - total
      - 2.839
      - 3.013
      - 3.002
      - 3.171
+     - 2.908
+     - 3.135
 
-The difference of the totals is -0.174 fF (-5.96% of the mean) on the first drawing and -0.170 fF
-(-5.50%) on this one. The drain and source area (0.674 um2), perimeter (6.12 um) and gate area
+The present drawing also has up to 0.004 fF on S and T from the inner nodes of the slave
+inverters' stacks. The difference of the totals is -0.174 fF (-5.96% of the mean) on the first
+drawing, -0.170 fF (-5.50%) on the trimmed one and -0.227 fF (-7.52%) on the present one. The drain and source area (0.674 um2), perimeter (6.12 um) and gate area
 (0.187 um2) on S and on T are equal. A total is a poor guide to the power-up value, which follows
 the capacitance to nets that rise with VDD as against those that stay low; the cell note gives
 that split.
