@@ -174,9 +174,9 @@ undriven.
 Results
 -------
 
-From ``make block`` on this change (OpenROAD-flow-scripts in $FLOW_HOME), the flow's reports and
-``block/check_taps.py``; the routed check from ``signoff run signoff/jetsam.toml``. The wall times
-are from an 8-core machine with nothing else running.
+From ``make block`` on this change (OpenROAD-flow-scripts in $FLOW_HOME), the flow's reports,
+``block/check_taps.py`` and ``block/grid_crossings.py``; the routed check from ``signoff run
+signoff/jetsam.toml``. The wall times are from an 8-core machine with nothing else running.
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +197,12 @@ are from an 8-core machine with nothing else running.
      - 6.03 ns at 20 ns
    * - worst hold slack, typical corner
      - 0.20 ns
+   * - TopMetal1 / TopMetal2 stripes over a jetsam_pufdff_1
+     - 1 (VDD, over 7 of the 8) / 1 (VDD, over 1)
+   * - via stacks whose Metal2 pad lands on a jetsam_pufdff_1
+     - 4, on 7 cells
    * - wall time of ``make block`` (8 cores)
-     - 1 min 46 s
+     - 2 min 9 s, 292 core-seconds (1 min 46 s with the ring-only grid)
    * - wall time of the whole ``signoff run signoff/jetsam.toml``
      - 6 min 7 s, of which the routed check 21 s
    * - wall time of ``.ci/run`` on a clean clone

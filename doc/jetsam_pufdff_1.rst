@@ -243,10 +243,10 @@ total, sets the power-up value.
      - 0.54
      - 0.535
      - the same
-   * - power-up share, 1 us ramp, 1.20 V, 125 C
-     - 0.415
-     - 0.395
-     - 0.41
+   * - power-up share, 1 us ramp, 1.20 V, 25 C / 125 C
+     - 0.570 / 0.415
+     - 0.515 / 0.395
+     - 0.53 / 0.41
      - ``study/powerup`` share --ramp 1u; on the present drawing also the row
        ``puf_slice_powerup_slow``
    * - power-up share, 100 us ramp, 1.20 V, 125 C

@@ -250,6 +250,7 @@ The fast ramps moved by +0.4 to +1.7 mV, as the wiring did; from 10 us on the of
 
 | file | ramp | temperature | D | ones / settled | share | 95% interval |
 |---|---|---|---|---|---|---|
+| share_m2after_1us_25C.txt | 1 us | 25 C | low | 106 / 200 | 0.530 | 0.461 to 0.598 |
 | share_m2after_1us_125C.txt | 1 us | 125 C | low | 82 / 200 | 0.410 | 0.344 to 0.479 |
 | share_m2after_100us_125C.txt | 100 us | 125 C | low | 10 / 200 | 0.050 | 0.027 to 0.090 |
 | share_m2after_10ns_dhigh.txt | 10 ns | 25 C | ramping | 119 / 200 | 0.595 | 0.526 to 0.661 |
