@@ -6,18 +6,16 @@ import re
 import sys
 from pathlib import Path
 
+from defread import database_units, placed_components
+
 TAP = "jetsam_tapcap"
 # cell widths in um, from their LEF
 WIDTHS = {"jetsam_tapcap": 0.96, "jetsam_pufdff_1": 15.36}
 TAPLESS = ("jetsam_pufdff_1",)
 ROW_HEIGHT = 3.78
 
-UNITS = re.compile(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", re.MULTILINE)
 ROW = re.compile(r"^\s*ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+(\d+)"
                  r"\s+STEP\s+(-?\d+)\s+(-?\d+)\s*;", re.MULTILINE)
-COMPONENTS = re.compile(r"^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END\s+COMPONENTS", re.MULTILINE | re.DOTALL)
-COMPONENT = re.compile(r"-\s+(\S+)\s+(\S+)(.*?);", re.DOTALL)
-PLACED = re.compile(r"\+\s+(PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)")
 
 
 class TapError(RuntimeError):
@@ -25,10 +23,7 @@ class TapError(RuntimeError):
 
 
 def read_def(text):
-    units = UNITS.search(text)
-    if not units:
-        raise TapError("no UNITS DISTANCE MICRONS line")
-    scale = float(units.group(1))
+    scale = database_units(text, TapError)
     rows = []
     for match in ROW.finditer(text):
         name, _, x, y, _, count, _, step, _ = match.groups()
@@ -36,19 +31,8 @@ def read_def(text):
                      "x1": (int(x) + int(count) * int(step)) / scale})
     if not rows:
         raise TapError("no ROW lines")
-    block = COMPONENTS.search(text)
-    if not block:
-        raise TapError("no COMPONENTS section")
-    instances = []
-    for match in COMPONENT.finditer(block.group(2)):
-        name, master, rest = match.groups()
-        placed = PLACED.search(rest)
-        if not placed:
-            raise TapError(f"component {name} is not placed")
-        instances.append({"name": name, "master": master, "x": int(placed.group(2)) / scale,
-                          "y": int(placed.group(3)) / scale})
-    if len(instances) != int(block.group(1)):
-        raise TapError(f"COMPONENTS says {block.group(1)} but {len(instances)} were read")
+    instances = [{"name": instance["name"], "master": instance["master"], "x": instance["x"] / scale,
+                  "y": instance["y"] / scale} for instance in placed_components(text, TapError)]
     return rows, instances
 
 

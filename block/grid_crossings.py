@@ -6,10 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-UNITS = re.compile(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", re.MULTILINE)
-COMPONENTS = re.compile(r"^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END\s+COMPONENTS", re.MULTILINE | re.DOTALL)
-COMPONENT = re.compile(r"-\s+(\S+)\s+(\S+)(.*?);", re.DOTALL)
-PLACED = re.compile(r"\+\s+(PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)")
+from defread import database_units, placed_components
+
 SPECIALNETS = re.compile(r"^\s*SPECIALNETS\s+(\d+)\s*;(.*?)^\s*END\s+SPECIALNETS", re.MULTILINE | re.DOTALL)
 NET = re.compile(r"-\s+(\S+)(.*?);", re.DOTALL)
 SEGMENT_START = re.compile(r"\+\s*(?:ROUTED|FIXED|COVER)\b|\bNEW\b")
@@ -86,24 +84,8 @@ def via_pads(text):
 
 def read_def(text):
     """Scale, placed instances, special-net segments and via pads of a DEF."""
-    units = UNITS.search(text)
-    if not units:
-        raise GridError("no UNITS DISTANCE MICRONS line")
-    scale = float(units.group(1))
-
-    block = COMPONENTS.search(text)
-    if not block:
-        raise GridError("no COMPONENTS section")
-    instances = []
-    for match in COMPONENT.finditer(block.group(2)):
-        name, master, rest = match.groups()
-        placed = PLACED.search(rest)
-        if not placed:
-            raise GridError(f"component {name} is not placed")
-        instances.append({"name": name, "master": master, "x": int(placed.group(2)),
-                          "y": int(placed.group(3)), "orient": placed.group(4)})
-    if len(instances) != int(block.group(1)):
-        raise GridError(f"COMPONENTS says {block.group(1)} but {len(instances)} were read")
+    scale = database_units(text, GridError)
+    instances = placed_components(text, GridError)
 
     special = SPECIALNETS.search(text)
     if not special:
