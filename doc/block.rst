@@ -203,10 +203,10 @@ signoff/jetsam.toml``. The wall times are from an 8-core machine with nothing el
      - 4, on 7 cells
    * - wall time of ``make block`` (8 cores)
      - 2 min 9 s, 292 core-seconds (1 min 46 s with the ring-only grid)
-   * - wall time of the whole ``signoff run signoff/jetsam.toml``
-     - 6 min 7 s, of which the routed check 21 s
+   * - wall time of checks in ``signoff run signoff/jetsam.toml`` (clean-clone ``.ci/run``)
+     - routed 35 s, spec 277 s, faults 218 s
    * - wall time of ``.ci/run`` on a clean clone
-     - 15 min 41 s (941 s)
+     - 20 min 14 s (1214 s), 5150 core-seconds
    * - routed check
      - pass: DRC clean in the kit's KLayout deck, LVS 1190 devices match, both row cells used as
        drawn

@@ -10,8 +10,10 @@ Q and Q_N, and sg13g2_dfrbpq_1, which has Q only. All three go through the same 
 corners. The kit's cells are held with RESET_B high. The kit's own Liberty at the same points is
 given beside ours as a second reference.
 
-The figures come from two runs on an 8-core machine. ``make lib-update`` characterised
-jetsam_pufdff_1 and recorded ``doc/runs/char_jetsam.json``, and ``make compare`` characterised
+The figures come from two runs on an 8-core machine. ``make lib`` in a clean-clone run of
+``.ci/run`` characterised jetsam_pufdff_1 as now drawn, and its summary is
+``doc/runs/char_jetsam.json`` (``make lib-update`` writes the same Liberty and figures, with its
+own run times); ``make compare`` characterised
 the two kit cells, recorded ``doc/runs/char_kit.json`` and wrote the tables below with
 ``python3 -m char.compare``.
 
@@ -69,18 +71,18 @@ not a timed test.
      - both kit cells, wall (s)
      - both kit cells, core-seconds
    * - typ_1p20V_25C
-     - 97.2
-     - 684
+     - 78.7
+     - 585
      - 107.1
      - 764
    * - slow_1p08V_125C
-     - 100.8
-     - 727
+     - 86.0
+     - 622
      - 110.1
      - 809
    * - fast_1p32V_m40C
-     - 86.4
-     - 622
+     - 83.1
+     - 605
      - 95.0
      - 686
 

@@ -36,14 +36,18 @@ First review
      - The whole ``signoff run signoff/jetsam.toml`` of the two first cells, layout checks
        only, took 18.8 s on an 8-core machine, and ``.ci/run`` on a clean clone 119 s.
        Characterising jetsam_pufdff_1 took 82.1 s, 83.8 s and 65.3 s of wall time (586, 617
-       and 481 core-seconds) at the typical, slow and fast corners on 8 cores
-       (``doc/runs/char_jetsam.json``, see *Comparison with the kit*). The slice rows (800 runs
+       and 481 core-seconds) at the typical, slow and fast corners on 8 cores, and on the
+       drawing with its Metal2 off the rail bands 78.7 s, 86.0 s and 83.1 s (585, 622 and 605
+       core-seconds) in the clean-clone ``.ci/run`` (``doc/runs/char_jetsam.json``, see
+       *Comparison with the kit*). The slice rows (800 runs
        of ``benches/puf_slice.sp`` and three of ``benches/puf_offset.sp``) took 217 s and 1,132
        core-seconds in ``signoff run --only spec``, within the 5 minutes planned (*PUF study of
        jetsam_pufdff_1*). With the first routed block, ``make block`` took 1 min 46 s, the whole
        ``signoff run`` 6 min 7 s and ``.ci/run`` on a clean clone 941 s on 8 cores
-       (*jetsam_block*). The budget is now kept in core-seconds (third review, finding 23). The
-       macro's parts are measured as they are built.
+       (*jetsam_block*). The budget is now kept in core-seconds (third review, finding 23): with
+       the platform's grid in the block and the slow-ramp row, ``.ci/run`` on a clean clone took
+       1214 s and 5150 core-seconds on 8 cores, ``make block`` 2 min 9 s. The macro's parts are
+       measured as they are built.
    * - 3
      - serious
      - With every input low, CLK and PUF_B low equalise the slave, so the logic check sees Q
