@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The design review of *jetsam-slice architecture* found the cases of the first table before any
-design work, a second set of cases was raised against the same document later, and a third review
-read it again with the figures of the built flip-flop and block before the macro. This page
+design work, a second set of cases was raised against the same document later, a third review
+read it again with the figures of the built flip-flop and block before the macro, and a fourth
+looked at the slave's change for slow supply ramps. This page
 keeps every finding with what the project did about it and the test or sign-off run that covers
 it. Where the covering part is not built yet, the entry names that part, and the open item stands
 in ``signoff/pending``.
@@ -284,6 +285,69 @@ These findings were raised before the macro, from the figures of the built flip-
        to 300 core-seconds, and the macro, whose cost per simulated ns is to be measured before
        its rows enter CI (``release1:cell:jetsam_prbs32``).
 
+Fourth review
+-------------
+
+These findings were raised on the change to the slave that removes the slow-ramp lean, with the
+power-up study and the slice bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 24
+     - serious
+     - The slice bench gave its stop time through ``$&tstop``, which ngspice writes with six
+       digits, so a 10 ms ramp stopped at the end of the ramp, 20 ns before the power-up read.
+       Every read failed, and the bench still printed pufmode = 1 and agree = 0, the values its
+       vectors started with.
+     - The stop time and the longest step stand on a ``.tran`` card as parameter expressions.
+       Every response and flag starts at 0 and is set only by a read that the run reached, and a
+       run that ends before a read prints nothing for it and stops with an error.
+     - ``tests/test_bench_puf.py`` runs ``benches/puf_slice.sp`` on a stand-in cell at 10 ms and
+       100 us, where the read must be reached (``test_slice_long_ramp_reaches_its_read``), and
+       with the stop 10 ps before and after each read, where the figure must be missing and the
+       run fail, or be printed (``test_slice_read_either_side_of_stop``). In ``signoff run``
+       every one of the 200 samples of ``puf_slice_powerup_10ms`` gives a response (*PUF study
+       of jetsam_pufdff_1*). The power-up study's driver wrote its read time with six digits too
+       and now writes twelve (``tests/test_powerup.py``, ``test_deck_read_time_after_ten_ms``).
+   * - 25
+     - none
+     - The new rows looked like a change to a locked file that the project cannot make, so that
+       they could never be pending.
+     - No change. The locked list of open items is amended together with the locked limits, so
+       the rows arrive with their pending rows.
+     - The project copied the lock in and took its three new pending rows. The row
+       ``puf_slice_powerup_slow_dhigh`` passes and its pending row is gone; the 100 us and 10 ms
+       rows stay pending with their measured shares.
+   * - 26
+     - moderate
+     - The dummy clock pair fixes the lean only while its nets are light. With the real clocks'
+       wiring on DCLKB and DCLKI the 1 us, 125 C case moved to about +3 mV with D low and
+       +3.7 mV with D rising, and no row ran with D rising.
+     - The dummy inverters sit next to G3 and G1d. The lock gains
+       ``puf_slice_powerup_slow_dhigh`` (1 us, 125 C, D rising with the supply).
+     - The bench takes ``d_high`` (``test_slice_d_follows_the_supply``,
+       ``test_slice_d_high_it_cannot_take_fails``), and the row gives 0.56 on the present
+       drawing in ``signoff run``. The placement of the dummy pair comes with the slave's redraw
+       (G1d on MB and the dummy clock pair in a new slave floorplan), which is not drawn yet;
+       its runs are to be named here.
+   * - 27
+     - moderate
+     - The budget costed the slow rows from the study driver, which stops at the power-up read,
+       while the bench ran all three evaluations at about 3 s a run.
+     - A run whose ramp is over 10 ns stops at the power-up read, and PUF mode is judged at the
+       10 ns ramp.
+     - ``benches/puf_slice.sp`` stops 0.45 ns after the power-up read for ramps over 10 ns
+       (``test_slice_slow_ramp_reads_power_up_only``). The four slow-ramp rows took 400
+       core-seconds in ``signoff run``, against 1,200 in the budget (*PUF study of
+       jetsam_pufdff_1*).
+
 Later cases
 -----------
 
@@ -321,6 +385,7 @@ Later cases
        far side on MB with G3's and G1d's gates on always-on dummy clocks holds the offset within
        2.5 mV from 10 ns to 10 ms at 25 and 125 C with either D. It is not drawn, because no
        Metal2 track crosses the slave for MB on the present floorplan.
-     - The row ``puf_slice_powerup_slow`` in ``signoff run``; ``study/powerup`` (Offset against
-       the ramp, Fix candidates, The Metal2 redraw) for the slower ramps, which no locked row
-       covers yet.
+     - The rows ``puf_slice_powerup_slow``, ``puf_slice_powerup_slow_dhigh``,
+       ``puf_slice_powerup_100us_hot`` and ``puf_slice_powerup_10ms`` in ``signoff run`` (the
+       last two missed, at 0.05 and 0.09, and pending); ``study/powerup`` (Offset against the
+       ramp, Fix candidates, The Metal2 redraw).

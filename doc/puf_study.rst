@@ -24,10 +24,12 @@ Benches
    * - ``benches/puf_slice.sp``
      - powerup, pufmode, agree, settle_ns
      - One mismatch sample. VDD ramps from 0 to VDD in ``ramp`` (10 ns unless a row sets it)
-       with CLK and D low and PUF_B following VDD; Q is read 20 ns after the ramp. Then ones
-       are written, PUF_B is pulsed low for 2 ns with CLK low and Q is read 5 ns after release
-       (pufmode); the same after zeros gives the second response, and agree is 1 where both
-       responses are equal. Every event after the power-up read moves with the end of the ramp.
+       with CLK low and PUF_B following VDD. D stays low, or rises with the supply where a row
+       sets ``d_high=1``. Q is read 20 ns after the ramp. Then ones are written, PUF_B is
+       pulsed low for 2 ns with CLK low and Q is read 5 ns after release (pufmode); the same
+       after zeros gives the second response, and agree is 1 where both responses are equal.
+       Every event after the power-up read moves with the end of the ramp. A run whose ramp is
+       over 10 ns stops 0.45 ns after the power-up read and prints powerup and settle_ns only.
    * - ``benches/puf_offset.sp``
      - offset_mv, gm_us, gm_ratio, level_mv
      - No mismatch. A trim current out of T and into S is doubled and then bisected until the
@@ -49,18 +51,30 @@ With a 20 ns ramp, a stand-in that reaches 0.9 VDD 10 ps before or after a moved
 read as settled or not, one that does so 50 ps before or after VDD reaches 90% must give no
 settle time or 0.05 ns, and a ramp of zero, a negative one or a garbled one must stop the run.
 
+PUF mode is judged at the 10 ns ramp, where the supply has settled before the first write, so a
+slow-ramp run only needs its power-up response. Stopping there saves about 60% of a run. The
+stop time and the longest step stand on a ``.tran`` card as parameter expressions, because
+ngspice writes a vector given through ``$&`` with six digits: a 10 ms ramp would then stop at
+10 ms exactly, 20 ns before its read. Every response and settled flag of the ``.control`` block
+starts at 0 and is set only by a read that the run reached, and a run that ends before one of its
+reads prints nothing for that read and stops with an error, which voids the sample. The tests run
+the stand-in with a 10 ms and a 100 us ramp and must see the read reached, and with the stop
+time moved 10 ps to either side of each read, which must leave that figure out and fail, or
+print it. With ``d_high=1``, D must sit at half of VDD halfway up the ramp and at VDD at the
+power-up read, and a ``d_high`` other than 0 or 1 must stop the run.
+
 Up to a 10 ns ramp the time step is at most 50 ps throughout. With a 1 us ramp that would be
 21,000 steps and 18 core-seconds a sample, so for ramps above 10 ns the step is left to
 ngspice's truncation-error control, with at most a 200th of the ramp. Its default charge
 tolerance of 1e-14 C is more than the storage nodes hold (about 4 fC), which lets the steps
 across the writes and the releases grow to that maximum, so the deck brings it down to 1e-19 C
-for these ramps. On seeds 1 to 200 at 1 us, 1.2 V and 125 C, on the drawing before its Metal2
-was moved off the rail bands, the bench gave the same power-up,
+for these ramps. Before the slow runs stopped at the power-up read, on seeds 1 to 200 at 1 us, 1.2 V and
+125 C, on the drawing before its Metal2 was moved off the rail bands, the bench gave the same power-up,
 PUF-mode and agreement figures as a copy with 50 ps steps throughout, and settle times within
 0.024 ns (seed 60, 0.998 ns against 1.021 ns), at 1.6 instead of 18.5 core-seconds a sample.
 With the default tolerance and the same maximum step, on seeds 1 to 40, PUF-mode settle times
 moved by up to 0.42 ns and one sample's PUF-mode response flipped. ``tests/test_bench_puf.py``
-repeats the comparison for seed 25.
+repeats the comparison of the power-up response and settle time for seed 25.
 
 The offset conversion rests on the Norton form of an input offset. A current I out of T and
 into S acts on the slave as an offset of 2 I / gm at the input of I3, where gm is the
@@ -71,9 +85,10 @@ more than 64 mV.
 Results
 -------
 
-The run is the spec check of ``signoff run signoff/jetsam.toml`` (``make test``) on the present
+The run is the spec check of ``signoff run signoff/jetsam.toml --only spec`` on the present
 drawing, with its Metal2 off the rail bands, typical process, seeds 1 to 200 (50 for the
-agreement rows). The drawing before it gave 0.51, 0.505 and 0.505 for the power-up share,
+agreement rows). The 10 ns and 1 us rows gave the same figures as the spec check of
+``make test`` before the slow runs stopped at the power-up read. The drawing before it gave 0.51, 0.505 and 0.505 for the power-up share,
 0.54, 0.53 and 0.545 in PUF mode, 0.53 and 0.54 at 125 C, a longest settle time of 2.29 ns and
 offsets of 0.58 to 0.68 mV. The sections below that say so were run on earlier drawings.
 
@@ -100,6 +115,21 @@ offsets of 0.58 to 0.68 mV. The sections below that say so were run on earlier d
      - 0.41
      - 0.40 to 0.60
      - met
+   * - puf_slice_powerup_slow_dhigh
+     - 1.20 V, 125 C, 1 us supply ramp, D rising with the supply
+     - 0.56
+     - 0.40 to 0.60
+     - met
+   * - puf_slice_powerup_100us_hot
+     - 1.20 V, 125 C, 100 us supply ramp
+     - 0.05
+     - 0.40 to 0.60
+     - missed, pending
+   * - puf_slice_powerup_10ms
+     - 1.20 V, 25 C, 10 ms supply ramp
+     - 0.09
+     - 0.40 to 0.60
+     - missed, pending
    * - puf_slice_pufmode
      - 1.08, 1.20, 1.32 V, 25 C
      - 0.54, 0.53, 0.53
@@ -136,10 +166,47 @@ offsets of 0.58 to 0.68 mV. The sections below that say so were run on earlier d
      - at most 2.0 mV
      - met
 
-The slow-ramp row passes only just. With slower ramps than its 1 us the power-up response leans
-far to Q = 0 with D low (0.050 at 100 us and 125 C), because of the leakage around S and T before
-the latch has gain; the cell note, *jetsam_pufdff_1*, section Power-up, and ``study/powerup``
-give the runs and the circuit change that removes it.
+With D low the power-up response leans to Q = 0 as the ramp gets slower. The 1 us row passes
+only just, and at 100 us and 125 C and at 10 ms and 25 C the share is far out of the band,
+because of the leakage around S and T before the latch has gain. With D rising with the supply
+the 1 us share is 0.56. The cell note, *jetsam_pufdff_1*, section Power-up, and
+``study/powerup`` give the runs and the circuit change that removes the lean. Every one of the
+800 slow-ramp samples gave a response, and none printed an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - row, ones of 200
+     - study driver, ones of 200 (95% interval)
+   * - 1 us, 125 C, D low
+     - 82 (0.41)
+     - 82 (0.344 to 0.479)
+   * - 1 us, 125 C, D rising
+     - 112 (0.56)
+     - 112 (0.491 to 0.627)
+   * - 100 us, 125 C, D low
+     - 10 (0.05)
+     - 10 (0.027 to 0.090)
+   * - 10 ms, 25 C, D low
+     - 18 (0.09)
+     - 18 (0.058 to 0.138)
+
+The study driver (``study/powerup/powerup.py share``, seeds 1 to 200) is the second method. It
+runs its own deck, which stops at the read, and its longest step is a thousandth of the ramp with
+breakpoints every 1 ns before the read, where the bench takes a two-hundredth and a tighter charge
+tolerance. Both count the same ones at every condition. The driver's files are
+``share_m2after_1us_125C.txt``, ``share_m2after_1us_125C_dhigh.txt``,
+``share_m2after_100us_125C.txt`` and ``share_m2after_10ms_25C.txt`` in
+``study/powerup/results``. The driver wrote its times with six digits too, so before it was
+changed to twelve its 10 ms runs read at the end of the ramp, not 20 ns after it. The 10 ms share
+above was run after that change.
+
+The four slow-ramp rows took 400 core-seconds in that run (89, 108, 100 and 104 for the 1 us,
+1 us with D rising, 100 us and 10 ms rows), summed over the run folders from each run's deck to
+its last log line, one thread a run, against the 1,200 of the budget. Before the slow runs
+stopped at the power-up read, the 1 us row alone took about 490 core-seconds in the clean-clone
+``.ci/run`` of main at f4ceb3d, counted the same way.
 
 The first drawing leaned to Q = 1 at power-up (0.575 at 25 C, 0.61 at 125 C, where it left the
 band), while its PUF mode was fair. The cause and the changes that removed it are in the cell

@@ -23,7 +23,7 @@ def one(figures, name):
 
 def with_control(deck, control, folder):
     """The circuit part of a bench with another control block."""
-    circuit = Path(deck).read_text().split(".control\n")[0]
+    circuit = Path(deck).read_text().split("\n.control\n")[0] + "\n"
     path = Path(folder) / Path(control).stem
     path.parent.mkdir(parents=True, exist_ok=True)
     path = path.with_suffix(".sp")
@@ -106,18 +106,40 @@ def test_slice_settle_against_fine_meas(tmp_path):
     assert one(figures, "settle_ns") == pytest.approx(longest, abs=0.015)
 
 
+# puf_slice with a 5 ns supply ramp: every event moves 5 ns earlier, and all three evaluations run
+
+SHORT = {"ramp": "5n", "part_pu": "4.5n", "part_ones": "33.05n", "part_zeros": "46.05n"}
+
+
+def test_slice_short_ramp_moves_the_evaluations(tmp_path):
+    params = dict(SHORT, settle_pu="0.6n", settle_ones="1.1n", settle_zeros="1.7n")
+    figures = benchrun.run(SLICE, STUB, tmp_path, params=params)
+    assert (one(figures, "powerup"), one(figures, "pufmode"), one(figures, "agree")) == (1, 1, 1)
+    assert one(figures, "settle_ns") == pytest.approx(1.7, abs=0.005)
+
+
+@pytest.mark.parametrize("settle, settled", [("4.99n", True), ("5.01n", False)])
+def test_slice_short_ramp_pufmode_read_either_side(tmp_path, settle, settled):
+    figures = benchrun.run(SLICE, STUB, tmp_path, params=dict(SHORT, settle_ones=settle))
+    assert ("pufmode" in figures) == settled
+    assert one(figures, "agree") == (1 if settled else 0)
+    assert one(figures, "settle_ns") == pytest.approx(4.99 if settled else 5.0, abs=0.002)
+
+
 # puf_slice with a 20 ns supply ramp: the power-up evaluation runs from 18 ns (VDD at 90%) to its
-# read at 40 ns, and every later event moves by 10 ns. The ramp is short enough for steps of at
-# most 100 ps, so that no step spans both a crossing and the corner where the stand-in stops.
+# read at 40 ns, and the run stops 0.45 ns later, so no PUF-mode evaluation is made. The ramp is
+# short enough for steps of at most 100 ps, so that no step spans both a crossing and the corner
+# where the stand-in stops.
 
 SLOW = {"ramp": "20n", "part_pu": "18n", "part_ones": "48.05n", "part_zeros": "61.05n"}
 
 
-def test_slice_ramp_moves_the_evaluations(tmp_path):
+def test_slice_slow_ramp_reads_power_up_only(tmp_path):
     params = dict(SLOW, settle_pu="0.6n", settle_ones="1.1n", settle_zeros="1.7n")
     figures = benchrun.run(SLICE, STUB, tmp_path, params=params)
-    assert (one(figures, "powerup"), one(figures, "pufmode"), one(figures, "agree")) == (1, 1, 1)
-    assert one(figures, "settle_ns") == pytest.approx(1.7, abs=0.005)
+    assert one(figures, "powerup") == 1
+    assert "pufmode" not in figures and "agree" not in figures
+    assert one(figures, "settle_ns") == pytest.approx(0.6, abs=0.005)
 
 
 @pytest.mark.parametrize("settle, settled", [("21.99n", True), ("22.01n", False)])
@@ -127,19 +149,11 @@ def test_slice_ramp_powerup_read_either_side(tmp_path, settle, settled):
     assert one(figures, "settle_ns") == pytest.approx(21.99 if settled else 22.0, abs=0.002)
 
 
-@pytest.mark.parametrize("settle, settled", [("4.99n", True), ("5.01n", False)])
-def test_slice_ramp_pufmode_read_either_side(tmp_path, settle, settled):
-    figures = benchrun.run(SLICE, STUB, tmp_path, params=dict(SLOW, settle_ones=settle))
-    assert ("pufmode" in figures) == settled
-    assert one(figures, "agree") == (1 if settled else 0)
-    assert one(figures, "settle_ns") == pytest.approx(4.99 if settled else 5.0, abs=0.002)
-
-
-@pytest.mark.parametrize("settle, settle_ns", [("5.95n", 0.02), ("6.05n", 0.05)])
+@pytest.mark.parametrize("settle, settle_ns", [("5.95n", 0.0), ("6.05n", 0.05)])
 def test_slice_ramp_powerup_starts_at_ninety_percent(tmp_path, settle, settle_ns):
     # parting from 12 ns, |S - T| reaches 0.9 VDD at 17.95 ns, before VDD reaches 90% (no settle
-    # time, so the 0.02 ns of the PUF-mode evaluations is the longest), or at 18.05 ns, after it
-    params = dict(SLOW, part_pu="12n", settle_pu=settle, settle_ones="0.02n", settle_zeros="0.02n")
+    # time), or at 18.05 ns, after it
+    params = dict(SLOW, part_pu="12n", settle_pu=settle)
     figures = benchrun.run(SLICE, STUB, tmp_path, params=params)
     assert one(figures, "powerup") == 1
     assert one(figures, "settle_ns") == pytest.approx(settle_ns, abs=0.005)
@@ -149,9 +163,10 @@ def test_slice_slow_row_ramp_settles_from_ninety_percent(tmp_path):
     # 1 us: VDD reaches 90% at 900 ns and |S - T| reaches 0.9 VDD 0.1 ns later, before the first
     # time point after that breakpoint
     params = {"ramp": "1u", "part_pu": "600n", "settle_pu": "300.1n", "part_ones": "1028.05n",
-              "part_zeros": "1041.05n", "settle_ones": "0.02n", "settle_zeros": "0.02n"}
+              "part_zeros": "1041.05n"}
     figures = benchrun.run(SLICE, STUB, tmp_path, params=params)
-    assert (one(figures, "powerup"), one(figures, "pufmode"), one(figures, "agree")) == (1, 1, 1)
+    assert one(figures, "powerup") == 1
+    assert "pufmode" not in figures and "agree" not in figures
     assert one(figures, "settle_ns") == pytest.approx(0.1, abs=0.002)
 
 
@@ -159,9 +174,71 @@ def test_slice_ramp_start_point_counts(tmp_path):
     # 100 ns: the time point of the breakpoint at 90 ns and the start computed in .control differ
     # in the last bit; |S - T| reaches 0.9 VDD 20 ps after it, before the next time point
     params = {"ramp": "100n", "part_pu": "60n", "settle_pu": "30.02n", "part_ones": "128.05n",
-              "part_zeros": "141.05n", "settle_ones": "0.005n", "settle_zeros": "0.005n"}
+              "part_zeros": "141.05n"}
     figures = benchrun.run(SLICE, STUB, tmp_path, params=params)
     assert one(figures, "settle_ns") == pytest.approx(0.02, abs=0.002)
+
+
+@pytest.mark.parametrize("ramp, read_ns", [("10m", 1e7 + 20), ("100u", 1e5 + 20)])
+def test_slice_long_ramp_reaches_its_read(tmp_path, ramp, read_ns):
+    # the stop time 0.45 ns after the read needs ten digits at 10 ms; the stand-in settles 1 ns
+    # before the read
+    start_ns = 0.9 * (read_ns - 20)
+    params = {"ramp": ramp, "part_pu": f"{start_ns:.10g}n", "settle_pu": f"{read_ns - start_ns - 1:.10g}n",
+              "part_ones": "1", "part_zeros": "1"}
+    figures = benchrun.run(SLICE, STUB, tmp_path, params=params)
+    assert one(figures, "powerup") == 1
+    assert one(figures, "settle_ns") == pytest.approx(read_ns - start_ns - 1, rel=1e-6)
+
+
+# a run that ends before a read prints nothing for that read and fails; one that ends after it
+# prints it. The stop time is overridden like a row parameter.
+
+@pytest.mark.parametrize("params, figure, printed, fails", [
+    (dict(SLOW, tstop="39.99n"), "powerup", False, True),
+    (dict(SLOW, tstop="40.01n"), "powerup", True, False),
+    ({"tstop": "29.99n"}, "powerup", False, True),
+    ({"tstop": "43.04n"}, "pufmode", False, True),
+    ({"tstop": "43.06n"}, "pufmode", True, True),
+    ({"tstop": "56.04n"}, "agree", False, True),
+    ({"tstop": "56.06n"}, "agree", True, False),
+])
+def test_slice_read_either_side_of_stop(tmp_path, params, figure, printed, fails):
+    if fails:
+        with pytest.raises(benchrun.BenchError):
+            benchrun.run(SLICE, STUB, tmp_path, params=params)
+    else:
+        benchrun.run(SLICE, STUB, tmp_path, params=params)
+    log = (tmp_path / "run.log").read_text()
+    assert bool(re.search(rf"^{figure} = ", log, re.MULTILINE)) == printed
+    assert bool(re.search(r"^settle_ns = ", log, re.MULTILINE)) == (not fails)
+
+
+# d_high: D follows VDD through the ramp and stays high until the ones are written
+
+@pytest.mark.parametrize("ramp, d_high", [("10n", 0), ("10n", 1), ("1u", 1)])
+def test_slice_d_follows_the_supply(tmp_path, ramp, d_high):
+    deck = with_control(SLICE, CASES / "puf_slice_d.control", tmp_path)
+    figures = benchrun.run(deck, STUB, tmp_path / "run", params={"ramp": ramp, "d_high": d_high})
+    assert one(figures, "d_half_ramp") == pytest.approx(0.6 * d_high, abs=1e-3)
+    assert one(figures, "d_at_read") == pytest.approx(1.2 * d_high, abs=1e-3)
+
+
+def test_slice_d_after_the_ramp_as_before(tmp_path):
+    deck = with_control(SLICE, CASES / "puf_slice_d.control", tmp_path)
+    low = benchrun.run(deck, STUB, tmp_path / "low", params={"d_high": 0})
+    high = benchrun.run(deck, STUB, tmp_path / "high", params={"d_high": 1})
+    for name in ("d_ones", "d_zeros"):
+        assert one(low, name) == one(high, name), name
+    assert (one(high, "d_ones"), one(high, "d_zeros")) == (pytest.approx(1.2), pytest.approx(0.0))
+
+
+@pytest.mark.parametrize("d_high", ["2", "-1", "0.5", "high"])
+def test_slice_d_high_it_cannot_take_fails(tmp_path, d_high):
+    with pytest.raises(benchrun.BenchError):
+        benchrun.run(SLICE, STUB, tmp_path, params={"d_high": d_high})
+    log = (tmp_path / "run.log").read_text()
+    assert not re.search(r"^\s*(powerup|pufmode|agree|settle_ns)\s*=", log, re.MULTILINE)
 
 
 @pytest.mark.parametrize("ramp", ["0", "-10n", "ten"])
@@ -173,20 +250,19 @@ def test_slice_ramp_it_cannot_take_fails(tmp_path, ramp):
 
 
 def test_slice_slow_ramp_against_fixed_steps(tmp_path):
-    # seed 25 at 1 us, 1.2 V and 125 C, the largest settle difference of seeds 1 to 40 and the one
-    # whose PUF-mode response flipped at the default charge tolerance: the bench's own steps
-    # against a second simulation with 50 ps steps throughout, as at the 10 ns ramp
+    # seed 25 at 1 us, 1.2 V and 125 C, the largest settle difference of seeds 1 to 40 before the
+    # slow runs stopped at the power-up read: the bench's own steps against a second simulation
+    # with 50 ps steps throughout, as at the 10 ns ramp
     assert benchrun.EXTRACTED.exists(), "build/extracted is missing; `make extract` writes it"
-    fixed = SLICE.read_text().replace("tmax={max(50p, ramp / 200)}", "tmax=50p")
+    fixed = SLICE.read_text().replace(".param tmax={max(50p, ramp / 200)}", ".param tmax=50p")
     fixed = re.sub(r"if ramp gt 10n\n  option chgtol=\S+\nend\n", "", fixed)
-    assert "tmax=50p" in fixed and "chgtol" not in fixed
+    assert ".param tmax=50p" in fixed and "chgtol" not in fixed
     deck = tmp_path / "fixed.sp"
     deck.write_text(fixed)
     conditions = dict(vdd=1.2, temp=125, seed=25, params={"ramp": "1u"})
     figures = benchrun.run(SLICE, benchrun.EXTRACTED, tmp_path / "bench", **conditions)
     reference = benchrun.run(deck, benchrun.EXTRACTED, tmp_path / "fixed", **conditions)
-    for name in ("powerup", "pufmode", "agree"):
-        assert one(figures, name) == one(reference, name), name
+    assert one(figures, "powerup") == one(reference, "powerup")
     assert one(figures, "settle_ns") == pytest.approx(one(reference, "settle_ns"), abs=0.015)
 
 

@@ -195,6 +195,22 @@ def test_coarser_or_garbled_step_fails(text, ramps):
         powerup.finer_step(text, ramps)
 
 
+@pytest.mark.parametrize("deck", [powerup.DECK, powerup.TRIM])
+def test_deck_read_after_ten_ms_keeps_its_digits(deck):
+    # 20 ns after a 10 ms ramp needs seven digits; six would put the read on the ramp's end
+    text = powerup.deck_text(deck, 10e-3)
+    assert "tran 10p 0.01000002 0 1e-05" in text
+    assert "pwl(0 0 0.01 " in text or "pwl(0 0 0.009 " in text
+
+
+@pytest.mark.parametrize("settle, settled", [("1000019.5n", True), ("1000020.5n", False)])
+def test_deck_read_time_after_ten_ms(tmp_path, settle, settled):
+    # the window runs from 9 ms to the read at 10.00002 ms; settle_ns prints seven digits
+    figures = stub_run(tmp_path, ramp="10m", settle=settle)
+    assert ("powerup" in figures) == settled
+    assert one(figures, "settle_ns") == pytest.approx(1000019.5 if settled else 1000020.0, abs=1.0)
+
+
 def test_deck_takes_the_finer_step():
     assert "tran 10p 1.02e-06 0 5e-11" in powerup.deck_text(powerup.TRIM, 1e-6, 50e-12)
 

@@ -331,9 +331,10 @@ def deck_text(deck, ramp, step=None):
               "GRID": READ_GRID}
     found = set()
 
+    # twelve digits: with six, the read 20 ns after a 10 ms ramp would fall on the ramp's end
     def value(match):
         found.add(match.group(1))
-        return f"{values[match.group(1)]:.6g}"
+        return f"{values[match.group(1)]:.12g}"
 
     lines = [line if line.lstrip().startswith("*") else PLACEHOLDER.sub(value, line)
              for line in Path(deck).read_text().splitlines()]

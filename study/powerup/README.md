@@ -38,7 +38,7 @@ Every command copies the netlist it is given into its work folder before the fir
 
 powerup_trim.sp puts a source {plant} in series with the input of I3 and bisects it, from 0.25 mV doubled up to 512 mV, then to 5 uV, until the response (T above S at the read) flips. The driver inserts the source at the gate of the two devices with gate s and a channel terminal on x3 and on y3, and stops if it does not find exactly those two. An offset beyond the search prints as "beyond +512" or "beyond -512".
 
-The time step follows the ramp. Up to a 50 ns ramp the longest step is the 50 ps of the first runs, and above that it is a thousandth of the ramp, so a 100 us ramp takes about a thousand steps instead of two million. Within that limit ngspice's truncation error sets the step, which shortens it where the latch regenerates. A pulse source that drives nothing puts a breakpoint every 1 ns from the end of the ramp to the read. ngspice cuts the step after each breakpoint to a tenth of the spacing and then lets it double, so the step there stays at 0.5 ns or less for 60 to 90 extra time points. `--max-step` sets a finer longest step for every ramp of a command, to check the scaled one. The check is under Results (The time step).
+The times are written with twelve digits. With the six of the earlier runs the read 20 ns after a 10 ms ramp fell on the end of the ramp, so the 10 ms offsets in the tables below were read there. Run again with twelve digits on the present drawing (offset_10ms_m2after_read.txt) they are unchanged, −22.693 mV at 25 C and −30.057 mV at 125 C, because the latch has long settled by the end of such a ramp. share_m2after_10ms_25C.txt was run with twelve. The time step follows the ramp. Up to a 50 ns ramp the longest step is the 50 ps of the first runs, and above that it is a thousandth of the ramp, so a 100 us ramp takes about a thousand steps instead of two million. Within that limit ngspice's truncation error sets the step, which shortens it where the latch regenerates. A pulse source that drives nothing puts a breakpoint every 1 ns from the end of the ramp to the read. ngspice cuts the step after each breakpoint to a tenth of the spacing and then lets it double, so the step there stays at 0.5 ns or less for 60 to 90 extra time points. `--max-step` sets a finer longest step for every ramp of a command, to check the scaled one. The check is under Results (The time step).
 
 powerup.sp prints `powerup` (1 when v(Q) is above VDD/2 at the read) and `settle_ns`, from VDD at 90% to the last rise of |v(S) − v(T)| through 0.9 VDD before the read. A sample still below 0.9 VDD at the read prints no response and the whole window as its settle time (21 ns for a 10 ns ramp, 120 ns for 1 us). `share` reports such samples by seed and leaves them out of the share, so they are never counted as a 0 or a 1. With slow ramps the settle time mostly measures how long VDD takes to lift |S − T| of a resolved latch through 0.9 VDD (3.5 to 4 ns at 100 us).
 
@@ -254,8 +254,10 @@ The fast ramps moved by +0.4 to +1.7 mV, as the wiring did; from 10 us on the of
 | share_m2after_1us_125C.txt | 1 us | 125 C | low | 82 / 200 | 0.410 | 0.344 to 0.479 |
 | share_m2after_100us_125C.txt | 100 us | 125 C | low | 10 / 200 | 0.050 | 0.027 to 0.090 |
 | share_m2after_10ns_dhigh.txt | 10 ns | 25 C | ramping | 119 / 200 | 0.595 | 0.526 to 0.661 |
+| share_m2after_1us_125C_dhigh.txt | 1 us | 125 C | ramping | 112 / 200 | 0.560 | 0.491 to 0.627 |
+| share_m2after_10ms_25C.txt | 10 ms | 25 C | low | 18 / 200 | 0.090 | 0.058 to 0.138 |
 
-At 1 us the sign-off row puf_slice_powerup_slow, which counts the same condition with benches/puf_slice.sp over its own 200 samples, also gives 0.41 (`signoff run` of this change), just inside the 0.40 of the row. With D ramping at 10 ns the share went from 0.535 (share_after_10ns_dhigh.txt) to 0.595, at the top of the band that the rows ask with D low. The gate-column trim was not set again: a longer CLKB reach moves every offset negative, which would centre D low and D ramping at 10 ns but take the 1 us row below 0.40. The slow ramps need the circuit change below in any case.
+At 1 us the sign-off row puf_slice_powerup_slow, which counts the same condition with benches/puf_slice.sp over its own 200 samples, also gives 0.41, just inside the 0.40 of the row. The rows puf_slice_powerup_slow_dhigh, puf_slice_powerup_100us_hot and puf_slice_powerup_10ms count 112, 10 and 18 of 200 in `signoff run --only spec`, the same as the three files of those conditions here (doc/puf_study.rst, Results). With D ramping at 10 ns the share went from 0.535 (share_after_10ns_dhigh.txt) to 0.595, at the top of the band that the rows ask with D low. The gate-column trim was not set again: a longer CLKB reach moves every offset negative, which would centre D low and D ramping at 10 ns but take the 1 us row below 0.40. The slow ramps need the circuit change below in any case.
 
 The recommended candidate on the present drawing (offset_candidate_m2after.txt, offset_candidate_m2after_dhigh.txt), mV:
 
@@ -295,6 +297,8 @@ python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.m2
 python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.m2before.spice --variant g1d_on_mb+dummy_clocks+add:t-mb-0.024 --samples 200 --ramp 1u --vdd 1.2 --temp 125 --jobs 4 > study/powerup/results/share_m2before_candidate_1us_125C.txt
 python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.m2after.spice --variant extracted --ramp 10n 100n 1u 10u 100u 1m 10m --vdd 1.2 --temp 25 125 --jobs 8 > study/powerup/results/offset_ramps_m2after.txt
 python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.m2after.spice --samples 200 --ramp 100u --vdd 1.2 --temp 125 --jobs 8 > study/powerup/results/share_m2after_100us_125C.txt
+python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.m2after.spice --samples 200 --ramp 10m --vdd 1.2 --temp 25 --jobs 2 > study/powerup/results/share_m2after_10ms_25C.txt
+python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.m2after.spice --variant extracted --ramp 10m --vdd 1.2 --temp 25 125 --jobs 2 > study/powerup/results/offset_10ms_m2after_read.txt
 ```
 
 The files of the other runs in the tables above begin with their command lines too.
