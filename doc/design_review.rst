@@ -47,8 +47,10 @@ First review
        ``signoff run`` 6 min 7 s and ``.ci/run`` on a clean clone 941 s on 8 cores
        (*jetsam_block*). The budget is now kept in core-seconds (third review, finding 23): with
        the platform's grid in the block and the slow-ramp row, ``.ci/run`` on a clean clone took
-       1214 s and 5150 core-seconds on 8 cores, ``make block`` 2 min 9 s. The macro's parts are
-       measured as they are built.
+       1214 s and 5150 core-seconds on 8 cores, ``make block`` 2 min 9 s. With the four
+       slow-ramp rows, whose runs now stop at the power-up read, it took 872 s and 3,842
+       core-seconds on 8 cores (main at 90449c2). The macro's parts are measured as they are
+       built.
    * - 3
      - serious
      - With every input low, CLK and PUF_B low equalise the slave, so the logic check sees Q
@@ -345,8 +347,8 @@ power-up study and the slice bench.
        10 ns ramp.
      - ``benches/puf_slice.sp`` stops 0.45 ns after the power-up read for ramps over 10 ns
        (``test_slice_slow_ramp_reads_power_up_only``). The four slow-ramp rows took 400
-       core-seconds in ``signoff run``, against 1,200 in the budget (*PUF study of
-       jetsam_pufdff_1*).
+       core-seconds in ``signoff run --only spec`` and 349 in the clean-clone ``.ci/run`` of main
+       at 90449c2, against 1,200 in the budget (*PUF study of jetsam_pufdff_1*).
 
 Later cases
 -----------

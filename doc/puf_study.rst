@@ -52,29 +52,28 @@ read as settled or not, one that does so 50 ps before or after VDD reaches 90% m
 settle time or 0.05 ns, and a ramp of zero, a negative one or a garbled one must stop the run.
 
 PUF mode is judged at the 10 ns ramp, where the supply has settled before the first write, so a
-slow-ramp run only needs its power-up response. Stopping there saves about 60% of a run. The
-stop time and the longest step stand on a ``.tran`` card as parameter expressions, because
-ngspice writes a vector given through ``$&`` with six digits: a 10 ms ramp would then stop at
-10 ms exactly, 20 ns before its read. Every response and settled flag of the ``.control`` block
-starts at 0 and is set only by a read that the run reached, and a run that ends before one of its
-reads prints nothing for that read and stops with an error, which voids the sample. The tests run
-the stand-in with a 10 ms and a 100 us ramp and must see the read reached, and with the stop
-time moved 10 ps to either side of each read, which must leave that figure out and fail, or
-print it. With ``d_high=1``, D must sit at half of VDD halfway up the ramp and at VDD at the
-power-up read, and a ``d_high`` other than 0 or 1 must stop the run.
+slow-ramp run only needs its power-up response. The stop time and the longest step stand on a
+``.tran`` card as parameter expressions, because ngspice writes a vector given through ``$&`` with
+six digits: a 10 ms ramp would then stop at 10 ms exactly, 20 ns before its read. Every response and
+settled flag of the ``.control`` block starts at 0 and is set only by a read that the run reached,
+and a run that ends before one of its reads prints nothing for that read and stops with an error,
+which voids the sample. The tests run the stand-in with a 10 ms and a 100 us ramp and must see the
+read reached, and with the stop time moved 10 ps to either side of each read, which must leave that
+figure out and fail, or print it. With ``d_high=1``, D must sit at half of VDD halfway up the ramp
+and at VDD at the power-up read, and a ``d_high`` other than 0 or 1 must stop the run.
 
-Up to a 10 ns ramp the time step is at most 50 ps throughout. With a 1 us ramp that would be
-21,000 steps and 18 core-seconds a sample, so for ramps above 10 ns the step is left to
-ngspice's truncation-error control, with at most a 200th of the ramp. Its default charge
-tolerance of 1e-14 C is more than the storage nodes hold (about 4 fC), which lets the steps
-across the writes and the releases grow to that maximum, so the deck brings it down to 1e-19 C
-for these ramps. Before the slow runs stopped at the power-up read, on seeds 1 to 200 at 1 us, 1.2 V and
-125 C, on the drawing before its Metal2 was moved off the rail bands, the bench gave the same power-up,
-PUF-mode and agreement figures as a copy with 50 ps steps throughout, and settle times within
-0.024 ns (seed 60, 0.998 ns against 1.021 ns), at 1.6 instead of 18.5 core-seconds a sample.
-With the default tolerance and the same maximum step, on seeds 1 to 40, PUF-mode settle times
-moved by up to 0.42 ns and one sample's PUF-mode response flipped. ``tests/test_bench_puf.py``
-repeats the comparison of the power-up response and settle time for seed 25.
+Up to a 10 ns ramp the time step is at most 50 ps throughout. With a 1 us ramp that would be 21,000
+steps and 18 core-seconds a sample, so for ramps above 10 ns the step is left to ngspice's
+truncation-error control, with at most a 200th of the ramp. Its default charge tolerance of 1e-14 C
+is more than the storage nodes hold (about 4 fC), which lets the steps across the writes and the
+releases grow to that maximum, so the deck brings it down to 1e-19 C for these ramps. Before the
+slow runs stopped at the power-up read, on seeds 1 to 200 at 1 us, 1.2 V and 125 C, on the drawing
+before its Metal2 was moved off the rail bands, the bench gave the same power-up, PUF-mode and
+agreement figures as a copy with 50 ps steps throughout, and settle times within 0.024 ns (seed 60,
+0.998 ns against 1.021 ns), at 1.6 instead of 18.5 core-seconds a sample. With the default tolerance
+and the same maximum step, on seeds 1 to 40, PUF-mode settle times moved by up to 0.42 ns and one
+sample's PUF-mode response flipped. ``tests/test_bench_puf.py`` repeats the comparison of the
+power-up response and settle time for seed 25.
 
 The offset conversion rests on the Norton form of an input offset. A current I out of T and
 into S acts on the slave as an offset of 2 I / gm at the input of I3, where gm is the
@@ -85,12 +84,12 @@ more than 64 mV.
 Results
 -------
 
-The run is the spec check of ``signoff run signoff/jetsam.toml --only spec`` on the present
-drawing, with its Metal2 off the rail bands, typical process, seeds 1 to 200 (50 for the
-agreement rows). The 10 ns and 1 us rows gave the same figures as the spec check of
-``make test`` before the slow runs stopped at the power-up read. The drawing before it gave 0.51, 0.505 and 0.505 for the power-up share,
-0.54, 0.53 and 0.545 in PUF mode, 0.53 and 0.54 at 125 C, a longest settle time of 2.29 ns and
-offsets of 0.58 to 0.68 mV. The sections below that say so were run on earlier drawings.
+The run is the spec check of ``signoff run signoff/jetsam.toml --only spec`` on the present drawing,
+with its Metal2 off the rail bands, typical process, seeds 1 to 200 (50 for the agreement rows). The
+10 ns and 1 us rows gave the same figures as the spec check of ``make test`` before the slow runs
+stopped at the power-up read. The drawing before it gave 0.51, 0.505 and 0.505 for the power-up
+share, 0.54, 0.53 and 0.545 in PUF mode, 0.53 and 0.54 at 125 C, a longest settle time of 2.29 ns
+and offsets of 0.58 to 0.68 mV. The sections below that say so were run on earlier drawings.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +203,8 @@ above was run after that change.
 
 The four slow-ramp rows took 400 core-seconds in that run (89, 108, 100 and 104 for the 1 us,
 1 us with D rising, 100 us and 10 ms rows), summed over the run folders from each run's deck to
-its last log line, one thread a run, against the 1,200 of the budget. Before the slow runs
+its last log line, one thread a run, against the 1,200 of the budget. In the clean-clone
+``.ci/run`` of main at 90449c2 they took 349 core-seconds, counted the same way. Before the slow runs
 stopped at the power-up read, the 1 us row alone took about 490 core-seconds in the clean-clone
 ``.ci/run`` of main at f4ceb3d, counted the same way.
 
