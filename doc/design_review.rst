@@ -314,8 +314,8 @@ power-up study and the slice bench.
      - ``tests/test_bench_puf.py`` runs ``benches/puf_slice.sp`` on a stand-in cell at 10 ms and
        100 us, where the read must be reached (``test_slice_long_ramp_reaches_its_read``), and
        with the stop 10 ps before and after each read, where the figure must be missing and the
-       run fail, or be printed (``test_slice_read_either_side_of_stop``). In ``signoff run``
-       every one of the 200 samples of ``puf_slice_powerup_10ms`` gives a response (*PUF study
+       run fail, or be printed (``test_slice_read_either_side_of_stop``). In ``signoff run
+       --only spec`` every one of the 200 samples of ``puf_slice_powerup_10ms`` gave a response (*PUF study
        of jetsam_pufdff_1*). The power-up study's driver wrote its read time with six digits too
        and now writes twelve (``tests/test_powerup.py``, ``test_deck_read_time_after_ten_ms``).
    * - 25
@@ -335,8 +335,8 @@ power-up study and the slice bench.
      - The dummy inverters sit next to G3 and G1d. The lock gains
        ``puf_slice_powerup_slow_dhigh`` (1 us, 125 C, D rising with the supply).
      - The bench takes ``d_high`` (``test_slice_d_follows_the_supply``,
-       ``test_slice_d_high_it_cannot_take_fails``), and the row gives 0.56 on the present
-       drawing in ``signoff run``. The placement of the dummy pair comes with the slave's redraw
+       ``test_slice_d_high_it_cannot_take_fails``), and the row gave 0.56 on the present
+       drawing in ``signoff run --only spec``. The placement of the dummy pair comes with the slave's redraw
        (G1d on MB and the dummy clock pair in a new slave floorplan), which is not drawn yet;
        its runs are to be named here.
    * - 27
@@ -346,7 +346,8 @@ power-up study and the slice bench.
      - A run whose ramp is over 10 ns stops at the power-up read, and PUF mode is judged at the
        10 ns ramp.
      - ``benches/puf_slice.sp`` stops 0.45 ns after the power-up read for ramps over 10 ns
-       (``test_slice_slow_ramp_reads_power_up_only``). The four slow-ramp rows took 400
+       (``test_slice_slow_ramp_reads_power_up_only``, and 10 ns against 10.01 ns in
+       ``test_slice_power_up_only_just_past_ten_ns``). The four slow-ramp rows took 400
        core-seconds in ``signoff run --only spec`` and 349 in the clean-clone ``.ci/run`` of main
        at 90449c2, against 1,200 in the budget (*PUF study of jetsam_pufdff_1*).
 

@@ -289,7 +289,7 @@ and -22.7 mV at 10 ms. With D ramping with VDD it stays within +2.9 and -0.2 mV 
 At 100 us and 125 C only 10 of 200 samples power up to 1. The row at 1 us passes, at 0.41, but
 1 us is not the worst case. The locked rows at 100 us and 125 C and at 10 ms and 25 C give 0.05
 and 0.09 and stand in ``signoff/pending``, and the row at 1 us and 125 C with D rising with the
-supply gives 0.56 (the spec check of ``signoff run``, *PUF study of jetsam_pufdff_1*).
+supply gives 0.56 (``signoff run --only spec``, *PUF study of jetsam_pufdff_1*).
 
 The cause is the leakage around S and T before the latch has gain. During a slow ramp the latch
 resolves only once VDD passes about 0.35 V, and until then S and T sit where the leakage around
@@ -345,7 +345,7 @@ give a power-up share of ones of 0.525 to 0.53 at 25 C, 0.535 at 125 C and 0.41 
 at 125 C, a PUF-mode share of 0.53 to 0.54, agreement of at least 0.98, a longest settle time of
 1.98 ns and a systematic offset of at most 0.47 mV (the spec check of ``signoff run``). The
 power-up share leaves the band at slower ramps, with 0.05 at 100 us and 125 C and 0.09 at 10 ms
-and 25 C, and those two rows are pending (Power-up). *PUF study of jetsam_pufdff_1* gives the runs,
+and 25 C (``signoff run --only spec``), and those two rows are pending (Power-up). *PUF study of jetsam_pufdff_1* gives the runs,
 the capacitance balance of S and T and the kit's mismatch parameters, and Power-up above the
 changes that brought the power-up share into the band.
 

@@ -59,7 +59,8 @@ settled flag of the ``.control`` block starts at 0 and is set only by a read tha
 and a run that ends before one of its reads prints nothing for that read and stops with an error,
 which voids the sample. The tests run the stand-in with a 10 ms and a 100 us ramp and must see the
 read reached, and with the stop time moved 10 ps to either side of each read, which must leave that
-figure out and fail, or print it. With ``d_high=1``, D must sit at half of VDD halfway up the ramp
+figure out and fail, or print it. A ramp of 10.01 ns must give the power-up read only, and one
+of 10 ns all three. With ``d_high=1``, D must sit at half of VDD halfway up the ramp
 and at VDD at the power-up read, and a ``d_high`` other than 0 or 1 must stop the run.
 
 Up to a 10 ns ramp the time step is at most 50 ps throughout. With a 1 us ramp that would be 21,000

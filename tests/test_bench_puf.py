@@ -142,6 +142,16 @@ def test_slice_slow_ramp_reads_power_up_only(tmp_path):
     assert one(figures, "settle_ns") == pytest.approx(0.6, abs=0.005)
 
 
+@pytest.mark.parametrize("ramp, part_pu, all_three", [("10n", "9n", True), ("10.01n", "9.009n", False)])
+def test_slice_power_up_only_just_past_ten_ns(tmp_path, ramp, part_pu, all_three):
+    shift = float(ramp[:-1]) - 10
+    params = {"ramp": ramp, "part_pu": part_pu, "part_ones": f"{38.05 + shift:.4f}n",
+              "part_zeros": f"{51.05 + shift:.4f}n"}
+    figures = benchrun.run(SLICE, STUB, tmp_path, params=params)
+    assert one(figures, "powerup") == 1
+    assert ("pufmode" in figures) == all_three and ("agree" in figures) == all_three
+
+
 @pytest.mark.parametrize("settle, settled", [("21.99n", True), ("22.01n", False)])
 def test_slice_ramp_powerup_read_either_side(tmp_path, settle, settled):
     figures = benchrun.run(SLICE, STUB, tmp_path, params=dict(SLOW, settle_pu=settle))
