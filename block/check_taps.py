@@ -10,7 +10,7 @@ from defread import database_units, placed_components
 
 TAP = "jetsam_tapcap"
 # cell widths in um, from their LEF
-WIDTHS = {"jetsam_tapcap": 0.96, "jetsam_pufdff_1": 15.36}
+WIDTHS = {"jetsam_tapcap": 0.96, "jetsam_pufdff_1": 18.72}
 TAPLESS = ("jetsam_pufdff_1",)
 ROW_HEIGHT = 3.78
 

@@ -24,19 +24,26 @@ MPFB0 FBP MB VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 * write gate G1, on while CLK is high
 MNG1 MB CLKI S VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPG1 MB CLKB S VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-* slave: I4 drives S through G4 (clocked), I3 drives T through G3 (always on); the latch is
+* slave: I4 drives S through G4 (clocked), I3 drives T through G3 (always on, on the dummy
+* clocks); the latch is
 * kept weak so that E can pull S and T together within a 2 ns PUF_B pulse at 1.08 V
 MNG4 S CLKB X4 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MNI4 X4 T VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPG4 S CLKI Y4 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MPI4 Y4 T VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MNG3 T VDD X3 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MNG3 T DCLKB X3 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MNI3 X3 S VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MPG3 T VSS Y3 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MPG3 T DCLKI Y3 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MPI3 Y3 S VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-* dummy write gate G1d on T, always off; its far side sits at VSS
-MNG1D T VSS VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MPG1D T VDD VSS VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+* dummy write gate G1d on T, always off; its far side is MB, as G1's is
+MNG1D T DCLKI MB VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MPG1D T DCLKB MB VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+* dummy clock pair for the gates of G3 and G1d: DCLKB = !VSS, DCLKI = !DCLKB, where CLKB and
+* CLKI sit while CLK is low
+MNDC1 DCLKB VSS VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MPDC1 DCLKB VSS VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MNDC2 DCLKI DCLKB VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MPDC2 DCLKI DCLKB VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * equaliser E between S and T
 MNE T EQ S VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 * output buffers: an equal first stage on each storage node, then the drivers
