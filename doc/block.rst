@@ -145,12 +145,18 @@ bottom edges, which also leaves room for a pad as wide as the rail. ``block/grid
 reads the final DEF and lists the stripes that cross a jetsam_pufdff_1 and the stacks whose pad
 lands on one, and ``make block`` prints that list.
 
-In ``make block`` with the present jetsam_pufdff_1, whose Metal2 keeps out of those bands, the
-VDD TopMetal1 stripe at x = 69.16 um crosses 7 of the 8 flip-flops (u_bit1 to u_bit7) and the
-VDD TopMetal2 stripe at y = 70.3 um crosses u_bit1. Four via stacks, at y = 60.48, 68.04, 75.6
-and 83.16 um, put their pads on the rails of those 7 cells, and the routed check passes. The
-same flow on the drawing before, which ran Metal2 0.13 um inside its VDD edge, gave six shorts
-to VDD and three M2.e markers beside those pads in the routed check.
+In ``make block`` with the present jetsam_pufdff_1 (its slave redrawn, 18.72 um wide), whose
+Metal2 keeps out of those bands, a TopMetal1 stripe crosses all 8 flip-flops and the TopMetal2
+stripes cross u_bit0 and u_bit3. Two VDD via stacks, at (69.16, 52.92) and (69.16, 60.48) um,
+put their pads on the rails of u_bit6 and u_bit7, and the routed check passes. A drawing of the
+Metal2 redraw, which ran Metal2 0.13 um inside its VDD edge, gave six shorts to VDD and three
+M2.e markers beside those pads in the routed check.
+
+While the slave was redrawn, the detailed router found no access point (DRT-0073) for D on all
+8 flip-flops when only one Metal2 track stayed free over the D wall, and on one or two of them
+with two free tracks, and for Q when the Q driver sat between the master and the slave. The
+present drawing leaves two Metal2 tracks free over D, makes D's pin the part of its wall under
+them with a tab to the left, and keeps Q at the left edge, and ``make block`` routes.
 
 Testbench
 ---------
@@ -184,23 +190,23 @@ signoff/jetsam.toml``. The wall times are from an 8-core machine with nothing el
    * - figure
      - value
    * - core area
-     - 4768 um2 (die 105.4 x 105.4 um); 2203 um2 of cells, 46%
+     - 4899 um2 (die 107.5 x 107.5 um); 2304 um2 of cells, 47%
    * - kit cells
-     - 105, and 732 fill cells
+     - 105, and 740 fill cells
    * - jetsam_pufdff_1
      - 8
    * - jetsam_tapcap
      - 66 (36 end caps, 30 taps)
    * - farthest point of a jetsam_pufdff_1 from a tap
-     - 16.32 um
+     - 18.72 um
    * - worst setup slack, typical corner
-     - 6.03 ns at 20 ns
+     - 6.11 ns at 20 ns
    * - worst hold slack, typical corner
-     - 0.20 ns
+     - 0.21 ns
    * - TopMetal1 / TopMetal2 stripes over a jetsam_pufdff_1
-     - 1 (VDD, over 7 of the 8) / 1 (VDD, over 1)
+     - 1 (over all 8) / 2 (over u_bit0 and u_bit3)
    * - via stacks whose Metal2 pad lands on a jetsam_pufdff_1
-     - 4, on 7 cells
+     - 2, on u_bit6 and u_bit7
    * - wall time of ``make block`` (8 cores)
      - 2 min 9 s, 292 core-seconds (1 min 46 s with the ring-only grid)
    * - wall time of checks in ``signoff run signoff/jetsam.toml`` (clean-clone ``.ci/run``)

@@ -98,10 +98,10 @@ First review
      - Every bench prints settle_ns beside its counts; the design-level G3 fault is aimed at
        ``puf_slice_offset``.
      - ``benches/puf_slice.sp`` prints settle_ns in every run. ``benches/puf_offset.sp`` gives
-       0.44 to 0.47 mV at the three corners on the drawing with its Metal2 off the rails (0.58 to
-       0.68 mV on the drawing before it, 0.22 to 0.26 mV on the first), and the faults
-       ``g3_removed_design`` (must fail ``puf_slice_offset``; 8.09 mV on the CDL, 4.80 to
-       6.53 mV extracted on the present drawing) and
+       0.49 to 0.62 mV at the three corners on the present drawing, with the slave redrawn (0.44
+       to 0.47 mV with the Metal2 off the rails, 0.58 to 0.68 mV before that, 0.22 to 0.26 mV on
+       the first), and the faults ``g3_removed_design`` (must fail ``puf_slice_offset``; 8.09 mV
+       on the CDL, 4.97 to 6.83 mV extracted on the present drawing) and
        ``g3_removed_layout`` (must fail lvs of jetsam_pufdff_1) are planted by the faults check
        of ``signoff run``.
    * - 8
@@ -111,9 +111,10 @@ First review
        waits 5 ns.
      - ``benches/puf_slice.sp`` prints settle_ns and does not print a response whose
        evaluation has not settled at the read; ``tests/test_bench_puf.py`` tests both on a
-       stand-in cell. The rows ``puf_slice_settle`` (1.98 ns worst on the present drawing, 2.29 ns
-       on the one before, 2.49 ns on the first) and ``puf_slice_settle_hot`` (1.23 ns, against
-       1.02 and 1.40 ns) pass in ``signoff run``; the macro's rows come with the macro.
+       stand-in cell. The rows ``puf_slice_settle`` (2.27 ns worst on the present drawing, with the
+       slave redrawn; 1.98 ns with the Metal2 off the rails, 2.29 ns before that, 2.49 ns on the
+       first) and ``puf_slice_settle_hot`` (1.17 ns, against 1.23, 1.02 and 1.40 ns) pass in
+       ``signoff run``; the macro's rows come with the macro.
    * - 9
      - moderate
      - With 40 macro samples about five fair bit positions fall outside 0.40 to 0.60 by chance.
@@ -124,10 +125,11 @@ First review
      - moderate
      - 33 transistors at the kit's density need 28 sites, over a 12.96 um target.
      - The target is the kit's sg13g2_dfrbp_1 (13.92 um, 52.62 um2).
-     - The stretch row ``pufdff_area``. jetsam_pufdff_1 has 39 transistors (two output stages
-       and two pull-downs, see case 2 below) in 32 sites, 15.36 um and 58.06 um2 inside its
-       boundary, so it misses the target by three sites. The row itself is judged on the
-       bounding box with the NWell overhang (69.54 um2). The stretch row gates nothing,
+     - The stretch row ``pufdff_area``. jetsam_pufdff_1 has 43 transistors (two output stages,
+       two pull-downs and the dummy clock pair of the slave's redraw) in 39 sites, 18.72 um and
+       70.76 um2 inside its boundary, so it misses the target by ten sites; the redraw added
+       seven, about 3.5 for the dummy clock pair and 3 for the first stages' poly jumpers. The
+       row itself is judged on the bounding box with the NWell overhang (84.29 um2). The stretch row gates nothing,
        and the unmet target stands as ``release1:area:jetsam_pufdff_1`` in
        ``signoff/pending``.
    * - 11
@@ -325,8 +327,9 @@ power-up study and the slice bench.
      - No change. The locked list of open items is amended together with the locked limits, so
        the rows arrive with their pending rows.
      - The project copied the lock in and took its three new pending rows. The row
-       ``puf_slice_powerup_slow_dhigh`` passes and its pending row is gone; the 100 us and 10 ms
-       rows stay pending with their measured shares.
+       ``puf_slice_powerup_slow_dhigh`` passed on the drawing before and its pending row went;
+       the 100 us and 10 ms rows pass on the redrawn slave (0.51 and 0.51) and their pending rows
+       are gone.
    * - 26
      - moderate
      - The dummy clock pair fixes the lean only while its nets are light. With the real clocks'
@@ -335,10 +338,14 @@ power-up study and the slice bench.
      - The dummy inverters sit next to G3 and G1d. The lock gains
        ``puf_slice_powerup_slow_dhigh`` (1 us, 125 C, D rising with the supply).
      - The bench takes ``d_high`` (``test_slice_d_follows_the_supply``,
-       ``test_slice_d_high_it_cannot_take_fails``), and the row gave 0.56 on the present
-       drawing in ``signoff run --only spec``. The placement of the dummy pair comes with the slave's redraw
-       (G1d on MB and the dummy clock pair in a new slave floorplan), which is not drawn yet;
-       its runs are to be named here.
+       ``test_slice_d_high_it_cannot_take_fails``). The slave's redraw puts the dummy pair at the
+       right end, 0.51 um from G1d's far side, with DCLKB and DCLKI on the mirror images of the
+       clock runs to G1 and G4, and 0.30 um devices. On it ``study/powerup`` gives trim offsets
+       within 1.3 mV from 10 ns to 10 ms at 25 and 125 C with D low and ramping
+       (``offset_ramps_redraw.txt``, ``offset_ramps_redraw_dhigh.txt``; at 1 us and 125 C -1.27 mV
+       with D low and -0.51 mV with D rising), and in ``signoff run --only spec`` the row
+       ``puf_slice_powerup_slow_dhigh`` gives 0.53 and the other three slow-ramp rows 0.51 to
+       0.515 (*jetsam_pufdff_1*, Power-up).
    * - 27
      - moderate
      - The budget costed the slow rows from the study driver, which stops at the power-up read,
@@ -370,25 +377,26 @@ Later cases
        the clock couplings of S and T onto the rails changed nothing; n1T's run to the Q driver
        beside CLKB (1.01 fF) and S's coupling to MB, which made the power-up value follow D
        (0.79 with D high), were the paths. CLKB was moved off n1T's run over the master, the
-       gate columns of G1 and G1d were filled with Metal1, and CLKB reaches 0.36 um down G1's
+       gate columns of G1 and G1d were filled with Metal1, and CLKB reached 0.36 um down G1's
        column to match T's upper crossover. The shares were then 0.505 to 0.51 at 25 C, 0.53 at
-       125 C and 0.535 with D high; on the present drawing, with its Metal2 off the rail bands,
-       they are 0.525 to 0.53, 0.535 and 0.595 (*jetsam_pufdff_1*, Power-up).
+       125 C and 0.535 with D high; with the Metal2 off the rail bands 0.525 to 0.53, 0.535 and
+       0.595. On the present drawing, the slave redrawn, the power-up share is 0.515 at 25 C and
+       0.51 at 125 C, and the trim offsets with D low and D ramping at 10 ns are -0.14 and
+       -0.09 mV (*jetsam_pufdff_1*, Power-up).
      - Rows ``puf_slice_powerup`` and ``puf_slice_powerup_hot`` in ``signoff run``;
        ``study/powerup`` for the trim offsets, the 1 us ramp and D high.
    * - 2
      - Found with case 1: the same cell with a 1 us supply ramp instead of the bench's 10 ns.
-     - Open for slower ramps. The locked row ``puf_slice_powerup_slow`` (1 us, 125 C) now runs
-       the bench with a ramp parameter and gives 0.41 on the present drawing (0.395 on the one
-       before), just inside the band. Slower ramps lean much further with D low: the trim offset
-       at 125 C is -19 mV at 10 us and about -30 mV from 100 us to 10 ms, and 10 of 200 samples
-       power up to 1 at 100 us. The leakage of G1 (S to MB, which follows VDD while D is low)
-       against G1d (T to VSS), and the clock levels that G1 and G4 see below 0.25 V against the
-       rails on G3 and G1d, set S and T before the latch has gain. In copies of the netlist, G1d's
-       far side on MB with G3's and G1d's gates on always-on dummy clocks holds the offset within
-       2.5 mV from 10 ns to 10 ms at 25 and 125 C with either D. It is not drawn, because no
-       Metal2 track crosses the slave for MB on the present floorplan.
+     - Held by the slave's redraw. On the drawing before it, the locked row
+       ``puf_slice_powerup_slow`` (1 us, 125 C) gave 0.41, and slower ramps leaned much further
+       with D low: the trim offset at 125 C was -19 mV at 10 us and about -30 mV from 100 us to
+       10 ms, and 10 of 200 samples powered up to 1 at 100 us. The leakage of G1 (S to MB, which
+       follows VDD while D is low) against G1d (T to VSS), and the clock levels that G1 and G4
+       see below 0.25 V against the rails on G3 and G1d, set S and T before the latch has gain.
+       The redraw puts G1d's far side on MB and G3's and G1d's gates on a dummy clock pair, in a
+       new slave floorplan, and its trim offsets lie within 1.3 mV from 10 ns to 10 ms at 25 and
+       125 C with either D.
      - The rows ``puf_slice_powerup_slow``, ``puf_slice_powerup_slow_dhigh``,
-       ``puf_slice_powerup_100us_hot`` and ``puf_slice_powerup_10ms`` in ``signoff run`` (the
-       last two missed, at 0.05 and 0.09, and pending); ``study/powerup`` (Offset against the
-       ramp, Fix candidates, The Metal2 redraw).
+       ``puf_slice_powerup_100us_hot`` and ``puf_slice_powerup_10ms`` in ``signoff run --only
+       spec`` on the redrawn slave (0.515, 0.53, 0.51, 0.51); ``study/powerup`` (The slave
+       redraw, with the study driver's shares beside the rows').

@@ -8,7 +8,7 @@ jetsam_pufdff_1 is a positive-edge D flip-flop whose slave latch is drawn as a m
 a vertical axis. In flip-flop mode (PUF_B high) it behaves like any flip-flop with Q and Q_N.
 When CLK and PUF_B are both low, the equaliser E shorts the two slave nodes S and T; when PUF_B
 rises again the slave falls to the side that device mismatch prefers, which gives a device-unique
-bit. The cell is a tapless row cell on the kit's CoreSite, 32 sites wide (15.36 x 3.78 um), drawn
+bit. The cell is a tapless row cell on the kit's CoreSite, 39 sites wide (18.72 x 3.78 um), drawn
 by ``jetsam-gen`` from ``generator/cells/jetsam_pufdff_1.cpp``. The schematic is the hand-written
 ``cells/jetsam_pufdff_1/jetsam_pufdff_1.cdl``.
 
@@ -72,8 +72,17 @@ The master is a transmission-gate latch, transparent while CLK is low, with a cl
 feedback. The write gate G1 passes the master's output MB onto S while CLK is high. In the slave,
 I4 drives S through G4, which is clocked, and I3 drives T through G3, which is always on. Both
 pass devices sit inside their inverter's stack (clocked-inverter form), so the pairs I4/G4 and
-I3/G3 are drawn the same way. G1d is an always-off copy of G1 on T. E is one NMOS between S and
-T on the axis, driven by EQ = NOR(CLKI, PUF_B).
+I3/G3 are drawn the same way. G1d is an always-off copy of G1 on T, and its far side is MB, as
+G1's is. G3 and G1d take their gates from a dummy clock pair: an inverter with its input on VSS
+gives DCLKB and a second one DCLKI, which sit where CLKB and CLKI sit while CLK is low, also
+below 0.25 V of supply where the clock inverters do not reach the rails. E is one NMOS between S
+and T on the axis, driven by EQ = NOR(CLKI, PUF_B).
+
+So each storage node has the same network of devices around it: an off write gate to MB and a
+pass device into its inverter, with the same gate levels on both sides at every supply voltage.
+In PUF mode and while the supply ramps CLK is low, and the clock wiring of G1 and G4 sits at the
+potentials of the dummy clock wiring of G1d and G3, which is drawn as its mirror image (the
+departures are listed below).
 
 Each storage node drives a first inverter and then the output driver (T to Q, S to Q_N), so the
 loads that the block puts on Q and Q_N never reach S and T. While EQ is high both first stages are
@@ -81,9 +90,33 @@ pulled low, so the output chain starts every evaluation from the same state. The
 0.30 um wide, which keeps the latch weak enough for E (0.96 um) to equalise within a 2 ns PUF_B
 pulse at 1.08 V. ``study/equaliser`` gives the runs behind these sizes.
 
-In PUF mode CLK is low, so CLKI sits at VSS and CLKB at VDD. The clock wiring of G1 and G4 then
-sits at the same potentials as the VSS and VDD ties of G1d and G3, and near S and T most of it is
-drawn as their mirror image (the departures are listed below).
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type, width
+     - gate
+     - between
+   * - G1 (MNG1, MPG1)
+     - NMOS, PMOS, 0.30 um
+     - CLKI, CLKB
+     - MB and S
+   * - G1d (MNG1D, MPG1D)
+     - NMOS, PMOS, 0.30 um
+     - DCLKI, DCLKB (always off)
+     - MB and T
+   * - G4 (MNG4, MPG4)
+     - NMOS, PMOS, 0.30 um
+     - CLKB, CLKI
+     - S and I4
+   * - G3 (MNG3, MPG3)
+     - NMOS, PMOS, 0.30 um
+     - DCLKB, DCLKI (always on)
+     - T and I3
+   * - dummy clock pair (MNDC1, MPDC1, MNDC2, MPDC2)
+     - NMOS, PMOS, 0.30 um
+     - VSS, DCLKB
+     - outputs DCLKB, DCLKI
 
 Layout
 ------
@@ -94,16 +127,45 @@ Layout
    * - from the left edge
      - content
    * - 0.26 um
-     - Q output driver, then the NOR that makes EQ
+     - Q output driver (Q wall at 0.26 um), then the NOR that makes EQ (PUF_B pad at 1.14 um)
    * - 2.7 um
-     - clock inverters (CLKB = !CLK, CLKI = !CLKB)
+     - clock inverters, CLKB = !CLK and CLKI = !CLKB (CLK pad at 3.52 um)
    * - 4.4 um
-     - master latch, D pin
-   * - 6.7 to 13.9 um
-     - slave, mirror image about E's gate at x = 10.33 um: MB | G1 | S | G4, I4 | first stage of T,
-       pull-down | E | pull-down, first stage of S | I3, G3 | T | G1d | G1d's far side (VSS)
-   * - 14.4 um
-     - Q_N output driver
+     - master latch (D wall at 4.37 um)
+   * - 6.8 to 15.4 um
+     - slave, mirror image about E's gate at x = 11.10 um: MB | G1 | S | G4, I4 | first stage of T,
+       J, pull-down | E | pull-down, J, first stage of S | I3, G3 | T | G1d | MB
+   * - 16.0 um
+     - dummy clock pair
+   * - 17.7 um
+     - Q_N output driver (Q_N wall at 18.28 um)
+
+Pin positions, from the cell's lower left corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - Metal1 shape, um
+   * - Q
+     - wall, x 0.18 to 0.34, y 0.48 to 3.30
+   * - PUF_B
+     - pad, x 1.01 to 1.22, y 1.54 to 2.04
+   * - CLK
+     - pad, x 3.24 to 3.60, y 1.64 to 1.94
+   * - D
+     - x 4.29 to 4.45, y 1.365 to 1.975, with a tab x 4.17 to 4.37, y 1.365 to 1.895, on the
+       middle of the D wall
+   * - Q_N
+     - wall, x 18.195 to 18.355, y 0.48 to 3.30
+
+Against the drawing before, Q_N moved from 15.07 to 18.28 um; Q, PUF_B, CLK and D did not move.
+D's pin is the part of its wall under the two Metal2 tracks that stay free over it, with a tab
+into the gap on its left, so that one of the block's vertical Metal2 tracks crosses it wherever
+the cell sits. With the pin on the whole wall one of the 8 flip-flops of jetsam_block, and with
+the pin on the window without the tab two of them, had no access point for D (DRT-0073); with the
+tab all 8 route. CLK and PUF_B stay left of the slave, at y = 1.79 um, so the macro's Metal4 stubs
+reach them across the slave on its axis.
 
 NMOS devices sit on y = 0.48 um, so that their gates keep pSD.j from the tie strips of a kit cell
 in the row below; PMOS devices hang from y = 3.30 um, pSD.i inside the kit's pSD band. The NWell
@@ -111,198 +173,208 @@ in the row below; PMOS devices hang from y = 3.30 um, pSD.i inside the kit's pSD
 past each side, as in the kit's cells, so the cell abuts any of them in every flip.
 
 S and T stay on Metal1 and below. Their crossovers run on two Metal1 tracks, S below E's gate pad
-and T above it, at equal distance, so EQ couples equally into both. A Metal2 shield tied to VDD
-covers the slave's channel on either side of the axis, from y = 1.31 to 2.47 um, over both
-crossovers; it is an obstruction in the LEF, as is all Metal2 of the cell.
+and T above it, at equal distance. Each first stage's NMOS drain sits at the end of its
+diffusion, and a poly jumper J in the gap beside it runs under the crossovers to the PMOS drain,
+so the two drains meet without a Metal2 riser and MB can cross the slave on Metal2.
 
-No Metal2 comes within 0.46 um of the top or bottom edge. The block's power grid drops a via
-stack onto the rails wherever a TopMetal1 stripe crosses a row, and the stack's Metal2 pad,
-centred on the rail, needs M2.e (0.24 um) to any other Metal2. The cell's own Metal2 therefore
-runs on two tracks along each band's inner edge:
+The cell's Metal2 runs on seven tracks at the Metal2 pitch (0.41 um), centred on E's pad at
+y = 1.875 um; the outer two keep 0.46 um from the top and bottom edges. The block's power grid
+drops a via stack onto the rails wherever a TopMetal1 stripe crosses a row, and the stack's
+Metal2 pad, centred on the rail, needs M2.e (0.24 um) to any other Metal2. All Metal2 of the cell
+is an obstruction in the LEF.
 
 .. list-table::
    :header-rows: 1
 
    * - track (centre)
-     - left of the axis
-     - right of the axis
-   * - 0.56 um
-     - n1T, from its first stage to the Q driver
+     - over the master
+     - over the left half of the slave
+     - over the right half
+   * - +3, 3.105 um
+     - CLKI, from its wall, for G4's PMOS gate
+     - free
+     - free
+   * - +2, 2.695 um
+     - EQ, from the NOR
+     - CLKI to G4's PMOS gate
+     - DCLKI to G3's PMOS gate
+   * - +1, 2.285 um
+     - CLKB, from its wall to the master's gates
+     - EQ, over the T crossover
+     - EQ, its mirror image
+   * - 0, 1.875 um
+     - free over D, then CLKB
+     - CLKB to G1's PMOS gate; EQ, on E's pad
+     - DCLKB to G1d's PMOS gate; EQ
+   * - -1, 1.465 um
+     - free over D
+     - MB from its wall; EQ, over the S crossover
+     - MB to G1d's far side; EQ
+   * - -2, 1.055 um
+     - CLKI, to the master's feedback gate
+     - CLKI to G1's NMOS gate; MB across the slave
+     - DCLKI to G1d's NMOS gate; MB
+   * - -3, 0.645 um
+     - n1T, to the Q driver
+     - n1T, from its first stage
      - n1S, to the Q_N driver
-   * - 0.97 um
-     - CLKB over the slave, to G4's gate
-     - VDD to G3's gate, its mirror image
-   * - 2.81 um
-     - CLKI, from the clock inverters to TGIN, G1 and G4
-     - VSS to G3's and G1d's gates, its mirror image
-   * - 3.22 um
-     - EQ, from the NOR to E's gate
-     - EQ, on to the end of the slave as its mirror image
 
-The n1 tracks pass the VSS stubs between I4 and T's first stage and their mirror images, so the
-shield is tied to VDD from above, through the VDD stubs of the same columns. The drains of each
-first stage meet on Metal2 between the n1 track and a via just below the EQ track. The signal pins are on Metal1 (D, Q and Q_N as full-height walls; CLK and
-PUF_B as pads in the channel). The PUF_B pad is 0.21 um wide, so that OpenROAD's detailed router
-can land a Via1 on it; at 0.20 um it found no access point (DRT-0073) in jetsam_block.
-The wider pad moved the power-up trim offset from -0.82 to -0.81 mV.
+Beside the master's supply stubs CLKB, EQ and the upper CLKI run step down one track each to
+their slave tracks. EQ lies over both crossovers and on the middle track in mirror image, so it
+couples to S and T alike when it falls at the release, and it is low in flip-flop mode and
+while the supply ramps; with MB and the clock lines it covers S and T from the routing above.
+MB crosses the slave on the track below the S crossover, 0.27 um from its lower edge and below
+the EQ line that covers it.
 
-Three features of the drawing set the power-up balance (see Power-up below). Over the clock
-inverters and the master, CLKB runs on Metal2 at 1.45 um, 0.89 um above n1T's run to the Q
-driver, and drops to the slave's CLKB track (0.97 um) only between the master's inverter and
-MB. The gate column of G1, between the MB and S walls, is filled with
-Metal1: CLKI from its NMOS pad and CLKB from its PMOS pad, the CLKB part reaching 0.36 um below
-the pad. G1d's column, between T and the VSS wall, is filled with VSS from its NMOS pad.
+Three Metal1 fills set the power-up balance (see Power-up below), each a departure from the
+mirror image: CLKI reaches 0.17 um above G4's PMOS pad, where DCLKI fills G3's column to its
+top; CLKB fills G4's column from its NMOS pad to the NMOS row's bottom, where DCLKB reaches only
+0.57 um below G3's; and DCLKB starts 0.04 um higher in G1d's column than CLKB in G1's. The
+columns of G1 and G1d are filled with Metal1, CLKI (DCLKI) from the NMOS pad and CLKB (DCLKB)
+from the PMOS pad, which keeps S and T from the MB walls.
 
 Within 3.4 um of the axis, Activ, NWell, pSD, Via1 and Metal2 are exact mirror images, and poly
 and contact depart only in the two crossover rows (``tests/test_symmetry.py``). The departures
-that ``python3 study/symmetry.py build/gds/jetsam_pufdff_1.gds jetsam_pufdff_1 10.33 3.4 8/0 5/0
-6/0`` lists are the gate pads of the two crossovers (one row below E's pad for S, one above for T;
-0.44 um2 of poly, 0.20 um2 of contact), and 0.61 um2 of Metal1: the crossovers themselves, the
-split between CLKI and CLKB in G1's column against the unbroken VSS in G1d's, and the top end of
-the VDD tie over G1d, which reaches the rail where its mirror image on G1 stops short of it.
+that ``python3 study/symmetry.py build/gds/jetsam_pufdff_1.gds jetsam_pufdff_1 11.1 3.4 8/0 5/0
+6/0`` lists are the gate pads of the two crossovers (0.44 um2 of poly, 0.20 um2 of contact) and
+0.55 um2 of Metal1: the crossovers' ends at the S and T walls and the first two fills above.
 
 Power-up
 --------
 
 While VDD ramps with CLK low, neither slave inverter conducts until VDD passes the thresholds, so
 S and T first follow VDD through their capacitance to every net that rises with it: VDD itself,
-CLKB, PUF_B, MB while D is low, and through the first output stages N1T and N1S. The latch then
-amplifies whatever difference that capacitive division left. The division is sharp. In the
-trim runs of ``study/powerup`` 0.1 fF more from S to VDD moves the power-up offset by -5.5 mV and
-0.1 fF more from T to VDD by +5.3 mV (``offset_sensitivity.txt``), against a random spread of
-roughly 13 mV (the first drawing's +2.47 mV and share of 0.575 imply it). In PUF mode all these
-nets are static, which is why the PUF-mode share was fair while the power-up share was not.
+CLKB and DCLKB, PUF_B, MB while D is low, and through the first output stages N1T and N1S. The
+latch then amplifies whatever difference that capacitive division left. The division is sharp.
+In the trim runs of ``study/powerup`` 0.1 fF more from S to VDD moved the power-up offset of an
+earlier drawing by -5.5 mV and 0.1 fF more from T to VDD by +5.3 mV (``offset_sensitivity.txt``),
+against a random spread of roughly 13 mV. In PUF mode all these nets are static.
 
-The first drawing leaned to Q = 1 at power-up (0.575 at 25 C and 0.61 at 125 C over 200
-samples). ``study/powerup`` found the paths on edited copies of its extracted netlist, by a trim
-source at I3's input (``powerup_trim.sp``, 10 ns ramp, 1.20 V):
+Over slower ramps the capacitive division fades and the leakage around S and T sets the value,
+because the latch resolves only once VDD passes about 0.35 V. On the drawings before this one,
+G1 joined S to MB, which follows VDD while D is low, and G1d joined T to VSS, and G1 and G4 saw
+the clock inverters' levels, which do not reach the rails below about 0.25 V, where G3 and G1d
+sat on the rails. With D low the power-up offset reached about -30 mV at 125 C from 100 us on and
+-22.7 mV at 10 ms and 25 C, and only 10 of 200 samples powered up to 1 at 100 us and 125 C.
+``study/powerup`` found the change in edited copies of the netlist: G1d's far side on MB and G3's
+and G1d's gates on a dummy clock pair, together; neither helps alone. This drawing carries it
+(see Operation and Layout), so each storage node has the same leakage network around it.
 
-.. list-table::
-   :header-rows: 1
-
-   * - netlist
-     - offset, D low
-     - offset, D ramping with VDD
-   * - first drawing, as extracted
-     - +2.47 mV
-     - +9.87 mV
-   * - the same without the 1.01 fF from N1T to CLKB
-     - +0.09 mV
-     -
-   * - the same with the couplings of S and T to CLKB and CLKI moved to VDD and VSS
-     - +2.53 mV
-     -
-   * - this drawing, as extracted
-     - -0.82 mV
-     - +1.17 mV
-
-Two paths mattered, and neither was the one the first analysis pointed at. Moving the clock
-couplings of S and T onto the rails changes nothing, because CLKB and CLKI follow the rails during
-the ramp. The first path was n1T's Metal2 run from the first stage to the Q driver at the left
-edge, which lay next to CLKB's Metal2 over the clock inverters and the master and took 1.01 fF from
-it, where n1S, with the Q_N driver close by, had nothing like it. The second was MB. S saw the MB
-wall across G1's gate column (0.08 fF), where T sees the VSS wall of G1d's far side. MB follows D,
-so the power-up offset was +2.5 mV with D low and +9.9 mV with D high, and a share of 0.79 with
-D high. In a macro D comes from the previous bit, so its bits would not have been independent.
-
-The next drawing kept both away. CLKB left the n1T run over the master (n1T to CLKB 0.57 fF, the
-mirror image of n1S to VDD at 0.60 fF), and G1's and G1d's gate columns are filled with Metal1,
-which cuts S to MB from 0.08 to 0.02 fF. With those two gone the offset was +6.5 mV: T took
-about 0.15 fF more than S from VDD and the nets that follow it. We put that down to T's
-crossover, which runs above E's pad and nearer the PMOS row than S's. The CLKB Metal1 in G1's
-column reaches 0.36 um below its pad to give S the same, a reach found with the trim runs on
-three drawings (none, the whole column and 0.36 um). The S and T wiring totals still differed by
-0.17 fF (5.5%), and on the present drawing by 0.23 fF (7.5%), because the split by net, not the
-total, sets the power-up value.
+Drawings, by trim offset at a 10 ns ramp and 25 C and by the shares of the spec rows (typical,
+200 samples; ``powerup_trim.sp`` of ``study/powerup`` for the offsets, the spec check of
+``signoff run --only spec`` for the shares):
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (typical, 200 samples)
+   * - figure
      - first drawing
      - gate columns trimmed
-     - present drawing
-     - run
+     - Metal2 off the rails
+     - this drawing
+   * - trim offset, D low / D ramping with VDD
+     - +2.47 / +9.87 mV
+     - -0.82 / +1.17 mV
+     - +0.66 / +2.90 mV
+     - -0.14 / -0.09 mV
    * - power-up share, 1.08 / 1.20 / 1.32 V, 25 C
      - 0.575 / 0.575 / 0.575
      - 0.505 / 0.505 / 0.505
      - 0.525 / 0.525 / 0.53
-     - spec check of ``signoff run``
+     - 0.515 / 0.515 / 0.515
    * - power-up share, 1.20 V, 125 C
      - 0.61
      - 0.53
      - 0.535
-     - the same
+     - 0.51
+   * - power-up share, 1 us ramp, 125 C, D low / D rising
+     - 0.415 / not run
+     - 0.395 / not run
+     - 0.41 / 0.56
+     - 0.515 / 0.53
+   * - power-up share, 100 us ramp, 125 C
+     - not run
+     - 0.05
+     - 0.05
+     - 0.51
+   * - power-up share, 10 ms ramp, 25 C
+     - not run
+     - not run
+     - 0.09
+     - 0.51
    * - PUF-mode share, 1.08 / 1.20 / 1.32 V, 25 C
      - 0.535 / 0.53 / 0.53
      - 0.54 / 0.53 / 0.545
      - 0.54 / 0.53 / 0.53
-     - the same
-   * - PUF-mode share, 1.20 V, 125 C
-     - 0.53
-     - 0.54
-     - 0.535
-     - the same
-   * - power-up share, 1 us ramp, 1.20 V, 25 C / 125 C
-     - 0.570 / 0.415
-     - 0.515 / 0.395
-     - 0.53 / 0.41
-     - ``study/powerup`` share --ramp 1u; on the present drawing also the row
-       ``puf_slice_powerup_slow``
-   * - power-up share, 100 us ramp, 1.20 V, 125 C
-     - not run
-     - 0.050
-     - 0.050
-     - ``study/powerup`` share --ramp 100u; on the present drawing also the row
-       ``puf_slice_powerup_100us_hot``
-   * - power-up share, D ramping with VDD, 10 ns ramp, 1.20 V, 25 C
-     - 0.79
-     - 0.535
-     - 0.595
-     - ``study/powerup`` share --d-high 1
-   * - systematic power-up offset, 10 ns ramp, 25 C, D low / D ramping
-     - +2.47 / +9.87 mV
-     - -0.82 / +1.17 mV
-     - +0.66 / +2.90 mV
-     - ``study/powerup`` offset
+     - 0.54 / 0.54 / 0.54
    * - systematic PUF-mode offset, worst corner (``puf_offset``)
      - 0.26 mV
      - 0.68 mV
      - 0.47 mV
-     - spec check of ``signoff run``
+     - 0.62 mV
 
-"Gate columns trimmed" is the drawing described above, with the PUF_B pad widened by 0.01 um for
-the block (see Layout); its shares at 10 ns are those of the spec check on that drawing, and its
-100 us share was run on it as the study's m2before netlist. The present drawing moves every
-Metal2 shape out of the rail bands (see Layout). That moved wiring between the nets on S and T:
-both took more coupling to VDD from the shield, which is now tied to VDD, and S lost some to
-CLKB, so S's share of the nets that rise with VDD fell by about 0.03 fF against T's, and the
-offset at 10 ns moved by +1.5 mV with either D. n1T now takes 0.60 fF from CLKB (0.57 fF
-before). The gate-column trim was not set again, because a longer CLKB reach, which would centre
-D low and D ramping, would take the 1 us row below 0.40 (``study/powerup``, The Metal2 redraw).
+The 1 us shares of the first two drawings and the 100 us share of the second are from
+``study/powerup`` share, run before the rows existed. On this drawing the study driver counts
+the same ones as the rows at 1 us (103 and 106 of 200), 100 us (102) and 10 ms (102).
 
-The bench ramps VDD in 10 ns, and the row ``puf_slice_powerup_slow`` repeats it with a 1 us ramp
-at 125 C. A die's supply ramps over microseconds to milliseconds, and there this cell leans hard
-to Q = 0 with D low. The trim offset at 125 C is +0.92 mV at 10 ns, -2.90 mV at 1 us,
--19.1 mV at 10 us and about -30 mV from 100 us to 10 ms; at 25 C it reaches -16.6 mV at 1 ms
-and -22.7 mV at 10 ms. With D ramping with VDD it stays within +2.9 and -0.2 mV at every ramp.
-At 100 us and 125 C only 10 of 200 samples power up to 1. The row at 1 us passes, at 0.41, but
-1 us is not the worst case. The locked rows at 100 us and 125 C and at 10 ms and 25 C give 0.05
-and 0.09 and stand in ``signoff/pending``, and the row at 1 us and 125 C with D rising with the
-supply gives 0.56 (``signoff run --only spec``, *PUF study of jetsam_pufdff_1*).
+Trim offset of this drawing against the ramp, no mismatch, 1.20 V (``study/powerup``,
+``offset_ramps_redraw.txt`` and ``offset_ramps_redraw_dhigh.txt``), mV:
 
-The cause is the leakage around S and T before the latch has gain. During a slow ramp the latch
-resolves only once VDD passes about 0.35 V, and until then S and T sit where the leakage around
-them puts them. G1 joins S to MB, which follows VDD while D is low, and G1d joins T to VSS, so S
-is pulled up and T down. The clock inverters also do not reach the rails below about 0.25 V, so
-G1 and G4 see CLKB and CLKI where G3 and G1d see the rails. In copies of the netlist, G1d's far
-side on MB together with G3's and G1d's gates on a pair of always-on dummy clocks (a copy of the
-clock inverters with its input on VSS) and the MB wall mirrored on T holds the offset within
-2.5 mV from 10 ns to 10 ms, at 25 and 125 C and with either D (``study/powerup``, Fix
-candidates and The Metal2 redraw). Neither change helps alone. The candidate is not drawn: G1d's
-far side is 7.2 um from the MB wall, and no Metal2 track crosses the slave for MB, because the
-n1 columns block every track but EQ's and Metal1 there carries the S and T crossovers. It needs
-a new floorplan of the slave, which is open (see *Design review findings*, Later cases).
+.. list-table::
+   :header-rows: 1
+
+   * - ramp
+     - 25 C, D low
+     - 125 C, D low
+     - 25 C, D ramping
+     - 125 C, D ramping
+   * - 10 ns
+     - -0.143
+     - -0.787
+     - -0.092
+     - -0.963
+   * - 100 ns
+     - -0.396
+     - -1.240
+     - -0.072
+     - -0.955
+   * - 1 us
+     - -0.686
+     - -1.271
+     - -0.439
+     - -0.514
+   * - 10 us
+     - -1.135
+     - -0.213
+     - -0.822
+     - +0.553
+   * - 100 us
+     - -1.271
+     - +0.459
+     - -0.600
+     - +0.939
+   * - 1 ms
+     - -0.385
+     - +0.439
+     - +0.107
+     - +0.857
+   * - 10 ms
+     - +0.150
+     - +0.439
+     - +0.342
+     - +0.854
+
+Every entry lies within 1.3 mV of zero, inside the 2.5 mV aimed at. Three paths of the earlier
+drawings stay closed. n1T's run is kept off CLKB over the master (the first drawing's 1.01 fF
+gave +2.4 mV). S and T keep away from MB: the columns of G1 and G1d are filled with clock Metal1,
+and MB crosses the slave below the S crossover under an EQ line, so that S and T take 0.094 and
+0.090 fF from MB (0.08 fF on S alone made the first drawing follow D by 7.4 mV). EQ covers both
+crossovers in mirror image (0.325 and 0.323 fF), because EQ falls at the release: with CLKB and
+DCLKB over the S crossover instead, a trial drawing gave 2.65 mV of PUF-mode offset and a
+PUF-mode share of 0.38. The T crossover runs nearer the PMOS side, whose nets rise with the
+supply, and with every fill in mirror image a first version of this drawing leaned +8.8 mV at
+10 ns; the three Metal1 fills of the Layout section set it to -0.14 mV with D low and -0.09 mV
+with D ramping.
 
 Results
 -------
@@ -314,10 +386,10 @@ Results
      - value
      - source
    * - size
-     - 15.36 x 3.78 um, 58.06 um2 (kit sg13g2_dfrbp_1: 13.92 x 3.78 um, 52.62 um2)
+     - 18.72 x 3.78 um, 70.76 um2 (kit sg13g2_dfrbp_1: 13.92 x 3.78 um, 52.62 um2)
      - ``signoff run``, lvs figure ``jetsam_pufdff_1.area_um2``
    * - devices
-     - 39 (sg13_lv, L = 0.13 um)
+     - 43 (sg13_lv, L = 0.13 um)
      - lvs
    * - DRC, abutment, LVS, LEF, original
      - pass
@@ -334,20 +406,20 @@ Results
 
 The sign-off command prints two values under one figure name for the area. In the run of
 ``signoff run signoff/jetsam.toml`` on the layout above, the figures line gives
-``jetsam_pufdff_1.area_um2=58.061``, the area inside the prBoundary that lvs reports, while the
-stretch note of the row ``pufdff_area`` says "missed: 69.5376 um2 (at most 52.62) at the bounding
-box of jetsam_pufdff_1", which includes the NWell overhang (15.84 x 4.39 um). Measured the same
+``jetsam_pufdff_1.area_um2=70.762``, the area inside the prBoundary that lvs reports, while the
+stretch note of the row ``pufdff_area`` says "missed: 84.288 um2 (at most 52.62) at the bounding
+box of jetsam_pufdff_1", which includes the NWell overhang (19.20 x 4.39 um). Measured the same
 two ways, the kit's sg13g2_dfrbp_1 is 52.62 um2 and 63.2 um2. The stretch row gates nothing, so
 this is no pending row; the unmet area target stands as ``release1:area:jetsam_pufdff_1``.
 
 On the extracted netlist, the benches ``benches/puf_slice.sp`` and ``benches/puf_offset.sp``
-give a power-up share of ones of 0.525 to 0.53 at 25 C, 0.535 at 125 C and 0.41 with a 1 us ramp
-at 125 C, a PUF-mode share of 0.53 to 0.54, agreement of at least 0.98, a longest settle time of
-1.98 ns and a systematic offset of at most 0.47 mV (the spec check of ``signoff run``). The
-power-up share leaves the band at slower ramps, with 0.05 at 100 us and 125 C and 0.09 at 10 ms
-and 25 C (``signoff run --only spec``), and those two rows are pending (Power-up). *PUF study of jetsam_pufdff_1* gives the runs,
-the capacitance balance of S and T and the kit's mismatch parameters, and Power-up above the
-changes that brought the power-up share into the band.
+give a power-up share of ones of 0.515 at 25 C and 0.51 at 125 C, 0.515 with a 1 us ramp at 125 C
+(0.53 with D rising with the supply), 0.51 at 100 us and 125 C and 0.51 at 10 ms and 25 C, a
+PUF-mode share of 0.54, agreement of at least 0.98, a longest settle time of 2.27 ns and a
+systematic offset of at most 0.62 mV (``signoff run --only spec`` on this drawing); all thirteen
+slice rows pass. *PUF study of jetsam_pufdff_1* gives the runs, the capacitance balance of S and T
+and the kit's mismatch parameters, and Power-up above the changes that brought the power-up
+share into the band at every ramp.
 
 Timing and views
 ----------------
@@ -359,8 +431,12 @@ on Q and Q_N while CLK and PUF_B are both low, and after PUF_B rises with CLK lo
 rising CLK. Its specify numbers are the typical Liberty's at 0.0966 ns and 0.0234 pF for delays
 and at 0.0186 ns for setup, hold and pulse widths, written by ``python3 -m char.specify``.
 
-Q is about 0.25 ns slower than Q_N, because the master writes S through G1 and T follows only
-through I3 and G3. The typical figures below come from the run recorded in
+Q is about 0.26 ns slower than Q_N, because the master writes S through G1 and T follows only
+through I3 and G3. Against the drawing before, MB carries G1d's diffusion and its run across the
+slave, and the master's clock and EQ runs were rearranged: CLK to Q grew by 44 to 55 ps and CLK to
+Q_N by 19 to 29 ps at the point below, and setup of D by 5 to 7.5 ps; over whole tables the
+largest changes at the three corners were +115 ps (4.5%) for CLK to Q, +122.5 ps for setup and
+-125 ps for hold, both at slow_1p08V_125C. The typical figures below come from the run recorded in
 ``doc/runs/char_jetsam.json``; *Comparison with the kit* sets them beside the kit's flip-flops.
 
 .. list-table::
@@ -369,21 +445,21 @@ through I3 and G3. The typical figures below come from the run recorded in
    * - figure (typ_1p20V_25C)
      - value
    * - CLK to Q, rise / fall (0.0966 ns, 0.0234 pF)
-     - 615 / 527 ps
+     - 658 / 582 ps
    * - CLK to Q_N, rise / fall (0.0966 ns, 0.0234 pF)
-     - 366 / 359 ps
+     - 395 / 378 ps
    * - setup of D, rise / fall (0.0186 ns)
-     - -15 / 15 ps
+     - -10 / 22.5 ps
    * - hold of D, rise / fall (0.0186 ns)
-     - 31 / -5 ps
+     - 32.5 / -10 ps
    * - minimum CLK pulse, high / low (0.0186 ns)
-     - 201 / 110 ps
+     - 227 / 121 ps
    * - input capacitance D / CLK / PUF_B
-     - 6.60 / 2.83 / 1.93 fF
+     - 6.94 / 2.83 / 1.93 fF
    * - leakage, mean of the eight flip-flop states
-     - 414 pW
+     - 451 pW
 
-D's 6.6 fF is taken with CLK low, when the master's transmission gate joins D to the input of
+D's 6.9 fF is taken with CLK low, when the master's transmission gate joins D to the input of
 the master's inverter. Over all its input states the arcs check of ``signoff run
-signoff/jetsam.toml`` finds 1.49 to 6.60 fF on D at the typical corner, the low end with CLK
+signoff/jetsam.toml`` finds 1.63 to 6.94 fF on D at the typical corner, the low end with CLK
 high.

@@ -86,11 +86,12 @@ Results
 -------
 
 The run is the spec check of ``signoff run signoff/jetsam.toml --only spec`` on the present drawing,
-with its Metal2 off the rail bands, typical process, seeds 1 to 200 (50 for the agreement rows). The
-10 ns and 1 us rows gave the same figures as the spec check of ``make test`` before the slow runs
-stopped at the power-up read. The drawing before it gave 0.51, 0.505 and 0.505 for the power-up
-share, 0.54, 0.53 and 0.545 in PUF mode, 0.53 and 0.54 at 125 C, a longest settle time of 2.29 ns
-and offsets of 0.58 to 0.68 mV. The sections below that say so were run on earlier drawings.
+whose slave carries G1d's far side on MB and G3 and G1d on a dummy clock pair, typical process,
+seeds 1 to 200 (50 for the agreement rows). The drawing before it, with its Metal2 off the rail
+bands, gave 0.525, 0.525 and 0.53 for the power-up share, 0.535 at 125 C, 0.41 at 1 us and 125 C,
+0.56 with D rising, 0.05 at 100 us and 125 C and 0.09 at 10 ms and 25 C, 0.54, 0.53 and 0.53 in
+PUF mode, a longest settle time of 1.98 ns and offsets of 0.44 to 0.47 mV. The sections below
+that say so were run on earlier drawings.
 
 .. list-table::
    :header-rows: 1
@@ -102,42 +103,42 @@ and offsets of 0.58 to 0.68 mV. The sections below that say so were run on earli
      - status
    * - puf_slice_powerup
      - 1.08, 1.20, 1.32 V, 25 C
-     - 0.525, 0.525, 0.53
+     - 0.515, 0.515, 0.515
      - 0.40 to 0.60
      - met
    * - puf_slice_powerup_hot
      - 1.20 V, 125 C
-     - 0.535
+     - 0.51
      - 0.40 to 0.60
      - met
    * - puf_slice_powerup_slow
      - 1.20 V, 125 C, 1 us supply ramp
-     - 0.41
+     - 0.515
      - 0.40 to 0.60
      - met
    * - puf_slice_powerup_slow_dhigh
      - 1.20 V, 125 C, 1 us supply ramp, D rising with the supply
-     - 0.56
+     - 0.53
      - 0.40 to 0.60
      - met
    * - puf_slice_powerup_100us_hot
      - 1.20 V, 125 C, 100 us supply ramp
-     - 0.05
+     - 0.51
      - 0.40 to 0.60
-     - missed, pending
+     - met
    * - puf_slice_powerup_10ms
      - 1.20 V, 25 C, 10 ms supply ramp
-     - 0.09
+     - 0.51
      - 0.40 to 0.60
-     - missed, pending
+     - met
    * - puf_slice_pufmode
      - 1.08, 1.20, 1.32 V, 25 C
-     - 0.54, 0.53, 0.53
+     - 0.54, 0.54, 0.54
      - 0.40 to 0.60
      - met
    * - puf_slice_pufmode_hot
      - 1.20 V, 125 C
-     - 0.535
+     - 0.54
      - 0.40 to 0.60
      - met
    * - puf_slice_agree
@@ -152,26 +153,26 @@ and offsets of 0.58 to 0.68 mV. The sections below that say so were run on earli
      - met
    * - puf_slice_settle
      - 1.08, 1.20, 1.32 V, 25 C
-     - 1.98 ns (1.08 V, seed 3)
+     - 2.27 ns (1.08 V, seed 23)
      - at most 3.0 ns
      - met
    * - puf_slice_settle_hot
      - 1.20 V, 125 C
-     - 1.23 ns (seed 60)
+     - 1.17 ns (seed 133)
      - at most 3.0 ns
      - met
    * - puf_slice_offset
      - typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C
-     - 0.44 to 0.47 mV, the largest at fast_1p32V_m40C (0.471 mV)
+     - 0.49 to 0.62 mV, the largest at fast_1p32V_m40C (0.615 mV)
      - at most 2.0 mV
      - met
 
-With D low the power-up response leans to Q = 0 as the ramp gets slower. The 1 us row passes
-only just, and at 100 us and 125 C and at 10 ms and 25 C the share is far out of the band,
-because of the leakage around S and T before the latch has gain. With D rising with the supply
-the 1 us share is 0.56. The cell note, *jetsam_pufdff_1*, section Power-up, and
-``study/powerup`` give the runs and the circuit change that removes the lean. Every one of the
-800 slow-ramp samples gave a response, and none printed an error.
+On the drawing before, the power-up response leaned to Q = 0 with D low as the ramp got slower,
+to 0.05 at 100 us and 125 C and 0.09 at 10 ms and 25 C, because of the leakage around S and T
+before the latch has gain. The present drawing gives each storage node the same leakage network
+(G1d's far side on MB, G3 and G1d on a dummy clock pair), and the four slow-ramp rows give 0.51
+to 0.53. The cell note, *jetsam_pufdff_1*, section Power-up, and ``study/powerup`` give the runs.
+Every one of the 800 slow-ramp samples gave a response, and none printed an error.
 
 .. list-table::
    :header-rows: 1
@@ -180,32 +181,35 @@ the 1 us share is 0.56. The cell note, *jetsam_pufdff_1*, section Power-up, and
      - row, ones of 200
      - study driver, ones of 200 (95% interval)
    * - 1 us, 125 C, D low
-     - 82 (0.41)
-     - 82 (0.344 to 0.479)
+     - 103 (0.515)
+     - 103 (0.446 to 0.583)
    * - 1 us, 125 C, D rising
-     - 112 (0.56)
-     - 112 (0.491 to 0.627)
+     - 106 (0.53)
+     - 106 (0.461 to 0.598)
    * - 100 us, 125 C, D low
-     - 10 (0.05)
-     - 10 (0.027 to 0.090)
+     - 102 (0.51)
+     - 102 (0.441 to 0.578)
    * - 10 ms, 25 C, D low
-     - 18 (0.09)
-     - 18 (0.058 to 0.138)
+     - 102 (0.51)
+     - 102 (0.441 to 0.578)
 
 The study driver (``study/powerup/powerup.py share``, seeds 1 to 200) is the second method. It
 runs its own deck, which stops at the read, and its longest step is a thousandth of the ramp with
 breakpoints every 1 ns before the read, where the bench takes a two-hundredth and a tighter charge
-tolerance. Both count the same ones at every condition. The driver's files are
-``share_m2after_1us_125C.txt``, ``share_m2after_1us_125C_dhigh.txt``,
-``share_m2after_100us_125C.txt`` and ``share_m2after_10ms_25C.txt`` in
-``study/powerup/results``. The driver wrote its times with six digits too, so before it was
+tolerance. Both count the same ones at every condition, on this drawing as on the one before
+(82, 112, 10 and 18 of 200 there). The driver's files are ``share_redraw_1us_125C.txt``,
+``share_redraw_1us_125C_dhigh.txt``, ``share_redraw_100us_125C.txt`` and
+``share_redraw_10ms_25C.txt`` in ``study/powerup/results`` (``share_m2after_*`` for the drawing
+before). The driver wrote its times with six digits too, so before it was
 changed to twelve its 10 ms runs read at the end of the ramp, not 20 ns after it. The 10 ms share
 above was run after that change.
 
-The four slow-ramp rows took 400 core-seconds in that run (89, 108, 100 and 104 for the 1 us,
-1 us with D rising, 100 us and 10 ms rows), summed over the run folders from each run's deck to
-its last log line, one thread a run, against the 1,200 of the budget. In the clean-clone
-``.ci/run`` of main at 90449c2 they took 349 core-seconds, counted the same way. Before the slow runs
+The four slow-ramp rows took 442 core-seconds in the run above (114, 118, 98 and 112 for the
+1 us, 1 us with D rising, 100 us and 10 ms rows), summed over the run folders from each run's deck
+to its last log line, one thread a run, against the 1,200 of the budget; that run shared the
+machine with the characterisation, so the figures are high. On the drawing before, they took 400
+core-seconds in ``signoff run --only spec`` and 349 in the clean-clone ``.ci/run`` of main at
+90449c2, counted the same way. Before the slow runs
 stopped at the power-up read, the 1 us row alone took about 490 core-seconds in the clean-clone
 ``.ci/run`` of main at f4ceb3d, counted the same way.
 
@@ -317,8 +321,10 @@ Capacitance balance
 ``python3 study/balance.py build/extracted/jetsam_pufdff_1.spice --nodes s t`` reads the
 wiring capacitors that Magic extracted and the device terminals on each node. The files are in
 ``study/powerup/results`` (``balance_before.txt``, ``balance_after.txt`` and
-``balance_m2after.txt``). "Trimmed" is the drawing with the gate-column trim and the Metal2 over
-the rails, "present" the drawing with its Metal2 off the rail bands.
+``balance_m2after.txt``, ``balance_redraw.txt``). "Trimmed" is the drawing with the gate-column
+trim and the Metal2 over the rails, "Metal2 off" the drawing with its Metal2 off the rail bands,
+and "present" the drawing whose slave carries G1d on MB and the dummy clock pair (DCLKB and DCLKI
+are its nets).
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +334,8 @@ the rails, "present" the drawing with its Metal2 off the rail bands.
      - T, first (fF)
      - S, trimmed (fF)
      - T, trimmed (fF)
+     - S, Metal2 off (fF)
+     - T, Metal2 off (fF)
      - S, present (fF)
      - T, present (fF)
    * - CLKB
@@ -337,6 +345,8 @@ the rails, "present" the drawing with its Metal2 off the rail bands.
      - 0.095
      - 0.414
      - 0.099
+     - 0.588
+     - 0.094
    * - CLKI
      - 0.325
      - 0.033
@@ -344,6 +354,26 @@ the rails, "present" the drawing with its Metal2 off the rail bands.
      - 0.033
      - 0.402
      - 0.031
+     - 0.211
+     - 0.032
+   * - DCLKB
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - 0.098
+     - 0.503
+   * - DCLKI
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - 0.035
+     - 0.358
    * - EQ
      - 0.216
      - 0.210
@@ -351,6 +381,8 @@ the rails, "present" the drawing with its Metal2 off the rail bands.
      - 0.210
      - 0.227
      - 0.227
+     - 0.325
+     - 0.323
    * - MB
      - 0.083
      - 0.000
@@ -358,6 +390,8 @@ the rails, "present" the drawing with its Metal2 off the rail bands.
      - 0.000
      - 0.024
      - 0.000
+     - 0.094
+     - 0.090
    * - N1S
      - 0.090
      - 0.034
@@ -365,6 +399,8 @@ the rails, "present" the drawing with its Metal2 off the rail bands.
      - 0.034
      - 0.108
      - 0.057
+     - 0.232
+     - 0.054
    * - N1T
      - 0.021
      - 0.101
@@ -372,6 +408,8 @@ the rails, "present" the drawing with its Metal2 off the rail bands.
      - 0.101
      - 0.032
      - 0.131
+     - 0.024
+     - 0.261
    * - VDD
      - 0.388
      - 0.850
@@ -379,6 +417,8 @@ the rails, "present" the drawing with its Metal2 off the rail bands.
      - 0.845
      - 0.515
      - 0.945
+     - 0.290
+     - 0.521
    * - VSS
      - 0.634
      - 0.999
@@ -386,6 +426,8 @@ the rails, "present" the drawing with its Metal2 off the rail bands.
      - 1.163
      - 0.487
      - 0.948
+     - 0.478
+     - 0.426
    * - S to T
      - 0.688
      - 0.688
@@ -393,6 +435,8 @@ the rails, "present" the drawing with its Metal2 off the rail bands.
      - 0.688
      - 0.691
      - 0.691
+     - 0.884
+     - 0.884
    * - total
      - 2.839
      - 3.013
@@ -400,10 +444,14 @@ the rails, "present" the drawing with its Metal2 off the rail bands.
      - 3.171
      - 2.908
      - 3.135
+     - 3.261
+     - 3.549
 
-The present drawing also has up to 0.004 fF on S and T from the inner nodes of the slave
+The last two drawings also have up to 0.004 fF on S and T from the inner nodes of the slave
 inverters' stacks. The difference of the totals is -0.174 fF (-5.96% of the mean) on the first
-drawing, -0.170 fF (-5.50%) on the trimmed one and -0.227 fF (-7.52%) on the present one. The drain and source area (0.674 um2), perimeter (6.12 um) and gate area
+drawing, -0.170 fF (-5.50%) on the trimmed one, -0.227 fF (-7.52%) with the Metal2 off the rails
+and -0.287 fF (-8.44%) on the present one, where the poly jumpers of the first stages add N1T and
+N1S to S and T. The drain and source area (0.674 um2), perimeter (6.12 um) and gate area
 (0.187 um2) on S and on T are equal. A total is a poor guide to the power-up value, which follows
 the capacitance to nets that rise with VDD as against those that stay low; the cell note gives
 that split.
@@ -489,8 +537,10 @@ Faults
 
 Each patch is in ``tests/faults/`` and is planted by the faults check of ``signoff run`` in its
 own copy, which rebuilds the views and reruns one check. In the run of ``signoff run
-signoff/jetsam.toml --only faults`` on the first drawing all three were caught (638 s of wall time,
-most of it the clean spec run that the check makes first on two cores).
+signoff/jetsam.toml --only faults`` on the present drawing, with the patches regenerated against
+its generator, all three were caught (743 s of wall time, most of it the clean spec run that the
+check makes first on two cores, which now holds the four slow-ramp rows). The figures of the
+first drawing are in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -502,16 +552,18 @@ most of it the clean spec run that the check makes first on two cores).
    * - g3_removed_layout
      - the generator no longer draws G3; the CDL keeps it
      - lvs of jetsam_pufdff_1
-     - 20 NMOS and 17 PMOS in the layout against 21 and 18 in the schematic
+     - 22 NMOS and 19 PMOS in the layout against 23 and 20 in the schematic (20 and 17 against
+       21 and 18)
    * - g3_removed_design
      - G3 removed in the generator and the CDL, so I3 drives T directly
      - spec puf_slice_offset
-     - 4.47 to 6.08 mV over the three corners (8.09 mV on the CDL at 1.20 V in
-       ``study/equaliser``)
+     - 4.97 to 6.83 mV over the three corners (4.47 to 6.08 mV; 8.09 mV on the CDL at 1.20 V
+       in ``study/equaliser``)
    * - equaliser_narrowed
      - E at 0.30 um in the generator and the CDL
      - spec puf_slice_agree
-     - agreement 0 at 1.08 V and at most 0.48 at 1.20 and 1.32 V, 50 samples
+     - agreement 0.04 at 1.08 V and at most 0.52 at 1.20 and 1.32 V, 50 samples (0 and at most
+       0.48)
 
 Budget
 ------

@@ -18,7 +18,7 @@ def test_row_with_both_end_caps_passes():
     result = run("taps_ok.def")
     assert result.returncode == 0, result.stderr
     assert "2 jetsam_tapcap (2 at row ends)" in result.stdout
-    assert "17.28 um" in result.stdout
+    assert "18.72 um" in result.stdout
 
 
 # 20.04 um is just past the limit and 19.56 um just inside it, with the nearest tap on either side

@@ -125,5 +125,5 @@ def test_garbled_device_card_fails(monkeypatch, tmp_path):
 def test_drawn_netlist_converts_every_device():
     text = equaliser.spice_netlist()
     cards = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(cards) == 39
+    assert len(cards) == 43
     assert all(" sg13_lv_" in card for card in cards)

@@ -137,7 +137,7 @@ def test_kit_mismatch_is_found_and_plausible(kit_models):
             assert 0.5e-9 < found[(device, name)]["value"] < 20e-9
 
     rows = sizes(result)
-    assert sum(row["count"] for row in rows.values()) == 39
+    assert sum(row["count"] for row in rows.values()) == 43
     slave = rows[("sg13_lv_nmos", 0.3, 0.13, 1.0)]
     assert 5 < slave["delvto_sigma_mV"] < 50
     assert 0.002 < slave["factuo_sigma_share"] < 0.05
@@ -153,4 +153,4 @@ def test_kit_nominal_models_fail(kit_models):
 def test_command_line_on_kit(kit_models):
     result = run()
     assert result.returncode == 0, result.stderr
-    assert "sg13_lv_nmos  0.300  0.130  1  6" in result.stdout
+    assert "sg13_lv_nmos  0.300  0.130  1  8" in result.stdout

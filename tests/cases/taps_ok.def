@@ -6,6 +6,6 @@ COMPONENTS 4 ;
     - end_l jetsam_tapcap + PLACED ( 0 0 ) N ;
     - end_r jetsam_tapcap + PLACED ( 47040 0 ) N ;
     - ff jetsam_pufdff_1 + PLACED ( 960 0 ) N ;
-    - fill sg13g2_fill_2 + PLACED ( 18240 0 ) N ;
+    - fill sg13g2_fill_2 + PLACED ( 19680 0 ) N ;
 END COMPONENTS
 END DESIGN

@@ -11,7 +11,7 @@ COMPONENTS 8 ;
     - end_r1 jetsam_tapcap + PLACED ( 47040 3780 ) N ;
     - end_l2 jetsam_tapcap + PLACED ( 0 7560 ) N ;
     - end_r2 jetsam_tapcap + PLACED ( 47040 7560 ) N ;
-    - ff jetsam_pufdff_1 + PLACED ( 3720 0 ) N ;
+    - ff jetsam_pufdff_1 + PLACED ( 2280 0 ) N ;
     - tap_mid jetsam_tapcap + PLACED ( 21000 7560 ) N ;
 END COMPONENTS
 END DESIGN

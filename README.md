@@ -8,7 +8,7 @@ We draw every cell with our own C++17 generator, `jetsam-gen`. It has its own ge
 
 | Cell | Function |
 | --- | --- |
-| jetsam_pufdff_1 | 15.36 x 3.78 um. D flip-flop with a symmetric slave latch and outputs Q and Q_N. In normal operation PUF_B is held high and the flip-flop samples D on the rising edge of CLK. While PUF_B and CLK are both low, an equaliser shorts the two slave nodes, and when PUF_B returns high the slave resolves to its mismatch bit. |
+| jetsam_pufdff_1 | 18.72 x 3.78 um. D flip-flop with a symmetric slave latch and outputs Q and Q_N. In normal operation PUF_B is held high and the flip-flop samples D on the rising edge of CLK. While PUF_B and CLK are both low, an equaliser shorts the two slave nodes, and when PUF_B returns high the slave resolves to its mismatch bit. |
 | jetsam_tapcap | 0.96 x 3.78 um. Well and substrate ties, placed as the tap cell and as the end cap of each row. |
 
 doc/jetsam_pufdff_1.rst describes the flip-flop's circuit and layout, doc/puf_study.rst its PUF bit after extraction, and doc/comparison.rst compares it with the kit's flip-flops. doc/block.rst describes jetsam_block, the first OpenROAD block built with the cells. More slices will follow, together with the 32-bit shift and PRBS macro.

@@ -2,7 +2,7 @@
 
 ## Overview
 
-The first drawing of jetsam_pufdff_1, extracted, powered up to Q = 1 more often than to Q = 0 (0.575 at 25 C and 0.61 at 125 C in the sign-off rows), while its PUF-mode response did not lean. This study found the paths on edited copies of the extracted netlist, and measured the drawing that removed them. For each netlist it finds the systematic power-up offset, and it counts the share of ones over mismatch samples at a fast and a slow supply ramp and with D low or ramping with VDD. On the drawings before and after the cell's Metal2 was moved off the rail bands it follows the offset over supply ramps from 10 ns to 10 ms, and it tries netlist changes that remove the lean of the slow ramps.
+The first drawing of jetsam_pufdff_1, extracted, powered up to Q = 1 more often than to Q = 0 (0.575 at 25 C and 0.61 at 125 C in the sign-off rows), while its PUF-mode response did not lean. This study found the paths on edited copies of the extracted netlist, and measured the drawing that removed them. For each netlist it finds the systematic power-up offset, and it counts the share of ones over mismatch samples at a fast and a slow supply ramp and with D low or ramping with VDD. On the drawings before and after the cell's Metal2 was moved off the rail bands it follows the offset over supply ramps from 10 ns to 10 ms, and it tries netlist changes that remove the lean of the slow ramps. The last section gives the slave's redraw that carries the recommended change, G1d's far side on MB and G3 and G1d on a dummy clock pair.
 
 The netlists are extraction output, so they are not kept in the repository. Each result file gives the sha256 of the netlist it ran on.
 
@@ -13,7 +13,8 @@ The netlists are extraction output, so they are not kept in the repository. Each
 | build/study/jetsam_pufdff_1.fix2.spice | an intermediate drawing: as fix1, with G1's column filled with CLKI and G1d's with VSS | printed in offset_columns_clki.txt |
 | build/study/jetsam_pufdff_1.after.spice | the drawing of this change, `make extract` | 0b16b9cd...7c860 |
 | build/study/jetsam_pufdff_1.m2before.spice | the drawing of commit 53f5105 (this drawing with the PUF_B pad widened), before its Metal2 was moved off the rail bands, `make views extract` | aa692547...5b310 |
-| build/study/jetsam_pufdff_1.m2after.spice | the present drawing, with every Metal2 shape 0.46 um or more from the top and bottom edges, `make extract` | 4fe4cca9...782aa |
+| build/study/jetsam_pufdff_1.m2after.spice | the drawing with every Metal2 shape 0.46 um or more from the top and bottom edges (commit 4256821), `make extract` | 4fe4cca9...782aa |
+| build/study/jetsam_pufdff_1.redraw.spice | the present drawing, the slave redrawn with G1d on MB and the dummy clock pair, `make extract` | ac037040...cd2c9 |
 
 ## Operation
 
@@ -268,7 +269,59 @@ The recommended candidate on the present drawing (offset_candidate_m2after.txt, 
 
 It holds within 2.5 mV everywhere and removes the slow-ramp lean as it did on m2before; its remaining +1.5 to +1.8 mV at 10 ns is the wiring shift above, which a new gate-column trim would take out.
 
-The candidate is not drawn. G1d's far side is at the T end of the slave, 7.2 um from the MB wall, and on the present floorplan no Metal2 track crosses the slave for MB: the n1T and n1S columns, which join each first stage's drains between the n1 track and a via below the EQ track, block every track but EQ's, and Metal1 there carries the S and T crossovers. Taking MB to G1d needs a new floorplan of the slave (for example G1 and G1d beside one MB wall, or the first stages' drains joined outside the crossovers), with new trim and balance runs, and the dummy clock inverters need room too.
+The candidate was not drawable on that floorplan (it is drawn in the redraw below). G1d's far side is at the T end of the slave, 7.2 um from the MB wall, and no Metal2 track crossed the slave for MB: the n1T and n1S columns, which join each first stage's drains between the n1 track and a via below the EQ track, block every track but EQ's, and Metal1 there carries the S and T crossovers. Taking MB to G1d needs a new floorplan of the slave (for example G1 and G1d beside one MB wall, or the first stages' drains joined outside the crossovers), with new trim and balance runs, and the dummy clock inverters need room too.
+
+### The slave redraw (balance_redraw.txt, offset_ramps_redraw*.txt, share_redraw_*.txt)
+
+The present drawing carries the recommended change: G1d's far side is an MB wall, the mirror image of G1's, and G3 and G1d take their gates from a dummy clock pair at the right end of the cell (DCLKB from an inverter with its input on VSS, DCLKI from a second one; both 0.30 um, the slave's width). The floorplan changed to make room for MB across the slave:
+
+- Each first stage's NMOS drain sits at the end of its diffusion, and a poly jumper J in the gap beside it runs under the crossovers to the PMOS drain. The n1 columns no longer need a Metal2 riser, so n1T and n1S each leave on one Metal2 run, on the lowest track.
+- Metal2 runs on seven tracks at the Metal2 pitch, centred on E's pad. Over the slave: n1 (−3), MB and the clocks to G1's NMOS gate (−2), MB and EQ over the S crossover (−1), EQ on E's pad (0), EQ over the T crossover (+1), CLKI and DCLKI to G4's and G3's PMOS gates (+2). The left half's Metal2 and Via1 are exact mirror images of the right half's (tests/test_symmetry.py). MB runs on track −1 over G1's column and on −2 across the slave, 0.27 um below the S crossover's lower edge and 0.36 um below the EQ line that covers that crossover.
+- EQ lies over both crossovers and on the middle track, in mirror image, so it couples to S and T alike (+0.001 fF apart) when it falls at the release. E's, PDT's and PDS's gates reach on under the T crossover, as they reach under the S crossover below E's pad.
+- Over the D pin two Metal2 tracks stay free, and the clocks and EQ step one track each to their slave tracks beside the master's supply stubs, so that OpenROAD's router finds access points for D (it found none while n1T ran a second track over the master).
+
+The cell grew from 32 to 39 sites (18.72 um): the dummy clock pair and its gap take about 3.5 sites and the two jumpers 3.
+
+Wiring capacitance of S and T by net, fF (balance_redraw.txt):
+
+| net | s | t | s − t |
+|---|---|---|---|
+| clkb / dclkb | 0.588 / 0.098 | 0.094 / 0.503 | +0.494 / −0.405 |
+| clki / dclki | 0.211 / 0.035 | 0.032 / 0.358 | +0.179 / −0.323 |
+| eq | 0.325 | 0.323 | +0.001 |
+| mb | 0.094 | 0.090 | +0.004 |
+| n1s / n1t | 0.232 / 0.024 | 0.054 / 0.261 | +0.178 / −0.238 |
+| VDD / VSS | 0.290 / 0.478 | 0.521 / 0.426 | −0.231 / +0.052 |
+| total | 3.261 | 3.549 | −0.287 (−8.4%) |
+
+Each clock couples to its own storage node and the dummy clock to the other in mirror image. MB now differs by 0.004 fF, against 0.024 fF on the drawing before, and EQ by 0.001 fF.
+
+Trim. The T crossover runs nearer the PMOS side, whose nets rise with the supply, so T takes more of them than S: a first version of the redraw with every fill in mirror image gave +8.8 mV at 10 ns and 25 C. Three Metal1 fills beside the storage walls set the balance, each a departure from the mirror image: CLKI reaches 0.17 um above G4's PMOS pad where DCLKI fills G3's column to the top, DCLKB fills G3's column only 0.57 um down from its NMOS pad where CLKB fills G4's to the NMOS row's bottom, and DCLKB starts 0.04 um higher in G1d's column than CLKB in G1's. They were set with runs at 10 ns and 25 C until D low and D ramping lay within 0.15 mV of zero (−0.14 and −0.09 mV). Drawings tried on the way, whose netlists are not kept, put CLKB and DCLKB instead of EQ over the S crossover (PUF-mode offset 2.65 mV at the fast corner in `signoff run --only spec`, PUF-mode share 0.38, because EQ then coupled to T more than to S), and moved the output drivers in beside the slave (D and Q without router access).
+
+Trim offset of the present drawing against the ramp, no mismatch, 1.20 V, mV (offset_ramps_redraw.txt, offset_ramps_redraw_dhigh.txt):
+
+| ramp | 25 C, D low | 125 C, D low | 25 C, D ramping | 125 C, D ramping |
+|---|---|---|---|---|
+| 10 ns | −0.143 | −0.787 | −0.092 | −0.963 |
+| 100 ns | −0.396 | −1.240 | −0.072 | −0.955 |
+| 1 us | −0.686 | −1.271 | −0.439 | −0.514 |
+| 10 us | −1.135 | −0.213 | −0.822 | +0.553 |
+| 100 us | −1.271 | +0.459 | −0.600 | +0.939 |
+| 1 ms | −0.385 | +0.439 | +0.107 | +0.857 |
+| 10 ms | +0.150 | +0.439 | +0.342 | +0.854 |
+
+Every entry lies within ±1.3 mV, inside the ±2.5 mV aimed at; the drawing before reached −30 mV from 100 us on at 125 C. D moves the offset by at most 0.77 mV (10 us, 125 C), against 2.2 mV before at 10 ns and 25 C.
+
+Shares of the present drawing, seeds 1 to 200 (`share`, the study driver):
+
+| file | ramp | temperature | D | ones / settled | share | 95% interval |
+|---|---|---|---|---|---|---|
+| share_redraw_1us_125C.txt | 1 us | 125 C | low | 103 / 200 | 0.515 | 0.446 to 0.583 |
+| share_redraw_1us_125C_dhigh.txt | 1 us | 125 C | ramping | 106 / 200 | 0.530 | 0.461 to 0.598 |
+| share_redraw_100us_125C.txt | 100 us | 125 C | low | 102 / 200 | 0.510 | 0.441 to 0.578 |
+| share_redraw_10ms_25C.txt | 10 ms | 25 C | low | 102 / 200 | 0.510 | 0.441 to 0.578 |
+
+The rows puf_slice_powerup_slow, puf_slice_powerup_slow_dhigh, puf_slice_powerup_100us_hot and puf_slice_powerup_10ms count the same 103, 106, 102 and 102 of 200 in `signoff run --only spec` on this drawing, and every slice row passes there (doc/puf_study.rst, Results). No sample was unsettled at the read. The systematic PUF-mode offset of that run is 0.49 to 0.62 mV at the three corners (0.44 to 0.47 mV on the drawing before).
 
 ### S/T balance (balance_before.txt, balance_after.txt, balance_n1_before.txt, balance_n1_after.txt)
 
@@ -276,7 +329,7 @@ The tables of doc/puf_study.rst and of the cell note's Power-up section.
 
 ### Not run
 
-The offsets were not run at other supplies or temperatures, or with the load on Q_N. The shares were not run at other supplies or at a 10 ns ramp with this driver (the sign-off bench covers those), and not with the load on Q_N (see doc/puf_study.rst, Output load). The intermediate drawings were not run with D ramping or with mismatch. The fix candidates are netlist edits of the m2before and present drawings: DCLKB and DCLKI carry no wiring, the MB wire to G1d's far side is not in them, and the dummy inverters are copies of the clock inverters, not the devices a drawing would use. The candidate was not run with mismatch at 10 ns, at 25 C or at ramps other than 1 us and 100 us, and no candidate was run at other supplies, in PUF mode or for flip-flop timing.
+The offsets were not run at other supplies or temperatures, or with the load on Q_N; on the present drawing they were run at the seven ramps, 25 C and 125 C, with D low and D ramping, and the shares at the four slow-ramp conditions only. The shares were not run at other supplies or at a 10 ns ramp with this driver (the sign-off bench covers those), and not with the load on Q_N (see doc/puf_study.rst, Output load). The intermediate drawings were not run with D ramping or with mismatch. The fix candidates are netlist edits of the m2before and present drawings: DCLKB and DCLKI carry no wiring, the MB wire to G1d's far side is not in them, and the dummy inverters are copies of the clock inverters, not the devices a drawing would use. The candidate was not run with mismatch at 10 ns, at 25 C or at ramps other than 1 us and 100 us, and no candidate was run at other supplies, in PUF mode or for flip-flop timing.
 
 ## Checks of the driver
 
@@ -299,6 +352,10 @@ python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.m2
 python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.m2after.spice --samples 200 --ramp 100u --vdd 1.2 --temp 125 --jobs 8 > study/powerup/results/share_m2after_100us_125C.txt
 python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.m2after.spice --samples 200 --ramp 10m --vdd 1.2 --temp 25 --jobs 2 > study/powerup/results/share_m2after_10ms_25C.txt
 python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.m2after.spice --variant extracted --ramp 10m --vdd 1.2 --temp 25 125 --jobs 2 > study/powerup/results/offset_10ms_m2after_read.txt
+python3 study/powerup/powerup.py balance --netlist build/study/jetsam_pufdff_1.redraw.spice > study/powerup/results/balance_redraw.txt
+python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.redraw.spice --variant extracted --ramp 10n 100n 1u 10u 100u 1m 10m --vdd 1.2 --temp 25 125 --jobs 4 > study/powerup/results/offset_ramps_redraw.txt
+python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.redraw.spice --variant extracted --ramp 10n 100n 1u 10u 100u 1m 10m --vdd 1.2 --temp 25 125 --d-high 1 --jobs 4 > study/powerup/results/offset_ramps_redraw_dhigh.txt
+python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.redraw.spice --samples 200 --ramp 100u --vdd 1.2 --temp 125 --d-high 0 --jobs 3 > study/powerup/results/share_redraw_100us_125C.txt
 ```
 
 The files of the other runs in the tables above begin with their command lines too.
