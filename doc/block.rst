@@ -182,7 +182,8 @@ Results
 
 From ``make block`` on this change (OpenROAD-flow-scripts in $FLOW_HOME), the flow's reports,
 ``block/check_taps.py`` and ``block/grid_crossings.py``; the routed check from ``signoff run
-signoff/jetsam.toml``. The wall times are from an 8-core machine with nothing else running.
+signoff/jetsam.toml``. The wall times are from an 8-core machine; ``make block`` ran with
+nothing else beside it.
 
 .. list-table::
    :header-rows: 1
@@ -208,11 +209,14 @@ signoff/jetsam.toml``. The wall times are from an 8-core machine with nothing el
    * - via stacks whose Metal2 pad lands on a jetsam_pufdff_1
      - 2, on u_bit6 and u_bit7
    * - wall time of ``make block`` (8 cores)
-     - 2 min 9 s, 292 core-seconds (1 min 46 s with the ring-only grid)
-   * - wall time of checks in ``signoff run signoff/jetsam.toml`` (clean-clone ``.ci/run``)
-     - routed 35 s, spec 277 s, faults 218 s
-   * - wall time of ``.ci/run`` on a clean clone
-     - 20 min 14 s (1214 s), 5150 core-seconds
+     - 2 min 9 s, 292 core-seconds, on the drawing before the slave's redraw (1 min 46 s with
+       the ring-only grid); not timed alone on this drawing
+   * - wall time of checks in ``signoff run signoff/jetsam.toml`` (clean-clone ``.ci/run`` of
+       40018a7)
+     - routed 16 s, spec 292 s, faults 164 s
+   * - wall time of ``.ci/run`` on a clean clone of 40018a7
+     - 15 min 58 s (958 s), 3797 core-seconds, with a characterisation run beside it for its
+       last nine minutes
    * - routed check
      - pass: DRC clean in the kit's KLayout deck, LVS 1190 devices match, both row cells used as
        drawn

@@ -276,7 +276,7 @@ The candidate was not drawable on that floorplan (it is drawn in the redraw belo
 The present drawing carries the recommended change: G1d's far side is an MB wall, the mirror image of G1's, and G3 and G1d take their gates from a dummy clock pair at the right end of the cell (DCLKB from an inverter with its input on VSS, DCLKI from a second one; both 0.30 um, the slave's width). The floorplan changed to make room for MB across the slave:
 
 - Each first stage's NMOS drain sits at the end of its diffusion, and a poly jumper J in the gap beside it runs under the crossovers to the PMOS drain. The n1 columns no longer need a Metal2 riser, so n1T and n1S each leave on one Metal2 run, on the lowest track.
-- Metal2 runs on seven tracks at the Metal2 pitch, centred on E's pad. Over the slave: n1 (−3), MB and the clocks to G1's NMOS gate (−2), MB and EQ over the S crossover (−1), EQ on E's pad (0), EQ over the T crossover (+1), CLKI and DCLKI to G4's and G3's PMOS gates (+2). The left half's Metal2 and Via1 are exact mirror images of the right half's (tests/test_symmetry.py). MB runs on track −1 over G1's column and on −2 across the slave, 0.27 um below the S crossover's lower edge and 0.36 um below the EQ line that covers that crossover.
+- Metal2 runs on seven tracks at the Metal2 pitch, centred on E's pad. Over the slave: n1 (−3), MB and the clocks to G1's NMOS gate (−2), MB and EQ over the S crossover (−1), EQ on E's pad (0), EQ over the T crossover (+1), CLKI and DCLKI to G4's and G3's PMOS gates (+2). The left half's Metal2 and Via1 are exact mirror images of the right half's (tests/test_symmetry.py). MB runs on track −1 over G1's column and on −2 across the slave, 0.27 um below the S crossover's lower edge and 0.21 um below the EQ line that covers that crossover.
 - EQ lies over both crossovers and on the middle track, in mirror image, so it couples to S and T alike (+0.001 fF apart) when it falls at the release. E's, PDT's and PDS's gates reach on under the T crossover, as they reach under the S crossover below E's pad.
 - Over the D pin two Metal2 tracks stay free, and the clocks and EQ step one track each to their slave tracks beside the master's supply stubs, so that OpenROAD's router finds access points for D (it found none while n1T ran a second track over the master).
 
