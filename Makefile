@@ -9,7 +9,7 @@ SIGNOFF_LOG := $(BUILD)/signoff.log
 PYTHON ?= python3
 
 # flip-flops with Liberty, and the cells that have area only
-LIB_CELLS := jetsam_pufdff_1
+LIB_CELLS := jetsam_pufdff_1 jetsam_dff_1
 LIB_PHYSICAL := jetsam_tapcap
 KIT_FLOPS := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
@@ -51,6 +51,7 @@ lib-update: lib
 	mkdir -p doc/runs
 	cp $(BUILD)/char/summary.json doc/runs/char_jetsam.json
 	$(PYTHON) -m char.specify $(TYPICAL_LIB) cells/jetsam_pufdff_1/jetsam_pufdff_1.v
+	$(PYTHON) -m char.specify $(TYPICAL_LIB) cells/jetsam_dff_1/jetsam_dff_1.v
 
 # the kit's flip-flops through the same characteriser, for doc/comparison.rst
 compare: extract
@@ -63,10 +64,12 @@ compare: extract
 
 # the OpenROAD block, into build/block, its taps, and the power stripes over the flip-flops
 BLOCK_RESULTS := $(BUILD)/block/results/ihp-sg13g2/jetsam_block/base
+BLOCK_FLOPS := jetsam_pufdff_1 jetsam_dff_1
 block: views
 	$(MAKE) -C block NUM_CORES=$(JOBS)
 	$(PYTHON) block/check_taps.py $(BLOCK_RESULTS)/6_final.def
-	$(PYTHON) block/grid_crossings.py $(BLOCK_RESULTS)/6_final.def --lef $(BUILD)/lef/jetsam_pufdff_1.lef
+	$(PYTHON) block/grid_crossings.py $(BLOCK_RESULTS)/6_final.def \
+	  --lef $(BLOCK_FLOPS:%=$(BUILD)/lef/%.lef) --master $(BLOCK_FLOPS)
 
 # the block's testbench at RTL and on the netlist that the flow's synthesis wrote
 block-sim: block

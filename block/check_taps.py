@@ -10,8 +10,8 @@ from defread import database_units, placed_components
 
 TAP = "jetsam_tapcap"
 # cell widths in um, from their LEF
-WIDTHS = {"jetsam_tapcap": 0.96, "jetsam_pufdff_1": 18.72}
-TAPLESS = ("jetsam_pufdff_1",)
+WIDTHS = {"jetsam_tapcap": 0.96, "jetsam_pufdff_1": 18.72, "jetsam_dff_1": 12.00}
+TAPLESS = ("jetsam_pufdff_1", "jetsam_dff_1")
 ROW_HEIGHT = 3.78
 
 ROW = re.compile(r"^\s*ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+(\d+)"
@@ -41,6 +41,10 @@ def check(rows, instances, distance):
     problems = []
     by_row = {row["y"]: [] for row in rows}
     for instance in instances:
+        # a new cell of ours would otherwise pass unchecked
+        if instance["master"].startswith("jetsam_") and instance["master"] not in WIDTHS:
+            problems.append(f"{instance['name']}: no width known for {instance['master']}")
+            continue
         if instance["master"] in WIDTHS or instance["master"].startswith("sg13g2_"):
             if instance["y"] not in by_row:
                 problems.append(f"{instance['name']} is on no row (y = {instance['y']:g} um)")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Power stripes and rail via stacks of a routed block that cross the instances of one cell."""
+"""Power stripes and rail via stacks of a routed block that cross the instances of given cells."""
 
 import argparse
 import re
@@ -37,7 +37,10 @@ def read_sizes(lef_files):
             size = SIZE.search(match.group(2))
             if not size:
                 raise GridError(f"{path}: MACRO {match.group(1)} has no SIZE")
-            sizes[match.group(1)] = (float(size.group(1)), float(size.group(2)))
+            found = (float(size.group(1)), float(size.group(2)))
+            if sizes.get(match.group(1), found) != found:
+                raise GridError(f"{path}: MACRO {match.group(1)} has a second, different SIZE")
+            sizes[match.group(1)] = found
     return sizes
 
 
@@ -166,29 +169,31 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("def_file", type=Path)
     parser.add_argument("--lef", type=Path, nargs="+", required=True)
-    parser.add_argument("--master", default="jetsam_pufdff_1")
+    parser.add_argument("--master", nargs="+", default=["jetsam_pufdff_1"])
     parser.add_argument("--layers", nargs="+", default=["TopMetal1", "TopMetal2"])
     args = parser.parse_args(arguments)
     try:
         sizes = read_sizes(args.lef)
         scale, instances, segments, pads = read_def(args.def_file.read_text())
-        cells, figures = crossings(scale, instances, segments, pads, sizes, args.master, args.layers)
+        results = [(master, *crossings(scale, instances, segments, pads, sizes, master, args.layers))
+                   for master in args.master]
     except (OSError, GridError) as error:
         print(f"grid_crossings: {error}", file=sys.stderr)
         return 2
 
-    print(f"{len(cells)} {args.master}")
-    for layer in args.layers:
-        layer_figures = figures[layer]
-        print(f"{layer}: {layer_figures['wires']} stripe wires, "
-              f"{layer_figures['crossing']} over a {args.master}, "
-              f"{layer_figures['pairs']} crossings, cells {' '.join(layer_figures['cells']) or 'none'}")
-    stacks = figures["stacks"]
-    cells_hit = sorted({name for names in stacks.values() for name in names})
-    print(f"rail via stacks with a pad over a {args.master}: {len(stacks)}, "
-          f"cells {' '.join(cells_hit) or 'none'}")
-    for (point, net), names in sorted(stacks.items()):
-        print(f"  {net} at ({point[0] / scale:g}, {point[1] / scale:g}): {' '.join(names)}")
+    for master, cells, figures in results:
+        print(f"{len(cells)} {master}")
+        for layer in args.layers:
+            layer_figures = figures[layer]
+            names = " ".join(layer_figures["cells"]) or "none"
+            print(f"{layer}: {layer_figures['wires']} stripe wires, {layer_figures['crossing']} over a "
+                  f"{master}, {layer_figures['pairs']} crossings, cells {names}")
+        stacks = figures["stacks"]
+        cells_hit = sorted({name for names in stacks.values() for name in names})
+        print(f"rail via stacks with a pad over a {master}: {len(stacks)}, "
+              f"cells {' '.join(cells_hit) or 'none'}")
+        for (point, net), names in sorted(stacks.items()):
+            print(f"  {net} at ({point[0] / scale:g}, {point[1] / scale:g}): {' '.join(names)}")
     return 0
 
 

@@ -6,14 +6,17 @@ Overview
 
 jetsam_block is the first routed block of the library. It holds a register of 8 jetsam_pufdff_1,
 chained Q to D, and jetsam_ctrl, a small FSM on sg13g2_stdcell that reads the register out and
-runs its PUF evaluation. OpenROAD-flow-scripts places and routes it on the ihp-sg13g2 platform
-from ``block/config.mk``, and ``signoff run`` checks the result (DRC and LVS of the whole block,
-every row cell used as drawn) in its routed check. The macro, the load muxes, the PRBS path and
-the twin register of conventional flip-flops join it later.
+runs its PUF evaluation. Beside it sits a twin register of 8 jetsam_dff_1, the conventional
+baseline, so that the baseline is placed and routed next to the symmetric cell.
+OpenROAD-flow-scripts places and routes the block on the ihp-sg13g2 platform from
+``block/config.mk``, and ``signoff run`` checks the result (DRC and LVS of the whole block, every
+row cell used as drawn) in its routed check. The macro, the load muxes, the PRBS path and the
+rest of the twin register join it later.
 
 The register cells are placed by the tool like ordinary cells. The FSM feeds the register's last
 Q back into its first D while it reads out, so a readout rotates the word once round and leaves
-it in place.
+it in place. The twin register (u_twin0 to u_twin7) takes the same D on the same register clock,
+so it shifts the same bits, and its last Q is the second serial output dout_twin.
 
 Ports
 -----
@@ -59,6 +62,10 @@ Ports
      - output
      - 1
      - high for exactly 8 cycles of a readout, one for each bit on dout
+   * - dout_twin
+     - output
+     - 1
+     - Q of u_twin7, the twin register's bit 7, unregistered
 
 Operation
 ---------
@@ -99,6 +106,16 @@ rst_n is released:
    power-up word.
 5. At E9 busy falls, and the register holds the power-up word again.
 
+The twin register is clocked on E1 to E8 as well, and on each of them u_twin0 takes the pufdff
+register's bit 7, like u_bit0. A bit that u_twin0 takes in on one edge reaches dout_twin on the
+seventh edge after it. Because dout_twin comes straight from u_twin7 and dout from a flop of the
+FSM, dout_twin runs one cycle ahead of dout. For example, if the twin holds T and the pufdff
+register W when the command is taken, dout_twin shows T[7] before E1, T[6] after E1 and so on to
+T[0] after E7, and W[7] after E8, when the twin holds W. In flip-flop mode both registers hold
+the same word once one readout has passed. A PUF evaluation leaves the twin's word unchanged,
+because the twin has no PUF_B and its clock stays low until the readout, which shifts out the
+twin's old word and copies in the resolved one.
+
 A PUF evaluation with puf_cycles = n and N = max(n, 1) takes N + 10 cycles (11 cycles, 220 ns,
 for n = 0 or 1; 500 ns for n = 15):
 
@@ -125,11 +142,13 @@ pins as no endpoints (STA-1551) and the exception matches nothing today.
 Taps and supply
 ---------------
 
-jetsam_pufdff_1 has no well ties, so ``block/tapcell.tcl`` places jetsam_tapcap as the end cap at
+Neither flip-flop has well ties, so ``block/tapcell.tcl`` places jetsam_tapcap as the end cap at
 both ends of every row and as taps, with tapcell's distance of 20 um, staggered between
-neighbouring rows. ``block/check_taps.py`` reads the final DEF and fails unless every row starts and ends with
-a jetsam_tapcap and every point of a jetsam_pufdff_1 lies within 20 um, along the row, of a tap in
-its own row or a row beside it. The routed DRC runs the kit's LU.a and LU.b.
+neighbouring rows. ``block/check_taps.py`` reads the final DEF and fails unless every row starts
+and ends with a jetsam_tapcap and every point of a jetsam_pufdff_1 or jetsam_dff_1 lies within
+20 um, along the row, of a tap in its own row or a row beside it. It also fails on a jetsam cell
+whose width it does not know, so a new slice cannot go unchecked. The routed DRC runs the kit's
+LU.a and LU.b.
 
 ``block/pdn.tcl`` builds the platform's own grid. A ring on TopMetal1 and TopMetal2 runs round
 the core, Metal1 followpins cover the rails, and VDD and VSS stripes 2.2 um wide cross the core on
@@ -142,15 +161,18 @@ added to the same script.
 A stack's Metal2 pad is 1.84 x 0.29 um, centred on the rail. M2.e asks 0.24 um between a pad that
 wide and any other Metal2, so the slices keep their own Metal2 at least 0.46 um from their top and
 bottom edges, which also leaves room for a pad as wide as the rail. ``block/grid_crossings.py``
-reads the final DEF and lists the stripes that cross a jetsam_pufdff_1 and the stacks whose pad
-lands on one, and ``make block`` prints that list.
+reads the final DEF and lists, for each flip-flop given with ``--master``, the stripes that cross
+one and the stacks whose pad lands on one. ``make block`` prints that list for jetsam_pufdff_1
+and jetsam_dff_1.
 
-In ``make block`` with the present jetsam_pufdff_1 (its slave redrawn, 18.72 um wide), whose
-Metal2 keeps out of those bands, a TopMetal1 stripe crosses all 8 flip-flops and the TopMetal2
-stripes cross u_bit0 and u_bit3. Two VDD via stacks, at (69.16, 52.92) and (69.16, 60.48) um,
-put their pads on the rails of u_bit6 and u_bit7, and the routed check passes. A drawing of the
-Metal2 redraw, which ran Metal2 0.13 um inside its VDD edge, gave six shorts to VDD and three
-M2.e markers beside those pads in the routed check.
+In ``make block`` with the twin register, one TopMetal1 stripe crosses u_bit3 to u_bit7 and
+u_twin5 to u_twin7, and a TopMetal2 stripe crosses u_twin0 only. Six VDD via stacks on that
+TopMetal1 stripe (x = 69.16 um, from y = 52.92 to 90.72 um) put their pads on the rails of the
+same eight cells, and the routed check passes. Before the twin register, with the present
+jetsam_pufdff_1 (its slave redrawn, 18.72 um wide), a TopMetal1 stripe crossed all 8 flip-flops
+and two VDD stacks landed on u_bit6 and u_bit7. A drawing of the Metal2 redraw, which ran Metal2
+0.13 um inside its VDD edge, gave six shorts to VDD and three M2.e markers beside those pads in
+the routed check.
 
 While the slave was redrawn, the detailed router found no access point (DRT-0073) for D on all
 8 flip-flops when only one Metal2 track stayed free over the D wall, and on one or two of them
@@ -161,29 +183,40 @@ them with a tab to the left, and keeps Q at the left edge, and ``make block`` ro
 Testbench
 ---------
 
-``block/tb/tb_jetsam_block.sv`` runs with a fixed seed at RTL (Icarus Verilog and Verilator) and on
-the netlist that the flow's synthesis writes (Icarus Verilog), with the kit's Verilog models and
-the cell's own, each run once with the clock low and once with it high at power-on. The cell's
-model gives x after PUF mode, so the testbench writes known values into the cells' slave before
-each readout. It checks that no register clock edge comes between reset and the first readout,
-that each readout gives the 8 stored bits in order with exactly 8 edges and keeps the word, that
-PUF_B is low only while the register clock is low and for the programmed count, the smallest
-included, and that a reset in every state returns the FSM to IDLE with the clock low.
-``make block-sim`` runs it, and ``make test`` runs it after the flow.
+``block/tb/tb_jetsam_block.sv`` runs with a fixed seed at RTL (Icarus Verilog and Verilator) and
+on the netlist that the flow's synthesis writes (Icarus Verilog), with the kit's Verilog models
+and those of our two flip-flops, each run once with the clock low and once with it high at
+power-on. The jetsam_pufdff_1 model gives x after PUF mode, so the testbench writes known values
+into its slaves before each readout. It checks that no register clock edge comes between reset and
+the first readout, that each readout gives the 8 stored bits in order with exactly 8 edges and
+keeps the word, that PUF_B is low only while the register clock is low and for the programmed
+count, the smallest included, and that a reset in every state returns the FSM to IDLE with the
+clock low. ``make block-sim`` runs it, and ``make test`` runs it after the flow.
 
-Under Verilator 198 checks a run are listed misses. The model of jetsam_pufdff_1 is a
-level-sensitive always block, which Verilator runs as combinational logic, so on a shared clock
-edge each bit takes its neighbour's new value; and Verilator has no x. The netlist does not run
-under Verilator, because Verilator 5.046 leaves the delayed reset of the kit's flop models
-undriven.
+For the twin register it checks, in every readout, the 9 values of dout_twin given under
+Operation (one before E1 and one at each bit of dout), 8 edges at u_twin0 and u_twin7, and the
+pufdff word in the twin afterwards. In every PUF evaluation it checks that the twin's word and
+clock stay unchanged until the readout. The testbench writes a word into the twin at power-on,
+since the model starts at x, and after each reset test, which leaves the word part shifted.
+Otherwise the twin's word is what the previous readout left there.
+
+Under Verilator 26 checks a run are listed misses, all of the item "register x after PUF mode":
+Verilator has no x, so the unresolved slave of the model reads as 0. The flip-flop models run on
+the edges of their inputs and set the slave by non-blocking assignment, so a chain of them on one
+clock shifts one bit an edge under Verilator as under Icarus. Before the jetsam_pufdff_1 model
+took this form, Verilator listed 198 misses a run, because the model's level-sensitive block let
+a word race through the register. The netlist does not run under Verilator, because Verilator
+5.046 leaves the delayed reset of the kit's flop models undriven.
 
 Results
 -------
 
-From ``make block`` on this change (OpenROAD-flow-scripts in $FLOW_HOME), the flow's reports,
-``block/check_taps.py`` and ``block/grid_crossings.py``; the routed check from ``signoff run
-signoff/jetsam.toml``. The wall times are from an 8-core machine; ``make block`` ran with
-nothing else beside it.
+From ``make block JOBS=4`` on the twin register's change (working tree on 619f29f, ORFS work in
+``build/block``, started from empty ORFS directories), the flow's reports, ``block/check_taps.py``
+and ``block/grid_crossings.py``. The routed check is from ``signoff run signoff/jetsam.toml --only
+routed -j 4 --out build/signoff_routed_twin``. ``CORE_UTILIZATION`` stayed at 35 and the flow
+placed and routed the twin register without other changes. The machine has 8 cores, and a signoff
+faults run of another session (3 jobs) ran beside ``make block`` for its last 40 s.
 
 .. list-table::
    :header-rows: 1
@@ -191,26 +224,27 @@ nothing else beside it.
    * - figure
      - value
    * - core area
-     - 4899 um2 (die 107.5 x 107.5 um); 2304 um2 of cells, 47%
+     - 5951 um2 (die 114.3 x 114.3 um); 2751 um2 of cells, 46%
    * - kit cells
-     - 105, and 740 fill cells
-   * - jetsam_pufdff_1
-     - 8
+     - 110, and 907 fill cells
+   * - jetsam_pufdff_1 / jetsam_dff_1
+     - 8 / 8
    * - jetsam_tapcap
-     - 66 (36 end caps, 30 taps)
-   * - farthest point of a jetsam_pufdff_1 from a tap
-     - 18.72 um
+     - 75 (40 end caps, 35 taps)
+   * - farthest point of a flip-flop from a tap
+     - 18.72 um (jetsam_pufdff_1), 14.88 um (jetsam_dff_1)
    * - worst setup slack, typical corner
-     - 6.11 ns at 20 ns
+     - 6.10 ns at 20 ns (rst_n recovery at clock_armed)
    * - worst hold slack, typical corner
-     - 0.21 ns
+     - 0.19 ns (u_twin3 to u_twin4)
    * - TopMetal1 / TopMetal2 stripes over a jetsam_pufdff_1
-     - 1 (over all 8) / 2 (over u_bit0 and u_bit3)
-   * - via stacks whose Metal2 pad lands on a jetsam_pufdff_1
-     - 2, on u_bit6 and u_bit7
-   * - wall time of ``make block`` (8 cores)
-     - 2 min 9 s, 292 core-seconds, on the drawing before the slave's redraw (1 min 46 s with
-       the ring-only grid); not timed alone on this drawing
+     - 1 (over u_bit3 to u_bit7) / 0
+   * - TopMetal1 / TopMetal2 stripes over a jetsam_dff_1
+     - 1 (over u_twin5 to u_twin7) / 1 (over u_twin0)
+   * - via stacks whose Metal2 pad lands on a flip-flop
+     - 3 on u_bit3 to u_bit7, 3 on u_twin5 to u_twin7
+   * - wall time of ``make block JOBS=4``
+     - 2 min 31 s (151 s), 397 core-seconds (user 380 s, sys 18 s)
    * - wall time of checks in ``signoff run signoff/jetsam.toml`` (clean-clone ``.ci/run`` of
        40018a7)
      - routed 16 s, spec 292 s, faults 164 s
@@ -218,7 +252,9 @@ nothing else beside it.
      - 15 min 58 s (958 s), 3797 core-seconds, with a characterisation run beside it for its
        last nine minutes
    * - routed check
-     - pass: DRC clean in the kit's KLayout deck, LVS 1190 devices match, both row cells used as
-       drawn
-   * - testbench, Icarus Verilog, RTL and flow netlist
-     - 920 and 918 checks a run, no failure
+     - pass in 15 s: DRC clean in the kit's KLayout deck, LVS 1466 devices match, all three row
+       cells used as drawn
+   * - testbench, RTL, Icarus Verilog / Verilator (``make -f block/Makefile.sim rtl JOBS=4``)
+     - 1237 checks pass / 1211 pass and 26 listed misses, a run in each power-on phase
+   * - testbench, netlist, Icarus Verilog (``synth gate`` and ``make block-sim JOBS=4``)
+     - 1235 checks pass a run, on the development netlist and on the flow's, no failure

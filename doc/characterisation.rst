@@ -4,15 +4,15 @@ Characterisation
 Overview
 --------
 
-Liberty for the library's flip-flops is written by our own characteriser, ``python3 -m char``
-(folder ``char/``). It reads the flat netlist that ``signoff extract`` writes into
+Liberty for the library's flip-flops, jetsam_pufdff_1 and jetsam_dff_1, is written by our own
+characteriser, ``python3 -m char`` (folder ``char/``). It reads the flat netlist that ``signoff extract`` writes into
 ``build/extracted/CELL.spice``, which is the netlist that the sign-off command simulates again in
 its arcs check, and the corners of the specification from ``signoff/jetsam.limits.toml``. It
 writes ngspice decks with the kit's PSP models (``cornerMOSlv.lib``, section ``mos_tt``,
 ``mos_ss`` or ``mos_ff``), runs them with one thread each and one run folder a worker, with as
 many workers as there are cores, and writes one Liberty file a corner. ``make lib`` runs it into
 ``build/lib``, and ``make lib-update`` copies the result into ``lib/`` and rewrites the specify
-numbers of the Verilog model from the typical Liberty.
+numbers of the Verilog models from the typical Liberty.
 
 The Liberty describes flip-flop mode only. jetsam_pufdff_1 is characterised with PUF_B held high,
 has no arc on PUF_B, and PUF_B carries only its capacitance. The sign-off configuration gives the

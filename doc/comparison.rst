@@ -4,18 +4,19 @@ Comparison with the kit
 Overview
 --------
 
-We compare jetsam_pufdff_1 with the kit's two nearest flip-flops: sg13g2_dfrbp_1, which also has
-Q and Q_N, and sg13g2_dfrbpq_1, which has Q only. All three go through the same characteriser
+We compare jetsam_pufdff_1 and its conventional baseline jetsam_dff_1, drawn by the same
+routines with the same devices, with the kit's two nearest flip-flops: sg13g2_dfrbp_1, which also
+has Q and Q_N, and sg13g2_dfrbpq_1, which has Q only. All four go through the same characteriser
 (*Characterisation*) on the netlists that ``signoff extract`` writes, at the same grid points and
 corners. The kit's cells are held with RESET_B high. The kit's own Liberty at the same points is
 given beside ours as a second reference.
 
 The figures come from two runs on an 8-core machine. ``make lib JOBS=3`` characterised
-jetsam_pufdff_1 as now drawn, with its slave redrawn, while the machine also ran the spec check;
+jetsam_pufdff_1 and jetsam_dff_1 together, while the machine also ran a clean-clone ``.ci/run``;
 its summary is ``doc/runs/char_jetsam.json`` (``make lib-update`` writes the same Liberty and
-figures, with its own run times). ``make compare`` characterised
-the two kit cells, recorded ``doc/runs/char_kit.json`` and wrote the tables below with
-``python3 -m char.compare``.
+figures, with its own run times). ``make compare JOBS=6`` characterised the two kit cells with the
+same characteriser code, recorded ``doc/runs/char_kit.json`` and wrote the tables below with
+``python3 -m char.compare``; its figures equal those of the kit run before it.
 
 .. list-table::
    :header-rows: 1
@@ -40,17 +41,58 @@ Results
 
 .. include:: comparison_table.rst
 
-At the typical corner jetsam_pufdff_1 is 34% larger than sg13g2_dfrbp_1 (70.76 against 52.62
-um2; 39 sites against 29), its clock costs 41% more energy (30.2 against 21.4 fJ) and its CLK to
-Q is 2.4 to 2.5 times as long (658 and 582 ps against 259 and 247 ps). The area and the delay are
-the price of the symmetric slave. S and T are held by 0.30 um devices so that the equaliser can
-overcome them, Q comes from T, which follows S only through I3 and G3 (CLK to Q_N is 395 and
-378 ps), and the dummy clock pair, the poly jumpers of the first stages and MB's run to G1d's far
-side, which keep the slave fair at slow supply ramps, take seven sites and lengthen CLK to Q by
-44 to 55 ps against the drawing before. Setup is much shorter (-10 and 22 ps against 169 and
-150 ps) because D meets the master's transmission gate directly. The kit's cells put an inverter
-in front. For the same reason D loads its driver with 6.9 fF while CLK is low, about four times
-the kit's. Leakage is 11% lower (451 against 508 pW), because the slave's stacks are narrow.
+The symmetric slave's price, against jetsam_dff_1 drawn the same way, at the typical corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - jetsam_dff_1
+     - jetsam_pufdff_1
+     - difference
+   * - area
+     - 45.36 um2, 25 sites
+     - 70.76 um2, 39 sites
+     - +25.40 um2, +56%
+   * - CLK to Q, rise / fall
+     - 410 / 405 ps
+     - 658 / 582 ps
+     - +248 / +177 ps
+   * - CLK to Q_N, rise / fall
+     - 335 / 320 ps
+     - 395 / 378 ps
+     - +60 / +58 ps
+   * - clock energy
+     - 25.3 fJ
+     - 30.2 fJ
+     - +4.9 fJ, +19%
+   * - leakage
+     - 334 pW
+     - 451 pW
+     - +117 pW, +35%
+   * - setup, hold
+     - -10 / 19 ps, 32 / -6 ps
+     - -10 / 22 ps, 32 / -10 ps
+     - within 4 ps
+
+The area is the NOR, the equaliser with the two pull-downs, G3, G1d, the dummy clock pair, and the
+Metal2 EQ shield and MB run that the mirror image needs: 15 devices and 14 sites. CLK to Q_N,
+which comes from S, grows by about 60 ps; CLK to Q, which comes from T one inverter later, by
+177 to 248 ps. T follows S through I3 alone in jetsam_dff_1, and through I3 and G3 in series in
+jetsam_pufdff_1, where T also carries G1d's diffusion and E's drain. The clock energy grows by the
+NOR's CLKI input and the longer clock wiring over the wider slave; the runs do not split it
+further. Setup and hold are set by the master, which both cells share, and differ by 4 ps at most.
+
+Against the kit, jetsam_dff_1 is 14% smaller than sg13g2_dfrbp_1 (45.36 against 52.62 um2, with
+no reset), but CLK to Q is 1.6 times as long (410 and 405 ps against 259 and 247 ps): its slave
+devices are 0.30 um wide, the sizes of jetsam_pufdff_1, which keep the latch weak enough for the
+equaliser, and Q passes through T's first stage and the driver. jetsam_pufdff_1 is 34% larger
+than sg13g2_dfrbp_1, its clock costs 41% more energy (30.2 against 21.4 fJ) and its CLK to Q is
+2.4 to 2.5 times as long. Setup of both our cells is much shorter (-10 and 19 to 22 ps against
+169 and 150 ps) because D meets the master's transmission gate directly; the kit's cells put an
+inverter in front. For the same reason D loads its driver with 6.9 fF while CLK is low, about
+four times the kit's. Leakage of jetsam_dff_1 is 34% below sg13g2_dfrbp_1's (334 against 508 pW)
+and jetsam_pufdff_1's 11% below (451 pW), because the slave's stacks are narrow.
 
 Our figures for the kit's cells lie close to the kit's Liberty for delay (5% to 11% lower at
 the typical corner), clock energy (within 4%) and leakage (16% and 17% lower). Setup and hold
@@ -61,37 +103,39 @@ its criterion.
 Run time
 --------
 
-Wall time and core-seconds of the characteriser on an 8-core machine
-(``doc/runs/char_jetsam.json``, three workers beside other runs, and ``doc/runs/char_kit.json``,
-eight workers). The figures are a measurement, not a timed test.
+Wall time and core-seconds of the characteriser on an 8-core machine, each run beside other
+runs: both flip-flops in one run, three workers (``doc/runs/char_jetsam.json``); jetsam_dff_1
+alone, three workers (``doc/runs/char_jetsam_dff_1.json``, the same Liberty for the cell);
+jetsam_pufdff_1 alone, three workers (the ``doc/runs/char_jetsam.json`` of commit 40018a7, the
+same Liberty for the cell); the two kit cells, six workers (``doc/runs/char_kit.json``). The
+figures are a measurement, not a timed test.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - jetsam_pufdff_1, wall (s)
-     - jetsam_pufdff_1, core-seconds
-     - both kit cells, wall (s)
-     - both kit cells, core-seconds
+     - both flip-flops, wall (s) / core-s
+     - jetsam_dff_1, wall (s) / core-s
+     - jetsam_pufdff_1, wall (s) / core-s
+     - both kit cells, wall (s) / core-s
    * - typ_1p20V_25C
-     - 184.3
-     - 422
-     - 107.1
-     - 764
+     - 337.4 / 771
+     - 94.4 / 270
+     - 184.3 / 422
+     - 115.2 / 648
    * - slow_1p08V_125C
-     - 197.7
-     - 531
-     - 110.1
-     - 809
+     - 290.2 / 838
+     - 103.2 / 298
+     - 197.7 / 531
+     - 121.8 / 678
    * - fast_1p32V_m40C
-     - 145.5
-     - 390
-     - 95.0
-     - 686
+     - 293.1 / 689
+     - 123.8 / 298
+     - 145.5 / 390
+     - 104.8 / 584
 
-jetsam_pufdff_1 took 146 to 198 s a corner on three workers and 390 to 531 core-seconds (on the
-drawing before, 65 to 84 s and 585 to 622 core-seconds on eight workers in a clean-clone
-``.ci/run``), over the minute a corner that the budget allows (about 7 minutes of an 8-core machine for six cells at three corners). A corner holds 98
-delay runs (7 slews, 7 loads, 2 outputs), 7 energy and capacitance runs, 8 leakage runs and 80
-searches (64 for setup and hold, 16 for the pulse widths), each search a bisection over several
-transient runs in one ngspice process.
+jetsam_dff_1 takes 270 to 298 core-seconds a corner, within the 300 that *jetsam-slice
+architecture* (Budgets) allows a flip-flop, and jetsam_pufdff_1 390 to 531, over it. A corner
+holds 98 delay runs (7 slews, 7 loads, 2 outputs), 7 energy and capacitance runs, 8 leakage runs
+and 80 searches (64 for setup and hold, 16 for the pulse widths), each search a bisection over
+several transient runs in one ngspice process.

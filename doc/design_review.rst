@@ -103,7 +103,10 @@ First review
        the first), and the faults ``g3_removed_design`` (must fail ``puf_slice_offset``; 8.09 mV
        on the CDL, 4.97 to 6.83 mV extracted on the present drawing) and
        ``g3_removed_layout`` (must fail lvs of jetsam_pufdff_1) are planted by the faults check
-       of ``signoff run``.
+       of ``signoff run``. ``benches/dff_slice.sp`` prints settle_ns in every run too, so the
+       baseline's row ``dff_slice_powerup`` is measured however far jetsam_dff_1 leans: 0.14 on
+       its first drawing (``signoff run``; *PUF study of jetsam_pufdff_1*, Conventional
+       baseline).
    * - 8
      - serious
      - A metastable sample still between the rails at read time would be counted as 0 or 1.
@@ -285,8 +288,9 @@ These findings were raised before the macro, from the figures of the built flip-
        core-seconds of its CI.
      - ``.ci/run`` prints its core-seconds on its last line. The slow-ramp row runs at about 2
        core-seconds a sample with the bench's time step left to the error control (*PUF study of
-       jetsam_pufdff_1*). Not built yet: the faster characteriser that brings a flip-flop corner
-       to 300 core-seconds, and the macro, whose cost per simulated ns is to be measured before
+       jetsam_pufdff_1*). Characterising jetsam_dff_1 alone took 270 to 298 core-seconds a corner
+       on three workers (*Comparison with the kit*, Run time). Not built yet: the faster
+       characteriser that brings a flip-flop corner to 300 core-seconds, and the macro, whose cost per simulated ns is to be measured before
        its rows enter CI (``release1:cell:jetsam_prbs32``).
 
 Fourth review

@@ -281,7 +281,8 @@ agree within 15 ps (``tests/test_bench_puf.py``, seed 1 at 1.08 V).
 Systematic offset
 -----------------
 
-From the spec run:
+From the spec check of ``signoff run signoff/jetsam.toml`` on the present drawing, with the
+slave redrawn:
 
 .. list-table::
    :header-rows: 1
@@ -291,22 +292,23 @@ From the spec run:
      - gm_us
      - equalised level
    * - typ_1p20V_25C
-     - 0.47
+     - 0.59
      - 73.9
      - 581 mV
    * - slow_1p08V_125C
-     - 0.44
+     - 0.49
      - 35.2
      - 527 mV
    * - fast_1p32V_m40C
-     - 0.47
+     - 0.62
      - 148.8
      - 635 mV
 
 On the first drawing the offsets were 0.22 to 0.26 mV. The changes for the power-up balance
 (*jetsam_pufdff_1*, Power-up) moved static wiring on S and T, and the PUF-mode offset grew to
-0.58 to 0.68 mV. The present drawing, with its Metal2 off the rail bands, gives 0.44 to 0.47 mV,
-under a quarter of the limit and some twenty-five times below the random spread.
+0.58 to 0.68 mV. The drawing with its Metal2 off the rail bands gave 0.44 to 0.47 mV, and the
+present one, with the slave redrawn, gives 0.49 to 0.62 mV, under a third of the limit and some
+twenty times below the random spread.
 
 The conversion was checked against a second method on the CDL (``tests/test_bench_puf.py``). A
 source in series with I3's input is bisected to 5 uV until the response flips, which finds the
@@ -531,6 +533,74 @@ with agauss while the instance's mm_ok is 1, its default.
 With 20 mV of threshold spread on each latch NMOS and 11 mV on each PMOS, the slave's random
 offset is tens of millivolts, a hundred times the systematic 0.25 mV. Wire parasitics and the
 global process spread are not varied in any run.
+
+Conventional baseline
+---------------------
+
+jetsam_dff_1 is the flip-flop drawn the same way without the symmetry devices (*jetsam_dff_1*):
+I3 drives T directly, and there is no G3, G1d, dummy clock pair or equaliser.
+``benches/dff_slice.sp`` runs it with puf_slice's supply ramp, D, CLK, Q load, time step and
+read, and prints powerup and settle_ns; it stops 0.45 ns after the power-up read, since the cell
+has no PUF mode. ``tests/test_bench_dff.py`` runs it on a stand-in cell and on the CDL. The
+stretch row ``dff_slice_powerup`` counts its share of ones over seeds 1 to 200, typical, 10 ns
+ramp, D low: 0.14 (28 of 200) in ``signoff run signoff/jetsam.toml`` on the first drawing.
+
+Systematic power-up offset by the trim of ``study/powerup`` (a source in series with I3's input,
+bisected to 5 uV until the response flips; ``powerup.py offset --process``), 10 ns ramp, D low,
+no mismatch, on the extracted cells (``offset_dff_corner_*.txt`` and
+``offset_redraw_corner_*.txt``), mV, positive towards Q = 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - jetsam_dff_1
+     - jetsam_pufdff_1
+   * - tt, 1.20 V, 25 C
+     - -16.955
+     - -0.143
+   * - ss, 1.08 V, 125 C
+     - -16.615
+     - -0.146
+   * - ff, 1.32 V, -40 C
+     - -15.744
+     - -0.400
+
+The random spread of the same offset on jetsam_dff_1, by the same trim with mismatch on seeds 1
+to 20 (tt, 1.20 V, 25 C; ``offset_dff_10ns_seeds.txt``), has a mean of -17.08 mV and a standard
+deviation of 15.21 mV. So the baseline's systematic offset is 1.1 times the random spread: it
+leans clearly to Q = 0, a hundred times further than jetsam_pufdff_1, but it is not well above
+the spread, as *jetsam-slice architecture* (The other slices) expected, and about one sample in
+seven still powers up to 1.
+
+Second method: the share of ones that the offset and the spread predict, Phi(-16.955 / 15.214) =
+0.133, against the share that the study driver counts with ``study/powerup/powerup.sp``, the
+deck that gives the same responses as ``benches/dff_slice.sp`` (``share_dff_10ns.txt``): 28 of
+200, 0.140, 95% Wilson interval 0.099 to 0.195. The prediction lies inside the interval. On the
+CDL the baseline leans less, -6.553 mV against a spread of 12.17 mV, predicting 0.295 where the
+driver counts 66 of 200, 0.330 (0.269 to 0.398; ``offset_dff_schematic_10ns_seeds.txt`` and
+``share_dff_schematic_10ns.txt``), so most of the extracted lean comes from the wiring.
+
+Over slower ramps the baseline's offset shrinks at first (``offset_dff_ramps.txt``, mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ramp
+     - 25 C
+     - 125 C
+   * - 10 ns
+     - -16.955
+     - -13.185
+   * - 1 us
+     - -9.717
+     - -5.225
+   * - 100 us
+     - -3.732
+     - -18.588
+
+At 1 us and 125 C, the condition of ``puf_slice_powerup_slow``, the driver counts 71 of 200 ones,
+0.355 (0.292 to 0.423; ``share_dff_1us_hot.txt``), where jetsam_pufdff_1's row gives 0.515.
 
 Faults
 ------

@@ -72,13 +72,6 @@ MACRO jetsam_pufdff_1
       RECT 0.550 1.660 0.710 1.920 ;
       RECT 0.525 1.645 0.735 1.935 ;
       RECT 0.525 1.630 0.830 1.950 ;
-      RECT 1.400 0.560 1.560 0.820 ;
-      RECT 1.740 1.250 1.900 1.510 ;
-      RECT 2.080 2.580 2.240 3.180 ;
-      RECT 1.400 0.560 1.560 1.870 ;
-      RECT 1.400 1.710 2.240 1.870 ;
-      RECT 2.080 1.710 2.240 2.660 ;
-      RECT 2.055 2.550 2.265 2.840 ;
       RECT 2.590 0.500 2.750 1.100 ;
       RECT 2.590 2.580 2.750 3.180 ;
       RECT 2.590 0.480 2.750 3.300 ;
@@ -87,10 +80,8 @@ MACRO jetsam_pufdff_1
       RECT 3.780 2.580 3.940 3.180 ;
       RECT 3.780 0.480 3.940 3.300 ;
       RECT 3.010 2.120 3.860 2.280 ;
-      RECT 1.820 1.300 2.670 1.460 ;
       RECT 2.565 0.910 2.775 1.200 ;
       RECT 2.565 2.960 2.775 3.250 ;
-      RECT 2.565 1.055 2.670 1.460 ;
       RECT 3.780 2.140 3.990 2.430 ;
       RECT 4.660 0.990 4.820 1.250 ;
       RECT 4.635 2.140 4.845 2.430 ;
@@ -111,8 +102,6 @@ MACRO jetsam_pufdff_1
       RECT 6.680 3.020 6.840 3.280 ;
       RECT 6.680 0.480 6.840 3.300 ;
       RECT 5.880 1.820 6.760 1.980 ;
-      RECT 6.655 1.320 6.865 1.610 ;
-      RECT 15.335 1.320 15.545 1.610 ;
       RECT 7.050 0.990 7.210 1.250 ;
       RECT 7.050 0.700 7.210 1.250 ;
       RECT 7.025 0.910 7.235 1.200 ;
@@ -122,15 +111,26 @@ MACRO jetsam_pufdff_1
       RECT 7.420 0.500 7.580 0.760 ;
       RECT 7.420 3.020 7.580 3.280 ;
       RECT 7.420 0.480 7.580 3.300 ;
-      RECT 14.620 0.500 14.780 0.760 ;
-      RECT 14.620 3.020 14.780 3.280 ;
-      RECT 14.620 0.480 14.780 3.300 ;
       RECT 7.760 0.990 7.920 1.250 ;
       RECT 7.760 0.480 7.920 1.250 ;
       RECT 7.760 2.530 7.920 2.790 ;
       RECT 7.760 2.660 7.920 2.830 ;
       RECT 7.760 2.590 8.050 2.800 ;
       RECT 7.905 2.590 8.130 2.800 ;
+      RECT 1.400 0.560 1.560 0.820 ;
+      RECT 1.740 1.250 1.900 1.510 ;
+      RECT 2.080 2.580 2.240 3.180 ;
+      RECT 1.400 0.560 1.560 1.870 ;
+      RECT 1.400 1.710 2.240 1.870 ;
+      RECT 2.080 1.710 2.240 2.660 ;
+      RECT 2.055 2.550 2.265 2.840 ;
+      RECT 1.820 1.300 2.670 1.460 ;
+      RECT 2.565 1.055 2.670 1.460 ;
+      RECT 6.655 1.320 6.865 1.610 ;
+      RECT 15.335 1.320 15.545 1.610 ;
+      RECT 14.620 0.500 14.780 0.760 ;
+      RECT 14.620 3.020 14.780 3.280 ;
+      RECT 14.620 0.480 14.780 3.300 ;
       RECT 9.005 0.560 9.165 0.820 ;
       RECT 9.005 2.960 9.165 3.220 ;
       RECT 9.745 0.560 9.905 0.820 ;
@@ -199,8 +199,6 @@ MACRO jetsam_pufdff_1
       RECT 0.805 0.000 0.965 0.820 ;
       RECT 0.805 2.580 0.965 3.180 ;
       RECT 0.805 2.580 0.965 3.780 ;
-      RECT 2.080 0.560 2.240 0.820 ;
-      RECT 2.080 0.000 2.240 0.820 ;
       RECT 3.185 0.500 3.345 1.100 ;
       RECT 3.185 0.000 3.345 1.100 ;
       RECT 3.185 2.580 3.345 3.180 ;
@@ -216,6 +214,8 @@ MACRO jetsam_pufdff_1
       RECT 8.495 0.000 8.655 0.760 ;
       RECT 8.495 3.020 8.655 3.280 ;
       RECT 8.495 3.020 8.655 3.780 ;
+      RECT 2.080 0.560 2.240 0.820 ;
+      RECT 2.080 0.000 2.240 0.820 ;
       RECT 13.545 0.500 13.705 0.760 ;
       RECT 13.545 0.000 13.705 0.760 ;
       RECT 13.545 3.020 13.705 3.280 ;
@@ -238,13 +238,16 @@ MACRO jetsam_pufdff_1
     LAYER Metal2 ;
       RECT 0.530 1.645 0.730 1.935 ;
       RECT 0.530 0.545 0.730 1.790 ;
-      RECT 2.015 2.595 2.305 2.795 ;
       RECT 2.525 0.955 2.815 1.155 ;
       RECT 2.525 3.005 2.815 3.205 ;
       RECT 3.740 2.185 4.030 2.385 ;
       RECT 4.595 2.185 4.885 2.385 ;
       RECT 5.335 0.955 5.625 1.155 ;
       RECT 5.370 2.185 5.660 2.385 ;
+      RECT 6.985 0.955 7.275 1.155 ;
+      RECT 6.985 1.775 7.275 1.975 ;
+      RECT 7.760 2.595 8.050 2.795 ;
+      RECT 2.015 2.595 2.305 2.795 ;
       RECT 2.525 0.955 7.275 1.155 ;
       RECT 2.525 3.005 7.055 3.205 ;
       RECT 6.855 2.595 7.055 3.205 ;
@@ -261,9 +264,6 @@ MACRO jetsam_pufdff_1
       RECT 7.485 0.955 14.715 1.155 ;
       RECT 14.515 0.955 14.715 1.565 ;
       RECT 14.515 1.365 15.585 1.565 ;
-      RECT 6.985 0.955 7.275 1.155 ;
-      RECT 6.985 1.775 7.275 1.975 ;
-      RECT 7.760 2.595 8.050 2.795 ;
       RECT 8.940 0.545 9.230 0.745 ;
       RECT 12.970 0.545 13.260 0.745 ;
       RECT 0.530 0.545 9.230 0.745 ;

@@ -54,3 +54,32 @@ def test_tap_two_rows_away_does_not_serve():
     result = run("taps_two_rows_away.def")
     assert result.returncode == 1
     assert "20.04 um" in result.stdout
+
+
+# jetsam_dff_1 is 12.00 um wide: 19.68 um one site inside the limit and 20.16 um one site past it
+@pytest.mark.parametrize("case, passes", [
+    ("taps_dff_far_left.def", False), ("taps_dff_near_left.def", True),
+    ("taps_dff_far_right.def", False), ("taps_dff_near_right.def", True),
+])
+def test_dff_distance_either_side_of_limit(case, passes):
+    result = run(case)
+    assert (result.returncode == 0) == passes, result.stdout + result.stderr
+    assert ("20.16 um" if not passes else "19.68 um") in result.stdout
+    if not passes:
+        assert "ff: 20.16 um from the nearest jetsam_tapcap" in result.stderr
+
+
+# the farther of the two flip-flops is reported, whichever of them it is
+@pytest.mark.parametrize("case, worst", [
+    ("taps_worst_dff.def", "19.68 um"), ("taps_worst_pufdff.def", "19.20 um"),
+])
+def test_worst_of_both_flip_flops(case, worst):
+    result = run(case)
+    assert result.returncode == 0, result.stderr
+    assert f"farthest tapless point {worst}" in result.stdout
+
+
+def test_own_cell_without_width_fails():
+    result = run("taps_unknown_cell.def")
+    assert result.returncode == 1
+    assert "mux: no width known for jetsam_scanmux_1" in result.stderr

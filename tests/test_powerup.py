@@ -1,3 +1,4 @@
+import hashlib
 import sys
 
 import pytest
@@ -11,6 +12,10 @@ import powerup  # noqa: E402
 CASES = REPOSITORY / "tests" / "cases"
 CELL = CASES / "powerup_cell.spice"
 STUB = CASES / "powerup_stub.spice"
+DFF_CDL = REPOSITORY / "cells" / "jetsam_dff_1" / "jetsam_dff_1.cdl"
+DFF_CELL = CASES / "powerup_dff_cell.spice"
+PUFDFF = ("jetsam_pufdff_1", ["d", "clk", "puf_b", "q", "q_n", "vdd", "vss"])
+DFF = ("jetsam_dff_1", ["d", "clk", "q", "q_n", "vdd", "vss"])
 BASE = {("s", "vdd"): 1, ("t", "vdd"): 2, ("clkb", "s"): 3, ("clki", "t"): 4, ("s", "t"): 5,
         ("clkb", "n1t"): 6, ("q", "vss"): 7, ("vdd", "vss"): 8, ("clkb", "clki"): 9, ("n1s", "q_n"): 10}
 
@@ -155,6 +160,29 @@ def test_coarser_step_fails_the_command_before_any_run(tmp_path):
     assert not (tmp_path / "w1").exists()
 
 
+def test_unknown_process_fails_before_any_run(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        powerup.main(["offset", "--netlist", str(CELL), "--process", "nokit", "--work", str(tmp_path)])
+    assert stop.value.code == 2
+    assert not (tmp_path / "w1").exists()
+
+
+@pytest.mark.parametrize("process", ["ss", "ff"])
+def test_process_reaches_every_run(tmp_path, monkeypatch, capsys, process):
+    seen = []
+
+    def fake_run(deck, netlist, folder, **options):
+        seen.append(options["process"])
+        return {"offset_mv": [1.0]}
+
+    monkeypatch.setattr(powerup.benchrun, "run", fake_run)
+    code = powerup.main(["offset", "--netlist", str(DFF_CELL), "--cell", "jetsam_dff_1", "--process", process,
+                         "--vdd", "1.08", "1.32", "--jobs", "1", "--work", str(tmp_path)])
+    assert code == 0
+    assert seen == [process, process]
+    assert f"mos_{process}, no mismatch" in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("text, seconds", [("10n", 1e-8), ("1u", 1e-6), ("100u", 1e-4), ("10m", 1e-2)])
 def test_ramp(text, seconds):
     assert powerup.ramp_time(text) == pytest.approx(seconds)
@@ -176,7 +204,7 @@ def test_max_step(ramp, step):
 
 @pytest.mark.parametrize("deck", [powerup.DECK, powerup.TRIM])
 def test_deck_times_follow_the_ramp(deck):
-    text = powerup.deck_text(deck, 1e-6)
+    text = powerup.deck_text(deck, 1e-6, PUFDFF)
     assert "tran 10p 1.02e-06 0 1e-09" in text
     assert "pulse(0 1 1e-06 1e-09 1e-09 1e-09 {4 * 1e-09})" in text
     assert not powerup.PLACEHOLDER.search("\n".join(line for line in text.splitlines() if not line.startswith("*")))
@@ -198,7 +226,7 @@ def test_coarser_or_garbled_step_fails(text, ramps):
 @pytest.mark.parametrize("deck", [powerup.DECK, powerup.TRIM])
 def test_deck_read_after_ten_ms_keeps_its_digits(deck):
     # 20 ns after a 10 ms ramp needs seven digits; six would put the read on the ramp's end
-    text = powerup.deck_text(deck, 10e-3)
+    text = powerup.deck_text(deck, 10e-3, PUFDFF)
     assert "tran 10p 0.01000002 0 1e-05" in text
     assert "pwl(0 0 0.01 " in text or "pwl(0 0 0.009 " in text
 
@@ -212,12 +240,12 @@ def test_deck_read_time_after_ten_ms(tmp_path, settle, settled):
 
 
 def test_deck_takes_the_finer_step():
-    assert "tran 10p 1.02e-06 0 5e-11" in powerup.deck_text(powerup.TRIM, 1e-6, 50e-12)
+    assert "tran 10p 1.02e-06 0 5e-11" in powerup.deck_text(powerup.TRIM, 1e-6, PUFDFF, 50e-12)
 
 
 def test_deck_without_max_step_fails():
     with pytest.raises(powerup.PowerupError, match="TMAX"):
-        powerup.deck_text(CASES / "powerup_no_tmax.sp", 1e-8)
+        powerup.deck_text(CASES / "powerup_no_tmax.sp", 1e-8, PUFDFF)
 
 
 # plant
@@ -309,7 +337,7 @@ def test_workers_have_own_folders(tmp_path):
 def stub_run(tmp_path, ramp="10n", **params):
     ramp_s = powerup.ramp_time(ramp)
     params.setdefault("start", f"{0.9 * ramp_s:.6g}")
-    return powerup.simulate(powerup.deck_text(powerup.DECK, ramp_s), STUB, tmp_path, "stub", 1.2, 25,
+    return powerup.simulate(powerup.deck_text(powerup.DECK, ramp_s, PUFDFF), STUB, tmp_path, "stub", 1.2, 25,
                             params=params)
 
 
@@ -353,7 +381,7 @@ def test_deck_read_time_of_a_slow_ramp(tmp_path, settle, settled):
 
 def test_deck_without_placeholders_fails():
     with pytest.raises(powerup.PowerupError, match="RAMP"):
-        powerup.deck_text(REPOSITORY / "benches" / "puf_slice.sp", 1e-8)
+        powerup.deck_text(REPOSITORY / "benches" / "puf_slice.sp", 1e-8, PUFDFF)
 
 
 def test_share_command_on_stub(tmp_path, capsys):
@@ -393,9 +421,9 @@ def test_share_command_without_storage_node_fails(tmp_path):
 def test_trim_against_bisection(tmp_path):
     netlist = tmp_path / "planted.spice"
     netlist.write_text(benchrun.cdl_subcircuit(plant=True))
-    figures = powerup.simulate(powerup.deck_text(powerup.TRIM, 10e-9), netlist, tmp_path, "trim", 1.2, 25)
+    figures = powerup.simulate(powerup.deck_text(powerup.TRIM, 10e-9, PUFDFF), netlist, tmp_path, "trim", 1.2, 25)
     trim_mv = one(figures, "offset_mv")
-    deck = powerup.deck_text(powerup.DECK, 10e-9)
+    deck = powerup.deck_text(powerup.DECK, 10e-9, PUFDFF)
 
     def response(plant):
         figures = powerup.simulate(deck, netlist, tmp_path, "bisection", 1.2, 25,
@@ -417,7 +445,7 @@ def test_trim_against_bisection(tmp_path):
 
 def test_trim_without_flip_prints_beyond_search(tmp_path):
     # the stand-in ignores the planted source, so nothing flips
-    figures = powerup.simulate(powerup.deck_text(powerup.TRIM, 10e-9), STUB, tmp_path, "trim", 1.2, 25)
+    figures = powerup.simulate(powerup.deck_text(powerup.TRIM, 10e-9, PUFDFF), STUB, tmp_path, "trim", 1.2, 25)
     value = one(figures, "offset_mv")
     assert value == pytest.approx(768)
     assert powerup.shown_offset(value) == "beyond +512"
@@ -428,3 +456,231 @@ def test_trim_without_flip_prints_beyond_search(tmp_path):
                                           (-512.001, "beyond -512"), (-0.0024, "-0.002")])
 def test_offset_either_side_of_search(value, shown):
     assert powerup.shown_offset(value) == shown
+
+
+# cells: the baseline jetsam_dff_1, whose I3 drives T directly and which has no PUF_B
+
+def planted_devices(netlist):
+    return {name for name, gate in gates(netlist).items() if gate == powerup.PLANT_NODE}
+
+
+def test_plant_finds_the_two_devices_of_the_baselines_i3():
+    netlist = powerup.plant(powerup.Netlist(DFF_CELL.read_text(), str(DFF_CELL)), "jetsam_dff_1")
+    assert planted_devices(netlist) == {"X0", "X1"}
+    assert netlist.cards[-2:] == ["Vplant s_plant s {plant}", ".ends jetsam_dff_1"]
+    before = gates(powerup.Netlist(DFF_CELL.read_text()))
+    assert {name: gate for name, gate in gates(netlist).items() if gate != before[name]} == {
+        "X0": "s_plant", "X1": "s_plant"}
+
+
+def test_plant_finds_i3_in_the_baselines_cdl(tmp_path):
+    copy, _ = powerup.copy_netlist(DFF_CDL, tmp_path)
+    netlist = powerup.plant(powerup.Netlist(copy.read_text(), str(copy)), "jetsam_dff_1")
+    assert planted_devices(netlist) == {"XMNI3", "XMPI3"}
+
+
+@pytest.mark.parametrize("case", ["powerup_dff_cell_no_pmos.spice", "powerup_dff_cell_three_i3.spice"])
+def test_plant_without_exactly_two_devices_of_the_baseline_fails(case):
+    netlist = powerup.Netlist((CASES / case).read_text(), case)
+    with pytest.raises(powerup.PowerupError, match="exactly two"):
+        powerup.plant(netlist, "jetsam_dff_1")
+
+
+@pytest.mark.parametrize("netlist, cell", [(CELL, "jetsam_dff_1"), (DFF_CELL, "jetsam_pufdff_1")])
+def test_plant_of_the_other_cell_fails(netlist, cell):
+    with pytest.raises(powerup.PowerupError, match="exactly two"):
+        powerup.plant(powerup.Netlist(netlist.read_text(), str(netlist)), cell)
+
+
+@pytest.mark.parametrize("cell", ["nokit_dff", "jetsam_dff", "JETSAM_DFF_1", ""])
+def test_plant_of_an_unknown_cell_fails(cell):
+    with pytest.raises(powerup.PowerupError, match="knows"):
+        powerup.plant(powerup.Netlist(DFF_CELL.read_text()), cell)
+
+
+def test_dut_takes_the_ports_in_the_netlists_order():
+    assert powerup.dut(powerup.Netlist(DFF_CELL.read_text()), "jetsam_dff_1") == DFF
+    assert powerup.dut(powerup.Netlist(STUB.read_text()), "jetsam_pufdff_1") == PUFDFF
+    reordered = DFF_CELL.read_text().replace(".subckt jetsam_dff_1 D CLK Q Q_N VDD VSS",
+                                              ".subckt jetsam_dff_1 VSS VDD Q_N Q CLK D")
+    assert powerup.dut(powerup.Netlist(reordered), "jetsam_dff_1")[1] == ["vss", "vdd", "q_n", "q", "clk", "d"]
+
+
+@pytest.mark.parametrize("subckt", [
+    ".subckt jetsam_dff_1 D CLK Q Q_N VDD",             # no VSS
+    ".subckt jetsam_dff_1 D CLK Q Q_N VDD VSS EN",      # a port the decks do not drive
+    ".subckt jetsam_dff_1 D CLK Q Q_N VDD VSS Q",       # Q twice
+    ".subckt jetsam_pufdff_1 D CLK Q Q_N VDD VSS",      # the other cell
+    ".subckt",                                          # no name
+])
+def test_dut_with_garbled_subckt_fails(subckt):
+    text = DFF_CELL.read_text().replace(".subckt jetsam_dff_1 D CLK Q Q_N VDD VSS", subckt)
+    with pytest.raises(powerup.PowerupError):
+        powerup.dut(powerup.Netlist(text), "jetsam_dff_1")
+
+
+def test_dut_with_an_extra_port_fails():
+    netlist = powerup.Netlist((CASES / "powerup_dff_cell_extra_port.spice").read_text())
+    with pytest.raises(powerup.PowerupError, match="EN"):
+        powerup.dut(netlist, "jetsam_dff_1")
+
+
+@pytest.mark.parametrize("deck", [powerup.DECK, powerup.TRIM])
+def test_deck_instantiates_the_baseline_without_puf_b(deck):
+    text = powerup.deck_text(deck, 10e-9, DFF)
+    assert "\nXdut d clk q q_n vdd vss jetsam_dff_1\n" in text
+    assert "\nXdut d clk puf_b q q_n vdd vss jetsam_pufdff_1\n" in powerup.deck_text(deck, 10e-9, PUFDFF)
+
+
+def test_deck_without_the_cell_fails(tmp_path):
+    deck = tmp_path / "fixed_cell.sp"
+    deck.write_text(powerup.TRIM.read_text().replace("Xdut PORTS CELL", "Xdut d clk puf_b q q_n vdd vss jetsam_pufdff_1"))
+    with pytest.raises(powerup.PowerupError, match="CELL or PORTS"):
+        powerup.deck_text(deck, 10e-9, DFF)
+
+
+def test_cdl_is_copied_as_a_subcircuit(tmp_path):
+    copy, digest = powerup.copy_netlist(DFF_CDL, tmp_path)
+    text = copy.read_text()
+    assert copy.suffix == ".spice" and "\nXMNI3 T S VSS VSS sg13_lv_nmos" in text
+    assert not any(line.startswith("M") for line in text.splitlines())
+    assert digest == hashlib.sha256(DFF_CDL.read_bytes()).hexdigest()
+
+
+@pytest.mark.parametrize("command", ["offset", "share"])
+def test_unknown_cell_fails_the_command_before_any_run(tmp_path, capsys, command):
+    code = powerup.main([command, "--netlist", str(DFF_CDL), "--cell", "nokit_dff", "--work", str(tmp_path)])
+    assert code == 1
+    assert "nokit_dff" in capsys.readouterr().err
+    assert not (tmp_path / "w1").exists()
+
+
+@pytest.mark.parametrize("command, netlist, cell", [
+    ("offset", DFF_CDL, "jetsam_pufdff_1"), ("share", DFF_CDL, "jetsam_pufdff_1"),
+    ("offset", STUB, "jetsam_dff_1"), ("share", STUB, "jetsam_dff_1"),
+    ("offset", CASES / "powerup_dff_cell_extra_port.spice", "jetsam_dff_1"),
+    ("share", CASES / "powerup_dff_cell_extra_port.spice", "jetsam_dff_1"),
+])
+def test_netlist_of_another_cell_fails_the_command_before_any_run(tmp_path, command, netlist, cell):
+    code = powerup.main([command, "--netlist", str(netlist), "--cell", cell, "--work", str(tmp_path)])
+    assert code == 1
+    assert not (tmp_path / "w1").exists()
+
+
+def test_share_command_runs_the_baseline(tmp_path, capsys):
+    code = powerup.main(["share", "--netlist", str(DFF_CDL), "--cell", "jetsam_dff_1", "--samples", "2",
+                         "--jobs", "1", "--work", str(tmp_path)])
+    assert code == 0
+    out = capsys.readouterr().out
+    assert "cell       jetsam_dff_1\n" in out and "unsettled  0\n" in out
+    assert "\nXdut d clk q q_n vdd vss jetsam_dff_1\n" in (tmp_path / "w1" / "run.sp").read_text()
+
+
+# random offset spread and the share it predicts
+
+@pytest.mark.parametrize("text, seeds", [("1-20", list(range(1, 21))), ("1-2", [1, 2]), ("7-9", [7, 8, 9])])
+def test_seed_range(text, seeds):
+    assert powerup.seed_range(text) == seeds
+
+
+@pytest.mark.parametrize("text", ["1-1", "3-2", "0-5", "5", "1-", "-5", "a-b", "1-2-3", "1 - 5", ""])
+def test_garbled_seed_range_fails(text):
+    with pytest.raises(powerup.PowerupError):
+        powerup.seed_range(text)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_in_both_orders(order):
+    offsets = [(1, -3.0), (2, 5.0), (3, 1.0)]
+    mean, sigma = powerup.spread(offsets[::order])
+    assert mean == pytest.approx(1.0)
+    assert sigma == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("offsets", [
+    [(1, 2.0)], [],
+    [(1, 2.0), (2, 768.0)], [(1, -768.0), (2, 2.0)],
+    [(1, 2.0), (2, float("nan"))],
+])
+def test_spread_without_two_flips_fails(offsets):
+    with pytest.raises(powerup.PowerupError):
+        powerup.spread(offsets)
+
+
+@pytest.mark.parametrize("offset_mv, sigma_mv, share", [
+    (12.0, 12.0, 0.841345), (-12.0, 12.0, 0.158655), (0.0, 5.0, 0.5), (-6.553, 12.169, 0.295116),
+])
+def test_predicted_share(offset_mv, sigma_mv, share):
+    assert powerup.predicted_share(offset_mv, sigma_mv) == pytest.approx(share, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset_mv, sigma_mv", [
+    (1.0, 0.0), (1.0, -12.0), (-1.0, -1e-9), (float("nan"), 12.0), (1.0, float("inf")), (float("inf"), 12.0),
+])
+def test_predicted_share_without_a_spread_fails(offset_mv, sigma_mv):
+    with pytest.raises(powerup.PowerupError):
+        powerup.predicted_share(offset_mv, sigma_mv)
+
+
+@pytest.mark.parametrize("option", [["--seeds", "1-1"], ["--seeds", "one-two"], ["--seeds", "0-3"], ["--seeds", ""]])
+def test_garbled_seeds_fail_the_command_before_any_run(tmp_path, option):
+    code = powerup.main(["offset", "--netlist", str(DFF_CDL), "--cell", "jetsam_dff_1", "--work",
+                         str(tmp_path)] + option)
+    assert code == 1
+    assert not (tmp_path / "w1").exists()
+
+
+def test_seeds_without_flip_fail_the_command(tmp_path, capsys):
+    # the stand-in's I3 drives nodes that its sources hold, so nothing flips
+    code = powerup.main(["offset", "--netlist", str(CASES / "powerup_dff_stub.spice"), "--cell", "jetsam_dff_1",
+                         "--seeds", "1-2", "--jobs", "2", "--work", str(tmp_path)])
+    assert code == 1
+    captured = capsys.readouterr()
+    assert "beyond +512" in captured.out and "no flip within 512 mV" in captured.err
+
+
+def test_seeds_command_on_the_baseline(tmp_path, capsys):
+    code = powerup.main(["offset", "--netlist", str(DFF_CDL), "--cell", "jetsam_dff_1", "--seeds", "1-3",
+                         "--jobs", "2", "--work", str(tmp_path)])
+    assert code == 0
+    lines = capsys.readouterr().out.splitlines()
+    seeds = {}
+    for line in lines:
+        words = line.split()
+        if len(words) == 6 and words[0] == "extracted" and words[4] in ("none", "1", "2", "3"):
+            seeds[words[4]] = float(words[5])
+    assert set(seeds) == {"none", "1", "2", "3"}
+    summary = lines[-3].split()
+    mean, sigma = powerup.spread([(seed, seeds[seed]) for seed in ("1", "2", "3")])
+    assert float(summary[4]) == seeds["none"]
+    assert (float(summary[5]), float(summary[6])) == pytest.approx((mean, sigma), abs=1e-3)
+    assert float(summary[7]) == pytest.approx(powerup.predicted_share(seeds["none"], sigma), abs=1e-3)
+
+
+def test_trim_of_a_mismatch_sample_against_bisection(tmp_path):
+    # seed 1 of the baseline's CDL: the trim's search with alterparam and reset against fresh runs
+    # of powerup.sp, so the sample must keep its mismatch through the search
+    copy, _ = powerup.copy_netlist(DFF_CDL, tmp_path)
+    netlist = tmp_path / "planted.spice"
+    netlist.write_text(powerup.plant(powerup.Netlist(copy.read_text()), "jetsam_dff_1").text())
+    figures = powerup.simulate(powerup.deck_text(powerup.TRIM, 10e-9, DFF), netlist, tmp_path, "trim", 1.2, 25,
+                               seed=1)
+    trim_mv = one(figures, "offset_mv")
+    deck = powerup.deck_text(powerup.DECK, 10e-9, DFF)
+
+    def response(plant):
+        figures = powerup.simulate(deck, netlist, tmp_path, "bisection", 1.2, 25, seed=1,
+                                   params={"plant": f"{plant:.7e}"})
+        return one(figures, "powerup")
+
+    low, high = -64e-3, 64e-3
+    response_low = response(low)
+    assert response(high) != response_low
+    while high - low > 5e-6:
+        middle = (low + high) / 2
+        if response(middle) == response_low:
+            low = middle
+        else:
+            high = middle
+    bisection_mv = (low + high) / 2 * 1e3
+    assert abs(trim_mv - bisection_mv) <= max(0.05 * abs(bisection_mv), 0.05), (trim_mv, bisection_mv)

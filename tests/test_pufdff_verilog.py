@@ -175,13 +175,18 @@ def test_path_delays_follow_the_specify_block(tmp_path):
 
 # listed miss: Icarus 13 warns "Timing checks are not supported" and runs no $setuphold or
 # $width, so the notifier never moves and Q keeps the late D
-@pytest.mark.xfail(strict=True, reason="Icarus 13 runs no timing checks")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="Icarus 13 runs no timing checks")
 def test_setup_violation_gives_x(tmp_path):
-    setup, hold = specify_numbers("$setuphold (posedge CLK, posedge D")
-    assert setup > 0.02, "the setup limit is too small to be violated on a 10 ps grid"
+    # the D edge with the larger setup limit, since either limit can be negative
+    rising = specify_numbers("$setuphold (posedge CLK, posedge D")[0]
+    falling = specify_numbers("$setuphold (posedge CLK, negedge D")[0]
+    setup, before, after = max((rising, 0, 1), (falling, 1, 0))
+    # pytest.fail rather than assert, so that this is no expected failure
+    if setup <= 0.002:
+        pytest.fail(f"the setup limit {setup} ns is too small to be violated on the model's 1 ps grid")
     simulate(tmp_path, f"""
-		D = 0; #1 CLK = 1; #5 CLK = 0; #5 check(2'b01, "capture 0");
-		D = 1; #{setup / 2:.2f} CLK = 1; #5 check(2'bxx, "D rises inside the setup time");
+		D = {before}; #1 CLK = 1; #5 CLK = 0; #5 check(2'b{before}{after}, "capture");
+		D = {after}; #{setup / 2:.3f} CLK = 1; #5 check(2'bxx, "D changes inside the setup time");
 """, specify=True)
 
 

@@ -360,3 +360,43 @@ def test_missing_files_fail(tmp_path):
     result = run(liberty, tmp_path / "absent.v")
     assert result.returncode == 2
     assert "cannot read the Verilog file" in result.stderr
+
+
+DFF_CASE = REPOSITORY / "tests" / "cases" / "specify_dff_typ.lib"
+DFF_MODEL = REPOSITORY / "cells" / "jetsam_dff_1" / "jetsam_dff_1.v"
+
+# the dff case Liberty's entries at the grid points, rounded to 4 decimals
+DFF_WRITTEN = [
+    "(posedge CLK => (Q +: D)) = (0.2410, 0.1910);",
+    "(posedge CLK => (Q_N -: D)) = (0.2910, 0.2211);",
+    "$setuphold (posedge CLK, posedge D, 0.1434, -0.0268, notifier,,, delayed_CLK, delayed_D);",
+    "$setuphold (posedge CLK, negedge D, 0.1557, 0.0446, notifier,,, delayed_CLK, delayed_D);",
+    "$width (posedge CLK, 0.3621, 0, notifier);",
+    "$width (negedge CLK, 0.2879, 0, notifier);",
+]
+
+
+def test_dff_model_is_filled_from_its_cell(tmp_path):
+    text = DFF_MODEL.read_text()
+    liberty, verilog = write(tmp_path, liberty=DFF_CASE.read_text(), verilog=text)
+    result = run(liberty, verilog)
+    assert result.returncode == 0, result.stderr
+    rewritten = verilog.read_text()
+    assert masked(rewritten) == masked(text)
+    assert specify_lines(rewritten) == DFF_WRITTEN
+    result = run(liberty, verilog, "--check")
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("liberty_case, model, cell", [
+    (CASE, DFF_MODEL, "jetsam_dff_1"),
+    (DFF_CASE, MODEL, "jetsam_pufdff_1"),
+])
+def test_model_without_its_cell_fails(tmp_path, liberty_case, model, cell):
+    text = model.read_text()
+    liberty, verilog = write(tmp_path, liberty=liberty_case.read_text(), verilog=text)
+    for options in ([], ["--check"]):
+        result = run(liberty, verilog, *options)
+        assert result.returncode == 2, result.stdout
+        assert f"no cell {cell} in the library" in result.stderr
+        assert verilog.read_bytes() == text.encode()

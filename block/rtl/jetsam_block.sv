@@ -4,6 +4,9 @@
 // latch-based clock gate, ANDed with a flop that the asynchronous reset clears and that is set
 // on the first falling clock edge after reset, so no edge can reach the register between
 // power-on and the first readout, whatever the gate's latch holds when the supply comes up.
+// Beside it a register of eight jetsam_dff_1, the conventional baseline, shifts the same bits on
+// the same clock to dout_twin, so the baseline is placed and routed next to the symmetric cell.
+// The rest of the twin register comes with the other slices.
 module jetsam_block (
     input  logic       clk,
     input  logic       rst_n,
@@ -12,7 +15,8 @@ module jetsam_block (
     input  logic [3:0] puf_cycles,
     output logic       busy,
     output logic       dout,
-    output logic       dout_valid
+    output logic       dout_valid,
+    output logic       dout_twin
 );
 
   logic       reg_clk_en;
@@ -23,6 +27,7 @@ module jetsam_block (
   logic       clock_armed;
   logic       reg_clk;
   logic [7:0] q;
+  logic [7:0] twin_q;
 
   jetsam_ctrl u_ctrl (
       .clk       (clk),
@@ -72,8 +77,19 @@ module jetsam_block (
   jetsam_pufdff_1 u_bit5 (.D(q[4]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[5]), .Q_N());
   jetsam_pufdff_1 u_bit6 (.D(q[5]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[6]), .Q_N());
   jetsam_pufdff_1 u_bit7 (.D(q[6]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[7]), .Q_N());
+
+  // twin register of the baseline flip-flop, from the same D
+  jetsam_dff_1 u_twin0 (.D(reg_d),     .CLK(reg_clk), .Q(twin_q[0]), .Q_N());
+  jetsam_dff_1 u_twin1 (.D(twin_q[0]), .CLK(reg_clk), .Q(twin_q[1]), .Q_N());
+  jetsam_dff_1 u_twin2 (.D(twin_q[1]), .CLK(reg_clk), .Q(twin_q[2]), .Q_N());
+  jetsam_dff_1 u_twin3 (.D(twin_q[2]), .CLK(reg_clk), .Q(twin_q[3]), .Q_N());
+  jetsam_dff_1 u_twin4 (.D(twin_q[3]), .CLK(reg_clk), .Q(twin_q[4]), .Q_N());
+  jetsam_dff_1 u_twin5 (.D(twin_q[4]), .CLK(reg_clk), .Q(twin_q[5]), .Q_N());
+  jetsam_dff_1 u_twin6 (.D(twin_q[5]), .CLK(reg_clk), .Q(twin_q[6]), .Q_N());
+  jetsam_dff_1 u_twin7 (.D(twin_q[6]), .CLK(reg_clk), .Q(twin_q[7]), .Q_N());
   /* verilator lint_on PINCONNECTEMPTY */
 
   assign reg_q = q[7];
+  assign dout_twin = twin_q[7];
 
 endmodule

@@ -17,6 +17,7 @@ module tb_jetsam_block;
   wire        busy;
   wire        dout;
   wire        dout_valid;
+  wire        dout_twin;
 
   jetsam_block dut (
       .clk       (clk),
@@ -26,7 +27,8 @@ module tb_jetsam_block;
       .puf_cycles(puf_cycles),
       .busy      (busy),
       .dout      (dout),
-      .dout_valid(dout_valid)
+      .dout_valid(dout_valid),
+      .dout_twin (dout_twin)
   );
 
   // The cells are instantiated by name, so these paths are the same in the RTL and the netlist.
@@ -35,6 +37,10 @@ module tb_jetsam_block;
   wire       puf_b = dut.u_bit0.PUF_B;
   wire [7:0] stored = {dut.u_bit7.Q, dut.u_bit6.Q, dut.u_bit5.Q, dut.u_bit4.Q,
                        dut.u_bit3.Q, dut.u_bit2.Q, dut.u_bit1.Q, dut.u_bit0.Q};
+  wire       twin_clk = dut.u_twin0.CLK;
+  wire       twin_clk_last = dut.u_twin7.CLK;
+  wire [7:0] twin_stored = {dut.u_twin7.Q, dut.u_twin6.Q, dut.u_twin5.Q, dut.u_twin4.Q,
+                            dut.u_twin3.Q, dut.u_twin2.Q, dut.u_twin1.Q, dut.u_twin0.Q};
 
   integer seed = 7349;
   int passes = 0;
@@ -43,13 +49,9 @@ module tb_jetsam_block;
   int unexpected_passes = 0;
 
   // A listed miss is a check that fails for a known reason. It is reported as XFAIL and does
-  // not fail the run; if it passes (some words survive the fault) it is reported as XPASS.
+  // not fail the run; if it passes it is reported as XPASS.
   function automatic string known_miss(input string item);
 `ifdef VERILATOR
-    if (item == "word" || item == "word kept")
-      return {"Verilator runs the level-sensitive always block of the jetsam_pufdff_1 model as ",
-              "combinational logic, so on a shared clock edge each bit takes its neighbour's new ",
-              "value and the word races through the register"};
     if (item == "register x after PUF mode")
       return "Verilator has no x, so the unresolved slave of the model reads as 0";
 `endif
@@ -94,6 +96,15 @@ module tb_jetsam_block;
   always @(posedge reg_clk_last)
     last_edges++;
 
+  int twin_edges = 0;
+  int twin_last_edges = 0;
+
+  always @(posedge twin_clk)
+    twin_edges++;
+
+  always @(posedge twin_clk_last)
+    twin_last_edges++;
+
   always @(negedge puf_b)
     if (monitoring) begin
       puf_pulses++;
@@ -131,8 +142,8 @@ module tb_jetsam_block;
 
   // stimulus helpers
 
-  // The model keeps its state in slave and recomputes it only when an input changes, so a
-  // value written there stands until the next register clock edge.
+  // The model keeps its state in slave and writes it only when an input edge calls for it, so
+  // a value written there stands until the next register clock edge.
   task automatic deposit(input logic [7:0] word);
     dut.u_bit0.slave = word[0];
     dut.u_bit1.slave = word[1];
@@ -142,6 +153,22 @@ module tb_jetsam_block;
     dut.u_bit5.slave = word[5];
     dut.u_bit6.slave = word[6];
     dut.u_bit7.slave = word[7];
+  endtask
+
+  // The twin's model starts at x, and a reset during a readout leaves its word part shifted, so
+  // the testbench writes a known word there at power-on and after each such reset.
+  logic [7:0] twin_word;
+
+  task automatic deposit_twin(input logic [7:0] word);
+    dut.u_twin0.slave = word[0];
+    dut.u_twin1.slave = word[1];
+    dut.u_twin2.slave = word[2];
+    dut.u_twin3.slave = word[3];
+    dut.u_twin4.slave = word[4];
+    dut.u_twin5.slave = word[5];
+    dut.u_twin6.slave = word[6];
+    dut.u_twin7.slave = word[7];
+    twin_word = word;
   endtask
 
   function automatic logic [7:0] random_word();
@@ -172,6 +199,11 @@ module tb_jetsam_block;
     int expected_low;
     int expected_busy;
     bit deposited;
+    logic [7:0] twin_before;
+    logic [8:0] twin_received;
+    int twin_at_start;
+    int twin_last_at_start;
+    int twin_before_read;
 
     expected_low = (cycles == 4'd0) ? 1 : int'(cycles);
     expected_busy = puf ? expected_low + 1 + READ_CYCLES : READ_CYCLES;
@@ -179,13 +211,20 @@ module tb_jetsam_block;
     last_at_start = last_edges;
     pulses_at_start = puf_pulses;
     edges_before_read = reg_edges;
+    twin_before = twin_word;
+    twin_at_start = twin_edges;
+    twin_last_at_start = twin_last_edges;
+    twin_before_read = twin_edges;
+    twin_received = 'x;
     deposited = 0;
     received = 'x;
     bits = 0;
     unknown_valid = 0;
     busy_cycles = 0;
 
+    // dout_twin is the twin's last Q, so it shows the twin's bit 7 before the first edge
     @(negedge clk);
+    twin_received = {twin_received[7:0], dout_twin};
     cmd_puf <= puf;
     cmd_read <= !puf;
     puf_cycles <= cycles;
@@ -198,12 +237,16 @@ module tb_jetsam_block;
       if (puf && !deposited && puf_pulses != pulses_at_start && puf_b === 1'b1) begin
         check(name, "register x after PUF mode", stored === 8'bxxxxxxxx,
               $sformatf("register holds %b", stored));
+        check(name, "twin word kept in PUF mode", twin_stored === twin_before,
+              $sformatf("twin holds %b, wanted %b", twin_stored, twin_before));
         edges_before_read = reg_edges;
+        twin_before_read = twin_edges;
         deposit(word);
         deposited = 1;
       end
       if (dout_valid === 1'b1) begin
         received = {received[6:0], dout};
+        twin_received = {twin_received[7:0], dout_twin};
         bits++;
       end else if (dout_valid !== 1'b0) begin
         unknown_valid++;
@@ -226,10 +269,25 @@ module tb_jetsam_block;
                     reg_edges - edges_at_start, last_edges - last_at_start, READ_EDGES));
     check(name, "word kept", stored === word,
           $sformatf("register holds %b after the readout, wanted %b", stored, word));
+
+    // The twin shifts the same bits on the same edges, so its old word comes out on dout_twin
+    // a cycle ahead of dout, followed by bit 7 of the new one, and it then holds the new word.
+    check(name, "twin bits out", twin_received === {twin_before, word[7]},
+          $sformatf("dout_twin gave %b, wanted %b", twin_received, {twin_before, word[7]}));
+    check(name, "twin register edges",
+          twin_edges - twin_at_start == READ_EDGES
+            && twin_last_edges - twin_last_at_start == READ_EDGES,
+          $sformatf("%0d edges at u_twin0 and %0d at u_twin7, wanted %0d",
+                    twin_edges - twin_at_start, twin_last_edges - twin_last_at_start, READ_EDGES));
+    check(name, "twin holds the word read out", twin_stored === word,
+          $sformatf("twin holds %b after the readout, wanted %b", twin_stored, word));
+    twin_word = word;
     if (puf) begin
       check(name, "PUF mode reached", deposited, "puf_b never fell and rose again");
       check(name, "register clock held during PUF mode", edges_before_read == edges_at_start,
             $sformatf("%0d edges before the readout", edges_before_read - edges_at_start));
+      check(name, "twin clock held during PUF mode", twin_before_read == twin_at_start,
+            $sformatf("%0d edges before the readout", twin_before_read - twin_at_start));
       check(name, "one puf_b pulse", puf_pulses - pulses_at_start == 1,
             $sformatf("%0d pulses", puf_pulses - pulses_at_start));
       check(name, "puf_b low time", puf_low_time > PERIOD * expected_low - 0.001
@@ -257,6 +315,7 @@ module tb_jetsam_block;
     string command;
     string phase;
     int edges_at_reset;
+    int twin_at_reset;
 
     command = "readout";
     if (puf)
@@ -281,19 +340,23 @@ module tb_jetsam_block;
 `endif
     rst_n = 1'b0;
     edges_at_reset = reg_edges;
+    twin_at_reset = twin_edges;
     #(PERIOD / 20);
     check(name, "idle", busy === 1'b0 && dout_valid === 1'b0,
           $sformatf("busy %b dout_valid %b", busy, dout_valid));
-    check(name, "register clock low", reg_clk === 1'b0 && reg_clk_last === 1'b0,
-          $sformatf("register clock %b", reg_clk));
+    check(name, "register clock low", reg_clk === 1'b0 && reg_clk_last === 1'b0
+                                      && twin_clk === 1'b0 && twin_clk_last === 1'b0,
+          $sformatf("register clock %b, twin clock %b", reg_clk, twin_clk));
     check(name, "puf_b high", puf_b === 1'b1, $sformatf("puf_b %b", puf_b));
 
     repeat (2) @(negedge clk);
     #(PERIOD / 4);
     rst_n = 1'b1;
     repeat (3) @(negedge clk);
-    check(name, "no edge after reset", reg_edges == edges_at_reset && busy === 1'b0,
-          $sformatf("%0d edges, busy %b", reg_edges - edges_at_reset, busy));
+    check(name, "no edge after reset",
+          reg_edges == edges_at_reset && twin_edges == twin_at_reset && busy === 1'b0,
+          $sformatf("%0d edges, %0d at the twin, busy %b", reg_edges - edges_at_reset,
+                    twin_edges - twin_at_reset, busy));
   endtask
 
   // tests
@@ -313,16 +376,21 @@ module tb_jetsam_block;
     rst_n = 1'b0;
     #1;
     monitoring = 1;
-    check("power-on", "register clock low", reg_clk === 1'b0, $sformatf("register clock %b", reg_clk));
+    check("power-on", "register clock low", reg_clk === 1'b0 && twin_clk === 1'b0,
+          $sformatf("register clock %b, twin clock %b", reg_clk, twin_clk));
     check("power-on", "puf_b high", puf_b === 1'b1, $sformatf("puf_b %b", puf_b));
     word = random_word();
     deposit(word);
+    deposit_twin(random_word());
     reset_cycles(3);
     repeat (5) @(negedge clk);
-    check("power-on", "no register edge before the first readout", reg_edges == 0 && last_edges == 0,
-          $sformatf("%0d edges", reg_edges));
+    check("power-on", "no register edge before the first readout",
+          reg_edges == 0 && last_edges == 0 && twin_edges == 0 && twin_last_edges == 0,
+          $sformatf("%0d edges, %0d at the twin", reg_edges, twin_edges));
     check("power-on", "power-up word still stored", stored === word,
           $sformatf("register holds %b, deposited %b", stored, word));
+    check("power-on", "twin power-up word still stored", twin_stored === twin_word,
+          $sformatf("twin holds %b, deposited %b", twin_stored, twin_word));
     run_command("power-up readout", 0, 4'd0, word, 0);
     run_command("second readout", 0, 4'd0, word, 0);
 
@@ -358,6 +426,7 @@ module tb_jetsam_block;
         reset_during(0, cycle, phase[0]);
         word = random_word();
         deposit(word);
+        deposit_twin(random_word());
         run_command($sformatf("readout after reset %0d cycles into a readout", cycle), 0, 4'd0,
                     word, 0);
       end
@@ -366,6 +435,7 @@ module tb_jetsam_block;
         reset_during(1, cycle, phase[0]);
         word = random_word();
         deposit(word);
+        deposit_twin(random_word());
         run_command($sformatf("readout after reset %0d cycles into a PUF evaluation", cycle), 0,
                     4'd0, word, 0);
       end

@@ -14,39 +14,56 @@ module jetsam_pufdff_1 (D, CLK, PUF_B, Q, Q_N);
 	/* verilator lint_on UNDRIVEN */
 	wire delayed_D, delayed_CLK;
 
-	// slave state
+	// slave state and the input levels of the last run
 	reg slave;
 	reg clock_seen, puf_seen, notifier_seen;
 	reg clock, puf;
 
-	// Several inputs can change before the block runs, so every change since the last run is
-	// handled here in a fixed order: PUF_B, then CLK and D, then the notifier.
-	always @(delayed_CLK or delayed_D or PUF_B or notifier) begin
+`ifdef VERILATOR
+	// Without x to start the input levels of the last run from, and with no edge fired for the
+	// levels at time 0, they are taken from the inputs once time 0 has settled.
+	initial begin
+		#0;
+		clock_seen = delayed_CLK;
+		puf_seen = PUF_B;
+		notifier_seen = notifier;
+	end
+`endif
+
+	// The block runs on every edge of every input. It sets slave by non-blocking assignment, so a
+	// chain of these flip-flops on one clock shifts by one bit an edge in Verilator as in Icarus,
+	// and keeps the input levels by blocking assignment, so a second run in the same time step
+	// sees them. Inputs that change together are handled in a fixed order (PUF_B, then CLK and
+	// D, then the notifier), and the last assignment to slave in a run stands.
+	/* verilator lint_off BLKSEQ */
+	always @(posedge delayed_CLK or negedge delayed_CLK or posedge delayed_D or negedge delayed_D
+			or posedge PUF_B or negedge PUF_B or posedge notifier or negedge notifier) begin
 		clock = (delayed_CLK === 1'b1) ? 1'b1 : (delayed_CLK === 1'b0) ? 1'b0 : 1'bx;
 		puf = (PUF_B === 1'b1) ? 1'b1 : (PUF_B === 1'b0) ? 1'b0 : 1'bx;
 
 		// equaliser
 		if (puf !== puf_seen && clock_seen !== 1'b1)
-			slave = 1'bx;
+			slave <= 1'bx;
 
 		// capture
 		if (clock_seen === 1'b0 && clock === 1'b1)
-			slave = (delayed_D === 1'b1) ? 1'b1 : (delayed_D === 1'b0) ? 1'b0 : 1'bx;
+			slave <= (delayed_D === 1'b1) ? 1'b1 : (delayed_D === 1'b0) ? 1'b0 : 1'bx;
 		else if ((clock === 1'bx || (clock_seen === 1'bx && clock === 1'b1)) && delayed_D !== slave)
-			slave = 1'bx;
+			slave <= 1'bx;
 
 		// clock falls, PUF_B not high
 		if (clock !== clock_seen && clock_seen !== 1'b0 && clock !== 1'b1 && puf !== 1'b1)
-			slave = 1'bx;
+			slave <= 1'bx;
 
 		// timing violation
 		if (notifier !== notifier_seen)
-			slave = 1'bx;
+			slave <= 1'bx;
 
 		clock_seen = clock;
 		puf_seen = puf;
 		notifier_seen = notifier;
 	end
+	/* verilator lint_on BLKSEQ */
 
 	buf (Q, slave);
 	not (Q_N, slave);

@@ -3,4 +3,5 @@
 namespace jetsam::cells {
 Drawn draw_tapcap(const tech::RuleTable& rules);
 Drawn draw_pufdff_1(const tech::RuleTable& rules);
+Drawn draw_dff_1(const tech::RuleTable& rules);
 }

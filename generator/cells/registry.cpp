@@ -6,6 +6,7 @@ namespace jetsam::cells {
 
 const std::map<std::string, DrawFunction>& registry() {
     static const std::map<std::string, DrawFunction> cells = {
+        {"jetsam_dff_1", draw_dff_1},
         {"jetsam_pufdff_1", draw_pufdff_1},
         {"jetsam_tapcap", draw_tapcap},
     };

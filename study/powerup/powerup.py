@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Power-up study of jetsam_pufdff_1: systematic offset of netlist variants, share of ones, S/T balance."""
+"""Power-up study of jetsam_pufdff_1 and its baseline jetsam_dff_1: systematic offset of netlist variants,
+random offset spread, share of ones, S/T balance."""
 
 import argparse
 import hashlib
 import math
+import statistics
 import queue
 import re
 import shutil
@@ -31,7 +33,18 @@ READ_GRID = 1e-9
 SEARCH_MV = 512
 Z95 = 1.959963984540054
 PLANT_NODE = "s_plant"
-PLACEHOLDER = re.compile(r"\b(RAMP90|RAMP|READ|TMAX|GRID)\b")
+PLACEHOLDER = re.compile(r"\b(RAMP90|RAMP|READ|TMAX|GRID|PORTS|CELL)\b")
+SEEDS = re.compile(r"([0-9]+)-([0-9]+)")
+
+# I3's NMOS and PMOS in each cell, by the nets of their channel terminals
+CELLS = {
+    "jetsam_pufdff_1": ({"x3", "vss"}, {"y3", "vdd"}),
+    "jetsam_dff_1": ({"t", "vss"}, {"t", "vdd"}),
+}
+
+# nets of the decks; a cell without PUF_B leaves puf_b on its own source
+DECK_NETS = ("d", "clk", "puf_b", "q", "q_n", "vdd", "vss")
+OPTIONAL_NETS = {"puf_b"}
 
 # named variants, in the edit language of the --variant argument
 VARIANTS = {
@@ -73,6 +86,10 @@ class Netlist:
         if len(starts) != 1 or len(ends) != 1:
             raise PowerupError(f"{where}: holds {len(starts)} .subckt and {len(ends)} .ends cards, "
                                f"not one subcircuit")
+        words = starts[0].split()
+        if len(words) < 2:
+            raise PowerupError(f"{where}: the .subckt card has no name")
+        self.name, self.ports = words[1], words[2:]
         self.spelling = {}
         for node in starts[0].split()[2:]:
             self.spelling.setdefault(key(node), node)
@@ -261,25 +278,50 @@ def variant_netlist(text, variant, where="netlist"):
     return netlist
 
 
-def plant(netlist):
-    """A source {plant} in series with the gate of I3's two devices: gate on s, one with a channel
-    terminal on x3 and one on y3. Magic does not keep drain and source in order, so either counts."""
+def known_cell(cell):
+    if cell not in CELLS:
+        raise PowerupError(f"cell {cell!r}: the driver knows {', '.join(CELLS)}")
+    return CELLS[cell]
+
+
+def plant(netlist, cell="jetsam_pufdff_1"):
+    """A source {plant} in series with the gate of I3's two devices: gate on s, the NMOS between
+    x3 and vss and the PMOS between y3 and vdd in jetsam_pufdff_1, both on t in jetsam_dff_1.
+    Magic does not keep drain and source in order, so either counts."""
+    ends = known_cell(cell)
     if PLANT_NODE in netlist.spelling:
         raise PowerupError(f"{netlist.where} already has a net {PLANT_NODE}")
-    found = {"x3": [], "y3": []}
+    found = ([], [])
     for index, (drain, gate, source, _) in netlist.devices():
         if key(gate) == "s":
-            for end in {key(drain), key(source)} & set(found):
-                found[end].append(index)
-    if sorted(len(indices) for indices in found.values()) != [1, 1] or found["x3"] == found["y3"]:
-        raise PowerupError(f"{netlist.where}: I3 must be exactly two devices with gate s, one on x3 and "
-                           f"one on y3; found {len(found['x3'])} on x3 and {len(found['y3'])} on y3")
-    for index in found["x3"] + found["y3"]:
+            for side, pair in enumerate(ends):
+                if {key(drain), key(source)} == pair:
+                    found[side].append(index)
+    if [len(indices) for indices in found] != [1, 1]:
+        names = [" and ".join(sorted(pair)) for pair in ends]
+        raise PowerupError(f"{netlist.where}: I3 of {cell} must be exactly two devices with gate s, one "
+                           f"between {names[0]} and one between {names[1]}; found {len(found[0])} and "
+                           f"{len(found[1])}")
+    for index in found[0] + found[1]:
         words = netlist.cards[index].split()
         words[2] = PLANT_NODE
         netlist.cards[index] = " ".join(words)
     netlist.insert(f"Vplant {PLANT_NODE} {netlist.spelling['s']} {{plant}}")
     return netlist
+
+
+def dut(netlist, cell):
+    """The cell's name and its ports as deck nets, in the order of its .subckt card."""
+    known_cell(cell)
+    if key(netlist.name) != key(cell):
+        raise PowerupError(f"{netlist.where} holds {netlist.name}, not {cell}")
+    nets = [key(port) for port in netlist.ports]
+    unknown = [port for port, net in zip(netlist.ports, nets) if net not in DECK_NETS]
+    missing = set(DECK_NETS) - OPTIONAL_NETS - set(nets)
+    if unknown or missing or len(set(nets)) != len(nets):
+        raise PowerupError(f"{netlist.where}: the ports of {netlist.name} ({' '.join(netlist.ports)}) must be "
+                           f"{', '.join(DECK_NETS)}, PUF_B optional, each once")
+    return cell, nets
 
 
 # decks and runs
@@ -324,34 +366,39 @@ def step_line(step):
             f"end of the ramp to the read")
 
 
-def deck_text(deck, ramp, step=None):
-    """The deck with the ramp, 90% of it, the read time, the longest step and the spacing of the
-    breakpoints before the read written in; comment lines are kept."""
+def deck_text(deck, ramp, cell, step=None):
+    """The deck with the ramp, 90% of it, the read time, the longest step, the spacing of the
+    breakpoints before the read and the cell (name and port nets, from dut) written in; comment
+    lines are kept."""
+    name, nets = cell
     values = {"RAMP": ramp, "RAMP90": 0.9 * ramp, "READ": ramp + READ_AFTER, "TMAX": step or max_step(ramp),
               "GRID": READ_GRID}
+    words = {"CELL": name, "PORTS": " ".join(nets)}
     found = set()
 
     # twelve digits: with six, the read 20 ns after a 10 ms ramp would fall on the ramp's end
     def value(match):
         found.add(match.group(1))
+        if match.group(1) in words:
+            return words[match.group(1)]
         return f"{values[match.group(1)]:.12g}"
 
     lines = [line if line.lstrip().startswith("*") else PLACEHOLDER.sub(value, line)
              for line in Path(deck).read_text().splitlines()]
-    missing = {"RAMP", "READ", "TMAX"} - found
+    missing = {"RAMP", "READ", "TMAX", "CELL", "PORTS"} - found
     if missing:
         raise PowerupError(f"{deck} has no {' or '.join(sorted(missing))} to write the times in")
     return "\n".join(lines) + "\n"
 
 
-def simulate(text, netlist, folder, name, vdd, temp, seed=None, params=None, timeout=3600):
+def simulate(text, netlist, folder, name, vdd, temp, seed=None, params=None, timeout=3600, process="tt"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
-        return benchrun.run(deck, netlist, folder, vdd=vdd, temp=temp, seed=seed, params=params,
-                            timeout=timeout)
+        return benchrun.run(deck, netlist, folder, vdd=vdd, temp=temp, process=process, seed=seed,
+                            params=params, timeout=timeout)
     except (benchrun.BenchError, subprocess.TimeoutExpired) as error:
         raise PowerupError(f"{name}: {error}") from None
     finally:
@@ -396,11 +443,15 @@ def on_workers(tasks, work, jobs):
 
 def copy_netlist(path, work):
     """A copy of the netlist in the work folder, read once, so that a rewrite during the run does
-    not reach it; with its sha256."""
+    not reach it; with its sha256. A CDL (.cdl) is copied as an ngspice subcircuit."""
     data = Path(path).read_bytes()
     copy = Path(work) / "netlist" / Path(path).name
     copy.parent.mkdir(parents=True, exist_ok=True)
     copy.write_bytes(data)
+    if copy.suffix.lower() == ".cdl":
+        spice = copy.with_suffix(".spice")
+        spice.write_text(benchrun.cdl_subcircuit(copy))
+        copy = spice
     return copy, hashlib.sha256(data).hexdigest()
 
 
@@ -442,6 +493,38 @@ def summary(samples):
             "settle_max_ns": longest[0], "settle_max_seed": longest[1]}
 
 
+def seed_range(text):
+    """Seeds of --seeds, FIRST-LAST from 1; two at least, for a standard deviation."""
+    match = SEEDS.fullmatch(text)
+    if not match:
+        raise PowerupError(f"--seeds {text}: must be FIRST-LAST, for example 1-20")
+    first, last = int(match.group(1)), int(match.group(2))
+    if not 1 <= first < last:
+        raise PowerupError(f"--seeds {text}: must start at 1 or later and hold two seeds at least")
+    return list(range(first, last + 1))
+
+
+def spread(offsets):
+    """Mean and sample standard deviation (n - 1) of the offsets of [(seed, mV)]."""
+    if len(offsets) < 2:
+        raise PowerupError(f"{len(offsets)} seeds give no standard deviation")
+    beyond = [seed for seed, value in offsets if not abs(value) <= SEARCH_MV]
+    if beyond:
+        raise PowerupError(f"seeds {', '.join(map(str, beyond))}: no flip within {SEARCH_MV} mV, so "
+                           f"there is no spread")
+    values = [value for _, value in offsets]
+    return statistics.mean(values), statistics.stdev(values)
+
+
+def predicted_share(offset_mv, sigma_mv):
+    """Share of ones from a systematic offset and a normal random spread, Phi(offset / sigma);
+    a positive offset leans to Q = 1."""
+    if not (math.isfinite(offset_mv) and math.isfinite(sigma_mv)) or sigma_mv <= 0:
+        raise PowerupError(f"no share for offset {offset_mv} mV and sigma {sigma_mv} mV; sigma must be "
+                           f"positive and both finite")
+    return 0.5 * (1 + math.erf(offset_mv / (sigma_mv * math.sqrt(2))))
+
+
 def shown_offset(value):
     # powerup_trim.sp doubles its search up to 512 mV and prints 768 mV when nothing flips
     if abs(value) > SEARCH_MV:
@@ -452,36 +535,47 @@ def shown_offset(value):
 # commands
 
 def offset(args, work):
+    known_cell(args.cell)
+    seeds = seed_range(args.seeds) if args.seeds is not None else []
     copy, digest = copy_netlist(args.netlist, work)
     text = copy.read_text()
     ramps = [(label, ramp_time(label)) for label in args.ramp]
     step = finer_step(args.max_step, [ramp for _, ramp in ramps])
-    deck = {label: deck_text(TRIM, ramp, step) for label, ramp in ramps}
     runs = []
     for variant in args.variant:
-        planted = plant(variant_netlist(text, variant, str(args.netlist))).text()
+        planted = plant(variant_netlist(text, variant, str(args.netlist)), args.cell).text()
         for label, _ in ramps:
             for vdd in args.vdd:
                 for temp in args.temp:
-                    runs.append((variant, planted, label, vdd, temp))
+                    for seed in [None] + seeds:
+                        runs.append((variant, planted, label, vdd, temp, seed))
+    cell = dut(Netlist(text, str(args.netlist)), args.cell)
+    deck = {label: deck_text(TRIM, ramp, cell, step) for label, ramp in ramps}
 
     def task(run):
-        variant, planted, label, vdd, temp = run
-        name = re.sub(r"[^A-Za-z0-9_.]+", "_", f"{variant}_{label}_{vdd:g}V_{temp:g}C")
+        variant, planted, label, vdd, temp, seed = run
+        name = re.sub(r"[^A-Za-z0-9_.]+", "_", f"{variant}_{label}_{vdd:g}V_{temp:g}C"
+                      + (f"_seed{seed}" if seed else ""))
 
         def on(folder):
             netlist = folder / f"{name}.spice"
             netlist.write_text(planted)
-            figures = simulate(deck[label], netlist, folder, name, vdd, temp,
-                               params={"d_high": args.d_high}, timeout=4 * 3600)
+            figures = simulate(deck[label], netlist, folder, name, vdd, temp, seed=seed,
+                               params={"d_high": args.d_high}, timeout=4 * 3600, process=args.process)
             return one(figures, "offset_mv", name)
         return on
 
     began = time.time()
     results = on_workers([task(run) for run in runs], work, args.jobs)
     print(f"netlist  {args.netlist} (sha256 {digest})")
-    print(f"deck     {TRIM.relative_to(REPOSITORY)}, typical, no mismatch, bisection to 5 uV; "
-          f"positive leans to Q = 1")
+    print(f"cell     {args.cell}")
+    if seeds:
+        print(f"deck     {TRIM.relative_to(REPOSITORY)}, mos_{args.process} without mismatch, and "
+              f"mos_{args.process}_mismatch with "
+              f"seeds {seeds[0]} to {seeds[-1]}, bisection to 5 uV; positive leans to Q = 1")
+    else:
+        print(f"deck     {TRIM.relative_to(REPOSITORY)}, mos_{args.process}, no mismatch, bisection to 5 uV; "
+              f"positive leans to Q = 1")
     print(f"step     {step_line(step)}")
     print(f"D        {'ramps with VDD' if args.d_high else 'low'}")
     named = [name for name in dict.fromkeys(part for variant in args.variant for part in variant.split("+"))
@@ -489,26 +583,50 @@ def offset(args, work):
     for name in named:
         print(f"variant  {name} = {VARIANTS[name]}")
     print()
-    rows = [("variant", "ramp", "vdd", "temp", "offset_mv")]
-    for (variant, _, label, vdd, temp), value in zip(runs, results):
-        rows.append((variant, label, f"{vdd:g}", f"{temp:g}", shown_offset(value)))
+    if not seeds:
+        rows = [("variant", "ramp", "vdd", "temp", "offset_mv")]
+        for (variant, _, label, vdd, temp, _), value in zip(runs, results):
+            rows.append((variant, label, f"{vdd:g}", f"{temp:g}", shown_offset(value)))
+        print(balance.table(rows))
+        print(f"\n{len(runs)} runs, {time.time() - began:.0f} s on {args.jobs} workers")
+        return 0
+
+    rows = [("variant", "ramp", "vdd", "temp", "seed", "offset_mv")]
+    for (variant, _, label, vdd, temp, seed), value in zip(runs, results):
+        rows.append((variant, label, f"{vdd:g}", f"{temp:g}", str(seed or "none"), shown_offset(value)))
+    print(balance.table(rows))
+
+    # one condition is its nominal run followed by its seeds
+    print("\nsystematic: no mismatch; mean and sigma (n - 1) over the seeds; share: Phi(systematic / sigma)\n")
+    rows = [("variant", "ramp", "vdd", "temp", "systematic_mv", "mean_mv", "sigma_mv", "share")]
+    size = len(seeds) + 1
+    for first in range(0, len(runs), size):
+        variant, _, label, vdd, temp, _ = runs[first]
+        nominal = results[first]
+        if abs(nominal) > SEARCH_MV:
+            raise PowerupError(f"{variant} {label} {vdd:g} V {temp:g} C: no flip within {SEARCH_MV} mV "
+                               f"without mismatch, so there is no predicted share")
+        mean, sigma = spread(list(zip(seeds, results[first + 1:first + size])))
+        rows.append((variant, label, f"{vdd:g}", f"{temp:g}", shown_offset(nominal), f"{mean:+.3f}",
+                     f"{sigma:.3f}", f"{predicted_share(nominal, sigma):.3f}"))
     print(balance.table(rows))
     print(f"\n{len(runs)} runs, {time.time() - began:.0f} s on {args.jobs} workers")
     return 0
 
 
 def share(args, work):
+    known_cell(args.cell)
     copy, digest = copy_netlist(args.netlist, work)
     if args.samples < 1:
         raise PowerupError("--samples must be at least 1")
     ramp = ramp_time(args.ramp)
     step = finer_step(args.max_step, [ramp])
-    deck = deck_text(DECK, ramp, step)
     params = {"load_on_qn": args.load_on_qn, "d_high": args.d_high}
+    netlist = variant_netlist(copy.read_text(), args.variant, str(args.netlist))
     if args.variant != "extracted":
-        netlist = variant_netlist(copy.read_text(), args.variant, str(args.netlist))
         copy = copy.with_name("variant.spice")
         copy.write_text(netlist.text())
+    deck = deck_text(DECK, ramp, dut(netlist, args.cell), step)
 
     def task(seed):
         def on(folder):
@@ -523,6 +641,7 @@ def share(args, work):
     window = (READ_AFTER + 0.1 * ramp) * 1e9
     load = "Q_N" if args.load_on_qn else "Q"
     print(f"netlist    {args.netlist} (sha256 {digest})")
+    print(f"cell       {args.cell}")
     print(f"variant    {args.variant}" + "".join(f"\n           {name} = {VARIANTS[name]}"
                                                  for name in dict.fromkeys(args.variant.split("+"))
                                                  if VARIANTS.get(name)))
@@ -557,7 +676,7 @@ def balance_table(args, work):
 
 def main(arguments=None):
     common = argparse.ArgumentParser(add_help=False)
-    common.add_argument("--netlist", required=True, type=Path, help="extracted netlist of the cell")
+    common.add_argument("--netlist", required=True, type=Path, help="extracted netlist of the cell, or its CDL")
     common.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time")
     common.add_argument("--work", type=Path, help=f"run folders (default {WORK.relative_to(REPOSITORY)}/COMMAND)")
     parser = argparse.ArgumentParser(description=__doc__)
@@ -572,6 +691,11 @@ def main(arguments=None):
     command.add_argument("--temp", nargs="+", type=float, default=[25.0])
     command.add_argument("--d-high", type=int, choices=(0, 1), default=0, help="1 ramps D with VDD")
     command.add_argument("--max-step", help="a finer longest time step than the scaled one, for checks")
+    command.add_argument("--seeds", help="FIRST-LAST: also each seed with mismatch, their spread and the "
+                                         "share it predicts")
+    command.add_argument("--cell", default="jetsam_pufdff_1", help=f"one of {', '.join(CELLS)}")
+    command.add_argument("--process", choices=("tt", "ss", "ff"), default="tt",
+                         help="the kit's MOS corner of every run")
     command = commands.add_parser("share", parents=[common], help="share of ones by powerup.sp")
     command.add_argument("--samples", type=int, default=200)
     command.add_argument("--variant", default="extracted", help="one variant, as for offset")
@@ -581,6 +705,7 @@ def main(arguments=None):
     command.add_argument("--load-on-qn", type=int, choices=(0, 1), default=0)
     command.add_argument("--d-high", type=int, choices=(0, 1), default=0, help="1 ramps D with VDD")
     command.add_argument("--max-step", help="a finer longest time step than the scaled one, for checks")
+    command.add_argument("--cell", default="jetsam_pufdff_1", help=f"one of {', '.join(CELLS)}")
     commands.add_parser("balance", parents=[common], help="S/T capacitance table by study/balance.py")
     args = parser.parse_args(arguments)
     if args.jobs < 1:

@@ -1,8 +1,10 @@
-jetsam_pufdff_1 power-up response and settle time of one mismatch sample
+flip-flop power-up response and settle time of one mismatch sample
 
 * The driver puts the models, temperature, seed, vdd and the cell in front, and writes the ramp
 * time in place of RAMP, 90% of it in place of RAMP90, the read time, 20 ns after the ramp, in
 * place of READ, the longest time step in place of TMAX and the breakpoint spacing in place of GRID.
+* It names the cell (jetsam_pufdff_1 or jetsam_dff_1) in place of CELL and its ports, in the
+* order of its .subckt card, in place of PORTS. A cell without PUF_B leaves puf_b on Vpuf alone.
 
 * Q carries the next bit's SI input as in benches/puf_slice.sp: 2.9 fF (the data input of the
 * kit's sg13g2_mux2_1) and 0.6 fF for about 3 um of wire. Q_N is open.
@@ -20,7 +22,7 @@ Vgrid grid 0 pulse(0 1 RAMP GRID GRID GRID {4 * GRID})
 * d_high = 1 ramps D with VDD, so that MB stays low
 Vd d 0 pwl(0 0 RAMP {vdd * d_high})
 
-Xdut d clk puf_b q q_n vdd vss jetsam_pufdff_1
+Xdut PORTS CELL
 Cq q 0 {cload * (1 - load_on_qn)}
 Cqn q_n 0 {cload * load_on_qn}
 

@@ -1,9 +1,12 @@
-jetsam_pufdff_1 systematic power-up offset, by a source at I3's input during the supply ramp
+flip-flop power-up offset, by a source at I3's input during the supply ramp
 
-* No mismatch. The driver puts the models, temperature, vdd and the cell in front, writes the
-* ramp time in place of RAMP, the read time, 20 ns after it, in place of READ, the longest time
-* step in place of TMAX and the breakpoint spacing in place of GRID, and gives the cell a source
-* of value {plant} in series with the input of I3 (as in puf_offset's check).
+* No mismatch, or one mismatch sample with a seed. The driver puts the models, temperature, seed,
+* vdd and the cell in front, writes the ramp time in place of RAMP, the read time, 20 ns after it,
+* in place of READ, the longest time step in place of TMAX, the breakpoint spacing in place of
+* GRID, the cell's name in place of CELL and its ports in place of PORTS, and gives the cell a
+* source of value {plant} in series with the input of I3 (as in puf_offset's check). A cell
+* without PUF_B leaves puf_b on Vpuf alone. ngspice keeps a sample's mismatch across alterparam
+* and reset, so the search runs on one sample.
 * A trim current like puf_offset's cannot be used here: early in the ramp S and T are not
 * driven, and 1 nA out of T charges them by volts.
 * VDD ramps from 0 in RAMP, CLK and D low, PUF_B following VDD; T - S is read at READ.
@@ -17,7 +20,7 @@ Vclk clk 0 0
 Vgrid grid 0 pulse(0 1 RAMP GRID GRID GRID {4 * GRID})
 * d_high = 1 ramps D with VDD, so that MB stays low
 Vd d 0 pwl(0 0 RAMP {vdd * d_high})
-Xdut d clk puf_b q q_n vdd vss jetsam_pufdff_1
+Xdut PORTS CELL
 .param cload=3.5f load_on_qn=0 d_high=0
 Cq q 0 {cload * (1 - load_on_qn)}
 Cqn q_n 0 {cload * load_on_qn}

@@ -1,0 +1,6 @@
+VERSION 5.7 ;
+MACRO jetsam_dff_1
+  CLASS CORE ;
+  SIZE 12.480 BY 3.780 ;
+END jetsam_dff_1
+END LIBRARY

@@ -9,9 +9,10 @@ We draw every cell with our own C++17 generator, `jetsam-gen`. It has its own ge
 | Cell | Function |
 | --- | --- |
 | jetsam_pufdff_1 | 18.72 x 3.78 um. D flip-flop with a symmetric slave latch and outputs Q and Q_N. In normal operation PUF_B is held high and the flip-flop samples D on the rising edge of CLK. While PUF_B and CLK are both low, an equaliser shorts the two slave nodes, and when PUF_B returns high the slave resolves to its mismatch bit. |
+| jetsam_dff_1 | 12.00 x 3.78 um. The conventional baseline: a D flip-flop with Q and Q_N drawn from the same generator routines, devices and sizes as jetsam_pufdff_1, without the symmetry devices, the equaliser and PUF_B. It samples D on the rising edge of CLK. |
 | jetsam_tapcap | 0.96 x 3.78 um. Well and substrate ties, placed as the tap cell and as the end cap of each row. |
 
-doc/jetsam_pufdff_1.rst describes the flip-flop's circuit and layout, doc/puf_study.rst its PUF bit after extraction, and doc/comparison.rst compares it with the kit's flip-flops. doc/block.rst describes jetsam_block, the first OpenROAD block built with the cells. More slices will follow, together with the 32-bit shift and PRBS macro.
+doc/jetsam_pufdff_1.rst describes the flip-flop's circuit and layout, doc/jetsam_dff_1.rst the baseline and how it differs, doc/puf_study.rst the PUF bit after extraction and the baseline's power-up lean, and doc/comparison.rst compares both with the kit's flip-flops. doc/block.rst describes jetsam_block, the first OpenROAD block built with the cells. More slices will follow, together with the 32-bit shift and PRBS macro.
 
 ## Views
 
@@ -31,7 +32,7 @@ Liberty is written for the three corners of the specification (typ_1p20V_25C, sl
 | cmake, g++ and make | building `jetsam-gen` and its unit tests |
 | python3 with numpy, pytest and the klayout module | the characteriser, and the pytest suite, which reads the generated GDS and LEF back |
 | ngspice | characterisation, simulation of the cells and the studies |
-| Icarus Verilog, Yosys and Verilator | the tests of the Verilog model and the block's testbench |
+| Icarus Verilog, Yosys and Verilator | the tests of the Verilog models and the block's testbench |
 | OpenROAD-flow-scripts (in $FLOW_HOME) with OpenROAD | placing and routing the block |
 | KLayout | the kit's DRC deck |
 | Magic and Netgen | extraction and LVS |

@@ -4,6 +4,8 @@
 
 The first drawing of jetsam_pufdff_1, extracted, powered up to Q = 1 more often than to Q = 0 (0.575 at 25 C and 0.61 at 125 C in the sign-off rows), while its PUF-mode response did not lean. This study found the paths on edited copies of the extracted netlist, and measured the drawing that removed them. For each netlist it finds the systematic power-up offset, and it counts the share of ones over mismatch samples at a fast and a slow supply ramp and with D low or ramping with VDD. On the drawings before and after the cell's Metal2 was moved off the rail bands it follows the offset over supply ramps from 10 ns to 10 ms, and it tries netlist changes that remove the lean of the slow ramps. The last section gives the slave's redraw that carries the recommended change, G1d's far side on MB and G3 and G1d on a dummy clock pair.
 
+The same driver runs the conventional baseline jetsam_dff_1 (`--cell jetsam_dff_1`), so that the two flip-flops can be compared under the same power-up, on the cell's CDL and on its extracted first drawing.
+
 The netlists are extraction output, so they are not kept in the repository. Each result file gives the sha256 of the netlist it ran on.
 
 | netlist | drawing | sha256 |
@@ -15,6 +17,7 @@ The netlists are extraction output, so they are not kept in the repository. Each
 | build/study/jetsam_pufdff_1.m2before.spice | the drawing of commit 53f5105 (this drawing with the PUF_B pad widened), before its Metal2 was moved off the rail bands, `make views extract` | aa692547...5b310 |
 | build/study/jetsam_pufdff_1.m2after.spice | the drawing with every Metal2 shape 0.46 um or more from the top and bottom edges (commit 4256821), `make extract` | 4fe4cca9...782aa |
 | build/study/jetsam_pufdff_1.redraw.spice | the present drawing, the slave redrawn with G1d on MB and the dummy clock pair, `make extract` | ac037040...cd2c9 |
+| build/study/jetsam_dff_1.extracted.spice | jetsam_dff_1's first drawing, `make extract` | d63c32b3...28b8928 |
 
 ## Operation
 
@@ -23,21 +26,26 @@ The driver is powerup.py, with three commands:
 | command | what it runs | prints |
 |---|---|---|
 | `offset` | powerup_trim.sp on each netlist variant, ramp, supply and temperature | offset in mV, positive where the cell leans to Q = 1 |
+| `offset --seeds 1-20` | as `offset`, and again on each seed with mismatch | each seed's offset, their mean and standard deviation, and the share of ones they predict |
 | `share` | powerup.sp over seeds 1 to N with mismatch | share of ones with its 95% Wilson interval, unsettled samples, mean and longest settle time |
 | `balance` | study/balance.py on nodes s and t | wiring capacitance of S and T by net |
 
-Every command copies the netlist it is given into its work folder before the first run, so a new extraction during a run cannot reach it, and prints the sha256 of that copy.
+Every command copies the netlist it is given into its work folder before the first run, so a new extraction during a run cannot reach it, and prints the sha256 of that copy. A CDL (a file ending in .cdl) is copied as an ngspice subcircuit, with the kit's devices as X cards (`cdl_subcircuit` of tests/benchrun.py).
+
+`offset` and `share` take `--cell`, jetsam_pufdff_1 (the default) or jetsam_dff_1. The netlist must hold that subcircuit, and the decks instantiate it with the ports of its .subckt card in their order. Its ports must be D, CLK, Q, Q_N, VDD, VSS and optionally PUF_B, each once. For jetsam_dff_1, which has no PUF_B, the decks' PUF_B source drives a node of its own. A cell name the driver does not know, or a netlist of another cell, stops the command before the first run.
 
 | item | setting |
 |---|---|
 | simulator | ngspice 45 with the kit's PSP models, `set num_threads=1` and `OMP_NUM_THREADS=1`, one run folder per worker under build/study/powerup/COMMAND (four workers here) |
-| deck assembly | the header and trailer of tests/benchrun.py: `.lib cornerMOSlv.lib mos_tt` for `offset`, `mos_tt_mismatch` with `.option seed=N` for `share` |
+| deck assembly | the header and trailer of tests/benchrun.py: `.lib cornerMOSlv.lib mos_tt` for `offset`, `mos_tt_mismatch` with `.option seed=N` for `share` and for the seeds of `offset --seeds` |
 | stimulus | VDD ramps from 0 in RAMP with a corner at 90%, CLK stays low and PUF_B follows VDD. D stays low, or ramps with VDD with `--d-high 1`. Q carries 3.5 fF as in benches/puf_slice.sp (Q_N with `--load-on-qn 1`) |
 | read | 20 ns after the end of the ramp |
 | time step | `tran 10p READ 0 TMAX`, with TMAX and the breakpoints below |
 | failures | a run that ngspice fails, or that does not print its figure once, stops the command with a non-zero exit |
 
-powerup_trim.sp puts a source {plant} in series with the input of I3 and bisects it, from 0.25 mV doubled up to 512 mV, then to 5 uV, until the response (T above S at the read) flips. The driver inserts the source at the gate of the two devices with gate s and a channel terminal on x3 and on y3, and stops if it does not find exactly those two. An offset beyond the search prints as "beyond +512" or "beyond -512".
+powerup_trim.sp puts a source {plant} in series with the input of I3 and bisects it, from 0.25 mV doubled up to 512 mV, then to 5 uV, until the response (T above S at the read) flips. The driver inserts the source at the gate of I3's two devices, and stops if it does not find exactly those two. Both have gate s. In jetsam_pufdff_1 the NMOS lies between x3 and VSS and the PMOS between y3 and VDD, and in jetsam_dff_1, where I3 drives T directly, between t and VSS and between t and VDD. Drain and source may come in either order. The rails are new to the rule. On the 26 extracted netlists of jetsam_pufdff_1 in build/study and build/extracted and on its CDL, with the variants extracted, g1d_on_mb and dummy_clocks, it plants exactly the devices that the earlier rule (a channel terminal on x3 and on y3) planted.
+
+With `--seeds FIRST-LAST` (two seeds at least) `offset` runs powerup_trim.sp once without mismatch and once for each seed with mismatch. ngspice keeps a sample's mismatch across `alterparam` and `reset`, so the bisection runs on one sample (checked below). For each condition it prints the systematic offset, the mean and the standard deviation (n − 1) of the seeds' offsets, and the share of ones that these predict, Φ(systematic / sigma). A positive offset leans to Q = 1, so a cell with no systematic offset gives 0.5. A seed without a flip within 512 mV, or a systematic offset beyond it, stops the command, because there is then no spread to give. An offset beyond the search prints as "beyond +512" or "beyond -512".
 
 The times are written with twelve digits. With the six of the earlier runs the read 20 ns after a 10 ms ramp fell on the end of the ramp, so the 10 ms offsets in the tables below were read there. Run again with twelve digits on the present drawing (offset_10ms_m2after_read.txt) they are unchanged, −22.693 mV at 25 C and −30.057 mV at 125 C, because the latch has long settled by the end of such a ramp. share_m2after_10ms_25C.txt was run with twelve. The time step follows the ramp. Up to a 50 ns ramp the longest step is the 50 ps of the first runs, and above that it is a thousandth of the ramp, so a 100 us ramp takes about a thousand steps instead of two million. Within that limit ngspice's truncation error sets the step, which shortens it where the latch regenerates. A pulse source that drives nothing puts a breakpoint every 1 ns from the end of the ramp to the read. ngspice cuts the step after each breakpoint to a tenth of the spacing and then lets it double, so the step there stays at 0.5 ns or less for 60 to 90 extra time points. `--max-step` sets a finer longest step for every ramp of a command, to check the scaled one. The check is under Results (The time step).
 
@@ -323,6 +331,45 @@ Shares of the present drawing, seeds 1 to 200 (`share`, the study driver):
 
 The rows puf_slice_powerup_slow, puf_slice_powerup_slow_dhigh, puf_slice_powerup_100us_hot and puf_slice_powerup_10ms count the same 103, 106, 102 and 102 of 200 in `signoff run --only spec` on this drawing, and every slice row passes there (doc/puf_study.rst, Results). No sample was unsettled at the read. The systematic PUF-mode offset of that run is 0.49 to 0.62 mV at the three corners (0.44 to 0.47 mV on the drawing before).
 
+### The baseline jetsam_dff_1, schematic (offset_dff_schematic_10ns_seeds.txt, share_dff_schematic_10ns.txt)
+
+The CDL of jetsam_dff_1 (sha256 ee829a5e...0b30c3), 1.20 V, 25 C, 10 ns ramp, D low, Q loaded. These are schematic runs, without wiring. The extracted runs will follow the layout.
+
+| figure | value |
+|---|---|
+| systematic offset, no mismatch | −6.553 mV |
+| offset over seeds 1 to 20, mean | −4.910 mV |
+| offset over seeds 1 to 20, standard deviation | 12.169 mV |
+| predicted share of ones, Φ(−6.553 / 12.169) | 0.295 |
+| counted share of ones, seeds 1 to 200 (`share`) | 66 / 200 = 0.330, 95% interval 0.269 to 0.398 |
+| longest settle time of the 200 samples | 0.161 ns (seed 2) |
+
+The prediction lies inside the counted share's interval. Seed by seed the sign of the offset gives the response that `share` counted. Seeds 1, 6, 9 and 13 have positive offsets and power up to Q = 1, and the other 16 power up to Q = 0, including seed 2 at −0.080 mV. benches/dff_slice.sp, run on the same CDL with seeds 1 to 200 through tests/benchrun.py, gives the same response for every seed. With a sigma of 12 mV from 20 seeds (about ±16% at one standard error) the prediction is good to a few hundredths.
+
+On the CDL of jetsam_pufdff_1 the systematic offset is −2.107 mV at 10 ns and −1.377 mV at 1 us, 25 C, the same before and after `--cell` was added to the driver.
+
+### The baseline jetsam_dff_1, extracted (offset_dff_corner_*.txt, offset_redraw_corner_*.txt, offset_dff_10ns_seeds.txt, share_dff_10ns.txt, offset_dff_ramps.txt, share_dff_1us_hot.txt)
+
+jetsam_dff_1's first drawing and jetsam_pufdff_1's present one, extracted, 10 ns ramp, D low. `offset --process` sets the kit's MOS corner of every run; the three corners are those of the specification.
+
+| corner | jetsam_dff_1 offset | jetsam_pufdff_1 offset |
+|---|---|---|
+| tt, 1.20 V, 25 C | −16.955 mV | −0.143 mV |
+| ss, 1.08 V, 125 C | −16.615 mV | −0.146 mV |
+| ff, 1.32 V, −40 C | −15.744 mV | −0.400 mV |
+
+Random spread of jetsam_dff_1 (tt, 1.20 V, 25 C, seeds 1 to 20): mean −17.082 mV, sigma 15.214 mV. The predicted share Φ(−16.955 / 15.214) is 0.133. `share` counts 28 of 200 (0.140, 95% Wilson interval 0.099 to 0.195, none unsettled, longest settle time 0.124 ns), and the sign-off row dff_slice_powerup, on benches/dff_slice.sp, 0.14 over the same seeds. The prediction lies inside the interval. The systematic offset is 1.1 times the random spread; on the CDL it was 0.54 times (−6.553 against 12.169 mV), so the wiring adds most of the lean.
+
+Offset against the ramp, mV:
+
+| ramp | 25 C | 125 C |
+|---|---|---|
+| 10 ns | −16.955 | −13.185 |
+| 1 us | −9.717 | −5.225 |
+| 100 us | −3.732 | −18.588 |
+
+At 1 us and 125 C `share` counts 71 of 200 (0.355, 0.292 to 0.423). The spread was measured at 10 ns and 25 C only, so no share is predicted for the slow ramp.
+
 ### S/T balance (balance_before.txt, balance_after.txt, balance_n1_before.txt, balance_n1_after.txt)
 
 The tables of doc/puf_study.rst and of the cell note's Power-up section.
@@ -331,9 +378,13 @@ The tables of doc/puf_study.rst and of the cell note's Power-up section.
 
 The offsets were not run at other supplies or temperatures, or with the load on Q_N; on the present drawing they were run at the seven ramps, 25 C and 125 C, with D low and D ramping, and the shares at the four slow-ramp conditions only. The shares were not run at other supplies or at a 10 ns ramp with this driver (the sign-off bench covers those), and not with the load on Q_N (see doc/puf_study.rst, Output load). The intermediate drawings were not run with D ramping or with mismatch. The fix candidates are netlist edits of the m2before and present drawings: DCLKB and DCLKI carry no wiring, the MB wire to G1d's far side is not in them, and the dummy inverters are copies of the clock inverters, not the devices a drawing would use. The candidate was not run with mismatch at 10 ns, at 25 C or at ramps other than 1 us and 100 us, and no candidate was run at other supplies, in PUF mode or for flip-flop timing.
 
+jetsam_dff_1's random spread was run at 10 ns, 1.20 V and 25 C only, on the CDL and on the extracted drawing; its shares and offsets with D rising were not run. The random spread (`--seeds`) was not run on jetsam_pufdff_1.
+
 ## Checks of the driver
 
 tests/test_powerup.py checks every named variant and edit on a small hand-written netlist (tests/cases/powerup_cell.spice), which must give the expected capacitors and gates; unknown names and garbled or empty edits must fail before any run. The plant must find exactly I3's two devices and fail on copies without them or with a third finger. The share statistics are checked on the Wilson interval of known counts and on made-up samples, where an unsettled sample is reported and not counted. The inverter edit must add copies of both devices of the clock inverters on the new nets, and fail on an output net that exists, on a net that no inverter drives and on garbled fields; `share --variant` must run the edited netlist and fail before any run on a garbled variant. The longest step is checked at 10 ns, at and just past 50 ns and at the longest ramp (10 ms, with 10.01 ms refused), `--max-step` at and just past the scaled step and garbled, and a deck without TMAX must fail. powerup.sp is run on a stand-in cell whose S and T part at set times, just either side of the 0.9 VDD level and of the read time, for a 10 ns and a 100 us ramp. The offset of powerup_trim.sp on the CDL with the planted source (−1.807 mV at a 10 ns ramp) must agree with a plain bisection of the same source with powerup.sp (−1.804 mV), within 25% or 0.05 mV.
+
+For jetsam_dff_1 the plant must find I3's two devices in a hand-written netlist (tests/cases/powerup_dff_cell.spice, one of them with drain and source swapped, beside the output stage and G1 on s) and in the CDL, and fail without the PMOS, with a third finger and on the other cell's netlist. An unknown cell (`nokit_dff`), a netlist of the other cell and a .subckt card with a missing, extra or repeated port must fail before any run. The decks must instantiate jetsam_dff_1 without puf_b, and `share --cell jetsam_dff_1` must run on the CDL. `--seeds` must take a range of two seeds or more and refuse one seed, a reversed or garbled range and seed 0. The spread is checked on known offsets in both orders and must fail with fewer than two seeds or a seed without a flip. The predicted share is checked for both signs of the offset against Φ, and must fail for a sigma of zero or below or a value that is not finite. `offset --seeds` on the CDL must print a summary that agrees with its own seed rows, and on a stand-in whose I3 cannot flip it must fail. The trim's offset of seed 1 of jetsam_dff_1 with mismatch (+7.705 mV) must agree with a plain bisection of fresh powerup.sp runs of the same seed, within 5% or 0.05 mV, which shows that the sample keeps its mismatch through the search.
 
 ## Commands
 
@@ -356,6 +407,19 @@ python3 study/powerup/powerup.py balance --netlist build/study/jetsam_pufdff_1.r
 python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.redraw.spice --variant extracted --ramp 10n 100n 1u 10u 100u 1m 10m --vdd 1.2 --temp 25 125 --jobs 4 > study/powerup/results/offset_ramps_redraw.txt
 python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.redraw.spice --variant extracted --ramp 10n 100n 1u 10u 100u 1m 10m --vdd 1.2 --temp 25 125 --d-high 1 --jobs 4 > study/powerup/results/offset_ramps_redraw_dhigh.txt
 python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.redraw.spice --samples 200 --ramp 100u --vdd 1.2 --temp 125 --d-high 0 --jobs 3 > study/powerup/results/share_redraw_100us_125C.txt
+python3 study/powerup/powerup.py offset --cell jetsam_dff_1 --netlist cells/jetsam_dff_1/jetsam_dff_1.cdl --ramp 10n --vdd 1.2 --temp 25 --seeds 1-20 --jobs 3 > study/powerup/results/offset_dff_schematic_10ns_seeds.txt
+python3 study/powerup/powerup.py share --cell jetsam_dff_1 --netlist cells/jetsam_dff_1/jetsam_dff_1.cdl --samples 200 --ramp 10n --vdd 1.2 --temp 25 --jobs 3 > study/powerup/results/share_dff_schematic_10ns.txt
+cp build/extracted/jetsam_dff_1.spice build/study/jetsam_dff_1.extracted.spice
+python3 study/powerup/powerup.py offset --cell jetsam_dff_1 --netlist build/study/jetsam_dff_1.extracted.spice --process tt --vdd 1.2 --temp 25 --ramp 10n --jobs 2 > study/powerup/results/offset_dff_corner_tt.txt
+python3 study/powerup/powerup.py offset --cell jetsam_dff_1 --netlist build/study/jetsam_dff_1.extracted.spice --process ss --vdd 1.08 --temp 125 --ramp 10n --jobs 2 > study/powerup/results/offset_dff_corner_ss.txt
+python3 study/powerup/powerup.py offset --cell jetsam_dff_1 --netlist build/study/jetsam_dff_1.extracted.spice --process ff --vdd 1.32 --temp -40 --ramp 10n --jobs 2 > study/powerup/results/offset_dff_corner_ff.txt
+python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.redraw.spice --process tt --vdd 1.2 --temp 25 --ramp 10n --jobs 2 > study/powerup/results/offset_redraw_corner_tt.txt
+python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.redraw.spice --process ss --vdd 1.08 --temp 125 --ramp 10n --jobs 2 > study/powerup/results/offset_redraw_corner_ss.txt
+python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.redraw.spice --process ff --vdd 1.32 --temp -40 --ramp 10n --jobs 2 > study/powerup/results/offset_redraw_corner_ff.txt
+python3 study/powerup/powerup.py offset --cell jetsam_dff_1 --netlist build/study/jetsam_dff_1.extracted.spice --ramp 10n --seeds 1-20 --jobs 3 > study/powerup/results/offset_dff_10ns_seeds.txt
+python3 study/powerup/powerup.py share --cell jetsam_dff_1 --netlist build/study/jetsam_dff_1.extracted.spice --samples 200 --ramp 10n --jobs 3 > study/powerup/results/share_dff_10ns.txt
+python3 study/powerup/powerup.py share --cell jetsam_dff_1 --netlist build/study/jetsam_dff_1.extracted.spice --samples 200 --ramp 1u --temp 125 --jobs 3 > study/powerup/results/share_dff_1us_hot.txt
+python3 study/powerup/powerup.py offset --cell jetsam_dff_1 --netlist build/study/jetsam_dff_1.extracted.spice --ramp 10n 1u 100u --temp 25 125 --jobs 3 > study/powerup/results/offset_dff_ramps.txt
 ```
 
 The files of the other runs in the tables above begin with their command lines too.
