@@ -44,6 +44,23 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def cost_split(costs, wall):
+    """Core-seconds of one cell's characterisation by kind of measurement. "start-up" is what
+    the workers' sessions took to load the cell and quit, and "probe" one process that only
+    loads it, which gives the start-up of each process that a kind ran on its own."""
+    if "probe" not in costs or costs["probe"]["processes"] != 1:
+        raise spice.SpiceError("the characterisation ran no start-up probe to measure")
+    startup = costs["probe"]["core_s"]
+    split = {"wall_s": round(wall, 1), "startup_core_s": round(startup, 3), "kinds": {}}
+    for kind, entry in sorted(costs.items()):
+        split["kinds"][kind] = {"core_s": round(entry["core_s"], 1), "processes": entry["processes"],
+                                "runs": entry["runs"]}
+        if kind not in ("start-up", "probe"):
+            split["kinds"][kind]["startup_core_s"] = round(startup * entry["processes"], 1)
+    split["core_s"] = round(sum(entry["core_s"] for entry in costs.values()), 1)
+    return split
+
+
 def summary_of(result, area):
     slews, loads = result["slews"], result["loads"]
     i, j = slews.index(COMPARE_SLEW), loads.index(COMPARE_LOAD)
@@ -96,12 +113,16 @@ def main(argv=None):
         summary = {"jobs": runner.workers, "corners": {}}
         for corner in corners:
             start, cpu = time.time(), child_seconds()
-            results = []
+            results, splits = [], {}
             for name in args.cells:
                 bench = Bench(cells[name], corner, args.netlist.replace("{cell}", name), runner)
+                runner.costs = {}
+                cell_start = time.time()
                 results.append(characterise(bench))
+                runner.close_sessions()
+                splits[name] = cost_split(runner.costs, time.time() - cell_start)
             wall, core = time.time() - start, child_seconds() - cpu
-            entry = {"wall_s": round(wall, 1), "core_s": round(core, 1), "cells": {}}
+            entry = {"wall_s": round(wall, 1), "core_s": round(core, 1), "cells": {}, "split": splits}
             for result in results:
                 entry["cells"][result["cell"].name] = summary_of(result, areas[result["cell"].name])
             summary["corners"][corner["name"]] = entry

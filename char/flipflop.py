@@ -17,7 +17,13 @@ CAPACITANCE_SLEW = 0.0966
 FAST = 0.0186
 PUSHOUT = 0.10
 SEARCH_TOLERANCE = 0.002
-SETTLE_NS = 1.5
+# first step of a search that starts from its neighbours' values
+NEIGHBOUR_STEP = 0.01
+# longest time steps: passive runs, leakage (Gear), and the delay runs' step per pF of load
+PASSIVE_STEP = 0.01
+LEAKAGE_MAX_STEP_NS = 10.0
+DELAY_STEP_PER_PF = 0.05
+SETTLE_NS = 1.2
 CONSTRAINT_LOAD = 0.001
 STEP = 0.02
 LEAKAGE_HOLD_NS = 2000.0
@@ -129,19 +135,31 @@ class Bench:
         names += ["i(vvdd)"] + [f"i(v{self.cell.node(p)})" for p in waves]
         return "\n".join(lines), names
 
-    def simulate(self, waves, loads, stop_ns, step=None, options=(), session=None):
-        step = STEP if step is None else step
-        tran = f"{step}n {stop_ns:.4f}n"
-        if session is not None:
-            return session.run({f"v{self.cell.node(pin)}": wave.text(self.vdd) for pin, wave in waves.items()}, tran)
-        body, names = self.circuit(waves, loads, options)
-        return self.runner.run(body, names, tran)
+    def session_circuit(self):
+        """The circuit of the workers' sessions: every input a PWL source and every output a
+        capacitor, each altered run by run."""
+        waves = {pin: Wave(self.cell.static.get(pin, 0)) for pin in self.cell.inputs}
+        return self.circuit(waves, {pin: 0 for pin in self.cell.outputs})
 
-    def session(self, loads):
-        """A pipe-mode ngspice holding the cell with CLK and D as sources to alter."""
-        placeholder = {self.cell.clock: Wave(0), self.cell.data: Wave(0)}
-        body, names = self.circuit(placeholder, loads)
-        return spice.Session(self.runner, body, names)
+    def simulate(self, waves, loads, stop_ns, step=None, options=(), tmax=None):
+        """One transient: in the worker's session, or with `options` in a process of its own.
+        Inputs without a wave stay at their static level, outputs without a load carry none.
+        The longest time step is `step`, or `tmax` where given."""
+        step = STEP if step is None else step
+        tran = f"{step}n {stop_ns:.4f}n" + ("" if tmax is None else f" 0 {tmax}n")
+        if options:
+            body, names = self.circuit(waves, loads, options)
+            return self.runner.run(body, names, tran)
+        unknown = (set(waves) - set(self.cell.inputs)) | (set(loads) - set(self.cell.outputs))
+        if unknown:
+            raise MeasureError(f"{self.cell.name} has no pin {', '.join(sorted(unknown))}")
+        body, names = self.session_circuit()
+        sources = {}
+        for pin in self.cell.inputs:
+            wave = waves.get(pin) or Wave(self.cell.static.get(pin, 0))
+            sources[f"v{self.cell.node(pin)}"] = wave.text(self.vdd)
+        alters = [(f"c{self.cell.node(pin)}", f"{loads.get(pin, 0)}p") for pin in self.cell.outputs]
+        return self.runner.session_run(body, names, sources, tran, alters)
 
     # energy and current helpers
     def supply_energy(self, run, start, end):
@@ -199,7 +217,8 @@ class Bench:
         t2 = t1 + ramp + 0.6
         clk.edge(t2 + ramp / 2, 1, clock_slew)
         stop = t2 + ramp + window
-        step = 0.005 if load <= 0.0234 else 0.01
+        # the output's edge lasts about 5 ns a pF, so above 0.2 pF the step grows with the load
+        step = max(0.005 if load <= 0.0234 else 0.01, DELAY_STEP_PER_PF * load)
         run = self.simulate({cell.clock: clk, cell.data: data}, {loaded_pin: load}, stop, step=step)
 
         time = run["time"] * 1e9
@@ -264,7 +283,7 @@ class Bench:
         t += 1.6
         t = toggle(clk, cell.clock, 1, "D & Q", t)
         t = toggle(clk, cell.clock, 0, "D & Q", t)
-        run = self.simulate(waves, {}, t + 0.1, step=0.005)
+        run = self.simulate(waves, {}, t + 0.1, step=PASSIVE_STEP)
         self.expect_rail(run, "Q", 1, t)
 
         results = []
@@ -295,12 +314,19 @@ class Bench:
             clk.edge(0.8, 0, FAST)
         stop = LEAKAGE_HOLD_NS
         run = self.simulate({cell.clock: clk, cell.data: data}, {}, stop, step=1.0,
-                            options=[".option method=gear"])
+                            options=[".option method=gear"], tmax=LEAKAGE_MAX_STEP_NS)
         self.expect_rail(run, "Q", levels["Q"], stop)
         return self.quiet_power(run, stop - 50.0, stop) * 1e9
 
+    def startup_run(self):
+        """A process of its own that loads the models and the cell and runs 2 ps: its
+        core-seconds are the start-up that every ngspice process of the characterisation pays."""
+        body, names = self.session_circuit()
+        self.runner.run(body, names, "0.001n 0.002n")
+        return None
+
     # constraints
-    def capture_run(self, data_edge, data_slew, clock_slew, offset, kind, session=None):
+    def capture_run(self, data_edge, data_slew, clock_slew, offset, kind):
         """One capture at CLK with D's edge `offset` ns before it (setup) or after it (hold).
 
         Returns (captured correctly, CLK to Q delay or None)."""
@@ -330,10 +356,10 @@ class Bench:
         clk.edge(centre, 1, clock_slew)
         last = max(centre + clock_ramp / 2, data.points[-1][0])
         stop = last + SETTLE_NS * (1.2 / self.vdd) ** 2
-        run = self.simulate({cell.clock: clk, cell.data: data}, {"Q": CONSTRAINT_LOAD}, stop, session=session)
+        run = self.simulate({cell.clock: clk, cell.data: data}, {"Q": CONSTRAINT_LOAD}, stop)
         return self.judge_capture(run, centre, stop, expected)
 
-    def pulse_run(self, level, clock_slew, width, value, session=None):
+    def pulse_run(self, level, clock_slew, width, value):
         """A CLK pulse of `width` ns (50% to 50%), high (level 1) or low (level 0), that must
         take D = `value` into a flip-flop holding the other value."""
         cell = self.cell
@@ -357,7 +383,7 @@ class Bench:
             centre = fall + width
             clk.edge(centre, 1, clock_slew)
         stop = clk.points[-1][0] + SETTLE_NS * (1.2 / self.vdd) ** 2
-        run = self.simulate({cell.clock: clk, cell.data: data}, {"Q": CONSTRAINT_LOAD}, stop, session=session)
+        run = self.simulate({cell.clock: clk, cell.data: data}, {"Q": CONSTRAINT_LOAD}, stop)
         return self.judge_capture(run, centre, stop, value)
 
     def judge_capture(self, run, clock_centre, stop, expected):
@@ -379,49 +405,107 @@ class Bench:
             pass
         return True, t_out - clock_centre
 
-    def constraint(self, kind, data_edge, data_slew, clock_slew):
-        data_ramp, clock_ramp = ramp_length(data_slew), ramp_length(clock_slew)
-        span = data_ramp / 2 + clock_ramp / 2
+    def constraint_range(self, kind, data_slew, clock_slew):
+        """Passing and failing ends of a setup or hold search."""
+        span = ramp_length(data_slew) / 2 + ramp_length(clock_slew) / 2
         if kind == "setup":
-            passing_end, failing_end = span + 1.5, -span - 0.3
-        else:
-            passing_end, failing_end = span + 1.0, -span - 1.0
-        return self.search(lambda x, session: self.capture_run(data_edge, data_slew, clock_slew, x, kind, session),
-                           passing_end, failing_end, 0.0, 0.04,
+            return span + 1.5, -span - 0.3
+        return span + 1.0, -span - 1.0
+
+    def constraint(self, kind, data_edge, data_slew, clock_slew, guess=0.0, step=0.04):
+        """Setup or hold of one grid point. The passing end is run first and gives the CLK to Q
+        that the push-out is measured against; the bracket grows from `guess` in steps from
+        `step` (from 0 in 40 ps steps: a fresh single-point search)."""
+        passing_end, failing_end = self.constraint_range(kind, data_slew, clock_slew)
+        return self.search(lambda x: self.capture_run(data_edge, data_slew, clock_slew, x, kind),
+                           passing_end, failing_end, guess, step,
                            f"{kind} of D {data_edge} at data slew {data_slew}, clock slew {clock_slew}")
 
-    def pulse_width(self, level, clock_slew):
-        """The wider of the pulses that take a 1 and a 0."""
+    def constraint_table(self, kind, data_edge, slews=None):
+        """Setup or hold over the grid of data slew (rows) by clock slew (columns). Each point's
+        search starts from what its neighbours found (neighbour_guess)."""
+        slews = CONSTRAINT_SLEWS if slews is None else slews
+        table = np.full((len(slews), len(slews)), np.nan)
+        for i, sd in enumerate(slews):
+            for j, sc in enumerate(slews):
+                guess, step = neighbour_guess(table, i, j)
+                table[i, j] = self.constraint(kind, data_edge, sd, sc, guess=guess, step=step)
+        return table
+
+    def pulse_search(self, level, value, clock_slew, margin=0.15, step=0.04):
+        """The narrowest CLK pulse that takes `value`, searched from `margin` above the ramp, or
+        the ramp itself (plus 1 ps) where even that passes, since a narrower pulse would not
+        reach the rail."""
         ramp = ramp_length(clock_slew)
-        widths = []
-        for value in (1, 0):
-            label = f"{'high' if level else 'low'} pulse width taking {value} at clock slew {clock_slew}"
-            try:
-                widths.append(self.search(lambda w, session: self.pulse_run(level, clock_slew, w, value, session),
-                                          ramp + 3.0, ramp + 0.001, ramp + 0.15, 0.04, label))
-            except SearchError as error:
-                # a narrower pulse would not reach the rail, so the ramp itself is the floor
-                if "passes even at the failing end" not in str(error):
-                    raise
-                widths.append(ramp + 0.001)
-        return worst(widths)
+        label = f"{'high' if level else 'low'} pulse width taking {value} at clock slew {clock_slew}"
+        try:
+            return self.search(lambda w: self.pulse_run(level, clock_slew, w, value),
+                               ramp + 3.0, ramp + 0.001, ramp + margin, step, label)
+        except SearchError as error:
+            if "passes even at the failing end" not in str(error):
+                raise
+            return ramp + 0.001
+
+    def pulse_width(self, level, clock_slew):
+        """The wider of the pulses that take a 1 and a 0 (a fresh single-point search)."""
+        return worst([self.pulse_search(level, value, clock_slew) for value in (1, 0)])
+
+    def pulse_widths(self, level, slews=None):
+        """Minimum pulse width over the clock slews, the wider of the pulses that take a 1 and a
+        0. Each search after the first starts at the margin above the ramp that the slew before
+        it needed."""
+        slews = CONSTRAINT_SLEWS if slews is None else slews
+        widths = np.zeros((2, len(slews)))
+        for row, value in enumerate((1, 0)):
+            for j, sc in enumerate(slews):
+                if j == 0:
+                    widths[row, j] = self.pulse_search(level, value, sc)
+                else:
+                    # rounded, so that a margin at the floor lands on the failing end exactly
+                    margin = round(widths[row, j - 1] - ramp_length(slews[j - 1]), 9)
+                    widths[row, j] = self.pulse_search(level, value, sc, margin, NEIGHBOUR_STEP)
+        return [worst(list(widths[:, j])) for j in range(len(slews))]
 
     def search(self, run, passing_end, failing_end, guess, step, label):
         reference = {}
+        seen = {}
 
-        with self.session({"Q": CONSTRAINT_LOAD}) as session:
-            def passes(x):
-                ok, value = run(x, session)
-                if "delay" not in reference:
-                    if not ok:
-                        return False
-                    reference["delay"] = value
-                return ok and not pushed_out(value, reference["delay"])
+        def passes(x):
+            # a point the search comes back to is not run again
+            if x in seen:
+                return seen[x]
+            seen[x] = verdict(x)
+            return seen[x]
 
-            try:
-                return find_boundary(passes, passing_end, failing_end, SEARCH_TOLERANCE, guess, step)
-            except SearchError as error:
-                raise SearchError(f"{self.cell.name} {self.corner['name']}: {label}: {error}") from None
+        def verdict(x):
+            ok, value = run(x)
+            if "delay" not in reference:
+                if not ok:
+                    return False
+                reference["delay"] = value
+            return ok and not pushed_out(value, reference["delay"])
+
+        try:
+            return find_boundary(passes, passing_end, failing_end, SEARCH_TOLERANCE, guess, step)
+        except SearchError as error:
+            raise SearchError(f"{self.cell.name} {self.corner['name']}: {label}: {error}") from None
+
+
+def neighbour_guess(table, i, j):
+    """Start and first step of the search of grid point (i, j) from the points found before it
+    in row order: (i, j - 1) moved by the change from (i - 1, j - 1) to (i - 1, j), or in the
+    first row by the change from (0, j - 2) to (0, j - 1); the first point starts at 0."""
+    if i == 0 and j == 0:
+        return 0.0, 0.04
+    if i == 0:
+        guess = table[0, j - 1] + (table[0, j - 1] - table[0, j - 2] if j >= 2 else 0.0)
+    elif j == 0:
+        guess = table[i - 1, 0] + (table[i - 1, 0] - table[i - 2, 0] if i >= 2 else 0.0)
+    else:
+        guess = table[i, j - 1] + table[i - 1, j] - table[i - 1, j - 1]
+    if not np.isfinite(guess):
+        raise MeasureError(f"no guess for grid point ({i}, {j}) from {table}")
+    return float(guess), NEIGHBOUR_STEP
 
 
 def characterise(bench, slews=DELAY_SLEWS, loads=DELAY_LOADS, constraint_slews=CONSTRAINT_SLEWS):
@@ -438,17 +522,19 @@ def characterise(bench, slews=DELAY_SLEWS, loads=DELAY_LOADS, constraint_slews=C
         tasks.append((("leakage", state), lambda state=state: bench.leakage_run(state)))
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):
-            for i, sd in enumerate(constraint_slews):
-                for j, sc in enumerate(constraint_slews):
-                    tasks.append(((kind, edge, i, j),
-                                  lambda kind=kind, edge=edge, sd=sd, sc=sc: bench.constraint(kind, edge, sd, sc)))
+            tasks.append(((kind, edge),
+                          lambda kind=kind, edge=edge: bench.constraint_table(kind, edge, constraint_slews)))
     for level in (1, 0):
-        for i, sc in enumerate(constraint_slews):
-            tasks.append((("pulse", level, i), lambda level=level, sc=sc: bench.pulse_width(level, sc)))
+        tasks.append((("pulse", level), lambda level=level: bench.pulse_widths(level, constraint_slews)))
+    tasks.append((("probe",), bench.startup_run))
+
+    def run_task(k):
+        bench.runner.measuring(tasks[k][0][0])
+        return tasks[k][1]()
 
     # long runs first, so the pool ends together
     order = sorted(range(len(tasks)), key=lambda k: tasks[k][0][0] not in ("setup", "hold"))
-    values = bench.runner.map(lambda k: tasks[k][1](), order)
+    values = bench.runner.map(run_task, order)
     raw = {tasks[k][0]: value for k, value in zip(order, values)}
 
     # leakage in pJ/ns, taken off every energy window
@@ -473,13 +559,9 @@ def characterise(bench, slews=DELAY_SLEWS, loads=DELAY_LOADS, constraint_slews=C
                 result["arcs"][(pin, edge, quantity)] = table
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):
-            table = np.zeros((len(constraint_slews), len(constraint_slews)))
-            for i in range(len(constraint_slews)):
-                for j in range(len(constraint_slews)):
-                    table[i, j] = raw[(kind, edge, i, j)]
-            result["constraints"][(kind, edge)] = table
+            result["constraints"][(kind, edge)] = raw[(kind, edge)]
     for level in (1, 0):
-        result["pulse"][level] = np.array([raw[("pulse", level, i)] for i in range(len(constraint_slews))])
+        result["pulse"][level] = np.array(raw[("pulse", level)])
     passive = {}
     for i in range(len(slews)):
         for item in raw[("passive", i)]:

@@ -216,7 +216,7 @@ From ``make block JOBS=4`` on the twin register's change (working tree on 619f29
 and ``block/grid_crossings.py``. The routed check is from ``signoff run signoff/jetsam.toml --only
 routed -j 4 --out build/signoff_routed_twin``. ``CORE_UTILIZATION`` stayed at 35 and the flow
 placed and routed the twin register without other changes. The machine has 8 cores, and a signoff
-faults run of another session (3 jobs) ran beside ``make block`` for its last 40 s.
+faults run (3 jobs) ran beside ``make block`` for its last 40 s.
 
 .. list-table::
    :header-rows: 1
@@ -246,11 +246,11 @@ faults run of another session (3 jobs) ran beside ``make block`` for its last 40
    * - wall time of ``make block JOBS=4``
      - 2 min 31 s (151 s), 397 core-seconds (user 380 s, sys 18 s)
    * - wall time of checks in ``signoff run signoff/jetsam.toml`` (clean-clone ``.ci/run`` of
-       40018a7)
-     - routed 16 s, spec 292 s, faults 164 s
-   * - wall time of ``.ci/run`` on a clean clone of 40018a7
-     - 15 min 58 s (958 s), 3797 core-seconds, with a characterisation run beside it for its
-       last nine minutes
+       87d212f)
+     - routed 17 s, spec 321 s, faults 128 s
+   * - wall time of ``.ci/run`` on a clean clone of 87d212f
+     - 20 min 18 s (1218 s), 5417 core-seconds, with characterisation and study runs beside it
+       for most of its time
    * - routed check
      - pass in 15 s: DRC clean in the kit's KLayout deck, LVS 1466 devices match, all three row
        cells used as drawn

@@ -10,7 +10,10 @@ characteriser, ``python3 -m char`` (folder ``char/``). It reads the flat netlist
 its arcs check, and the corners of the specification from ``signoff/jetsam.limits.toml``. It
 writes ngspice decks with the kit's PSP models (``cornerMOSlv.lib``, section ``mos_tt``,
 ``mos_ss`` or ``mos_ff``), runs them with one thread each and one run folder a worker, with as
-many workers as there are cores, and writes one Liberty file a corner. ``make lib`` runs it into
+many workers as there are cores, and writes one Liberty file a corner. Each worker keeps one
+ngspice process in pipe mode for as long as it works on one cell at one corner: the models and
+the cell are loaded once, and every run alters the input sources and output loads and runs a
+transient. ``make lib`` runs it into
 ``build/lib``, and ``make lib-update`` copies the result into ``lib/`` and rewrites the specify
 numbers of the Verilog models from the typical Liberty.
 
@@ -51,18 +54,25 @@ Measurements
    * - CLK to Q and CLK to Q_N
      - one transient a grid point and output, with the load on that output only: a first clock
        edge stores 0, then the measured edge stores 1 and a third stores 0, so both the rising
-       and the falling output are taken from one run
+       and the falling output are taken from one run; longest time step 5 ps up to 0.0234 pF,
+       10 ps above, and 0.05 ns a pF above 0.2 pF (15 ps at 0.3 pF)
    * - setup and hold of D
      - the smallest offset of D's edge from CLK's at which the flip-flop still stores the right
        value, does not glitch back, and shows at most 10% more CLK to Q delay than with D far
-       from the edge; found by a bisection to 2 ps, started from 0 ns with a bracket that doubles
+       from the edge (the search's first run); found by a bisection to 2 ps in a bracket that
+       doubles from a start. A table is searched point by point in row order (data slew by clock
+       slew), the first point from 0 ns in 40 ps steps and each further one from what its
+       neighbours found (the point before it in its row moved by the change between the two
+       rows above, or the row's or column's own trend at the edges) in 10 ps steps
    * - minimum pulse width
      - the wider of the pulses that store a 1 and a 0, by the same criterion; where even a pulse
-       as short as the clock ramp itself works (slow slews), the ramp length is written
+       as short as the clock ramp itself works (slow slews), the ramp length is written. Each
+       clock slew after the first starts from the margin over the ramp that the one before it
+       needed
    * - internal energy
      - energy drawn from VDD over the event's window, less leakage, and less C VDD^2 where the
        event charges the load; a CLK to output event carries the whole energy of the clock edge,
-       as in the kit's Liberty
+       as in the kit's Liberty. Input events: one transient a slew, longest step 10 ps
    * - input capacitance
      - charge delivered by the input's source over its edge, divided by VDD, at 0.0966 ns slew;
        the largest over the clock states is written (for D this is CLK low, when the master's
@@ -70,11 +80,151 @@ Measurements
    * - leakage
      - VDD current in each of the eight states of CLK, D and Q, after 2 us with Gear integration,
        because stacked off devices leave nodes that settle over about a microsecond and the
-       trapezoidal currents ring at rest; the cell's figure is their mean
+       trapezoidal currents ring at rest; longest step 10 ns; the cell's figure is their mean.
+       These runs, with their own integration method, each take a process of their own
 
-Each setup, hold and pulse-width search runs in one ngspice process in pipe mode, which loads the
-circuit once and alters the two sources between runs. A search's sequence of runs depends only on
-its own results, so every build writes the same numbers.
+A table's searches run in order in one task, so the starts and with them every result depend only
+on the cell and the corner, and every build writes the same numbers. A run does not depend on
+the runs before it in the same process: ``tests/test_char_ngspice.py`` runs a capture alone and
+after a delay, a pulse and a hold run in one session, and the columns must be identical.
+
+Where the core-seconds go
+-------------------------
+
+The characteriser charges every ngspice process's core-seconds (user and system, read from the
+kernel) to the kind of measurement that ran it, and writes the split for each cell and corner
+into its summary (``split`` in ``doc/runs/char_jetsam.json``). A probe, one process that only
+loads the models and the cell and runs 2 ps, gives the start-up that each process pays.
+
+Before this change every delay, input and leakage run and every search took a process of its own
+(a search then ran its transients in one pipe-mode session), and each search started from 0 ns in
+40 ps steps. Split of that characteriser (commit 87d212f plus the accounting), ``python3 -m char
+--jobs 3`` beside a clean-clone ``.ci/run``, core-seconds with the runs in brackets; start-up is
+the probe times the processes of the kind (0.39 s a process for jetsam_pufdff_1 at the typical
+corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - jetsam_pufdff_1, typ / slow / fast
+     - jetsam_dff_1, typ / slow / fast
+   * - delay tables (98 runs)
+     - 125 / 152 / 128
+     - 103 / 94 / 76
+   * - setup searches (32)
+     - 104 / 111 / 104 (372 / 388 / 348 runs)
+     - 97 / 90 / 60 (362 / 384 / 330 runs)
+   * - hold searches (32)
+     - 111 / 102 / 99 (348 / 364 / 316 runs)
+     - 90 / 68 / 60 (316 / 334 / 298 runs)
+   * - pulse-width searches (16)
+     - 47 / 44 / 35 (98 / 98 / 98 runs)
+     - 26 / 24 / 20 (98 / 94 / 100 runs)
+   * - input energy and capacitance (7 runs)
+     - 30 / 27 / 23
+     - 14 / 13 / 14
+   * - leakage (8 runs)
+     - 15 / 14 / 10
+     - 9 / 9 / 8
+   * - of these, process start-up (193 processes)
+     - 75 / 76 / 66
+     - 62 / 60 / 42
+   * - total
+     - 433 / 450 / 399
+     - 339 / 297 / 238
+
+So the searches took about 60% and the delay tables about 30%; a sixth of all went on loading the
+models and the cell. The changes, each in the characteriser's own code with tests:
+
+.. list-table::
+   :header-rows: 1
+
+   * - means
+     - what it saves
+   * - one pipe-mode session a worker, kept while the cell and corner stay the same, with every
+       input a PWL source and every output a capacitor altered run by run
+     - the start-up of all but 8 processes a cell and corner (leakage keeps its own processes,
+       for Gear integration)
+   * - searches in table order, each started from its neighbours' values in 10 ps steps; pulse
+       widths started from the margin over the ramp that the slew before needed, and a point
+       the search comes back to not run again
+     - a fifth to a third of the setup and hold runs, a fifth of the pulse-width runs
+   * - longest steps that follow the circuit: 10 ps for the input runs (5 ps before), 10 ns for
+       the settled leakage states under Gear (1 ns), and 0.05 ns a pF for loads over 0.2 pF
+       (15 ps at 0.3 pF, 10 ps before)
+     - about half of the input and leakage runs' cost and a little of the delay tables'
+   * - the window after a capture's last edge cut from 1.5 to 1.2 ns at 1.2 V (scaled by the
+       square of 1.2 V over VDD), which still leaves 0.46 ns beyond 1.1 times jetsam_pufdff_1's
+       CLK to Q into 1 fF with the fastest clock at the slow corner (the window starts at the end
+       of the clock's ramp, so slower clocks leave more)
+     - a few percent of every search run; the Liberty written with 1.2 and 1.5 ns is identical
+
+Each means was checked against the runs before it: the sessions gave the same Liberty of
+jetsam_dff_1 at the typical corner to the last digit; the 10 ps input step moved the input
+energies by at most 0.012 fJ and the capacitances by at most 0.0006 fF, and the 10 ns leakage
+step the leakage by less than 0.01% (jetsam_pufdff_1, slow corner); the 15 ps step at 0.3 pF put CLK to Q
+0.9 ps from a run with 1 ps steps at the fast corner, where the old 10 ps step was 0.25 ps from
+it, and 30 ps put it 6.3 ps off, so 30 ps was not taken. A 30 ps step for the capture runs would
+have saved another fifth to a quarter of the searches, but it moved CLK to Q into 1 fF by about 1% and with it
+the setup and hold at slow data slews by up to 50 ps, so the capture runs keep 20 ps.
+
+After, ``make lib-update`` on the final code (8 workers, ``doc/runs/char_jetsam.json``; the
+split is in the same file):
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - jetsam_pufdff_1, typ / slow / fast
+     - jetsam_dff_1, typ / slow / fast
+   * - delay tables
+     - 86 / 115 / 118
+     - 62 / 73 / 60
+   * - setup searches
+     - 61 / 67 / 73 (262 / 256 / 250 runs)
+     - 44 / 54 / 37 (260 / 266 / 250 runs)
+   * - hold searches
+     - 70 / 87 / 91 (276 / 290 / 268 runs)
+     - 53 / 61 / 46 (288 / 302 / 272 runs)
+   * - pulse-width searches
+     - 20 / 29 / 24 (79 / 82 / 76 runs)
+     - 16 / 18 / 15 (77 / 75 / 76 runs)
+   * - input energy and capacitance
+     - 13 / 12 / 13
+     - 7 / 8 / 6
+   * - leakage
+     - 4 / 3 / 4
+     - 3 / 3 / 2
+   * - session start-up (8 processes) and probe
+     - 2 / 2 / 3
+     - 2 / 2 / 2
+   * - total
+     - 255 / 315 / 326
+     - 186 / 220 / 168
+
+This machine's speed varies from run to run: the probe, which does the same work in every run,
+took 0.17 to 0.44 s over the runs of this change, and runs of the same code gave different
+totals (core-seconds, 8 workers, final code unless noted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - jetsam_pufdff_1, typ / slow / fast
+     - jetsam_dff_1, typ / slow / fast
+   * - ``make lib-update``, committed summary
+     - 255 / 315 / 326
+     - 186 / 220 / 168
+   * - ``make lib-update``, the run before it (window 1.5 ns)
+     - 297 / 258 / 232
+     - 194 / 180 / 120
+   * - ``python3 -m char --corners slow_1p08V_125C``, window 1.5 ns and 1.2 ns
+     - - / 228 and 212 / -
+     - not run
+
+jetsam_dff_1 stays within the 300 core-seconds a corner that *jetsam-slice architecture*
+(Budgets) allows a flip-flop in every run; jetsam_pufdff_1 does in some runs and not in others.
 
 Checks
 ------
@@ -91,3 +241,12 @@ conducting transmission gate, two overlaps a device, junctions left out); they m
 ``legal = "PUF_B"`` allows moves it, so the same file holds the transient's charge on PUF_B
 (CLK high) against the mean of ngspice's small-signal capacitance at 13 bias points from 0 to
 1.2 V; they must agree within 15%.
+
+The searches' second method is in the same file: setup of D rising and hold of D falling of
+jetsam_dff_1 at one point (0.516 ns on D and on CLK, typical corner), searched as a table does
+(a start 7 ps off, 10 ps steps), against a fresh single-point search from 0 ns in 40 ps steps.
+They gave 35.75 against 35.0 ps and -38.0 against -38.75 ps and must agree within 3 ps; the other
+edge's value at that point (93.75 and 36.25 ps) must lie more than 6 ps away, so that a swapped
+edge or a factor of 2 would show. ``tests/test_char.py`` holds the cost accounting: runs and
+session runs charged to their kind, a session's loading to start-up, and a split without exactly
+one probe failing.

@@ -11,12 +11,10 @@ has Q and Q_N, and sg13g2_dfrbpq_1, which has Q only. All four go through the sa
 corners. The kit's cells are held with RESET_B high. The kit's own Liberty at the same points is
 given beside ours as a second reference.
 
-The figures come from two runs on an 8-core machine. ``make lib JOBS=3`` characterised
-jetsam_pufdff_1 and jetsam_dff_1 together, while the machine also ran a clean-clone ``.ci/run``;
-its summary is ``doc/runs/char_jetsam.json`` (``make lib-update`` writes the same Liberty and
-figures, with its own run times). ``make compare JOBS=6`` characterised the two kit cells with the
-same characteriser code, recorded ``doc/runs/char_kit.json`` and wrote the tables below with
-``python3 -m char.compare``; its figures equal those of the kit run before it.
+The figures come from two runs of the same characteriser on an 8-core machine. ``make
+lib-update`` characterised jetsam_pufdff_1 and jetsam_dff_1 together and recorded
+``doc/runs/char_jetsam.json``; ``make compare`` characterised the two kit cells, recorded
+``doc/runs/char_kit.json`` and wrote the tables below with ``python3 -m char.compare``.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +61,7 @@ The symmetric slave's price, against jetsam_dff_1 drawn the same way, at the typ
      - 395 / 378 ps
      - +60 / +58 ps
    * - clock energy
-     - 25.3 fJ
+     - 25.4 fJ
      - 30.2 fJ
      - +4.9 fJ, +19%
    * - leakage
@@ -87,11 +85,11 @@ Against the kit, jetsam_dff_1 is 14% smaller than sg13g2_dfrbp_1 (45.36 against 
 no reset), but CLK to Q is 1.6 times as long (410 and 405 ps against 259 and 247 ps): its slave
 devices are 0.30 um wide, the sizes of jetsam_pufdff_1, which keep the latch weak enough for the
 equaliser, and Q passes through T's first stage and the driver. jetsam_pufdff_1 is 34% larger
-than sg13g2_dfrbp_1, its clock costs 41% more energy (30.2 against 21.4 fJ) and its CLK to Q is
+than sg13g2_dfrbp_1, its clock costs 40% more energy (30.2 against 21.5 fJ) and its CLK to Q is
 2.4 to 2.5 times as long. Setup of both our cells is much shorter (-10 and 19 to 22 ps against
 169 and 150 ps) because D meets the master's transmission gate directly; the kit's cells put an
 inverter in front. For the same reason D loads its driver with 6.9 fF while CLK is low, about
-four times the kit's. Leakage of jetsam_dff_1 is 34% below sg13g2_dfrbp_1's (334 against 508 pW)
+four times the kit's. Leakage of jetsam_dff_1 is 34% below sg13g2_dfrbp_1's (334 against 507 pW)
 and jetsam_pufdff_1's 11% below (451 pW), because the slave's stacks are narrow.
 
 Our figures for the kit's cells lie close to the kit's Liberty for delay (5% to 11% lower at
@@ -103,39 +101,36 @@ its criterion.
 Run time
 --------
 
-Wall time and core-seconds of the characteriser on an 8-core machine, each run beside other
-runs: both flip-flops in one run, three workers (``doc/runs/char_jetsam.json``); jetsam_dff_1
-alone, three workers (``doc/runs/char_jetsam_dff_1.json``, the same Liberty for the cell);
-jetsam_pufdff_1 alone, three workers (the ``doc/runs/char_jetsam.json`` of commit 40018a7, the
-same Liberty for the cell); the two kit cells, six workers (``doc/runs/char_kit.json``). The
-figures are a measurement, not a timed test.
+Wall time and core-seconds of the characteriser on an 8-core machine with eight workers
+(``doc/runs/char_jetsam.json`` and ``doc/runs/char_kit.json``; *Characterisation* splits them by
+kind and gives the runs before the faster characteriser). The figures are a measurement, not a
+timed test, and the machine's speed varies from run to run by up to a third.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - both flip-flops, wall (s) / core-s
-     - jetsam_dff_1, wall (s) / core-s
-     - jetsam_pufdff_1, wall (s) / core-s
+     - both flip-flops, wall (s)
+     - jetsam_pufdff_1, core-s
+     - jetsam_dff_1, core-s
      - both kit cells, wall (s) / core-s
    * - typ_1p20V_25C
-     - 337.4 / 771
-     - 94.4 / 270
-     - 184.3 / 422
-     - 115.2 / 648
+     - 63.7
+     - 255
+     - 186
+     - 55.5 / 338
    * - slow_1p08V_125C
-     - 290.2 / 838
-     - 103.2 / 298
-     - 197.7 / 531
-     - 121.8 / 678
+     - 80.9
+     - 315
+     - 220
+     - 58.1 / 363
    * - fast_1p32V_m40C
-     - 293.1 / 689
-     - 123.8 / 298
-     - 145.5 / 390
-     - 104.8 / 584
+     - 74.4
+     - 326
+     - 168
+     - 52.3 / 327
 
-jetsam_dff_1 takes 270 to 298 core-seconds a corner, within the 300 that *jetsam-slice
-architecture* (Budgets) allows a flip-flop, and jetsam_pufdff_1 390 to 531, over it. A corner
-holds 98 delay runs (7 slews, 7 loads, 2 outputs), 7 energy and capacitance runs, 8 leakage runs
-and 80 searches (64 for setup and hold, 16 for the pulse widths), each search a bisection over
-several transient runs in one ngspice process.
+Before the faster characteriser, both flip-flops took 908, 817 and 700 core-seconds at the three
+corners on eight workers (the clean-clone ``.ci/run`` of commit 87d212f), and the two kit cells
+584 to 678 on six workers. A corner holds 98 delay runs (7 slews, 7 loads, 2 outputs), 7 input runs, 8 leakage
+runs and 80 searches (64 for setup and hold, 16 for the pulse widths).

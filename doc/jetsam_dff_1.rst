@@ -253,9 +253,9 @@ Liberty by ``python3 -m char.specify``):
      - 6.89 / 2.73
      - 6.98 / 2.93
    * - clock energy, D and Q at 0, fJ
-     - 25.3
+     - 25.4
      - 20.6
-     - 31.0
+     - 31.1
    * - leakage, mean of eight states, pW
      - 334
      - 1739

@@ -293,3 +293,58 @@ def test_judge_capture_on_synthetic_outputs():
     # an output still between the rails at the end is no capture
     slow = ramp(time, 2.4, 5.0, 0.0, 1.2)
     assert bench.judge_capture({"time": time * 1e-9, "q": slow}, 2.0, 6.0, 1) == (False, None)
+
+
+# where the core-seconds go
+
+def test_runs_and_sessions_are_charged_to_their_kind(tmp_path):
+    runner = spice.Runner(tmp_path / "work", 1)
+    corner = read_corners(LIMITS)[0]
+    body = spice.corner_header(corner, CASES / "char_no_cell.spice")
+    body += "Va a 0 pwl(0 0 1n 1.2)\nRa a 0 1k\n"
+    runner.measuring("delay")
+    runner.run(body, ["a"], "10p 1n")
+    runner.run(body, ["a"], "10p 1n")
+    runner.measuring("setup")
+    with spice.Session(runner, body, ["a"]) as session:
+        for _ in range(3):
+            session.run({"va": "0 0 0.5n 1.2"}, "10p 1n")
+    assert runner.costs["delay"]["processes"] == 2 and runner.costs["delay"]["runs"] == 2
+    # a session's loading goes to start-up, its transients to the kind that ran them
+    assert runner.costs["start-up"]["processes"] == 1 and runner.costs["start-up"]["runs"] == 0
+    assert runner.costs["setup"]["processes"] == 0 and runner.costs["setup"]["runs"] == 3
+    # each process loads the kit's models, which takes well over a millisecond of CPU
+    assert runner.costs["delay"]["core_s"] > 0.001 and runner.costs["start-up"]["core_s"] > 0.001
+    assert set(runner.costs) == {"delay", "setup", "start-up"}
+
+
+def test_unnamed_runs_are_charged_as_other(tmp_path):
+    runner = spice.Runner(tmp_path / "work", 1)
+    corner = read_corners(LIMITS)[0]
+    body = spice.corner_header(corner, CASES / "char_no_cell.spice") + "Ra a 0 1k\nVa a 0 1\n"
+    runner.run(body, ["a"], "10p 0.1n")
+    assert list(runner.costs) == ["other"]
+
+
+def test_cost_split_adds_kinds_and_their_start_up():
+    from char.__main__ import cost_split
+    costs = {"probe": {"core_s": 0.5, "processes": 1, "runs": 1},
+             "start-up": {"core_s": 4.0, "processes": 8, "runs": 0},
+             "delay": {"core_s": 40.0, "processes": 0, "runs": 98},
+             "leakage": {"core_s": 10.0, "processes": 8, "runs": 8}}
+    split = cost_split(costs, 12.3)
+    assert split["core_s"] == pytest.approx(54.5)
+    assert split["kinds"]["delay"]["startup_core_s"] == 0
+    assert split["kinds"]["leakage"]["startup_core_s"] == pytest.approx(4.0)
+    assert "startup_core_s" not in split["kinds"]["start-up"]
+    assert split["wall_s"] == 12.3
+
+
+@pytest.mark.parametrize("probe", [None, {"core_s": 0.5, "processes": 2, "runs": 2}])
+def test_cost_split_without_one_probe_fails(probe):
+    from char.__main__ import cost_split
+    costs = {"delay": {"core_s": 40.0, "processes": 98, "runs": 98}}
+    if probe:
+        costs["probe"] = probe
+    with pytest.raises(spice.SpiceError, match="probe"):
+        cost_split(costs, 1.0)

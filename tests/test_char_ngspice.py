@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import REPOSITORY
@@ -77,3 +78,54 @@ def test_puf_b_capacitance_against_small_signal(extracted, tmp_path):
     small_signal = sum(values) / len(values) / (2 * math.pi * 1e6) * 1e12
     for measured in charge:
         assert abs(measured - small_signal) <= 0.15 * small_signal, (measured, small_signal)
+
+
+# the table searches against a fresh single-point search (second method)
+
+DFF = REPOSITORY / "build" / "extracted" / "jetsam_dff_1.spice"
+POINT = (0.51636, 0.51636)
+
+
+@pytest.fixture(scope="module")
+def dff_bench(tmp_path_factory):
+    assert DFF.exists(), f"{DFF} is missing; `make lib` runs signoff extract"
+    corner = read_corners(LIMITS)[0]
+    runner = spice.Runner(tmp_path_factory.mktemp("dff"), 1)
+    yield Bench(flip_flop(read_subcircuit(DFF, "jetsam_dff_1")), corner, DFF, runner)
+    runner.close_sessions()
+
+
+@pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("hold", "fall")])
+def test_table_search_agrees_with_a_fresh_search(dff_bench, kind, edge):
+    from char.flipflop import NEIGHBOUR_STEP, SEARCH_TOLERANCE
+    fresh = dff_bench.constraint(kind, edge, *POINT)
+    # as in a table: a start 7 ps off, from where the neighbours put it, in the neighbours' step
+    table = dff_bench.constraint(kind, edge, *POINT, guess=fresh + 0.007, step=NEIGHBOUR_STEP)
+    assert abs(table - fresh) <= 1.5 * SEARCH_TOLERANCE, (table, fresh)
+    # large enough that half or twice of it, or the other edge's value, lies outside that band
+    other = dff_bench.constraint(kind, "fall" if edge == "rise" else "rise", *POINT)
+    assert abs(fresh) > 6 * SEARCH_TOLERANCE, fresh
+    assert abs(other - fresh) > 3 * SEARCH_TOLERANCE, (other, fresh)
+
+
+def test_a_session_run_does_not_depend_on_the_runs_before_it(tmp_path):
+    assert DFF.exists(), f"{DFF} is missing; `make lib` runs signoff extract"
+    corner = read_corners(LIMITS)[0]
+    cell = flip_flop(read_subcircuit(DFF, "jetsam_dff_1"))
+    captured = []
+    for folder, before in (("alone", False), ("after", True)):
+        runner = spice.Runner(tmp_path / folder, 1)
+        bench = Bench(cell, corner, DFF, runner)
+        keep = runner.session_run
+        runner.session_run = lambda *a, **k: captured.append(keep(*a, **k)) or captured[-1]
+        if before:
+            bench.delay_run(2.5074, 0.3, "Q_N")
+            bench.pulse_run(0, 1.263, 2.5, 0)
+            bench.capture_run("fall", 2.5074, 0.0186, -0.3, "hold")
+        bench.capture_run("rise", 0.51636, 0.51636, 0.05, "setup")
+        runner.close_sessions()
+        assert runner.costs["start-up"]["processes"] == 1
+    alone, after = captured[0], captured[-1]
+    assert set(alone) == set(after)
+    for name in alone:
+        assert np.array_equal(alone[name], after[name]), name
