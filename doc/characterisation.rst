@@ -5,17 +5,17 @@ Overview
 --------
 
 Liberty for the library's flip-flops, jetsam_pufdff_1 and jetsam_dff_1, is written by our own
-characteriser, ``python3 -m char`` (folder ``char/``). It reads the flat netlist that ``signoff extract`` writes into
-``build/extracted/CELL.spice``, which is the netlist that the sign-off command simulates again in
-its arcs check, and the corners of the specification from ``signoff/jetsam.limits.toml``. It
-writes ngspice decks with the kit's PSP models (``cornerMOSlv.lib``, section ``mos_tt``,
-``mos_ss`` or ``mos_ff``), runs them with one thread each and one run folder a worker, with as
-many workers as there are cores, and writes one Liberty file a corner. Each worker keeps one
-ngspice process in pipe mode for as long as it works on one cell at one corner: the models and
-the cell are loaded once, and every run alters the input sources and output loads and runs a
-transient. ``make lib`` runs it into
-``build/lib``, and ``make lib-update`` copies the result into ``lib/`` and rewrites the specify
-numbers of the Verilog models from the typical Liberty.
+characteriser, ``python3 -m char`` (folder ``char/``). It reads the flat netlist that ``signoff
+extract`` writes into ``build/extracted/CELL.spice``, which is the netlist that the sign-off
+command simulates again in its arcs check, and the corners of the specification from
+``signoff/jetsam.limits.toml``. It writes ngspice decks with the kit's PSP models
+(``cornerMOSlv.lib``, section ``mos_tt``, ``mos_ss`` or ``mos_ff``), runs them with one thread
+each and one run folder a worker, with as many workers as there are cores, and writes one Liberty
+file a corner. Each worker keeps one ngspice process in pipe mode for as long as it works on one
+cell at one corner: the models and the cell are loaded once, and every run alters the input
+sources and output loads and runs a transient. ``make lib`` runs it into ``build/lib``, and ``make
+lib-update`` copies the result into ``lib/`` and rewrites the specify numbers of the Verilog
+models from the typical Liberty.
 
 The Liberty describes flip-flop mode only. jetsam_pufdff_1 is characterised with PUF_B held high,
 has no arc on PUF_B, and PUF_B carries only its capacitance. The sign-off configuration gives the
@@ -96,7 +96,7 @@ kernel) to the kind of measurement that ran it, and writes the split for each ce
 into its summary (``split`` in ``doc/runs/char_jetsam.json``). A probe, one process that only
 loads the models and the cell and runs 2 ps, gives the start-up that each process pays.
 
-Before this change every delay, input and leakage run and every search took a process of its own
+Before the present characteriser every delay, input and leakage run and every search took a process of its own
 (a search then ran its transients in one pipe-mode session), and each search started from 0 ns in
 40 ps steps. Split of that characteriser (commit 87d212f plus the accounting), ``python3 -m char
 --jobs 3`` beside a clean-clone ``.ci/run``, core-seconds with the runs in brackets; start-up is
@@ -203,8 +203,19 @@ split is in the same file):
      - 255 / 315 / 326
      - 186 / 220 / 168
 
+Against the Liberty of the characteriser before (commit 87d212f), the largest changes at the three corners are 0.8 ps
+(0.09%) in CLK to Q, 0.1 ps in the output slews, 0.41% in internal energy, 0.02% in input
+capacitance, 0.04% in leakage, none in the pulse widths, and 2.5 ps in one hold entry (a search
+from another start ends in another 2 ps bracket). One entry moved more: setup of D rising of
+jetsam_dff_1 at the fast corner, fastest data slew and slowest clock slew, moved from -193.75 to
+-236.25 ps. There the CLK to Q of a capture stays within 3 ps of the 10% push-out limit over some
+60 ps of offset, and the test is not monotonic: with the 20 ps step, offsets of -228.75 and
+-193.75 ps pass and -238.75, -208.75 and -200 ps fail. A bisection finds one of the crossings,
+and the start decides which. The push-out criterion is not well defined at such a point; the
+table's other entries did not show it in this comparison.
+
 This machine's speed varies from run to run: the probe, which does the same work in every run,
-took 0.17 to 0.44 s over the runs of this change, and runs of the same code gave different
+took 0.17 to 0.44 s over the runs listed here, and runs of the same code gave different
 totals (core-seconds, 8 workers, final code unless noted):
 
 .. list-table::
