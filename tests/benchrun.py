@@ -87,3 +87,19 @@ def cdl_subcircuit(cdl=CDL, plant=False):
     if plant and not any(line.startswith("VPLANT") for line in lines):
         raise BenchError(f"{cdl}: no .ENDS to plant the offset source in")
     return "\n".join(lines) + "\n"
+
+
+def one(figures, name):
+    """The one value printed under `name`."""
+    values = figures.get(name, [])
+    assert len(values) == 1, f"{name}: {values}"
+    return values[0]
+
+
+def with_control(deck, control, folder):
+    """The circuit part of a bench with another control block."""
+    circuit = Path(deck).read_text().split("\n.control\n")[0] + "\n"
+    path = (Path(folder) / Path(control).stem).with_suffix(".sp")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(circuit + Path(control).read_text())
+    return path

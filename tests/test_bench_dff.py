@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 import benchrun
+from benchrun import one, with_control
 from conftest import REPOSITORY
 
 SLICE = REPOSITORY / "benches" / "dff_slice.sp"
@@ -12,21 +13,6 @@ CDL = REPOSITORY / "cells" / "jetsam_dff_1" / "jetsam_dff_1.cdl"
 CASES = REPOSITORY / "tests" / "cases"
 STUB = CASES / "dff_slice_stub.sp"
 PRINTED = re.compile(r"^\s*(powerup|settle_ns)\s*=", re.MULTILINE)
-
-
-def one(figures, name):
-    values = figures.get(name, [])
-    assert len(values) == 1, f"{name}: {values}"
-    return values[0]
-
-
-def with_control(deck, control, folder):
-    """The circuit part of a bench with another control block."""
-    circuit = Path(deck).read_text().split("\n.control\n")[0] + "\n"
-    path = (Path(folder) / Path(control).stem).with_suffix(".sp")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(circuit + Path(control).read_text())
-    return path
 
 
 def cards(deck):

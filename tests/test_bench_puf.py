@@ -1,10 +1,10 @@
 import math
 import re
-from pathlib import Path
 
 import pytest
 
 import benchrun
+from benchrun import one, with_control
 from conftest import REPOSITORY
 
 SLICE = REPOSITORY / "benches" / "puf_slice.sp"
@@ -13,22 +13,6 @@ CASES = REPOSITORY / "tests" / "cases"
 STUB = CASES / "puf_slice_stub.sp"
 LIMIT_NS = 3.0
 LIMIT_MV = 2.0
-
-
-def one(figures, name):
-    values = figures.get(name, [])
-    assert len(values) == 1, f"{name}: {values}"
-    return values[0]
-
-
-def with_control(deck, control, folder):
-    """The circuit part of a bench with another control block."""
-    circuit = Path(deck).read_text().split("\n.control\n")[0] + "\n"
-    path = Path(folder) / Path(control).stem
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path = path.with_suffix(".sp")
-    path.write_text(circuit + Path(control).read_text())
-    return path
 
 
 # puf_slice on a stand-in whose S and T part at set times

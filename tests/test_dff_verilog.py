@@ -1,10 +1,10 @@
-import re
-import shutil
 import subprocess
 
 import pytest
 
+import verilog_model
 from conftest import REPOSITORY
+from verilog_model import tool
 
 MODEL = REPOSITORY / "cells" / "jetsam_dff_1" / "jetsam_dff_1.v"
 
@@ -45,33 +45,12 @@ endmodule
 """
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH, so the Verilog model cannot be checked")
-    return path
-
-
 def simulate(tmp_path, stimulus, specify=False):
-    bench = tmp_path / "bench.v"
-    bench.write_text(BENCH.replace("STIMULUS", stimulus))
-    program = tmp_path / "bench.vvp"
-    command = [tool("iverilog"), "-o", str(program), "-s", "bench", str(MODEL), str(bench)]
-    if specify:
-        command.insert(1, "-gspecify")
-    compiled = subprocess.run(command, capture_output=True, text=True, timeout=30)
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    result = subprocess.run([tool("vvp"), "-n", str(program)], capture_output=True, text=True, timeout=30)
-    output = result.stdout + result.stderr
-    assert "DONE failures=0" in output, output + compiled.stderr
-    return output
+    return verilog_model.simulate(MODEL, BENCH, tmp_path, stimulus, specify)
 
 
 def specify_numbers(statement):
-    for line in MODEL.read_text().splitlines():
-        if line.strip().startswith(statement):
-            return [float(number) for number in re.findall(r"-?\d+\.\d+", line)]
-    raise AssertionError(f"{MODEL} has no specify line starting with {statement}")
+    return verilog_model.specify_numbers(MODEL, statement)
 
 
 def test_capture_on_rising_edge_only(tmp_path):

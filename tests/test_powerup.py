@@ -4,6 +4,7 @@ import sys
 import pytest
 
 import benchrun
+from benchrun import one
 from conftest import REPOSITORY
 
 sys.path.insert(0, str(REPOSITORY / "study" / "powerup"))
@@ -39,12 +40,6 @@ def gates(netlist):
 
 def edited(variant):
     return powerup.variant_netlist(CELL.read_text(), variant, str(CELL))
-
-
-def one(figures, name):
-    values = figures.get(name, [])
-    assert len(values) == 1, f"{name}: {values}"
-    return values[0]
 
 
 # netlist edits on a hand-written netlist
@@ -416,21 +411,15 @@ def test_share_command_without_storage_node_fails(tmp_path):
     assert code == 1
 
 
-# powerup_trim.sp against a plain bisection of the same source with powerup.sp
-
-def test_trim_against_bisection(tmp_path):
-    netlist = tmp_path / "planted.spice"
-    netlist.write_text(benchrun.cdl_subcircuit(plant=True))
-    figures = powerup.simulate(powerup.deck_text(powerup.TRIM, 10e-9, PUFDFF), netlist, tmp_path, "trim", 1.2, 25)
-    trim_mv = one(figures, "offset_mv")
-    deck = powerup.deck_text(powerup.DECK, 10e-9, PUFDFF)
-
+def plant_bisection(deck, netlist, folder, limit, seed=None):
+    """The source at I3's input, in mV, at which powerup.sp's response flips: a plain bisection
+    of fresh runs from -limit to +limit volts down to 5 uV."""
     def response(plant):
-        figures = powerup.simulate(deck, netlist, tmp_path, "bisection", 1.2, 25,
+        figures = powerup.simulate(deck, netlist, folder, "bisection", 1.2, 25, seed=seed,
                                    params={"plant": f"{plant:.7e}"})
         return one(figures, "powerup")
 
-    low, high = -10e-3, 10e-3
+    low, high = -limit, limit
     response_low = response(low)
     assert response(high) != response_low
     while high - low > 5e-6:
@@ -439,7 +428,17 @@ def test_trim_against_bisection(tmp_path):
             low = middle
         else:
             high = middle
-    bisection_mv = (low + high) / 2 * 1e3
+    return (low + high) / 2 * 1e3
+
+
+# powerup_trim.sp against a plain bisection of the same source with powerup.sp
+
+def test_trim_against_bisection(tmp_path):
+    netlist = tmp_path / "planted.spice"
+    netlist.write_text(benchrun.cdl_subcircuit(plant=True))
+    figures = powerup.simulate(powerup.deck_text(powerup.TRIM, 10e-9, PUFDFF), netlist, tmp_path, "trim", 1.2, 25)
+    trim_mv = one(figures, "offset_mv")
+    bisection_mv = plant_bisection(powerup.deck_text(powerup.DECK, 10e-9, PUFDFF), netlist, tmp_path, 10e-3)
     assert abs(trim_mv - bisection_mv) <= max(0.25 * abs(bisection_mv), 0.05), (trim_mv, bisection_mv)
 
 
@@ -666,21 +665,5 @@ def test_trim_of_a_mismatch_sample_against_bisection(tmp_path):
     figures = powerup.simulate(powerup.deck_text(powerup.TRIM, 10e-9, DFF), netlist, tmp_path, "trim", 1.2, 25,
                                seed=1)
     trim_mv = one(figures, "offset_mv")
-    deck = powerup.deck_text(powerup.DECK, 10e-9, DFF)
-
-    def response(plant):
-        figures = powerup.simulate(deck, netlist, tmp_path, "bisection", 1.2, 25, seed=1,
-                                   params={"plant": f"{plant:.7e}"})
-        return one(figures, "powerup")
-
-    low, high = -64e-3, 64e-3
-    response_low = response(low)
-    assert response(high) != response_low
-    while high - low > 5e-6:
-        middle = (low + high) / 2
-        if response(middle) == response_low:
-            low = middle
-        else:
-            high = middle
-    bisection_mv = (low + high) / 2 * 1e3
+    bisection_mv = plant_bisection(powerup.deck_text(powerup.DECK, 10e-9, DFF), netlist, tmp_path, 64e-3, seed=1)
     assert abs(trim_mv - bisection_mv) <= max(0.05 * abs(bisection_mv), 0.05), (trim_mv, bisection_mv)
