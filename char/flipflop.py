@@ -412,24 +412,41 @@ class Bench:
             return span + 1.5, -span - 0.3
         return span + 1.0, -span - 1.0
 
-    def constraint(self, kind, data_edge, data_slew, clock_slew, guess=0.0, step=0.04):
-        """Setup or hold of one grid point. The passing end is run first and gives the CLK to Q
-        that the push-out is measured against; the bracket grows from `guess` in steps from
-        `step` (from 0 in 40 ps steps: a fresh single-point search)."""
+    def reference_delay(self, kind, data_edge, clock_slew):
+        """CLK to Q of a capture with D at the passing end of the search range, at the fastest
+        data slew: the delay that a table's push-out is measured against. With D that far from
+        CLK the data slew moves it by less than 0.1 ps (jetsam_dff_1, typical corner)."""
+        data_slew = CONSTRAINT_SLEWS[0]
+        passing_end, _ = self.constraint_range(kind, data_slew, clock_slew)
+        ok, value = self.capture_run(data_edge, data_slew, clock_slew, passing_end, kind)
+        if not ok:
+            raise SearchError(f"{self.cell.name} {self.corner['name']}: {kind} of D {data_edge} at clock "
+                              f"slew {clock_slew}: no capture with D {passing_end:.3f} ns from CLK")
+        return value
+
+    def constraint(self, kind, data_edge, data_slew, clock_slew, guess=0.0, step=0.04, reference=None):
+        """Setup or hold of one grid point. Without a reference the passing end is run first and
+        gives the CLK to Q that the push-out is measured against (from 0 in 40 ps steps: a fresh
+        single-point search); with one, the bracket grows from `guess` and reaches for the
+        passing end only if it must."""
         passing_end, failing_end = self.constraint_range(kind, data_slew, clock_slew)
         return self.search(lambda x: self.capture_run(data_edge, data_slew, clock_slew, x, kind),
                            passing_end, failing_end, guess, step,
-                           f"{kind} of D {data_edge} at data slew {data_slew}, clock slew {clock_slew}")
+                           f"{kind} of D {data_edge} at data slew {data_slew}, clock slew {clock_slew}",
+                           reference=reference)
 
     def constraint_table(self, kind, data_edge, slews=None):
-        """Setup or hold over the grid of data slew (rows) by clock slew (columns). Each point's
-        search starts from what its neighbours found (neighbour_guess)."""
+        """Setup or hold over the grid of data slew (rows) by clock slew (columns). The push-out
+        reference is one capture a clock slew, and each point's search starts from what its
+        neighbours found (neighbour_guess)."""
         slews = CONSTRAINT_SLEWS if slews is None else slews
+        references = [self.reference_delay(kind, data_edge, sc) for sc in slews]
         table = np.full((len(slews), len(slews)), np.nan)
         for i, sd in enumerate(slews):
             for j, sc in enumerate(slews):
                 guess, step = neighbour_guess(table, i, j)
-                table[i, j] = self.constraint(kind, data_edge, sd, sc, guess=guess, step=step)
+                table[i, j] = self.constraint(kind, data_edge, sd, sc, guess=guess, step=step,
+                                              reference=references[j])
         return table
 
     def pulse_search(self, level, value, clock_slew, margin=0.15, step=0.04):
@@ -466,8 +483,9 @@ class Bench:
                     widths[row, j] = self.pulse_search(level, value, sc, margin, NEIGHBOUR_STEP)
         return [worst(list(widths[:, j])) for j in range(len(slews))]
 
-    def search(self, run, passing_end, failing_end, guess, step, label):
-        reference = {}
+    def search(self, run, passing_end, failing_end, guess, step, label, reference=None):
+        lazy = reference is not None
+        reference = {} if reference is None else {"delay": reference}
         seen = {}
 
         def passes(x):
@@ -486,7 +504,7 @@ class Bench:
             return ok and not pushed_out(value, reference["delay"])
 
         try:
-            return find_boundary(passes, passing_end, failing_end, SEARCH_TOLERANCE, guess, step)
+            return find_boundary(passes, passing_end, failing_end, SEARCH_TOLERANCE, guess, step, lazy=lazy)
         except SearchError as error:
             raise SearchError(f"{self.cell.name} {self.corner['name']}: {label}: {error}") from None
 

@@ -5,13 +5,14 @@ class SearchError(RuntimeError):
     pass
 
 
-def find_boundary(passes, passing_end, failing_end, tolerance, guess=None, step=None):
+def find_boundary(passes, passing_end, failing_end, tolerance, guess=None, step=None, lazy=False):
     """The value nearest the failing end that still passes, within `tolerance`.
 
     `passes` must be monotonic over the range [failing_end, passing_end] (in either order). The
-    passing end is tried first. With a guess, a bracket is grown from it in steps that double;
-    without one, the failing end is tried. Either way a boundary that lies outside the range is
-    reported as such and never returned as the range's end.
+    passing end is tried first, or with `lazy` (which needs a guess) only once the bracket grows
+    to it. With a guess, a bracket is grown from it in steps that double; without one, the
+    failing end is tried. Either way a boundary that lies outside the range is reported as such
+    and never returned as the range's end.
     """
     if tolerance <= 0:
         raise SearchError("tolerance must be positive")
@@ -22,8 +23,14 @@ def find_boundary(passes, passing_end, failing_end, tolerance, guess=None, step=
     def inside(x):
         return min(passing_end, failing_end) <= x <= max(passing_end, failing_end)
 
-    if not passes(passing_end):
-        raise SearchError(f"fails even at the passing end of the range ({passing_end:.6g})")
+    def check_passing_end():
+        if not passes(passing_end):
+            raise SearchError(f"fails even at the passing end of the range ({passing_end:.6g})")
+
+    if lazy and (guess is None or not inside(guess)):
+        raise SearchError("a lazy search needs a guess inside the range")
+    if not lazy:
+        check_passing_end()
 
     if guess is None or not inside(guess):
         if passes(failing_end):
@@ -55,6 +62,8 @@ def find_boundary(passes, passing_end, failing_end, tolerance, guess=None, step=
                 x -= toward_fail * step
                 step *= 2
                 if not inside(x):
+                    if lazy:
+                        check_passing_end()
                     good = passing_end
                     break
                 if passes(x):

@@ -150,6 +150,10 @@ models and the cell. The changes, each in the characteriser's own code with test
        widths started from the margin over the ramp that the slew before needed, and a point
        the search comes back to not run again
      - a fifth to a third of the setup and hold runs, a fifth of the pulse-width runs
+   * - one push-out reference a clock slew for a setup or hold table (a capture with D at the
+       passing end, at the fastest data slew), and a search that runs the passing end only when
+       its bracket grows to it
+     - about a tenth of the setup and hold runs
    * - longest steps that follow the circuit: 10 ps for the input runs (5 ps before), 10 ns for
        the settled leakage states under Gear (1 ns), and 0.05 ns a pF for loads over 0.2 pF
        (15 ps at 0.3 pF, 10 ps before)
@@ -179,29 +183,29 @@ split is in the same file):
      - jetsam_pufdff_1, typ / slow / fast
      - jetsam_dff_1, typ / slow / fast
    * - delay tables
-     - 86 / 115 / 118
-     - 62 / 73 / 60
+     - 109 / 109 / 87
+     - 74 / 75 / 58
    * - setup searches
-     - 61 / 67 / 73 (262 / 256 / 250 runs)
-     - 44 / 54 / 37 (260 / 266 / 250 runs)
+     - 56 / 62 / 42 (240 / 232 / 226 runs)
+     - 44 / 45 / 31 (236 / 242 / 226 runs)
    * - hold searches
-     - 70 / 87 / 91 (276 / 290 / 268 runs)
-     - 53 / 61 / 46 (288 / 302 / 272 runs)
+     - 71 / 77 / 55 (254 / 266 / 248 runs)
+     - 51 / 54 / 40 (262 / 278 / 248 runs)
    * - pulse-width searches
-     - 20 / 29 / 24 (79 / 82 / 76 runs)
-     - 16 / 18 / 15 (77 / 75 / 76 runs)
+     - 25 / 27 / 20 (79 / 82 / 76 runs)
+     - 16 / 16 / 15 (77 / 75 / 76 runs)
    * - input energy and capacitance
-     - 13 / 12 / 13
-     - 7 / 8 / 6
+     - 13 / 12 / 10
+     - 6 / 8 / 6
    * - leakage
-     - 4 / 3 / 4
+     - 4 / 4 / 3
      - 3 / 3 / 2
    * - session start-up (8 processes) and probe
-     - 2 / 2 / 3
+     - 2 / 2 / 2
      - 2 / 2 / 2
    * - total
-     - 255 / 315 / 326
-     - 186 / 220 / 168
+     - 280 / 293 / 219
+     - 195 / 202 / 155
 
 Against the Liberty of the characteriser before (commit 87d212f), the largest changes at the three corners are 0.8 ps
 (0.09%) in CLK to Q, 0.1 ps in the output slews, 0.41% in internal energy, 0.02% in input
@@ -214,6 +218,13 @@ jetsam_dff_1 at the fast corner, fastest data slew and slowest clock slew, moved
 and the start decides which. The push-out criterion is not well defined at such a point; the
 table's other entries did not show it in this comparison.
 
+The shared push-out reference (the last row of the means) was compared with the Liberty just
+before it (commit c07a953): CLK to Q, slews, energies, capacitances, leakage and pulse widths are
+unchanged to the last digit, and setup and hold entries moved by at most 2.5 ps (two search
+steps; hold of D rising of jetsam_pufdff_1 at the typical corner and of D falling at the slow
+corner). The passing end's CLK to Q that each search measured against before differs across
+the data slews by at most 0.09 ps (jetsam_dff_1, typical corner).
+
 This machine's speed varies from run to run: the probe, which does the same work in every run,
 took 0.17 to 0.44 s over the runs listed here, and runs of the same code gave different
 totals (core-seconds, 8 workers, final code unless noted):
@@ -224,10 +235,13 @@ totals (core-seconds, 8 workers, final code unless noted):
    * - run
      - jetsam_pufdff_1, typ / slow / fast
      - jetsam_dff_1, typ / slow / fast
-   * - ``make lib-update``, committed summary
+   * - ``make lib-update``, committed summary (shared push-out reference)
+     - 280 / 293 / 219
+     - 195 / 202 / 155
+   * - ``make lib-update`` before the shared push-out reference (commit c07a953)
      - 255 / 315 / 326
      - 186 / 220 / 168
-   * - ``make lib-update``, the run before it (window 1.5 ns)
+   * - ``make lib-update``, the run before that (window 1.5 ns)
      - 297 / 258 / 232
      - 194 / 180 / 120
    * - ``python3 -m char --corners slow_1p08V_125C``, window 1.5 ns and 1.2 ns
@@ -235,7 +249,8 @@ totals (core-seconds, 8 workers, final code unless noted):
      - not run
 
 jetsam_dff_1 stays within the 300 core-seconds a corner that *jetsam-slice architecture*
-(Budgets) allows a flip-flop in every run; jetsam_pufdff_1 does in some runs and not in others.
+(Budgets) allows a flip-flop in every run; jetsam_pufdff_1 did in the committed run, and before
+the shared push-out reference it did in some runs and not in others.
 
 Checks
 ------

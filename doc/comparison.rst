@@ -115,19 +115,19 @@ timed test, and the machine's speed varies from run to run by up to a third.
      - jetsam_dff_1, core-s
      - both kit cells, wall (s) / core-s
    * - typ_1p20V_25C
-     - 63.7
-     - 255
-     - 186
+     - 74.1
+     - 280
+     - 195
      - 55.5 / 338
    * - slow_1p08V_125C
-     - 80.9
-     - 315
-     - 220
+     - 81.9
+     - 293
+     - 202
      - 58.1 / 363
    * - fast_1p32V_m40C
-     - 74.4
-     - 326
-     - 168
+     - 60.7
+     - 219
+     - 155
      - 52.3 / 327
 
 Before the faster characteriser, both flip-flops took 908, 817 and 700 core-seconds at the three

@@ -289,11 +289,13 @@ These findings were raised before the macro, from the figures of the built flip-
      - ``.ci/run`` prints its core-seconds on its last line. The slow-ramp row runs at about 2
        core-seconds a sample with the bench's time step left to the error control (*PUF study of
        jetsam_pufdff_1*). The characteriser keeps one ngspice session a worker, starts each
-       search from its neighbours' values and lets its longest steps follow the circuit; its
+       search from its neighbours' values, measures a setup or hold table's push-out against one
+       reference capture a clock slew and lets its longest steps follow the circuit; its
        summary splits the core-seconds by kind (*Characterisation*, Where the core-seconds go).
-       After that, jetsam_dff_1 took 120 to 220 core-seconds a corner over the runs of the change
-       and jetsam_pufdff_1 212 to 326, so jetsam_pufdff_1 meets 300 in some runs and not in
-       others on this machine, whose speed varies from run to run. Not built yet: the macro, whose cost per simulated ns is to be measured before
+       Over the runs of the change jetsam_dff_1 took 120 to 220 core-seconds a corner and
+       jetsam_pufdff_1 212 to 326 (219 to 293 in the committed run, with the shared reference),
+       so jetsam_pufdff_1 meets 300 in some runs and not in others on this machine, whose speed
+       varies from run to run. Not built yet: the macro, whose cost per simulated ns is to be measured before
        its rows enter CI (``release1:cell:jetsam_prbs32``).
 
 Fourth review

@@ -121,6 +121,33 @@ def test_search_refuses_a_range_that_never_passes():
         find_boundary(passes, 2.0, -1.0, 0.002, 0.0, 0.04)
 
 
+@pytest.mark.parametrize("boundary, guess", [(0.1234, 0.13), (0.1234, 0.0), (-0.4, 0.3), (1.99, 0.0)])
+def test_lazy_search_finds_the_boundary_of_a_plain_one(boundary, guess):
+    passes, _ = boundary_at(boundary)
+    plain = find_boundary(passes, 2.0, -1.0, 0.002, guess, 0.01)
+    passes, calls = boundary_at(boundary)
+    lazy = find_boundary(passes, 2.0, -1.0, 0.002, guess, 0.01, lazy=True)
+    assert lazy == plain
+    assert boundary <= lazy <= boundary + 0.002
+    # the passing end is tried only where the bracket grows to it
+    assert (2.0 in calls) == (boundary > guess + 0.01 + 0.02 + 0.04 + 0.08 + 0.16 + 0.32 + 0.64)
+
+
+def test_lazy_search_that_reaches_a_failing_passing_end_fails():
+    passes, calls = boundary_at(2.001)
+    with pytest.raises(SearchError, match="fails even at the passing end"):
+        find_boundary(passes, 2.0, -1.0, 0.002, 0.0, 0.04, lazy=True)
+    assert calls[-1] == 2.0
+
+
+@pytest.mark.parametrize("guess", [None, 2.5])
+def test_lazy_search_without_a_guess_in_range_fails(guess):
+    passes, calls = boundary_at(0.0)
+    with pytest.raises(SearchError, match="lazy search needs a guess"):
+        find_boundary(passes, 2.0, -1.0, 0.002, guess, 0.04, lazy=True)
+    assert calls == []
+
+
 def test_search_bad_arguments():
     passes, _ = boundary_at(0.0)
     with pytest.raises(SearchError):

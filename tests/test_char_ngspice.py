@@ -99,8 +99,10 @@ def dff_bench(tmp_path_factory):
 def test_table_search_agrees_with_a_fresh_search(dff_bench, kind, edge):
     from char.flipflop import NEIGHBOUR_STEP, SEARCH_TOLERANCE
     fresh = dff_bench.constraint(kind, edge, *POINT)
-    # as in a table: a start 7 ps off, from where the neighbours put it, in the neighbours' step
-    table = dff_bench.constraint(kind, edge, *POINT, guess=fresh + 0.007, step=NEIGHBOUR_STEP)
+    # as in a table: the clock slew's reference capture, a start 7 ps off, the neighbours' step
+    reference = dff_bench.reference_delay(kind, edge, POINT[1])
+    table = dff_bench.constraint(kind, edge, *POINT, guess=fresh + 0.007, step=NEIGHBOUR_STEP,
+                                 reference=reference)
     assert abs(table - fresh) <= 1.5 * SEARCH_TOLERANCE, (table, fresh)
     # large enough that half or twice of it, or the other edge's value, lies outside that band
     other = dff_bench.constraint(kind, "fall" if edge == "rise" else "rise", *POINT)
