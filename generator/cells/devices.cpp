@@ -111,6 +111,7 @@ void slice_frame(Drawer& drawer, Coord width) {
     // wells and implants
     drawer.nwell(Rect::of(-nwell_overhang, nwell_bottom, width + nwell_overhang, nwell_top));
     drawer.psd(Rect::of(-psd_overhang, psd_bottom, width + psd_overhang, psd_top));
+    drawer.psd(Rect::of(-psd_overhang, -psd_rail_half, width + psd_overhang, psd_rail_half));
 }
 
 }  // namespace jetsam::cells

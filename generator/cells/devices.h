@@ -25,6 +25,9 @@ inline constexpr Coord nwell_overhang = 240;
 inline constexpr Coord psd_bottom = 1760;
 inline constexpr Coord psd_top = 3600;
 inline constexpr Coord psd_overhang = 70;
+// the kit's cells also carry pSD along the VSS rail; a one-site kit cell between two slices
+// without it keeps a piece under pSD.k, the minimum pSD area
+inline constexpr Coord psd_rail_half = 180;
 // tie strips of the kit's cells run under the rails up to this distance from the edge, and
 // their other Activ keeps this far off the cell's sides
 inline constexpr Coord kit_tie_reach = 150;

@@ -7,7 +7,9 @@ namespace jetsam::cells {
 const std::map<std::string, DrawFunction>& registry() {
     static const std::map<std::string, DrawFunction> cells = {
         {"jetsam_dff_1", draw_dff_1},
+        {"jetsam_prbsfb_1", draw_prbsfb_1},
         {"jetsam_pufdff_1", draw_pufdff_1},
+        {"jetsam_scanmux_1", draw_scanmux_1},
         {"jetsam_tapcap", draw_tapcap},
     };
     return cells;
