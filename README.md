@@ -10,9 +10,13 @@ We draw every cell with our own C++17 generator, `jetsam-gen`. It has its own ge
 | --- | --- |
 | jetsam_pufdff_1 | 18.72 x 3.78 um. D flip-flop with a symmetric slave latch and outputs Q and Q_N. In normal operation PUF_B is held high and the flip-flop samples D on the rising edge of CLK. While PUF_B and CLK are both low, an equaliser shorts the two slave nodes, and when PUF_B returns high the slave resolves to its mismatch bit. |
 | jetsam_dff_1 | 12.00 x 3.78 um. The conventional baseline: a D flip-flop with Q and Q_N drawn from the same generator routines, devices and sizes as jetsam_pufdff_1, without the symmetry devices, the equaliser and PUF_B. It samples D on the rising edge of CLK. |
+| jetsam_scanmux_1 | 3.84 x 3.78 um. Load mux in front of each flip-flop of the macro, Y = LOAD ? PD : SI. No Verilog model or Liberty yet. |
+| jetsam_prbsfb_1 | 7.68 x 3.78 um. PRBS feedback of bit 0, Y = PRBS ? (A ^ B) : SIN, with jetsam_scanmux_1's mux stage. No Verilog model or Liberty yet. |
 | jetsam_tapcap | 0.96 x 3.78 um. Well and substrate ties, placed as the tap cell and as the end cap of each row. |
 
 doc/jetsam_pufdff_1.rst describes the flip-flop's circuit and layout, doc/jetsam_dff_1.rst the baseline and how it differs, doc/puf_study.rst the PUF bit after extraction and the baseline's power-up lean, and doc/comparison.rst compares both with the kit's flip-flops. doc/block.rst describes jetsam_block, the first OpenROAD block built with the cells. More slices will follow, together with the 32-bit shift and PRBS macro.
+
+doc/jetsam_scanmux_1.rst and doc/jetsam_prbsfb_1.rst describe the two mux slices, their pins for the macro and their timing at the slow corner (study/mux).
 
 ## Views
 
