@@ -12,6 +12,8 @@ PYTHON ?= python3
 LIB_CELLS := jetsam_pufdff_1 jetsam_dff_1
 LIB_PHYSICAL := jetsam_tapcap
 KIT_FLOPS := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
+# the kit cells that the combinational slices are compared with
+KIT_COMB := sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_buf_4
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 TYPICAL_LIB := lib/jetsam_typ_1p20V_25C.lib
 
@@ -53,11 +55,11 @@ lib-update: lib
 	$(PYTHON) -m char.specify $(TYPICAL_LIB) cells/jetsam_pufdff_1/jetsam_pufdff_1.v
 	$(PYTHON) -m char.specify $(TYPICAL_LIB) cells/jetsam_dff_1/jetsam_dff_1.v
 
-# the kit's flip-flops through the same characteriser, for doc/comparison.rst
+# the kit's flip-flops and combinational cells through the same characteriser, for doc/comparison.rst
 compare: extract
-	signoff extract $(SIGNOFF_CONFIG) $(KIT_FLOPS)
+	signoff extract $(SIGNOFF_CONFIG) $(KIT_FLOPS) $(KIT_COMB)
 	rm -rf $(BUILD)/char/kit
-	$(PYTHON) -m char --cells $(KIT_FLOPS) --lef $(KIT_LEF) --work $(BUILD)/char/kit \
+	$(PYTHON) -m char --cells $(KIT_FLOPS) $(KIT_COMB) --lef $(KIT_LEF) --work $(BUILD)/char/kit \
 	  --jobs $(JOBS) --summary $(BUILD)/char/kit_summary.json
 	cp $(BUILD)/char/kit_summary.json doc/runs/char_kit.json
 	$(PYTHON) -m char.compare doc/runs/char_jetsam.json doc/runs/char_kit.json > doc/comparison_table.rst

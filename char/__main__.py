@@ -1,4 +1,4 @@
-"""python3 -m char: Liberty of flip-flops from their extracted netlists."""
+"""python3 -m char: Liberty of flip-flops and combinational cells from their extracted netlists."""
 
 import argparse
 import json
@@ -10,9 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import liberty, spice
+from . import combinational, liberty, spice
 from .corners import CornerError, read_corners
 from .flipflop import Bench, characterise, flip_flop
+from .logic import FunctionError
 from .netlist import NetlistError, read_subcircuit
 from .search import SearchError
 from .waveform import MeasureError
@@ -61,7 +62,30 @@ def cost_split(costs, wall):
     return split
 
 
+def combinational_summary(result, area):
+    """Delay and energy of each arc (its group without a condition, so the slowest side state)
+    at the comparison point, where the load is scaled by the cell's drive as the kit's grid is."""
+    cell = result["cell"]
+    slews, loads = result["slews"], result["loads"]
+    compare_load = round(COMPARE_LOAD * cell.drive, 6)
+    i, j = slews.index(COMPARE_SLEW), loads.index(compare_load)
+    figures = {"kind": "combinational", "area_um2": area, "compare_load_pf": compare_load}
+    for group, tables in result["arcs"]:
+        if group.when is not None:
+            continue
+        arc = f"{group.related.lower()}_to_{group.output.lower()}"
+        for edge in ("rise", "fall"):
+            figures[f"{arc}_{edge}_ns"] = float(tables[(edge, "delay")][i, j])
+            figures[f"{arc}_{edge}_energy_pj"] = float(tables[(edge, "energy")][i, j])
+    figures["leakage_pw"] = float(np.mean(list(result["leakage"].values())))
+    for pin, caps in result["capacitance"].items():
+        figures[f"{pin.lower()}_capacitance_pf"] = float(max(caps.values()))
+    return figures
+
+
 def summary_of(result, area):
+    if result.get("kind") == "combinational":
+        return combinational_summary(result, area)
     slews, loads = result["slews"], result["loads"]
     i, j = slews.index(COMPARE_SLEW), loads.index(COMPARE_LOAD)
     cell = result["cell"]
@@ -85,7 +109,8 @@ def summary_of(result, area):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m char", description=__doc__)
-    parser.add_argument("--cells", nargs="+", required=True, help="flip-flops to characterise")
+    parser.add_argument("--cells", nargs="+", required=True,
+                        help="flip-flops and combinational cells to characterise, in library order")
     parser.add_argument("--physical", nargs="*", default=[], help="cells with area only, such as taps")
     parser.add_argument("--limits", default="signoff/jetsam.limits.toml")
     parser.add_argument("--corners", nargs="*", help="corner names (default: every corner)")
@@ -107,7 +132,8 @@ def main(argv=None):
             corners = [c for c in corners if c["name"] in args.corners]
         subcircuits = {name: read_subcircuit(args.netlist.replace("{cell}", name), name)
                        for name in args.cells}
-        cells = {name: flip_flop(sub) for name, sub in subcircuits.items()}
+        cells = {name: combinational.combinational(sub) if name in combinational.FUNCTIONS else flip_flop(sub)
+                 for name, sub in subcircuits.items()}
         areas = {name: lef_area(args.lef, name) for name in args.cells + args.physical}
         runner = spice.Runner(args.work, args.jobs)
         summary = {"jobs": runner.workers, "corners": {}}
@@ -115,10 +141,14 @@ def main(argv=None):
             start, cpu = time.time(), child_seconds()
             results, splits = [], {}
             for name in args.cells:
-                bench = Bench(cells[name], corner, args.netlist.replace("{cell}", name), runner)
+                netlist = args.netlist.replace("{cell}", name)
                 runner.costs = {}
                 cell_start = time.time()
-                results.append(characterise(bench))
+                if isinstance(cells[name], combinational.Combinational):
+                    bench = combinational.Bench(cells[name], corner, netlist, runner)
+                    results.append(combinational.characterise(bench))
+                else:
+                    results.append(characterise(Bench(cells[name], corner, netlist, runner)))
                 runner.close_sessions()
                 splits[name] = cost_split(runner.costs, time.time() - cell_start)
             wall, core = time.time() - start, child_seconds() - cpu
@@ -140,7 +170,7 @@ def main(argv=None):
             Path(args.summary).parent.mkdir(parents=True, exist_ok=True)
             Path(args.summary).write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
     except (CornerError, NetlistError, MeasureError, SearchError, spice.SpiceError,
-            liberty.LibertyError) as error:
+            liberty.LibertyError, combinational.CellError, FunctionError) as error:
         print(f"char: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,6 +8,7 @@ import os
 import sys
 from pathlib import Path
 
+from .combinational import FUNCTIONS
 from .corners import CornerError, read_corners
 from .specify import Library, SpecifyError, liberty_numbers, read_liberty
 
@@ -16,6 +17,26 @@ DELAY_POINT = (("input_net_transition",), 0.0966), (("total_output_net_capacitan
 CONSTRAINT_POINT = (("constrained_pin_transition",), 0.0186), (("related_pin_transition",), 0.0186)
 ENERGY_SLEW = 0.0966
 LIMITS = "signoff/jetsam.limits.toml"
+TYPICAL = "typ_1p20V_25C"
+
+# The kit cells that each combinational slice is held against, and for each of its arcs the kit
+# arcs that do its work: delays and energies of a chain add up, which holds for the edges because
+# every arc after the first is positive unate.
+COUNTERPARTS = {
+    "jetsam_scanmux_1": (["sg13g2_mux2_1"], {
+        ("SI", "Y"): [("sg13g2_mux2_1", "A0", "X")],
+        ("PD", "Y"): [("sg13g2_mux2_1", "A1", "X")],
+        ("LOAD", "Y"): [("sg13g2_mux2_1", "S", "X")]}),
+    "jetsam_prbsfb_1": (["sg13g2_xor2_1", "sg13g2_mux2_1"], {
+        ("A", "Y"): [("sg13g2_xor2_1", "A", "X"), ("sg13g2_mux2_1", "A1", "X")],
+        ("B", "Y"): [("sg13g2_xor2_1", "B", "X"), ("sg13g2_mux2_1", "A1", "X")],
+        ("SIN", "Y"): [("sg13g2_mux2_1", "A0", "X")],
+        ("PRBS", "Y"): [("sg13g2_mux2_1", "S", "X")]}),
+    "jetsam_spinedrv_4": (["sg13g2_buf_4"] * 3, {
+        ("CLK", "CLK_SPINE"): [("sg13g2_buf_4", "A", "X")],
+        ("PUF_B", "PUF_B_SPINE"): [("sg13g2_buf_4", "A", "X")],
+        ("LOAD", "LOAD_SPINE"): [("sg13g2_buf_4", "A", "X")]}),
+}
 
 
 class CompareError(RuntimeError):
@@ -71,6 +92,134 @@ def kit_figures(library, cell_name):
     return figures
 
 
+def combinational(figures):
+    return figures.get("kind") == "combinational"
+
+
+def arc_key(related, output, figure):
+    return f"{related.lower()}_to_{output.lower()}_{figure}"
+
+
+def power_group(library, cell, pin_name, related):
+    """The internal_power group of an arc without a condition."""
+    pin = library.pin(cell, pin_name)
+    groups = [group for group in pin.groups if group.kind == "internal_power" and "when" not in group.attributes
+              and group.attributes.get("related_pin", ("", 0))[0] == related]
+    if len(groups) != 1:
+        raise CompareError(f"{library.path}: pin {pin_name} of {cell.arguments[0]} has {len(groups)} internal "
+                           f"power groups from {related} without a condition, expected one")
+    return groups[0]
+
+
+def kit_combinational_figures(library, cell_name):
+    """The kit Liberty's figures of a combinational cell at the comparison point, in the
+    summary's names and units: each arc's group without a condition, at 0.0966 ns and the
+    second load of the cell's grid, which the kit scales by the drive."""
+    if cell_name not in FUNCTIONS:
+        raise CompareError(f"{cell_name} is no combinational cell that the characteriser knows")
+    inputs, outputs, drive = FUNCTIONS[cell_name]
+    # the look-up scales the load of a grid that the kit scaled by the drive
+    load = round(DELAY_POINT[1][1] * drive, 6)
+    point = ((("input_net_transition", "input_transition_time"), DELAY_POINT[0][1]), DELAY_POINT[1])
+    cell = library.cell(cell_name)
+    figures = {"area_um2": float(cell.attributes["area"][0]), "compare_load_pf": load}
+    for output in outputs:
+        for related in inputs:
+            timings = [group for group in library.pin(cell, output).groups if group.kind == "timing"
+                       and group.attributes.get("related_pin", ("", 0))[0] == related]
+            if not timings:
+                continue
+            timing = library.timing(cell, output, related, "combinational")
+            power = power_group(library, cell, output, related)
+            for edge in ("rise", "fall"):
+                figures[arc_key(related, output, f"{edge}_ns")] = library.value(
+                    timing, f"cell_{edge}", point, output)
+                figures[arc_key(related, output, f"{edge}_energy_pj")] = library.value(
+                    power, f"{edge}_power", point, output)
+    states = [float(group.attributes["value"][0]) for group in cell.groups if group.kind == "leakage_power"]
+    if not states:
+        raise CompareError(f"{cell_name}: no leakage state")
+    figures["leakage_pw"] = sum(states) / len(states)
+    return figures
+
+
+def counterpart_figures(name, kit_cells):
+    """A slice's kit counterpart as one cell: areas and leakage of its kit cells added, and each
+    arc's delays and energies added along its chain of kit arcs."""
+    cells, arcs = COUNTERPARTS[name]
+    missing = sorted(set(cells) - set(kit_cells))
+    if missing:
+        raise CompareError(f"{name}: the kit summary lacks {', '.join(missing)}")
+    figures = {"area_um2": sum(kit_cells[cell]["area_um2"] for cell in cells),
+               "leakage_pw": sum(kit_cells[cell]["leakage_pw"] for cell in cells)}
+    for (related, output), chain in arcs.items():
+        for figure in ("rise_ns", "fall_ns", "rise_energy_pj", "fall_energy_pj"):
+            keys = [(cell, arc_key(kit_related, kit_output, figure)) for cell, kit_related, kit_output in chain]
+            absent = [f"{cell} {key}" for cell, key in keys if key not in kit_cells[cell]]
+            if absent:
+                raise CompareError(f"{name}: the kit summary lacks {', '.join(absent)}")
+            figures[arc_key(related, output, figure)] = sum(kit_cells[cell][key] for cell, key in keys)
+    return figures
+
+
+def combinational_table(title, columns, arcs):
+    """A list-table with a row a figure: area, leakage, then each arc's delays and energy."""
+    lines = [title, "~" * len(title), "", ".. list-table::", "   :header-rows: 1", ""]
+    lines.append("   * - " + "\n     - ".join(["figure"] + [heading for heading, _ in columns]))
+    figures = [("area (um2)", lambda f: f"{f['area_um2']:.2f}"),
+               ("leakage (pW)", lambda f: f"{f['leakage_pw']:.0f}")]
+    for related, output in arcs:
+        figures.append((f"{related} to {output}, delay rise / fall (ps)",
+                        lambda f, r=related, o=output: f"{f[arc_key(r, o, 'rise_ns')] * 1000:.0f} / "
+                                                       f"{f[arc_key(r, o, 'fall_ns')] * 1000:.0f}"))
+        figures.append((f"{related} to {output}, energy rise + fall (fJ)",
+                        lambda f, r=related, o=output: f"{(f[arc_key(r, o, 'rise_energy_pj')] + f[arc_key(r, o, 'fall_energy_pj')]) * 1000:.1f}"))
+    for label, text in figures:
+        cells = []
+        for heading, source in columns:
+            try:
+                cells.append(text(source))
+            except KeyError as error:
+                raise CompareError(f"{title}: {heading} lacks {error.args[0]}") from None
+        lines.append("   * - " + "\n     - ".join([label] + cells))
+    lines.append("")
+    return lines
+
+
+def combinational_rows(ours, kit, corner=TYPICAL):
+    """Tables of the combinational slices against their kit counterparts at one corner, or,
+    while no slice is characterised, of the kit's combinational cells against the kit's
+    Liberty."""
+    mine = {name: figures for name, figures in ours["corners"].get(corner, {}).get("cells", {}).items()
+            if combinational(figures)}
+    kits = {name: figures for name, figures in kit["corners"].get(corner, {}).get("cells", {}).items()
+            if combinational(figures)}
+    if not mine and not kits:
+        return []
+    if corner not in ours["corners"] or corner not in kit["corners"]:
+        raise CompareError(f"combinational cells are compared at {corner}, which a summary lacks")
+    library = Library(read_liberty(KIT_LIB / f"sg13g2_stdcell_{corner}.lib"), corner)
+    unknown = sorted(set(mine) - set(COUNTERPARTS))
+    if unknown:
+        raise CompareError(f"no kit counterpart is given for {', '.join(unknown)}")
+    lines = []
+    for name, figures in sorted(mine.items()):
+        cells, arcs = COUNTERPARTS[name]
+        kit_liberty = {cell: kit_combinational_figures(library, cell) for cell in set(cells)}
+        counterpart = " + ".join(cells)
+        columns = [(f"{name}, char", figures), (f"{counterpart}, char", counterpart_figures(name, kits)),
+                   (f"{counterpart}, kit Liberty", counterpart_figures(name, kit_liberty))]
+        lines += combinational_table(f"{name} at {corner}", columns, list(arcs))
+    if not mine:
+        for name, figures in sorted(kits.items()):
+            inputs, outputs, _ = FUNCTIONS[name]
+            arcs = [(related, output) for output in outputs for related in inputs
+                    if arc_key(related, output, "rise_ns") in figures]
+            columns = [(f"{name}, char", figures), (f"{name}, kit Liberty", kit_combinational_figures(library, name))]
+            lines += combinational_table(f"{name} at {corner}", columns, arcs)
+    return lines
+
+
 def rows(ours, kit, order=None):
     """Table lines, a table a corner, in the specification's order of corners where given."""
     lines = []
@@ -92,8 +241,11 @@ def rows(ours, kit, order=None):
         library = Library(read_liberty(KIT_LIB / f"sg13g2_stdcell_{corner}.lib"), corner)
         lines += [corner, "~" * len(corner), "", ".. list-table::", "   :header-rows: 1", ""]
         lines.append("   * - " + "\n     - ".join(header))
-        entries = [(name, "char", figures) for name, figures in ours["corners"][corner]["cells"].items()]
+        entries = [(name, "char", figures) for name, figures in ours["corners"][corner]["cells"].items()
+                   if not combinational(figures)]
         for name, figures in kit["corners"][corner]["cells"].items():
+            if combinational(figures):
+                continue
             entries.append((name, "char", figures))
             entries.append((name, "kit Liberty", kit_figures(library, name)))
         for name, source, figures in entries:
@@ -103,7 +255,7 @@ def rows(ours, kit, order=None):
             cells = [f"{figures[c] * k:.{d}f}" for c, k, d in zip(columns, scale, digits)]
             lines.append("   * - " + "\n     - ".join([name, source] + cells))
         lines.append("")
-    return lines
+    return lines + combinational_rows(ours, kit)
 
 
 def main(argv=None):

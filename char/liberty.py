@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from .flipflop import CONSTRAINT_SLEWS, DELAY_LOADS
+
 TEMPLATES = """  lu_table_template (CONSTRAINT_4x4) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -175,6 +177,94 @@ def flip_flop_cell(out, result, area):
     out.append("  }")
 
 
+def combinational_cell(out, result, area):
+    cell = result["cell"]
+    name = cell.name
+    slews, loads = result["slews"], result["loads"]
+    out.append(f"  cell ({name}) {{")
+    out.append(f"    area : {number(area)};")
+    leakage = result["leakage"]
+    if not leakage or any(value <= 0 for value in leakage.values()):
+        raise LibertyError(f"{name}: a leakage state is missing or not positive")
+    out.append(f"    cell_leakage_power : {number(np.mean(list(leakage.values())))};")
+    for when, value in leakage.items():
+        out.append("    leakage_power () {")
+        out.append(f"      value : {number(value)};")
+        out.append(f'      when : "{when}";')
+        out.append("    }")
+
+    # outputs
+    for pin, function in cell.outputs.items():
+        arcs = [(group, tables) for group, tables in result["arcs"] if group.output == pin]
+        if not arcs:
+            raise LibertyError(f"{name}: output {pin} has no arc")
+        out.append(f"    pin ({pin}) {{")
+        out.append('      direction : "output";')
+        out.append(f'      function : "{function.text}";')
+        out.append(f"      max_capacitance : {number(loads[-1])};")
+        for group, tables in arcs:
+            where = f"{name} {pin} from {group.related}" + (f" when {group.when}" if group.when else "")
+            out.append("      timing () {")
+            out.append(f'        related_pin : "{group.related}";')
+            if group.when:
+                out.append(f'        when : "{group.when}";')
+                out.append(f'        sdf_cond : "{group.sdf_cond}";')
+            out.append(f"        timing_sense : {group.sense};")
+            out.append("        timing_type : combinational;")
+            for table, edge, quantity in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
+                                          ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition")):
+                table_2d(out, 8, table, "TIMING_DELAY_7x7ds1", slews, loads, tables[(edge, quantity)],
+                         f"{where} {table}")
+            out.append("      }")
+        for group, tables in arcs:
+            where = f"{name} {pin} from {group.related}" + (f" when {group.when}" if group.when else "")
+            out.append("      internal_power () {")
+            out.append(f'        related_pin : "{group.related}";')
+            if group.when:
+                out.append(f'        when : "{group.when}";')
+            for table, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                table_2d(out, 8, table, "POWER_7x7ds1", slews, loads, tables[(edge, "energy")], f"{where} {table}")
+            out.append("      }")
+        out.append("    }")
+
+    # inputs
+    for pin in cell.inputs:
+        caps = result["capacitance"].get(pin)
+        if not caps or set(caps) != {"rise", "fall"}:
+            raise LibertyError(f"{name}: input {pin} has no rise and fall capacitance")
+        out.append(f"    pin ({pin}) {{")
+        out.append('      direction : "input";')
+        out.append(f"      max_transition : {number(slews[-1])};")
+        out.append(f"      capacitance : {number(max(caps['rise'], caps['fall']))};")
+        out.append(f"      rise_capacitance : {number(caps['rise'])};")
+        out.append(f"      fall_capacitance : {number(caps['fall'])};")
+        for group, tables in result["passive"]:
+            if group.related != pin:
+                continue
+            out.append("      internal_power () {")
+            if group.when:
+                out.append(f'        when : "{group.when}";')
+            for table, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                table_1d(out, 8, table, "passive_POWER_7x1ds1", slews, tables[edge],
+                         f"{name} {pin} {table}" + (f" when {group.when}" if group.when else ""))
+            out.append("      }")
+        out.append("    }")
+    out.append("  }")
+
+
+def header_grid(results):
+    """Slews, loads and constraint slews of the library's templates: those of its first
+    flip-flop, or the kit's own grid where it holds combinational cells only. Every cell must
+    share the slews; a cell of a higher drive has its own loads in each table."""
+    slews = results[0]["slews"]
+    if any(list(result["slews"]) != list(slews) for result in results):
+        raise LibertyError("the cells of one library were characterised at different slews")
+    flops = [result for result in results if result.get("kind") != "combinational"]
+    if flops:
+        return slews, flops[0]["loads"], flops[0]["constraint_slews"]
+    return slews, DELAY_LOADS, CONSTRAINT_SLEWS
+
+
 def physical_cell(out, name, area):
     out.append(f"  cell ({name}) {{")
     out.append(f"    area : {number(area)};")
@@ -185,10 +275,11 @@ def physical_cell(out, name, area):
 
 
 def library(name, corner, results, areas, physical=(), generator="python3 -m char"):
-    """The whole library text; `results` come from flipflop.characterise."""
+    """The whole library text; `results` come from flipflop.characterise and
+    combinational.characterise, and the cells are written in their order."""
     if not results:
         raise LibertyError("no characterised cell to write")
-    slews, loads, cslews = results[0]["slews"], results[0]["loads"], results[0]["constraint_slews"]
+    slews, loads, cslews = header_grid(results)
     out = [
         "/* Generated by char (" + generator + ") from the netlists that signoff extract writes.",
         "   ngspice with the kit's models; do not edit by hand. */",
@@ -232,7 +323,10 @@ def library(name, corner, results, areas, physical=(), generator="python3 -m cha
         TEMPLATES.rstrip("\n") % {"constraint": row(cslews), "slews": row(slews), "loads": row(loads)},
     ]
     for result in results:
-        flip_flop_cell(out, result, areas[result["cell"].name])
+        if result.get("kind") == "combinational":
+            combinational_cell(out, result, areas[result["cell"].name])
+        else:
+            flip_flop_cell(out, result, areas[result["cell"].name])
     for cell_name in physical:
         physical_cell(out, cell_name, areas[cell_name])
     out.append("}")

@@ -19,6 +19,9 @@ POINTS = {
     "width": ((("constrained_pin_transition", "related_pin_transition"), CONSTRAINT_SLEW),),
 }
 
+# the kit's load grid of a drive of 1, in pF
+KIT_LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+
 DECIMALS = 4
 RELATIVE_TOLERANCE = 1e-6
 
@@ -191,7 +194,7 @@ class Library:
         self.path = path
         self.templates = {}
         for template in group.groups:
-            if template.kind == "lu_table_template" and template.arguments:
+            if template.kind in ("lu_table_template", "power_lut_template") and template.arguments:
                 self.templates[template.arguments[0]] = template
 
     def time_unit(self):
@@ -224,7 +227,10 @@ class Library:
             raise SpecifyError(f"{self.path}: cell {cell.arguments[0]} has {found} pin {name}")
         return pins[0]
 
-    def timing(self, cell, pin_name, related, timing_type):
+    def timing(self, cell, pin_name, related, timing_type, condition=None):
+        """The timing group of an arc: the one whose `when` is `condition` (a set of (pin,
+        level) pairs), or without a condition the one group, or the plain one among
+        conditional ones, which holds the slowest of them."""
         pin = self.pin(cell, pin_name)
         matches = []
         for group in pin.groups:
@@ -239,6 +245,15 @@ class Library:
         where = f"{self.path}: pin {pin_name} of cell {cell.arguments[0]}"
         if not matches:
             raise SpecifyError(f"{where} has no timing group with related_pin {related} and timing_type {timing_type}")
+        if condition is not None:
+            chosen = [group for group in matches if "when" in group.attributes
+                      and when_levels(group.attributes["when"][0]) == condition]
+            shown = " & ".join(f"{name}={level}" for name, level in sorted(condition))
+            if len(chosen) != 1:
+                found = "no" if not chosen else f"{len(chosen)}"
+                raise SpecifyError(f"{where} has {found} timing group with related_pin {related}, "
+                                   f"timing_type {timing_type} and when {shown}")
+            return chosen[0]
         if len(matches) > 1:
             # conditional arcs may stand beside the plain one, which is the one we want
             plain = [group for group in matches if "when" not in group.attributes]
@@ -250,7 +265,9 @@ class Library:
         return matches[0]
 
     def value(self, timing, table_name, point, where):
-        """Entry of a table at a grid point given as in POINTS, in ns."""
+        """Entry of a table at a grid point given as in POINTS, in ns. On a load grid that the
+        kit scaled by a cell's drive, the load is scaled the same (0.0936 pF for 0.0234 pF at a
+        drive of 4)."""
         tables = [group for group in timing.groups if group.kind == table_name]
         where = f"{self.path}: {where}"
         if len(tables) != 1:
@@ -291,6 +308,8 @@ class Library:
             index = liberty_numbers(entries[0][0], f"{where}: index_{number}")
             target = target / (self.capacitance_unit() if "total_output_net_capacitance" in accepted
                                else self.time_unit())
+            if "total_output_net_capacitance" in accepted:
+                target *= drive_of(index, self.capacitance_unit())
             position = next((k for k, entry in enumerate(index)
                              if math.isclose(entry, target, rel_tol=RELATIVE_TOLERANCE, abs_tol=1e-12)), None)
             if position is None:
@@ -315,6 +334,19 @@ class Library:
         return rows[row][column] * self.time_unit()
 
 
+def drive_of(index, unit):
+    """The drive by which the kit scales every load of its grid but the least, as a cell of
+    drive 4 has 0.001, 0.0936 up to 1.2 pF; 1 for any grid that is not so scaled."""
+    loads = [entry * unit for entry in index]
+    if len(loads) != len(KIT_LOADS) or not loads[1] > 0:
+        return 1
+    drive = round(loads[1] / KIT_LOADS[1])
+    scaled = [KIT_LOADS[0]] + [load * drive for load in KIT_LOADS[1:]]
+    if drive > 1 and all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(loads, scaled)):
+        return drive
+    return 1
+
+
 # specify block
 
 class Slot:
@@ -326,10 +358,46 @@ class Slot:
         self.where = where
 
 
+# a combinational path, plain or under a condition: if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (r, f);
+COMBINATIONAL = re.compile(r"(?:if\s*\((?P<condition>[^()]*)\)\s*)?\(\s*(?P<input>\w+)\s*[-+]?\s*=>\s*"
+                           r"(?P<output>\w+)\s*\)\s*=\s*\((?P<numbers>[^()]*)\)\s*;")
 PATH = re.compile(r"\(\s*(?P<edge>posedge|negedge)\s+(?P<input>\w+)\s*=>\s*"
                   r"\(\s*(?P<output>\w+)\s*[-+]?\s*:\s*\w+\s*\)\s*\)\s*=\s*\((?P<numbers>[^()]*)\)\s*;")
 CHECK = re.compile(r"\$(?P<task>setuphold|width)\s*\((?P<arguments>[^()]*)\)\s*;")
 EVENT = re.compile(r"(?P<edge>posedge|negedge)\s+(?P<signal>\w+)")
+
+
+def when_levels(text):
+    """A Liberty `when` that is a product of pins and inverted pins, such as "(!A0 * A1)", as
+    a set of (pin, level) pairs; None for any other function."""
+    levels = set()
+    for term in re.split(r"[&*]", text.replace("(", " ").replace(")", " ")):
+        term = term.strip()
+        match = re.fullmatch(r"(!?)\s*(\w+)\s*(')?", term)
+        if not match or match.group(2) in ("0", "1"):
+            return None
+        levels.add((match.group(2), 0 if bool(match.group(1)) != bool(match.group(3)) else 1))
+    return frozenset(levels)
+
+
+def condition_levels(text, where):
+    """A Verilog path condition that is a product of levels, such as "A0 == 1'b0 && A1" or
+    "!A0 & A1", as a set of (pin, level) pairs."""
+    levels = set()
+    for term in re.split(r"&&|&", text):
+        term = term.strip()
+        plain = re.fullmatch(r"([!~]?)\s*(\w+)", term)
+        compared = re.fullmatch(r"(\w+)\s*===?\s*(?:1'b)?([01])", term)
+        if plain and not plain.group(2)[0].isdigit():
+            levels.add((plain.group(2), 0 if plain.group(1) else 1))
+        elif compared:
+            levels.add((compared.group(1), int(compared.group(2))))
+        else:
+            raise SpecifyError(f"{where}: path condition {text.strip()!r} is no product of input levels")
+    names = [name for name, _ in levels]
+    if len(set(names)) != len(names):
+        raise SpecifyError(f"{where}: path condition {text.strip()!r} gives a pin two levels")
+    return frozenset(levels)
 
 
 def fields(text, offset):
@@ -367,7 +435,18 @@ def statement_arcs(statement, offset, where):
             raise SpecifyError(f"{where}: a path delay takes 2 numbers (rise, fall), found {len(numbers)}")
         timing_type = "rising_edge" if path_match.group("edge") == "posedge" else "falling_edge"
         arc = (path_match.group("output"), path_match.group("input"), timing_type)
-        return [(start, end, (*arc, table, "delay"))
+        return [(start, end, (*arc, table, "delay", None))
+                for (text, start, end), table in zip(numbers, ("cell_rise", "cell_fall"))]
+
+    plain_match = COMBINATIONAL.fullmatch(statement)
+    if plain_match:
+        numbers = fields(plain_match.group("numbers"), offset + plain_match.start("numbers"))
+        if len(numbers) != 2:
+            raise SpecifyError(f"{where}: a path delay takes 2 numbers (rise, fall), found {len(numbers)}")
+        condition = plain_match.group("condition")
+        levels = None if condition is None else condition_levels(condition, where)
+        arc = (plain_match.group("output"), plain_match.group("input"), "combinational")
+        return [(start, end, (*arc, table, "delay", levels))
                 for (text, start, end), table in zip(numbers, ("cell_rise", "cell_fall"))]
 
     check_match = CHECK.fullmatch(statement)
@@ -389,12 +468,12 @@ def statement_arcs(statement, offset, where):
         data = parsed[1]
         suffix = "_rising" if reference.group("edge") == "posedge" else "_falling"
         table = "rise_constraint" if data.group("edge") == "posedge" else "fall_constraint"
-        arcs = [(data.group("signal"), reference.group("signal"), kind + suffix, table, "constraint")
+        arcs = [(data.group("signal"), reference.group("signal"), kind + suffix, table, "constraint", None)
                 for kind in ("setup", "hold")]
     else:
         table = "rise_constraint" if reference.group("edge") == "posedge" else "fall_constraint"
         signal = reference.group("signal")
-        arcs = [(signal, signal, "min_pulse_width", table, "width")]
+        arcs = [(signal, signal, "min_pulse_width", table, "width", None)]
     return [(start, end, arc) for (text, start, end), arc in zip(arguments[events:events + limits], arcs)]
 
 
@@ -433,8 +512,8 @@ def new_numbers(library, cell_name, slots):
     cell = library.cell(cell_name)
     result = []
     for slot in slots:
-        pin, related, timing_type, table, kind = slot.arc
-        timing = library.timing(cell, pin, related, timing_type)
+        pin, related, timing_type, table, kind, condition = slot.arc
+        timing = library.timing(cell, pin, related, timing_type, condition)
         value = library.value(timing, table, POINTS[kind], f"pin {pin}, {timing_type} from {related}")
         if kind != "constraint" and value < 0:
             raise SpecifyError(f"{library.path}: {table} of pin {pin}, {timing_type} from {related} "

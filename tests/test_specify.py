@@ -318,7 +318,9 @@ VERILOG_FAULTS = {
     "no specify block": (BLANK.replace("\tspecify\n", "").replace("\tendspecify\n", ""), "no specify block"),
     "no endspecify": (BLANK.replace("\tendspecify\n", ""), "no specify block"),
     "two specify blocks": (BLANK.replace("endmodule", "specify\nendspecify\nendmodule"), "more than one specify block"),
-    "plain path": (BLANK.replace("(posedge CLK => (Q +: D))", "(CLK => Q)"), "specify line not recognised"),
+    # a plain path is a combinational arc, which a flip-flop's Liberty does not have
+    "plain path": (BLANK.replace("(posedge CLK => (Q +: D))", "(CLK => Q)"),
+                   "no timing group with related_pin CLK and timing_type combinational"),
     "other check": (BLANK.replace("$width (negedge CLK, 0.0, 0, notifier);",
                                   "$recrem (posedge PUF_B, posedge CLK, 0.0, 0.0, notifier);"),
                     "specify line not recognised"),
@@ -400,3 +402,60 @@ def test_model_without_its_cell_fails(tmp_path, liberty_case, model, cell):
         assert result.returncode == 2, result.stdout
         assert f"no cell {cell} in the library" in result.stderr
         assert verilog.read_bytes() == text.encode()
+
+
+# combinational paths
+
+COMBINATIONAL_CASE = REPOSITORY / "tests" / "cases" / "specify_comb.lib"
+
+COMBINATIONAL = """module jetsam_scanmux_1 (SI, PD, LOAD, Y);
+	input SI, PD, LOAD;
+	output Y;
+	specify
+		(SI => Y) = (0.0, 0.0);
+		(PD +=> Y) = (0.0, 0.0);
+		if (SI == 1'b0 && PD == 1'b1) (LOAD => Y) = (0.0, 0.0);
+		if (SI & !PD) (LOAD => Y) = (0.0, 0.0);
+		(LOAD => Y) = (0.0, 0.0);
+	endspecify
+endmodule
+"""
+
+# each group's entry at the grid point: 0.1 + 0.02 a group, and 0.005 more for the fall
+COMBINATIONAL_WRITTEN = [
+    "(SI => Y) = (0.1000, 0.1050);",
+    "(PD +=> Y) = (0.1200, 0.1250);",
+    "if (SI == 1'b0 && PD == 1'b1) (LOAD => Y) = (0.1400, 0.1450);",
+    "if (SI & !PD) (LOAD => Y) = (0.1600, 0.1650);",
+    "(LOAD => Y) = (0.1800, 0.1850);",
+]
+
+
+def test_combinational_paths_take_their_groups(tmp_path):
+    liberty, verilog = write(tmp_path, COMBINATIONAL_CASE.read_text(), COMBINATIONAL)
+    result = run(liberty, verilog)
+    assert result.returncode == 0, result.stderr
+    assert specify_lines(verilog.read_text()) == COMBINATIONAL_WRITTEN
+
+
+@pytest.mark.parametrize("condition, message", [
+    ("SI == 1'b1 && PD == 1'b1", "no timing group with related_pin LOAD, timing_type combinational and when"),
+    ("SI | PD", "no product of input levels"),
+    ("SI && !SI", "gives a pin two levels"),
+    ("SI == 2'b10", "no product of input levels"),
+])
+def test_combinational_condition_without_its_group_fails(tmp_path, condition, message):
+    text = COMBINATIONAL.replace("SI == 1'b0 && PD == 1'b1", condition)
+    liberty, verilog = write(tmp_path, COMBINATIONAL_CASE.read_text(), text)
+    result = run(liberty, verilog)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert verilog.read_text() == text
+
+
+def test_when_levels_of_the_kits_forms():
+    from char.specify import when_levels
+    assert when_levels("(!A0 * A1)") == frozenset({("A0", 0), ("A1", 1)})
+    assert when_levels("!A0 & A1") == frozenset({("A0", 0), ("A1", 1)})
+    assert when_levels("A'&B") == frozenset({("A", 0), ("B", 1)})
+    assert when_levels("A|B") is None
