@@ -5,8 +5,9 @@ Overview
 --------
 
 Liberty for the library's flip-flops, jetsam_pufdff_1 and jetsam_dff_1, is written by our own
-characteriser, ``python3 -m char`` (folder ``char/``). It reads the flat netlist that ``signoff
-extract`` writes into ``build/extracted/CELL.spice``, which is the netlist that the sign-off
+characteriser, ``python3 -m char`` (folder ``char/``), which also takes combinational cells
+(*Combinational cells* below) on the same ``--cells`` list and writes them into the same library.
+It reads the flat netlist that ``signoff extract`` writes into ``build/extracted/CELL.spice``, which is the netlist that the sign-off
 command simulates again in its arcs check, and the corners of the specification from
 ``signoff/jetsam.limits.toml``. It writes ngspice decks with the kit's PSP models
 (``cornerMOSlv.lib``, section ``mos_tt``, ``mos_ss`` or ``mos_ff``), runs them with one thread
@@ -237,6 +238,165 @@ totals (core-seconds, 8 workers, final code unless noted):
 jetsam_dff_1 stays within the 300 core-seconds a corner that *jetsam-slice architecture*
 (Budgets) allows a flip-flop in every run; jetsam_pufdff_1 does in some runs and not in others.
 
+Combinational cells
+-------------------
+
+The characteriser tells a combinational cell from a flip-flop by its table of functions in
+``char/combinational.py``, which gives for each cell the inputs in pin order, the Liberty function
+of each output and the drive. It holds the three combinational slices and the kit cells we compare
+them with (sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_4). The ports of the extracted subcircuit
+must be exactly these pins with VDD and VSS, so a netlist or table entry with another pin stops
+the run. The function goes into Liberty as it is written in the table.
+
+From the function the characteriser works out each arc and its side states, the levels of the
+other inputs for which the input moves the output. We follow the kit's Liberty. An arc whose side
+states all give one sense has one timing group (A0 of the mux). Where the sense depends on the
+side state (S of the mux, either input of the xor), each sense gets a group with a ``when`` and an
+``sdf_cond``, and one group without a condition covers them all. Inputs that every state of a
+group leaves free are left out of its condition, so A of jetsam_prbsfb_1 gets ``!B & PRBS`` and
+``B & PRBS``, each covering both levels of SIN. Each delay and slew table holds, entry by entry,
+the slowest of the side states that its group covers, because the arcs check of the sign-off
+command compares a delay with the slowest side state that its ``when`` allows. Each energy table
+pair holds, entry by entry, the rise and fall energy of the side state whose sum is the greatest,
+so that both come from one state. Inputs outside an output's function select no path to it and
+are held low for its arcs, so each buffer of jetsam_spinedrv_4 is measured with the other two
+inputs low. An input change that moves two outputs at once stops the run.
+
+The Verilog models of the slices give each arc as a plain path, such as ``(SI => Y) = (rise,
+fall);``, and ``python3 -m char.specify`` fills it from the group without a condition at 0.0966 ns
+and 0.0234 pF (0.0936 pF for a drive of 4), which is the slowest side state and so lies within
+that group's tables. A path under a condition, such as ``if (SI == 1'b0 && PD == 1'b1) (LOAD =>
+Y) = (rise, fall);``, takes the group whose ``when`` gives the same levels, and one without such a
+group stops the rewrite.
+
+The load grid of a cell of drive 4 (sg13g2_buf_4, jetsam_spinedrv_4) is the kit's grid with every
+load but the least multiplied by four (0.001, 0.0936 up to 1.2 pF), as in the kit's Liberty. The
+slews are the flip-flops'.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - delay and slew tables, internal energy of arcs
+     - one transient for each input change of an arc and each input slew, holding one instance of
+       the cell for each of the seven loads, each with its own supply and input sources. Every
+       run starts from the operating point of the state before the change, makes one straight
+       ramp and ends when 1 ns plus 24 ns a pF of load over the drive (scaled by the square of
+       1.2 V over VDD) has passed after the ramp. Every output must then lie within 2% of VDD of
+       the rail that the function gives, which also checks the function against the netlist.
+       Delays take the output's last 50% crossing in the window. The energy is that drawn from
+       the instance's supply over the run, less the charge the load took from it (C VDD^2 for a
+       full rise) and less the mean leakage
+   * - energy of input changes that move no output
+     - one transient at the least load that makes every such change at each slew in turn, in the
+       order of a closed walk through the input states (an Euler circuit of the changes), with a
+       move of several inputs at once where the walk must jump to another part
+   * - input capacitance
+     - charge from the input source of the least-load instance over the window of a change at
+       0.0966 ns, divided by VDD; the greatest over all changes of the input is written, as for
+       the flip-flops
+   * - leakage
+     - one operating point of a deck with one instance for each input state, each on its own
+       supply; ``cell_leakage_power`` is the mean of the states
+
+The table runs keep one session a worker, as the flip-flops' do. Their time step follows the
+circuit: chgtol is cut from 10 fC to 0.01 fC so that the truncation error of the femtofarad nodes
+counts, trtol from 7 to 1, and the longest step is 0.2 ns, which only bounds the quiet tail. With
+ngspice's default tolerances a 0.2 ns step missed a 20 ps output edge within a slow input ramp and
+gave slews several times too long. We checked the settings against runs of one change from the
+operating point with a 1 ps step, for the 12 changes of sg13g2_mux2_1 at 0.0186, 0.3294 and 2.5074
+ns and every load at the typical corner: delays agree within 0.74 ps (0.17%), slews within 0.6 ps
+(2.2%) at 1 fF and 2.5 ps (0.2%) at the greater loads, energies within 1.4%. Looser settings
+(chgtol 0.1 fC, trtol 2, 0.3 ns) cost a quarter less but moved slews at 1 fF by up to 4.4 ps
+(6%), and running the three greater loads apart from the four lesser ones saved a fifth of the
+Newton iterations but put their slews 8 ps (1.8%) long, so neither was taken.
+
+A first version made all the changes of an arc's table at one slew in a single transient, one
+after the other. It cost about a third less, but delays at the slowest slew came out up to 9 ps
+(1.7%) shorter than from the operating point, because the nodes between stacked off devices keep
+the charge of the state before for microseconds. A fresh simulation of one change, as a check
+would run it, starts from the operating point, so each change now has a run of its own.
+
+Run ``python3 -m char --cells sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_buf_4 --lef
+$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef --work build/char/kitcomb --jobs
+3 --out build/lib_kitcomb --prefix kitcomb`` on this machine (summary in
+``doc/runs/char_kitcomb.json``), core-seconds and wall time of each cell, typ / slow / fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - sg13g2_mux2_1
+     - sg13g2_xor2_1
+     - sg13g2_buf_4
+   * - table runs
+     - 41.3 / 35.9 / 36.6 (84 runs)
+     - 18.7 / 19.5 / 16.6 (56 runs)
+     - 5.4 / 4.0 / 5.5 (14 runs)
+   * - changes that move no output (1 run)
+     - 2.1 / 2.2 / 2.0
+     - none
+     - none
+   * - leakage (1 process)
+     - 0.7 / 0.5 / 0.5
+     - 0.4 / 0.4 / 0.4
+     - 0.3 / 0.3 / 0.3
+   * - session start-up and probe
+     - 1.9 / 2.0 / 1.9
+     - 1.5 / 1.6 / 1.6
+     - 1.8 / 1.5 / 1.8
+   * - total core-seconds
+     - 46.0 / 40.5 / 41.0
+     - 20.7 / 21.4 / 18.5
+     - 7.4 / 5.8 / 7.6
+   * - wall time, 3 workers (s)
+     - 15.9 / 14.0 / 14.1
+     - 7.3 / 7.4 / 6.6
+     - 2.7 / 2.1 / 2.8
+
+All three lie within the 60 core-seconds a corner that *jetsam-slice architecture* (Budgets)
+allows a combinational cell. A table run of sg13g2_mux2_1 costs about 0.5 core-seconds, of which
+some 0.08 go on loading the operating point and the models' instance setup that every run pays.
+The slices themselves are not drawn yet. Stand-ins built from the kit's extracted netlists, run
+with the same code at the typical corner, give an idea: sg13g2_xor2_1 driving A1 of sg13g2_mux2_1
+as one flat cell of 22 transistors under the name jetsam_prbsfb_1 took 203 core-seconds (224
+table runs, 70 s wall), and three sg13g2_buf_4 under the name jetsam_spinedrv_4 took 37. The PRBS
+feedback has 32 input changes that an arc is measured on against 12 for the mux, each through two
+stages, so at this cost a cell of its size is about three times over its budget.
+
+Our tables against the kit's own Liberty, entry by entry, over the groups that describe one sense
+(``python3 -m char.kitref build/lib_kitcomb/kitcomb_CORNER.lib CORNER CELL...``), ours less the
+kit's over the kit's at the typical corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - delay, median / median magnitude / worst
+     - slew, median / median magnitude / worst
+   * - sg13g2_mux2_1
+     - -0.6% / 2.0% / +12.2%
+     - -0.5% / 1.1% / +23.5%
+   * - sg13g2_xor2_1
+     - -2.1% / 2.3% / -14.9%
+     - -1.1% / 1.3% / -14.5%
+   * - sg13g2_buf_4
+     - -6.4% / 6.4% / -16.2%
+     - -2.3% / 2.3% / -22.2%
+
+The slow and fast corners look the same: medians within -0.5% to -6.8% for delays and -0.2% to
+-2.8% for slews. Almost every worst entry lies at 1 fF, where the output's own wiring, which the
+two extractions draw differently, is most of the load; the exception is the fall slew of the xor
+at slow input slews and middle loads (-14.5% at 1.263 ns and 0.108 pF), where the output follows
+the input through a stack. The groups without a condition of S and of the xor's inputs differ far
+more (+46% and +114% at their worst at the typical corner, +180% for the xor at the fast
+corner), because ours hold the slower side state and the kit's hold the tables of one of them.
+At the comparison point (0.0966 ns, 0.0234 pF, or 0.0936 pF for the buffer) rise plus fall energy
+lies within 5% of the kit's for the data inputs of the mux and the xor and 12% below it for the
+buffer, while S of the mux, whose group holds the state with the greater energy, lies 52% above.
+Leakage is 12% (buffer) to 28% (xor) lower, as it is for the flip-flops.
+
 Checks
 ------
 
@@ -261,3 +421,21 @@ edge's value at that point (93.75 and 36.25 ps) must lie more than 6 ps away, so
 edge or a factor of 2 would show. ``tests/test_char.py`` holds the cost accounting: runs and
 session runs charged to their kind, a session's loading to start-up, and a split without exactly
 one probe failing.
+
+For the combinational cells, ``tests/test_char_comb.py`` holds the functions (the kit's forms,
+precedence, garbled ones), the cell table against a netlist without the cell, a table without the
+cell and netlists with an unknown or a missing pin, the routes (every change made once), the
+groups and conditions of the mux, the xor, the PRBS feedback and the spine driver, the worst picks
+of delay and energy in both orders, a made-up run measured by hand with its output just inside
+and just past the 2% rail limit, the Liberty of a made-up mux and buffer read by OpenSTA without a
+warning and by Yosys, and the flip-flop Liberty, which must be byte for byte what the writer of
+commit f400979 wrote from the same made-up result (``tests/cases/char_flop_golden.lib``).
+``tests/test_char_comb_ngspice.py`` extracts sg13g2_mux2_1 and sg13g2_buf_4 where they are
+missing and holds the second method: the table's A0 to X delay of sg13g2_mux2_1 (A1 and S low,
+0.0966 ns, 0.0234 pF, typical corner) against a batch deck of its own with a 1 ps step and
+ngspice's ``.meas``. They gave 173.08 against 173.06 ps rising and 193.76 against 193.72 ps
+falling and must agree within 1 ps or 1%; the two edges lie 20.7 ps apart, more than 6 ps, so a
+swapped edge or a factor of 2 would show. The same file compares one leakage state with an
+operating point of its own (within 1%), runs a table change alone and after two others in one
+session (the columns must be identical), and characterises sg13g2_buf_4 on a 2 by 2 grid into a
+Liberty that OpenSTA reads.

@@ -34,6 +34,34 @@ lib-update`` characterised jetsam_pufdff_1 and jetsam_dff_1 together and recorde
      - mean over the eight states of CLK, D and Q (the kit's Liberty: mean over its states with
        RESET_B high)
 
+The combinational slices are compared at the typical corner with the kit cells that would do
+their work. ``make compare`` characterises sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_4 with the
+kit's flip-flops, and ``python3 -m char.compare`` then writes a table for each slice that is in
+``doc/runs/char_jetsam.json``, or, while none is, a table for each kit cell against the kit's
+Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slice
+     - kit counterpart
+     - how its figures are formed
+   * - jetsam_scanmux_1
+     - sg13g2_mux2_1
+     - SI, PD and LOAD stand for A0, A1 and S
+   * - jetsam_prbsfb_1
+     - sg13g2_xor2_1 driving A1 of sg13g2_mux2_1
+     - areas and leakage added; A and B take the xor's arc plus the mux's A1 arc, delays and
+       energies added; SIN and PRBS take A0 and S
+   * - jetsam_spinedrv_4
+     - three sg13g2_buf_4
+     - three times the area and leakage, one buffer's delay and energy for each of the three arcs
+
+Delays are those of each arc's group without a condition, which holds the slowest side state, at
+0.0966 ns and 0.0234 pF (0.0936 pF for a drive of 4, the second load of the kit's grid for such a
+cell). Energy is the rise plus fall internal energy of the arc at the same point, and leakage the
+mean over the input states.
+
 Results
 -------
 
