@@ -8,8 +8,8 @@ SIGNOFF_CONFIG := signoff/jetsam.toml
 SIGNOFF_LOG := $(BUILD)/signoff.log
 PYTHON ?= python3
 
-# flip-flops with Liberty, and the cells that have area only
-LIB_CELLS := jetsam_pufdff_1 jetsam_dff_1
+# cells with Liberty, and the cells that have area only
+LIB_CELLS := jetsam_pufdff_1 jetsam_dff_1 jetsam_scanmux_1 jetsam_prbsfb_1 jetsam_spinedrv_4
 LIB_PHYSICAL := jetsam_tapcap
 KIT_FLOPS := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
 # the kit cells that the combinational slices are compared with
@@ -52,8 +52,7 @@ lib-update: lib
 	cp $(BUILD)/lib/*.lib lib/
 	mkdir -p doc/runs
 	cp $(BUILD)/char/summary.json doc/runs/char_jetsam.json
-	$(PYTHON) -m char.specify $(TYPICAL_LIB) cells/jetsam_pufdff_1/jetsam_pufdff_1.v
-	$(PYTHON) -m char.specify $(TYPICAL_LIB) cells/jetsam_dff_1/jetsam_dff_1.v
+	for cell in $(LIB_CELLS); do $(PYTHON) -m char.specify $(TYPICAL_LIB) cells/$$cell/$$cell.v; done
 
 # the kit's flip-flops and combinational cells through the same characteriser, for doc/comparison.rst
 compare: extract

@@ -10,13 +10,14 @@ We draw every cell with our own C++17 generator, `jetsam-gen`. It has its own ge
 | --- | --- |
 | jetsam_pufdff_1 | 18.72 x 3.78 um. D flip-flop with a symmetric slave latch and outputs Q and Q_N. In normal operation PUF_B is held high and the flip-flop samples D on the rising edge of CLK. While PUF_B and CLK are both low, an equaliser shorts the two slave nodes, and when PUF_B returns high the slave resolves to its mismatch bit. |
 | jetsam_dff_1 | 12.00 x 3.78 um. The conventional baseline: a D flip-flop with Q and Q_N drawn from the same generator routines, devices and sizes as jetsam_pufdff_1, without the symmetry devices, the equaliser and PUF_B. It samples D on the rising edge of CLK. |
-| jetsam_scanmux_1 | 3.84 x 3.78 um. Load mux in front of each flip-flop of the macro, Y = LOAD ? PD : SI. No Verilog model or Liberty yet. |
-| jetsam_prbsfb_1 | 7.68 x 3.78 um. PRBS feedback of bit 0, Y = PRBS ? (A ^ B) : SIN, with jetsam_scanmux_1's mux stage. No Verilog model or Liberty yet. |
+| jetsam_scanmux_1 | 3.84 x 3.78 um. Load mux in front of each flip-flop of the macro, Y = LOAD ? PD : SI. |
+| jetsam_prbsfb_1 | 7.68 x 3.78 um. PRBS feedback of bit 0, Y = PRBS ? (A ^ B) : SIN, with jetsam_scanmux_1's mux stage. |
+| jetsam_spinedrv_4 | 11.52 x 3.78 um. Three buffers of the kit's sg13g2_buf_4 sizes that drive the macro's CLK, PUF_B and LOAD spines from its driver row. |
 | jetsam_tapcap | 0.96 x 3.78 um. Well and substrate ties, placed as the tap cell and as the end cap of each row. |
 
 doc/jetsam_pufdff_1.rst describes the flip-flop's circuit and layout, doc/jetsam_dff_1.rst the baseline and how it differs, doc/puf_study.rst the PUF bit after extraction and the baseline's power-up lean, and doc/comparison.rst compares both with the kit's flip-flops. doc/block.rst describes jetsam_block, the first OpenROAD block built with the cells. More slices will follow, together with the 32-bit shift and PRBS macro.
 
-doc/jetsam_scanmux_1.rst and doc/jetsam_prbsfb_1.rst describe the two mux slices, their pins for the macro and their timing at the slow corner (study/mux).
+doc/jetsam_scanmux_1.rst and doc/jetsam_prbsfb_1.rst describe the two mux slices, their pins for the macro and their timing at the slow corner (study/mux), and doc/jetsam_spinedrv_4.rst the spine driver, its pins under the spine channel and the spines' loads (study/spine_load).
 
 ## Views
 
@@ -27,7 +28,7 @@ doc/jetsam_scanmux_1.rst and doc/jetsam_prbsfb_1.rst describe the two mux slices
 | Verilog | written by hand; the specify numbers come from the typical Liberty through `python3 -m char.specify` | cells/NAME/NAME.v |
 | Liberty | our characteriser `python3 -m char`, ngspice on the netlist that `signoff extract` writes | build/lib; committed in lib/ |
 
-Liberty is written for the three corners of the specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C) on the kit's grid of input slew and load. It describes flip-flop mode only, so jetsam_pufdff_1 has no arc on PUF_B, and the sign-off configuration holds PUF_B high for the logic and arcs checks.
+Liberty is written for the three corners of the specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C) on the kit's grid of input slew and load. For the flip-flops it describes flip-flop mode only, so jetsam_pufdff_1 has no arc on PUF_B, and the sign-off configuration holds PUF_B high for the logic and arcs checks.
 
 ## Tools
 
@@ -49,9 +50,9 @@ make
 make test
 ```
 
-`make` builds the generator, writes the GDS and LEF views of every cell into build/, extracts the two flip-flops with `signoff extract` and characterises them into build/lib (about four minutes on eight cores). `make block` places and routes jetsam_block (doc/block.rst) into build/block with OpenROAD-flow-scripts, checks its taps and lists the power stripes over its flip-flops, and `make block-sim` runs the block's testbench at RTL and on the flow's synthesised netlist. `make test` runs all of these, the generator's unit tests, the pytest suite and `signoff run signoff/jetsam.toml`.
+`make` builds the generator, writes the GDS and LEF views of every cell into build/, extracts the cells with `signoff extract` and characterises them into build/lib (about six minutes on eight cores). `make block` places and routes jetsam_block (doc/block.rst) into build/block with OpenROAD-flow-scripts, checks its taps and lists the power stripes over its flip-flops, and `make block-sim` runs the block's testbench at RTL and on the flow's synthesised netlist. `make test` runs all of these, the generator's unit tests, the pytest suite and `signoff run signoff/jetsam.toml`.
 
-`make lef-update` and `make lib-update` copy the built LEF and Liberty into lef/ and lib/, and the latter also rewrites the specify numbers of the Verilog models. `make compare` runs the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 through the same characteriser and writes the table of doc/comparison.rst.
+`make lef-update` and `make lib-update` copy the built LEF and Liberty into lef/ and lib/, and the latter also rewrites the specify numbers of the Verilog models. `make compare` runs the kit's sg13g2_dfrbp_1, sg13g2_dfrbpq_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_4 through the same characteriser and writes the table of doc/comparison.rst.
 
 Only `SIGNOFF PASS` on the last line of signoff's output counts as signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, the project's list of open items, which CI prints before the run.
 
@@ -62,7 +63,7 @@ Only `SIGNOFF PASS` on the last line of signoff's output counts as signed off. `
 | generator/ | `jetsam-gen`, its rule table and its unit tests |
 | char/ | the characteriser, the specify filler and the comparison table |
 | block/ | the OpenROAD block: RTL, testbench, flow configuration, SDC, tap and PDN scripts, the tap check and the stripe count |
-| benches/ | the SPICE benches that `signoff run` simulates for the specification rows (puf_slice, puf_offset) |
+| benches/ | the SPICE benches that `signoff run` simulates for the specification rows (puf_slice, puf_offset) and for the baseline's power-up (dff_slice) |
 | cells/NAME/ | the hand-written CDL schematic and Verilog model of each cell |
 | lib/ | the committed Liberty, and the summaries of the characterisation runs |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
@@ -70,7 +71,7 @@ Only `SIGNOFF PASS` on the last line of signoff's output counts as signed off. `
 | tests/cases/ | inputs written for the tests: rule tables, netlists, model files and stand-in cells for the benches |
 | tests/fixtures/ | reference files that the tests compare against |
 | tests/faults/ | deliberate faults, as patches that the faults check of `signoff run` plants in a copy |
-| study/ | simulation studies behind the design choices (the equaliser sizing, the power-up balance), the kit's mismatch parameters (mismatch.py) and the storage-node capacitance balance (balance.py) |
+| study/ | simulation studies behind the design choices (the equaliser sizing, the power-up balance), the kit's mismatch parameters (mismatch.py), the storage-node capacitance balance (balance.py), the mux slices' slow-corner bench (mux) and the spines' loads (spine_load) |
 | doc/ | design notes |
 | lef/ | the committed LEF abstracts, refreshed from build/lef with `make lef-update` |
 | build/ | everything that is built (not committed) |
