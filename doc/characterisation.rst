@@ -174,8 +174,8 @@ it, and 30 ps put it 6.3 ps off, so 30 ps was not taken. A 30 ps step for the ca
 have saved another fifth to a quarter of the searches, but it moved CLK to Q into 1 fF by about 1% and with it
 the setup and hold at slow data slews by up to 50 ps, so the capture runs keep 20 ps.
 
-After, ``make lib-update`` on the final code (8 workers, ``doc/runs/char_jetsam.json``; the
-split is in the same file):
+After, ``make lib-update`` on the final code of this change, with the two flip-flops only (8
+workers, ``doc/runs/char_jetsam.json`` at commit f6ad5de; the split is in the same file):
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +236,13 @@ totals (core-seconds, 8 workers, final code unless noted):
    * - run
      - jetsam_pufdff_1, typ / slow / fast
      - jetsam_dff_1, typ / slow / fast
-   * - ``make lib-update``, committed summary (shared push-out reference)
+   * - ``make lib-update`` with the combinational slices, committed summary
+     - 360 / 326 / 323
+     - 231 / 209 / 185
+   * - clean-clone ``.ci/run`` of commit f6ad5de, beside other runs
+     - 264 / 324 / 249
+     - 216 / 186 / 173
+   * - ``make lib-update`` at commit f6ad5de (shared push-out reference)
      - 280 / 293 / 219
      - 195 / 202 / 155
    * - ``make lib-update`` before the shared push-out reference (commit c07a953)
@@ -250,8 +256,8 @@ totals (core-seconds, 8 workers, final code unless noted):
      - not run
 
 jetsam_dff_1 stays within the 300 core-seconds a corner that *jetsam-slice architecture*
-(Budgets) allows a flip-flop in every run; jetsam_pufdff_1 did in the committed run, and before
-the shared push-out reference it did in some runs and not in others.
+(Budgets) allows a flip-flop in every run; jetsam_pufdff_1 does in some runs and not in others,
+and went over at every corner in the run with all five cells.
 
 Combinational cells
 -------------------
@@ -373,12 +379,30 @@ $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef --work build
 All three lie within the 60 core-seconds a corner that *jetsam-slice architecture* (Budgets)
 allows a combinational cell. A table run of sg13g2_mux2_1 costs about 0.5 core-seconds, of which
 some 0.08 go on loading the operating point and the models' instance setup that every run pays.
-The slices themselves are not drawn yet. Stand-ins built from the kit's extracted netlists, run
-with the same code at the typical corner, give an idea: sg13g2_xor2_1 driving A1 of sg13g2_mux2_1
-as one flat cell of 22 transistors under the name jetsam_prbsfb_1 took 203 core-seconds (224
-table runs, 70 s wall), and three sg13g2_buf_4 under the name jetsam_spinedrv_4 took 37. The PRBS
-feedback has 32 input changes that an arc is measured on against 12 for the mux, each through two
-stages, so at this cost a cell of its size is about three times over its budget.
+The slices themselves, in ``make lib-update`` with all five cells (8 workers,
+``doc/runs/char_jetsam.json``), core-seconds typ / slow / fast with the table runs in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - table runs
+     - total
+   * - jetsam_scanmux_1
+     - 33 / 33 / 26 (84 runs)
+     - 39 / 40 / 32
+   * - jetsam_prbsfb_1
+     - 194 / 207 / 186 (224 runs)
+     - 212 / 225 / 202
+   * - jetsam_spinedrv_4
+     - 46 / 51 / 43 (42 runs)
+     - 55 / 61 / 52
+
+jetsam_scanmux_1 lies within the 60 core-seconds a corner, and jetsam_spinedrv_4 just within it at
+two corners and 1 over at the slow one. jetsam_prbsfb_1 is three to four times over: it has 32
+input changes that an arc is measured on against 12 for the mux, each through two stages, as the
+stand-in built from the kit's xor2 and mux2 (203 core-seconds at the typical corner) had shown.
+The three slices together take 306 / 326 / 287 against the 180 a corner planned.
 
 Our tables against the kit's own Liberty, entry by entry, over the groups that describe one sense
 (``python3 -m char.kitref build/lib_kitcomb/kitcomb_CORNER.lib CORNER CELL...``), ours less the

@@ -12,8 +12,8 @@ corners. The kit's cells are held with RESET_B high. The kit's own Liberty at th
 given beside ours as a second reference.
 
 The figures come from two runs of the same characteriser on an 8-core machine. ``make
-lib-update`` characterised jetsam_pufdff_1 and jetsam_dff_1 together and recorded
-``doc/runs/char_jetsam.json``; ``make compare`` characterised the two kit cells, recorded
+lib-update`` characterised our five cells together and recorded
+``doc/runs/char_jetsam.json``; ``make compare`` characterised the five kit cells, recorded
 ``doc/runs/char_kit.json`` and wrote the tables below with ``python3 -m char.compare``.
 
 .. list-table::
@@ -126,6 +126,45 @@ differ more (169 against 113 ps at the typical corner), which we take to be a di
 criterion. Ours asks for at most 10% push-out of CLK to Q, and the kit's Liberty does not state
 its criterion.
 
+The combinational slices against their kit counterparts, at the typical corner
+(``doc/comparison_table.rst``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - slice
+     - area (um2), ours / kit
+     - delay rise / fall (ps), ours / kit (our runs)
+     - energy rise + fall (fJ), ours / kit
+     - leakage (pW), ours / kit
+   * - jetsam_scanmux_1 / sg13g2_mux2_1
+     - 14.52 / 18.14
+     - SI 213 / 205 against 173 / 194, LOAD 257 / 241 against 218 / 237
+     - SI 12.4 / 16.8, LOAD 17.8 / 27.9
+     - 114 / 186
+   * - jetsam_prbsfb_1 / sg13g2_xor2_1 + sg13g2_mux2_1
+     - 29.03 / 32.66
+     - A 323 / 316 against 409 / 366, SIN 213 / 205 against 173 / 194
+     - A 26.6 / 32.1, SIN 12.4 / 16.8
+     - 198 / 318
+   * - jetsam_spinedrv_4 / three sg13g2_buf_4
+     - 43.55 / 43.55
+     - 166 / 144 against 166 / 146 (at 0.0936 pF)
+     - 32.8 / 33.7 (CLK)
+     - 888 / 893
+
+The load mux is two sites narrower than sg13g2_mux2_1 and slower into 0.0234 pF by about 40 ps
+with Y rising and 4 to 11 ps with Y falling:
+its output inverter has the flip-flops' driver size (0.64 / 0.84 um against the kit's 0.74 /
+1.12 um), chosen for one flip-flop's D (6.4 fF) and a few um of wire, and the clocked inverters
+in front of it are narrow. Into that load at the slow corner the slew stays under 90 ps
+(*jetsam_scanmux_1*). Its energy is a quarter to a third lower and its leakage two fifths. The
+PRBS feedback's A and B are compared with the xor's arc plus the mux's A1 arc, each taken at
+0.0234 pF, so the kit pair's figure holds the xor driving 0.0234 pF instead of the mux's input
+of about 3 fF and overstates the pair; the 86 ps by which ours is faster from A is not a like
+for like figure. SIN and PRBS go through the same mux stage as jetsam_scanmux_1. The spine
+driver has the sizes of sg13g2_buf_4 three times over and matches it within 2 ps and 3%.
+
 Run time
 --------
 
@@ -138,25 +177,31 @@ timed test, and the machine's speed varies from run to run by up to a third.
    :header-rows: 1
 
    * - corner
-     - both flip-flops, wall (s)
-     - jetsam_pufdff_1, core-s
-     - jetsam_dff_1, core-s
-     - both kit cells, wall (s) / core-s
+     - our five cells, wall (s)
+     - jetsam_pufdff_1 / jetsam_dff_1, core-s
+     - jetsam_scanmux_1 / jetsam_prbsfb_1 / jetsam_spinedrv_4, core-s
+     - five kit cells, wall (s) / core-s
    * - typ_1p20V_25C
-     - 74.1
-     - 280
-     - 195
-     - 55.5 / 338
+     - 132.8
+     - 360 / 231
+     - 39 / 212 / 55
+     - 90.9 / 460
    * - slow_1p08V_125C
-     - 81.9
-     - 293
-     - 202
-     - 58.1 / 363
+     - 126.0
+     - 326 / 209
+     - 40 / 225 / 61
+     - 91.4 / 521
    * - fast_1p32V_m40C
-     - 60.7
-     - 219
-     - 155
-     - 52.3 / 327
+     - 116.7
+     - 323 / 185
+     - 32 / 202 / 52
+     - 76.1 / 489
+
+The plan's budget is 300 core-seconds a corner for a flip-flop and 60 for a combinational cell.
+In this run jetsam_pufdff_1 is over at every corner (it was within at every corner in the run of
+the two flip-flops alone at commit f6ad5de: 280, 293 and 219), jetsam_spinedrv_4 is 1 over at the
+slow corner and jetsam_prbsfb_1 is three to four times over (*Characterisation*, Combinational
+cells). The kit cells took 163 to 273 core-seconds a flip-flop and 8 to 45 a combinational cell.
 
 Before the faster characteriser, both flip-flops took 908, 817 and 700 core-seconds at the three
 corners on eight workers (the clean-clone ``.ci/run`` of commit 87d212f), and the two kit cells

@@ -251,8 +251,14 @@ These findings were raised before the macro, from the figures of the built flip-
      - Every crossing runs on Metal4 with via stacks: the CLK, PUF_B and LOAD stubs, the row-0
        LOAD join and the top-row chain crossing. The CLK and PUF_B stubs cross the slave on its
        axis, and their coupling is counted in the per-net balance of finding 21.
-     - Not built yet: the macro tiler, whose layout checks (drc, abutment, lvs, pex, lef) are to
-       run on jetsam_prbs32 (``release1:cell:jetsam_prbs32``).
+     - The slices' pins are placed for it. Every pin of jetsam_scanmux_1 takes a Via1 whose Metal2
+       pad clears the cell's own Metal2, the cell has no Metal3, and SI and Y lie right of all
+       its Metal2
+       (``tests/test_mux_pins.py``). jetsam_spinedrv_4's three outputs are Via1 landings at the x
+       of their spines in a four-site window, with its one Metal2 run clear of the spines'
+       columns (``tests/test_spinedrv_drawing.py``). Not built yet: the macro tiler, whose
+       layout checks (drc, abutment, lvs, pex, lef) are to run on jetsam_prbs32
+       (``release1:cell:jetsam_prbs32``).
    * - 21
      - serious
      - The total capacitance on S against T does not predict the bias. A wire that moves

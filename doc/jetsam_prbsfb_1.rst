@@ -166,5 +166,29 @@ inputs.
 Timing
 ------
 
-Liberty comes from the characteriser (``char``) on the extracted netlist, once the cell has its
-Verilog model.
+The Liberty at the three corners comes from ``make lib-update`` (``python3 -m char`` on the
+netlist of ``signoff extract``, summary ``doc/runs/char_jetsam.json``), and the Verilog model's
+specify numbers from its typical corner. A and B are positive unate while the other is low and
+negative while it is high (PRBS high), SIN is positive unate (PRBS low), and PRBS is positive
+while A xor B is high and SIN low and negative in the opposite case. Each sense has a group with
+its ``when``, and one group without a condition holds, entry by entry, the slowest of them.
+
+At the typical corner, 0.0966 ns and 0.0234 pF, the groups without a condition give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - delay, Y rise / fall, ps
+   * - A to Y
+     - 323 / 316
+   * - B to Y
+     - 311 / 311
+   * - SIN to Y
+     - 213 / 205
+   * - PRBS to Y
+     - 259 / 243
+
+*Comparison with the kit* sets them beside sg13g2_xor2_1 followed by sg13g2_mux2_1. The
+characterisation of this cell costs 202 to 225 core-seconds a corner, over the 60 planned
+(*Characterisation*, Combinational cells).

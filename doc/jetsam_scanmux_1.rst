@@ -217,5 +217,32 @@ inverter waits for LOADB.
 Timing
 ------
 
-Liberty comes from the characteriser (``char``) on the extracted netlist, once the cell has its
-Verilog model.
+The Liberty at the three corners comes from ``make lib-update`` (``python3 -m char`` on the
+netlist of ``signoff extract``, summary ``doc/runs/char_jetsam.json``), and the Verilog model's
+specify numbers from its typical corner. SI to Y and PD to Y have one positive-unate group each.
+LOAD to Y is positive while PD is high and SI low and negative in the opposite state, so it has a
+group for each with its ``when`` and one without a condition that holds the slower of the two at
+every entry.
+
+At the typical corner, 0.0966 ns and 0.0234 pF, the groups without a condition give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - delay, Y rise / fall, ps
+   * - SI to Y
+     - 213 / 205
+   * - PD to Y
+     - 207 / 205
+   * - LOAD to Y
+     - 257 / 241
+
+*Comparison with the kit* sets them beside sg13g2_mux2_1. The slow-corner Liberty, read at the
+bench's point above (0.06 ns of 20-80% slew, 6.7 fF), gives 207 / 211 ps for SI to Y, 196 / 211
+for PD to Y and 269 / 264 for LOAD to Y, within 4% of the bench, and slews of 86 / 73 ps.
+
+In the shift path, from Q of one flip-flop through SI to D of the next, the mux adds its SI to Y
+delay into one D: 145 / 150 ps at the typical corner (6.7 fF, 0.0966 ns, from the Liberty) and
+214 / 220 ps at the slow corner (the bench). It adds the same to the hold margin of the next
+flip-flop's D.

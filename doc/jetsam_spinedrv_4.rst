@@ -201,5 +201,12 @@ Results
      - as in Pins
      - ``tests/test_spinedrv_drawing.py``
 
-Timing will be taken from the cell's Liberty once it is characterised. The cell has no Verilog
-model or Liberty yet.
+Timing
+------
+
+The Liberty at the three corners comes from ``make lib-update`` (``python3 -m char`` on the
+netlist of ``signoff extract``, summary ``doc/runs/char_jetsam.json``), on the kit's load grid for
+a drive of 4 (0.001, then 0.0936 to 1.2 pF), and the Verilog model's specify numbers from its
+typical corner. Each buffer is measured with the other two inputs low. At the typical corner,
+0.0966 ns and 0.0936 pF, each of the three arcs gives 166 / 144 ps (output rise / fall), against
+166 / 146 ps of sg13g2_buf_4 from the same characteriser (*Comparison with the kit*).
