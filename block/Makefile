@@ -14,7 +14,15 @@ ORFS := $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/con
 
 .PHONY: all check-sources clean
 
+# The flow writes KLayout's technology file, with its list of LEF files, only when it is missing,
+# and KLayout places a cell that it lacks the LEF of without the shift of a flipped row, so the
+# file goes whenever a cell of config.mk is not in it.
+KLAYOUT_LYT := $(BUILD)/objects/$(PLATFORM)/$(DESIGN_NAME)/base/klayout.lyt
+
 all: $(ADDITIONAL_LEFS) $(ADDITIONAL_GDS) check-sources
+	for lef in $(notdir $(ADDITIONAL_LEFS)); do \
+	  if [ -f $(KLAYOUT_LYT) ] && ! grep -q "/$$lef<" $(KLAYOUT_LYT); then rm -f $(KLAYOUT_LYT); fi; \
+	done
 	$(ORFS)
 	cp $(RESULTS)/3_place.odb $(RESULTS)/6_final.odb $(RESULTS)/6_final.gds $(BUILD)/
 

@@ -10,8 +10,9 @@ from defread import database_units, placed_components
 
 TAP = "jetsam_tapcap"
 # cell widths in um, from their LEF
-WIDTHS = {"jetsam_tapcap": 0.96, "jetsam_pufdff_1": 18.72, "jetsam_dff_1": 12.00}
-TAPLESS = ("jetsam_pufdff_1", "jetsam_dff_1")
+WIDTHS = {"jetsam_tapcap": 0.96, "jetsam_pufdff_1": 18.72, "jetsam_dff_1": 12.00,
+          "jetsam_scanmux_1": 3.84, "jetsam_prbsfb_1": 7.68, "jetsam_spinedrv_4": 11.52}
+TAPLESS = ("jetsam_pufdff_1", "jetsam_dff_1", "jetsam_scanmux_1", "jetsam_prbsfb_1", "jetsam_spinedrv_4")
 ROW_HEIGHT = 3.78
 
 ROW = re.compile(r"^\s*ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+(\d+)"

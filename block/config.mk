@@ -14,7 +14,7 @@ export SDC_FILE = $(JETSAM_BLOCK)/jetsam_block.sdc
 # own cells
 # The platform reads its Liberty from ADDITIONAL_TYP_LIBS. ADDITIONAL_LIBS only tells the slang
 # frontend to keep every Liberty cell as a black box.
-JETSAM_CELLS := jetsam_pufdff_1 jetsam_dff_1 jetsam_tapcap
+JETSAM_CELLS := jetsam_pufdff_1 jetsam_dff_1 jetsam_scanmux_1 jetsam_prbsfb_1 jetsam_spinedrv_4 jetsam_tapcap
 export ADDITIONAL_LEFS = $(foreach cell,$(JETSAM_CELLS),$(JETSAM_ROOT)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(JETSAM_CELLS),$(JETSAM_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS = $(JETSAM_ROOT)/lib/jetsam_typ_1p20V_25C.lib

@@ -10,13 +10,19 @@ runs its PUF evaluation. Beside it sits a twin register of 8 jetsam_dff_1, the c
 baseline, so that the baseline is placed and routed next to the symmetric cell.
 OpenROAD-flow-scripts places and routes the block on the ihp-sg13g2 platform from
 ``block/config.mk``, and ``signoff run`` checks the result (DRC and LVS of the whole block, every
-row cell used as drawn) in its routed check. The macro, the load muxes, the PRBS path and the
-rest of the twin register join it later.
+row cell used as drawn) in its routed check. The macro, the load muxes of the registers, the
+PRBS path and the rest of the twin register join it later.
 
 The register cells are placed by the tool like ordinary cells. The FSM feeds the register's last
 Q back into its first D while it reads out, so a readout rotates the word once round and leaves
 it in place. The twin register (u_twin0 to u_twin7) takes the same D on the same register clock,
-so it shifts the same bits, and its last Q is the second serial output dout_twin.
+so it shifts the same bits, and its last Q is the second serial output dout_twin. Its D passes
+through jetsam_prbsfb_1 (u_twin_feedback, with A and B on the twin's bits 5 and 6 as in the
+macro) with PRBS held low, and PUF_B reaches the eight jetsam_pufdff_1 through the PUF_B buffer of
+jetsam_spinedrv_4 (u_spine, whose clock and load buffers are held low and unused), so that every
+slice of the library is placed and routed in the block. Synthesis also maps some of the FSM's
+two-way selections onto jetsam_scanmux_1, which our typical Liberty offers beside the kit's
+cells.
 
 Ports
 -----
@@ -258,3 +264,12 @@ faults run (3 jobs) ran beside ``make block`` for its last 40 s.
      - 1237 checks pass / 1211 pass and 26 listed misses, a run in each power-on phase
    * - testbench, netlist, Icarus Verilog (``synth gate`` and ``make block-sim JOBS=4``)
      - 1235 checks pass a run, on the development netlist and on the flow's, no failure
+
+With the three combinational slices in the block (jetsam_prbsfb_1 on the twin's input,
+jetsam_spinedrv_4 on PUF_B, and four jetsam_scanmux_1 that synthesis chose in the FSM), ``make
+block`` routed it, the routed check passed 8 of 8 items (every one of the six row cells used as
+drawn), and the testbench passed 1263 checks a run at RTL in Icarus Verilog, 1237 and the 26
+listed misses in Verilator, and 1261 on the flow's netlist, in each power-on phase. The PUF_B low
+time is now checked at the FSM's side of the spine driver's buffer, whose rise and fall delays
+differ by 22 ps in the model, and at the register's pin within 0.1 ns of it. The other figures of
+the table above were not measured again.

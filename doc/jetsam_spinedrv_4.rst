@@ -96,9 +96,8 @@ Loads
 -----
 
 The loads and the run that measured them are in ``study/spine_load`` (*Spine loads of
-jetsam_spinedrv_4*). Pin capacitance is taken from jetsam_pufdff_1's slow Liberty for CLK and
-PUF_B. jetsam_scanmux_1 has no Liberty yet, so the S pin of the kit's sg13g2_mux2_1 at the slow
-corner (4.64 fF) stands in for its LOAD pin. Metal3 and Metal4 use the OpenROAD RC fit in the
+jetsam_spinedrv_4*). Pin capacitance is taken from the slow Liberty, jetsam_pufdff_1's for CLK and
+PUF_B and jetsam_scanmux_1's for LOAD (3.80 fF). Metal3 and Metal4 use the OpenROAD RC fit in the
 kit's ``libs.tech/librelane/config.tcl`` (Metal3 1.543 ohm and 0.183 fF a um, Metal4 0.631 ohm
 and 0.166 fF a um). Each spine segment and each stub is a pi, and the vias are left out. The
 stubs run from the spine to the centre of the pin pad, in both columns.
@@ -125,16 +124,16 @@ stubs run from the spine to the centre of the pin pad, in both columns.
      - 170.2
      - 284 / 229
    * - LOAD_A and LOAD_B
-     - 32 jetsam_scanmux_1 LOAD (sg13g2_mux2_1 S), 148.5 fF
+     - 32 jetsam_scanmux_1 LOAD, 121.7 fF
      - 130
-     - 698 (32 x 21.76 and the 1.44 um join)
-     - 288.4
-     - 466 / 374
+     - 697 (32 x 21.745 and the 1.44 um join)
+     - 261.5
+     - 424 / 340
 
 The slews are those of ``python3 study/spine_load/run.py`` on the extracted cell at
 slow_1p08V_125C (ss, 1.08 V, 125 C) with a 0.0966 ns input slew, recorded in
 ``study/spine_load/results/slow_1p08V_125C.md``. From the input to the farthest pin the delays
-are 346 / 298 ps (CLK), 329 / 284 ps (PUF_B) and 457 / 392 ps (LOAD), rise / fall. The kit's
+are 346 / 298 ps (CLK), 329 / 284 ps (PUF_B) and 427 / 367 ps (LOAD), rise / fall. The kit's
 sg13g2_buf_4 into the same CLK spine gives a slew of 306 / 246 ps and a delay of 343 / 301 ps in
 the same run, so we kept its sizes for all three buffers. The CLK spine's slew is an eighth of
 the largest slew of the Liberty tables (2.507 ns). LOAD carries the largest load and is the

@@ -16,7 +16,6 @@ CASES = REPOSITORY / "tests" / "cases"
 STUB = CASES / "spine_load_stub.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OUR_LIB = REPOSITORY / "lib" / "jetsam_slow_1p08V_125C.lib"
-KIT_LIB = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_slow_1p08V_125C.lib"
 LAYERS_RC = KIT / "libs.tech" / "librelane" / "config.tcl"
 # the stub's output resistance, and a long enough run for its RC edges
 R_DRIVE = 20e3
@@ -48,7 +47,7 @@ def test_loads_follow_their_sources(stub_figures):
     c_m4 = layer_rc("Metal4", "cap") * 1e3
     pins = {"clk": pin_capacitance(OUR_LIB, "jetsam_pufdff_1", "CLK"),
             "puf": pin_capacitance(OUR_LIB, "jetsam_pufdff_1", "PUF_B"),
-            "load": pin_capacitance(KIT_LIB, "sg13g2_mux2_1", "S")}
+            "load": pin_capacitance(OUR_LIB, "jetsam_scanmux_1", "LOAD")}
     f = stub_figures
     join = 1.44
     expected = {
@@ -70,6 +69,13 @@ def test_stubs_reach_the_pins_of_the_lef():
         centre = (float(rect.group(1)) + float(rect.group(2))) / 2
         assert float(re.search(rf"\b{parameter}=(\S+)", deck).group(1)) == pytest.approx(centre, abs=0.005)
     assert float(re.search(r"\bflop=(\S+)", deck).group(1)) == pytest.approx(size)
+
+    mux = (REPOSITORY / "lef" / "jetsam_scanmux_1.lef").read_text()
+    rect = re.search(r"PIN LOAD\b.*?RECT\s+(\S+)\s+\S+\s+(\S+)", mux, re.S)
+    centre = (float(rect.group(1)) + float(rect.group(2))) / 2
+    assert float(re.search(r"\bmux_pin=(\S+)", deck).group(1)) == pytest.approx(centre, abs=0.005)
+    assert float(re.search(r"\bmux=(\S+)", deck).group(1)) == pytest.approx(
+        float(re.search(r"SIZE\s+(\S+)\s+BY", mux).group(1)))
 
 
 def test_slew_of_a_resistive_driver_is_its_rc(stub_figures):

@@ -6,7 +6,9 @@
 // power-on and the first readout, whatever the gate's latch holds when the supply comes up.
 // Beside it a register of eight jetsam_dff_1, the conventional baseline, shifts the same bits on
 // the same clock to dout_twin, so the baseline is placed and routed next to the symmetric cell.
-// The rest of the twin register comes with the other slices.
+// The twin register takes its input through jetsam_prbsfb_1 with PRBS held low, and PUF_B
+// reaches the register through a buffer of jetsam_spinedrv_4, so that every slice is placed and
+// routed in the block. The rest of the twin register comes with the macro.
 module jetsam_block (
     input  logic       clk,
     input  logic       rst_n,
@@ -28,6 +30,8 @@ module jetsam_block (
   logic       reg_clk;
   logic [7:0] q;
   logic [7:0] twin_q;
+  logic       twin_d;
+  logic       puf_b_spine;
 
   jetsam_ctrl u_ctrl (
       .clk       (clk),
@@ -67,19 +71,30 @@ module jetsam_block (
       .X(reg_clk)
   );
 
-  // register, bit 7 nearest the output, Q_N left open
+  // PUF_B buffer; the clock and load buffers are unused and held low
   /* verilator lint_off PINCONNECTEMPTY */
-  jetsam_pufdff_1 u_bit0 (.D(reg_d), .CLK(reg_clk), .PUF_B(puf_b), .Q(q[0]), .Q_N());
-  jetsam_pufdff_1 u_bit1 (.D(q[0]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[1]), .Q_N());
-  jetsam_pufdff_1 u_bit2 (.D(q[1]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[2]), .Q_N());
-  jetsam_pufdff_1 u_bit3 (.D(q[2]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[3]), .Q_N());
-  jetsam_pufdff_1 u_bit4 (.D(q[3]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[4]), .Q_N());
-  jetsam_pufdff_1 u_bit5 (.D(q[4]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[5]), .Q_N());
-  jetsam_pufdff_1 u_bit6 (.D(q[5]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[6]), .Q_N());
-  jetsam_pufdff_1 u_bit7 (.D(q[6]),  .CLK(reg_clk), .PUF_B(puf_b), .Q(q[7]), .Q_N());
+  jetsam_spinedrv_4 u_spine (
+      .CLK        (1'b0),
+      .PUF_B      (puf_b),
+      .LOAD       (1'b0),
+      .CLK_SPINE  (),
+      .PUF_B_SPINE(puf_b_spine),
+      .LOAD_SPINE ()
+  );
 
-  // twin register of the baseline flip-flop, from the same D
-  jetsam_dff_1 u_twin0 (.D(reg_d),     .CLK(reg_clk), .Q(twin_q[0]), .Q_N());
+  // register, bit 7 nearest the output, Q_N left open
+  jetsam_pufdff_1 u_bit0 (.D(reg_d), .CLK(reg_clk), .PUF_B(puf_b_spine), .Q(q[0]), .Q_N());
+  jetsam_pufdff_1 u_bit1 (.D(q[0]),  .CLK(reg_clk), .PUF_B(puf_b_spine), .Q(q[1]), .Q_N());
+  jetsam_pufdff_1 u_bit2 (.D(q[1]),  .CLK(reg_clk), .PUF_B(puf_b_spine), .Q(q[2]), .Q_N());
+  jetsam_pufdff_1 u_bit3 (.D(q[2]),  .CLK(reg_clk), .PUF_B(puf_b_spine), .Q(q[3]), .Q_N());
+  jetsam_pufdff_1 u_bit4 (.D(q[3]),  .CLK(reg_clk), .PUF_B(puf_b_spine), .Q(q[4]), .Q_N());
+  jetsam_pufdff_1 u_bit5 (.D(q[4]),  .CLK(reg_clk), .PUF_B(puf_b_spine), .Q(q[5]), .Q_N());
+  jetsam_pufdff_1 u_bit6 (.D(q[5]),  .CLK(reg_clk), .PUF_B(puf_b_spine), .Q(q[6]), .Q_N());
+  jetsam_pufdff_1 u_bit7 (.D(q[6]),  .CLK(reg_clk), .PUF_B(puf_b_spine), .Q(q[7]), .Q_N());
+
+  // twin register of the baseline flip-flop, from the same D: with PRBS low the feedback passes SIN
+  jetsam_prbsfb_1 u_twin_feedback (.A(twin_q[5]), .B(twin_q[6]), .SIN(reg_d), .PRBS(1'b0), .Y(twin_d));
+  jetsam_dff_1 u_twin0 (.D(twin_d),    .CLK(reg_clk), .Q(twin_q[0]), .Q_N());
   jetsam_dff_1 u_twin1 (.D(twin_q[0]), .CLK(reg_clk), .Q(twin_q[1]), .Q_N());
   jetsam_dff_1 u_twin2 (.D(twin_q[1]), .CLK(reg_clk), .Q(twin_q[2]), .Q_N());
   jetsam_dff_1 u_twin3 (.D(twin_q[2]), .CLK(reg_clk), .Q(twin_q[3]), .Q_N());

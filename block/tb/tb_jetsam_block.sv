@@ -35,6 +35,8 @@ module tb_jetsam_block;
   wire       reg_clk = dut.u_bit0.CLK;
   wire       reg_clk_last = dut.u_bit7.CLK;
   wire       puf_b = dut.u_bit0.PUF_B;
+  // the FSM's PUF_B ahead of the spine driver's buffer, whose rise and fall delays differ
+  wire       puf_b_fsm = dut.u_spine.PUF_B;
   wire [7:0] stored = {dut.u_bit7.Q, dut.u_bit6.Q, dut.u_bit5.Q, dut.u_bit4.Q,
                        dut.u_bit3.Q, dut.u_bit2.Q, dut.u_bit1.Q, dut.u_bit0.Q};
   wire       twin_clk = dut.u_twin0.CLK;
@@ -86,6 +88,8 @@ module tb_jetsam_block;
   realtime puf_fall_time = 0.0;
   realtime puf_rise_time = -1000.0;
   realtime puf_low_time = 0.0;
+  realtime fsm_fall_time = 0.0;
+  realtime fsm_low_time = 0.0;
 
   always @(posedge reg_clk) begin
     reg_edges++;
@@ -116,6 +120,14 @@ module tb_jetsam_block;
       puf_rise_time = $realtime;
       puf_low_time = puf_rise_time - puf_fall_time;
     end
+
+  always @(negedge puf_b_fsm)
+    if (monitoring)
+      fsm_fall_time = $realtime;
+
+  always @(posedge puf_b_fsm)
+    if (monitoring)
+      fsm_low_time = $realtime - fsm_fall_time;
 
   always @(puf_b or reg_clk)
     if (monitoring && puf_b !== 1'b1 && reg_clk !== 1'b0)
@@ -290,9 +302,12 @@ module tb_jetsam_block;
             $sformatf("%0d edges before the readout", twin_before_read - twin_at_start));
       check(name, "one puf_b pulse", puf_pulses - pulses_at_start == 1,
             $sformatf("%0d pulses", puf_pulses - pulses_at_start));
-      check(name, "puf_b low time", puf_low_time > PERIOD * expected_low - 0.001
-                                      && puf_low_time < PERIOD * expected_low + 0.001,
-            $sformatf("%0.3f ns, wanted %0.3f ns", puf_low_time, PERIOD * expected_low));
+      check(name, "puf_b low time", fsm_low_time > PERIOD * expected_low - 0.001
+                                      && fsm_low_time < PERIOD * expected_low + 0.001,
+            $sformatf("%0.3f ns, wanted %0.3f ns", fsm_low_time, PERIOD * expected_low));
+      check(name, "puf_b low time at the register", puf_low_time > fsm_low_time - 0.1
+                                                      && puf_low_time < fsm_low_time + 0.1,
+            $sformatf("%0.3f ns, the FSM's %0.3f ns", puf_low_time, fsm_low_time));
     end else begin
       check(name, "no puf_b pulse", puf_pulses == pulses_at_start,
             $sformatf("%0d pulses", puf_pulses - pulses_at_start));

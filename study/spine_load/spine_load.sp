@@ -3,9 +3,8 @@ jetsam_spinedrv_4 into the macro's spines: delay and 20-80% slew at each driver 
 * models, corner, vdd and the cell's netlist come in front of this deck (study/spine_load/run.py)
 
 * input pin capacitance, fF: CLK and PUF_B of jetsam_pufdff_1 (lib/jetsam_slow_1p08V_125C.lib,
-* the larger of rise and fall); LOAD of jetsam_scanmux_1, which has no Liberty yet, so the S pin
-* of the kit's sg13g2_mux2_1 (sg13g2_stdcell_slow_1p08V_125C.lib) stands in
-.param c_clk_pin=2.73708f c_puf_pin=1.85678f c_load_pin=4.63938f
+* the larger of rise and fall) and LOAD of jetsam_scanmux_1 (the same file)
+.param c_clk_pin=2.73708f c_puf_pin=1.85678f c_load_pin=3.80238f
 
 * wires a um: the OpenROAD RC fit of the kit's libs.tech/librelane/config.tcl (LAYERS_RC, in kohm
 * and pF a um); vias are left out
@@ -15,8 +14,9 @@ jetsam_spinedrv_4 into the macro's spines: delay and 20-80% slew at each driver 
 * of spine in all. Spines at the sites' centres across the 1.92 um channel (LOAD_A, CLK, PUF_B,
 * LOAD_B). Flip-flops 18.72 wide with the channel on their right (column A) or, mirrored, on their
 * left (column B); CLK and PUF_B pad centres from the flop's left edge (lef/jetsam_pufdff_1.lef).
-* jetsam_scanmux_1 about 4.8 wide beyond the flop, its LOAD pin about 2 inside it.
-.param row=3.78 rows=16 spine=65 channel=1.92 flop=18.72 mux=4.8 mux_pin=2
+* jetsam_scanmux_1 3.84 wide beyond the flop, its LOAD pin's centre 1.055 from its left edge
+* (lef/jetsam_scanmux_1.lef).
+.param row=3.78 rows=16 spine=65 channel=1.92 flop=18.72 mux=3.84 mux_pin=1.055
 .param x_load_a=0.24 x_clk=0.72 x_puf=1.2 x_load_b=1.68
 .param clk_pin=3.42 puf_pin=1.115
 .param clk_stub_a={x_clk + flop - clk_pin} clk_stub_b={channel - x_clk + flop - clk_pin}

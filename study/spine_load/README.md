@@ -13,12 +13,12 @@ Run it from the project's root after `make views` and `signoff extract signoff/j
 | item | value | source |
 |---|---|---|
 | CLK and PUF_B pins | 32 of each, 2.737 and 1.857 fF | jetsam_pufdff_1 in lib/jetsam_slow_1p08V_125C.lib, the larger of rise and fall |
-| LOAD pins | 32, 4.639 fF | jetsam_scanmux_1 has no Liberty yet, so the S pin of the kit's sg13g2_mux2_1 (sg13g2_stdcell_slow_1p08V_125C.lib) stands in |
+| LOAD pins | 32, 3.802 fF | jetsam_scanmux_1 in lib/jetsam_slow_1p08V_125C.lib |
 | Metal3 | 1.543 ohm and 0.1828 fF a um | OpenROAD's RC fit in the kit's libs.tech/librelane/config.tcl (LAYERS_RC) |
 | Metal4 | 0.631 ohm and 0.1665 fF a um | the same file |
 | spines | 65 um each, a tap in each of the 16 bit rows (3.78 um apart), the rest beyond the top tap | macro plan |
 | CLK and PUF_B stubs | Metal4 from the spine to the pin pad's centre in both columns: CLK 16.02 (A) and 16.50 um (B), PUF_B 18.81 (A) and 18.33 um (B) | pin pads of lef/jetsam_pufdff_1.lef, flop 18.72 um wide, spines at 0.72 and 1.20 um across the 1.92 um channel |
-| LOAD stubs | 21.76 um to each mux, 16 on LOAD_A and 16 on LOAD_B, and a 1.44 um Metal4 join in row 0 | mux about 4.8 um wide with LOAD about 2 um inside it |
+| LOAD stubs | 21.745 um to each mux, 16 on LOAD_A and 16 on LOAD_B, and a 1.44 um Metal4 join in row 0 | jetsam_scanmux_1 3.84 um wide, LOAD pin's centre 1.055 um from its left edge (lef/jetsam_scanmux_1.lef) |
 | wires | a pi for each spine segment and each stub; vias left out | |
 | inputs | ideal ramps, 0.0966 ns from 20 to 80% | the Liberty tables' second slew |
 
@@ -32,7 +32,7 @@ At slow_1p08V_125C (ss, 1.08 V, 125 C), from results/slow_1p08V_125C.md; delays 
 |---|---|---|---|
 | CLK_SPINE | 186.1 | 346 / 298 | 308 / 248 |
 | PUF_B_SPINE | 170.2 | 329 / 284 | 284 / 229 |
-| LOAD_SPINE | 288.4 | 457 / 392 | 466 / 374 |
+| LOAD_SPINE | 261.5 | 427 / 367 | 424 / 340 |
 | kit sg13g2_buf_4 into the CLK spine | 186.1 | 343 / 301 | 306 / 246 |
 
 The wires add less than 10 ps between the driver's pin and the farthest pin, and the slew is the same at both. CLK_SPINE is within 3 ps of the kit's buffer in delay and slew (the kit's netlist carries no wiring), and its 0.31 ns slew is an eighth of the largest slew of the Liberty tables, 2.507 ns.
