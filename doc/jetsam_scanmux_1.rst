@@ -8,8 +8,8 @@ jetsam_scanmux_1 is the load mux in front of every flip-flop of the macro: Y fol
 LOAD is high and SI otherwise. It is drawn by ``jetsam-gen`` from
 ``generator/cells/jetsam_scanmux_1.cpp``, which calls the mux stage of
 ``generator/cells/logic.cpp`` that jetsam_prbsfb_1 also uses. It is a tapless row cell on the
-kit's CoreSite, 8 sites wide (3.84 x 3.78 um, 14.52 um2), two sites narrower than the plan's
-4.8 um and than the kit's sg13g2_mux2_1. The schematic is the hand-written
+kit's CoreSite, 8 sites wide (3.84 x 3.78 um, 14.52 um2), two sites narrower than the 4.8 um
+that *jetsam-slice architecture* (The macro) gives it and than the kit's sg13g2_mux2_1. The schematic is the hand-written
 ``cells/jetsam_scanmux_1/jetsam_scanmux_1.cdl``.
 
 In the macro the cell sits between a jetsam_tapcap and its flip-flop, so PD faces the macro's

@@ -64,3 +64,12 @@ def cell_names(run_gen):
     names = result.stdout.split()
     assert names, "jetsam-gen lists no cells"
     return names
+
+
+def assert_same_columns(first, second):
+    """Two runs' output columns, name by name, bit for bit."""
+    import numpy as np
+
+    assert set(first) == set(second)
+    for name in first:
+        assert np.array_equal(first[name], second[name]), name

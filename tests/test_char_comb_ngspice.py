@@ -2,10 +2,9 @@ import re
 import subprocess
 import sys
 
-import numpy as np
 import pytest
 
-from conftest import REPOSITORY
+from conftest import REPOSITORY, assert_same_columns
 
 sys.path.insert(0, str(REPOSITORY))
 
@@ -125,10 +124,7 @@ def test_a_table_run_does_not_depend_on_the_runs_before_it(tmp_path):
         bench.table_run(move, 0.3294)
         runner.close_sessions()
         assert runner.costs["start-up"]["processes"] == 1
-    alone, after = captured[0], captured[-1]
-    assert set(alone) == set(after)
-    for name in alone:
-        assert np.array_equal(alone[name], after[name]), name
+    assert_same_columns(captured[0], captured[-1])
 
 
 def test_small_grid_of_a_buffer_to_liberty(tmp_path):

@@ -3,10 +3,9 @@ import re
 import subprocess
 import sys
 
-import numpy as np
 import pytest
 
-from conftest import REPOSITORY
+from conftest import REPOSITORY, assert_same_columns
 
 sys.path.insert(0, str(REPOSITORY))
 
@@ -127,7 +126,4 @@ def test_a_session_run_does_not_depend_on_the_runs_before_it(tmp_path):
         bench.capture_run("rise", 0.51636, 0.51636, 0.05, "setup")
         runner.close_sessions()
         assert runner.costs["start-up"]["processes"] == 1
-    alone, after = captured[0], captured[-1]
-    assert set(alone) == set(after)
-    for name in alone:
-        assert np.array_equal(alone[name], after[name]), name
+    assert_same_columns(captured[0], captured[-1])
