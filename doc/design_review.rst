@@ -301,7 +301,11 @@ These findings were raised before the macro, from the figures of the built flip-
        Over the runs of the change jetsam_dff_1 took 120 to 220 core-seconds a corner and
        jetsam_pufdff_1 212 to 326 (219 to 293 in the committed run, with the shared reference),
        so jetsam_pufdff_1 meets 300 in some runs and not in others on this machine, whose speed
-       varies from run to run. Not built yet: the macro, whose cost per simulated ns is to be measured before
+       varies from run to run. Of the combinational slices (one run a change and slew, an
+       instance a load), jetsam_scanmux_1 takes 32 to 40 core-seconds a corner and
+       jetsam_spinedrv_4 52 to 61, while jetsam_prbsfb_1, with 32 measured input changes
+       through two stages, takes 202 to 225 against its 60 (*Characterisation*, Combinational
+       cells). Not built yet: the macro, whose cost per simulated ns is to be measured before
        its rows enter CI (``release1:cell:jetsam_prbs32``).
 
 Fourth review
