@@ -82,4 +82,4 @@ def test_worst_of_both_flip_flops(case, worst):
 def test_own_cell_without_width_fails():
     result = run("taps_unknown_cell.def")
     assert result.returncode == 1
-    assert "mux: no width known for jetsam_scanmux_1" in result.stderr
+    assert "stranger: no width known for jetsam_unknown_1" in result.stderr

@@ -6,6 +6,6 @@ COMPONENTS 4 ;
     - end_l jetsam_tapcap + PLACED ( 0 0 ) N ;
     - end_r jetsam_tapcap + PLACED ( 47040 0 ) N ;
     - ff jetsam_dff_1 + PLACED ( 960 0 ) N ;
-    - mux jetsam_scanmux_1 + PLACED ( 24000 0 ) N ;
+    - stranger jetsam_unknown_1 + PLACED ( 24000 0 ) N ;
 END COMPONENTS
 END DESIGN
