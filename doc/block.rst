@@ -266,8 +266,9 @@ faults run (3 jobs) ran beside ``make block`` for its last 40 s.
      - 1235 checks pass a run, on the development netlist and on the flow's, no failure
 
 With the three combinational slices in the block (jetsam_prbsfb_1 on the twin's input,
-jetsam_spinedrv_4 on PUF_B, and four jetsam_scanmux_1 that synthesis chose in the FSM), ``make
-block`` routed it, the routed check passed 8 of 8 items (every one of the six row cells used as
+jetsam_spinedrv_4 on PUF_B, and four jetsam_scanmux_1 that synthesis chose in the FSM), the
+clean-clone ``.ci/run`` of commit d85291f (``make block``, ``make block-sim`` and ``signoff run``)
+routed it, the routed check passed 8 of 8 items (every one of the six row cells used as
 drawn), and the testbench passed 1263 checks a run at RTL in Icarus Verilog, 1237 and the 26
 listed misses in Verilator, and 1261 on the flow's netlist, in each power-on phase. The PUF_B low
 time is now checked at the FSM's side of the spine driver's buffer, whose rise and fall delays

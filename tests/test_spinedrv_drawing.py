@@ -1,8 +1,15 @@
 """jetsam_spinedrv_4 under the macro's spine channel: each output has a Via1 landing at its spine's
 x inside the window of four sites, and no Metal2 of the cell comes near a spine's column."""
 
+import sys
+
 import klayout.db as kdb
 import pytest
+
+from conftest import REPOSITORY
+
+sys.path.insert(0, str(REPOSITORY / "study"))
+from symmetry import load_cell, region  # noqa: E402
 
 CELL = "jetsam_spinedrv_4"
 METAL1_PIN, METAL1_TEXT, METAL2 = (8, 2), (8, 25), (10, 0)
@@ -16,22 +23,9 @@ LANDING_UM = 0.29
 M2_SPACE_UM = 0.21
 
 
-def read(path, name=CELL):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    cell = layout.cell(name)
-    if cell is None:
-        raise LookupError(f"{path} has no cell {name}")
-    return layout, cell
-
-
-def region(layout, cell, layer):
-    return kdb.Region(cell.begin_shapes_rec(layout.layer(*layer)))
-
-
 def problems(path, name=CELL):
     """What keeps the macro from dropping a Via1-Via2 stack on each output at its spine."""
-    layout, cell = read(path, name)
+    layout, cell = load_cell(path, name)
     um = lambda value: round(value / layout.dbu)  # noqa: E731
     found = []
     height = cell.bbox().height()
@@ -76,7 +70,7 @@ def drawn(run_gen, tmp_path_factory):
 
 
 def edited(drawn, tmp_path, edit):
-    layout, cell = read(drawn)
+    layout, cell = load_cell(drawn, CELL)
     edit(layout, cell)
     path = tmp_path / f"{CELL}.gds"
     layout.write(str(path))
@@ -88,7 +82,7 @@ def test_outputs_land_under_their_spines(drawn):
 
 
 def test_window_is_four_sites_under_the_spines(drawn):
-    layout, cell = read(drawn)
+    layout, cell = load_cell(drawn, CELL)
     width = cell.bbox().width() * layout.dbu
     left, right = WINDOW_UM
     assert right - left == pytest.approx(4 * SITE_UM)
