@@ -10,7 +10,7 @@ from defread import database_units, placed_components
 
 TAP = "jetsam_tapcap"
 # cell widths in um, from their LEF
-WIDTHS = {"jetsam_tapcap": 0.96, "jetsam_pufdff_1": 18.72, "jetsam_dff_1": 12.00,
+WIDTHS = {"jetsam_tapcap": 0.96, "jetsam_pufdff_1": 22.56, "jetsam_dff_1": 12.00,
           "jetsam_scanmux_1": 3.84, "jetsam_prbsfb_1": 7.68, "jetsam_spinedrv_4": 11.52}
 TAPLESS = ("jetsam_pufdff_1", "jetsam_dff_1", "jetsam_scanmux_1", "jetsam_prbsfb_1", "jetsam_spinedrv_4")
 ROW_HEIGHT = 3.78
@@ -35,6 +35,24 @@ def read_def(text):
     instances = [{"name": instance["name"], "master": instance["master"], "x": instance["x"] / scale,
                   "y": instance["y"] / scale} for instance in placed_components(text, TapError)]
     return rows, instances
+
+
+def farthest_point(x0, x1, taps):
+    """Distance along the row from the point of [x0, x1] farthest from every tap to its nearest tap.
+
+    A point is served by whichever tap is nearest, as in the kit's LU.a and LU.b, so a cell wider
+    than the distance passes with a tap near each of its ends. The farthest point is an end of the
+    cell or the middle between two taps.
+    """
+    def nearest(x):
+        return min(max(t0 - x, x - t1, 0.0) for t0, t1 in taps)
+    points = [x0, x1]
+    edges = sorted(taps)
+    for (_, left_end), (right_start, _) in zip(edges, edges[1:]):
+        middle = (left_end + right_start) / 2
+        if x0 < middle < x1:
+            points.append(middle)
+    return max(nearest(x) for x in points)
 
 
 def check(rows, instances, distance):
@@ -79,8 +97,7 @@ def check(rows, instances, distance):
                 problems.append(f"{cell['name']}: no {TAP} in row {row['name']} or beside it")
                 continue
             x0, x1 = cell["x"], cell["x"] + WIDTHS[cell["master"]]
-            # the farthest point of the cell from its nearest tap along the row, edge to edge
-            gap = min(max(tap["x"] - x0, x1 - (tap["x"] + WIDTHS[TAP]), 0.0) for tap in near)
+            gap = farthest_point(x0, x1, [(tap["x"], tap["x"] + WIDTHS[TAP]) for tap in near])
             worst = max(worst, gap)
             if gap > distance:
                 problems.append(f"{cell['name']}: {gap:.2f} um from the nearest {TAP} in its row or "

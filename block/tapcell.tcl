@@ -2,8 +2,9 @@
 
 # jetsam_pufdff_1 and jetsam_dff_1 have no well ties of their own. tapcell staggers the taps of
 # neighbouring rows, which share the well under the rail between them, so an inner row gets a tap
-# every 40 um and each rail one every 20 um. check_taps.py holds every flip-flop of ours to 20 um
-# from a tap in its row or a row beside it, and the routed DRC runs the kit's LU.a and LU.b.
+# every 40 um and each rail one every 20 um. check_taps.py holds every point of our tapless cells
+# within 20 um of a tap in its row or a row beside it, and the routed DRC runs the kit's LU.a and
+# LU.b.
 set tap_distance 20
 
 tapcell \

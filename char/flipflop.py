@@ -197,7 +197,10 @@ class Bench:
 
     # CLK to output arcs
     def settle_window(self, load):
-        return 1.0 + 16.0 * load * (1.2 / self.vdd) ** 2
+        # scaled by the square of 1.2 V over VDD, as the capture window: at the slow corner
+        # jetsam_pufdff_1's Q, with the bleeders on T, was still 2% off its rail 1.0 ns after the
+        # fastest clock edge into 1 fF
+        return (1.0 + 16.0 * load) * (1.2 / self.vdd) ** 2
 
     def delay_run(self, clock_slew, load, loaded_pin):
         """Capture 1, then 0, with one output loaded; delays, slews and energies of both edges."""

@@ -126,7 +126,8 @@ A PUF evaluation with puf_cycles = n and N = max(n, 1) takes N + 10 cycles (11 c
 for n = 0 or 1; 500 ns for n = 15):
 
 1. In IDLE, hold cmd_puf high with puf_cycles = n over one rising edge (edge 0); PUF_B falls.
-2. At edge N PUF_B rises, after N x 20 ns low; the cells need 2 ns.
+2. At edge N PUF_B rises, after N x 20 ns low; the cells need 2 ns to equalise, also at 1.08 V
+   and -40 C with slow devices (*jetsam_pufdff_1*, Results).
 3. Edge N + 1 starts the readout, so the slaves have a whole cycle to resolve against the 3 ns
    of the settle row.
 4. Edges N + 2 to N + 9 clock the register, and dout gives the resolved word, bit 7 first.
@@ -171,12 +172,13 @@ reads the final DEF and lists, for each flip-flop given with ``--master``, the s
 one and the stacks whose pad lands on one. ``make block`` prints that list for jetsam_pufdff_1
 and jetsam_dff_1.
 
-In ``make block`` with the twin register, one TopMetal1 stripe crosses u_bit3 to u_bit7 and
-u_twin5 to u_twin7, and a TopMetal2 stripe crosses u_twin0 only. Six VDD via stacks on that
-TopMetal1 stripe (x = 69.16 um, from y = 52.92 to 90.72 um) put their pads on the rails of the
-same eight cells, and the routed check passes. Before the twin register, with the present
-jetsam_pufdff_1 (its slave redrawn, 18.72 um wide), a TopMetal1 stripe crossed all 8 flip-flops
-and two VDD stacks landed on u_bit6 and u_bit7. A drawing of the Metal2 redraw, which ran Metal2
+In ``make block`` with jetsam_pufdff_1 22.56 um wide (the bleeders' drawing), one TopMetal1
+stripe (x = 69.16 um) crosses u_bit5 to u_bit7 and u_twin1 to u_twin4, and a TopMetal2 stripe
+crosses u_bit2. Six VDD via stacks on the TopMetal1 stripe (y = 68.04 to 98.28 um) put their pads
+on the rails of those seven cells, and the routed check passes. With the slave redraw (18.72 um
+wide) the TopMetal1 stripe crossed u_bit3 to u_bit7 and u_twin5 to u_twin7 (twin register
+change, 619f29f), and before the twin register all 8 flip-flops, with two VDD stacks on u_bit6
+and u_bit7. A drawing of the Metal2 redraw, which ran Metal2
 0.13 um inside its VDD edge, gave six shorts to VDD and three M2.e markers beside those pads in
 the routed check.
 
@@ -217,9 +219,10 @@ a word race through the register. The netlist does not run under Verilator, beca
 Results
 -------
 
-From ``make block JOBS=4`` on the twin register's change (working tree on 619f29f, ORFS work in
-``build/block``, started from empty ORFS directories), the flow's reports, ``block/check_taps.py``
-and ``block/grid_crossings.py``. The routed check is from ``signoff run signoff/jetsam.toml --only
+From ``make block`` (8 jobs) with the bleeders' jetsam_pufdff_1 (working tree on aa180a2, ORFS
+work in ``build/block``), the flow's reports, ``block/check_taps.py`` and
+``block/grid_crossings.py``; the rows marked 619f29f are from the twin register's change, with
+the slave redraw. The routed check is from ``signoff run signoff/jetsam.toml --only
 routed -j 4 --out build/signoff_routed_twin``. ``CORE_UTILIZATION`` stayed at 35 and the flow
 placed and routed the twin register without other changes. The machine has 8 cores, and a signoff
 faults run (3 jobs) ran beside ``make block`` for its last 40 s.
@@ -230,27 +233,27 @@ faults run (3 jobs) ran beside ``make block`` for its last 40 s.
    * - figure
      - value
    * - core area
-     - 5951 um2 (die 114.3 x 114.3 um); 2751 um2 of cells, 46%
+     - 6516 um2 (die 117.7 x 117.7 um); 3037 um2 of cells, 47%
    * - kit cells
-     - 110, and 907 fill cells
+     - 111, and 992 fill cells
    * - jetsam_pufdff_1 / jetsam_dff_1
      - 8 / 8
    * - jetsam_tapcap
-     - 75 (40 end caps, 35 taps)
-   * - farthest point of a flip-flop from a tap
-     - 18.72 um (jetsam_pufdff_1), 14.88 um (jetsam_dff_1)
+     - 88 (42 end caps, 46 taps)
+   * - farthest point of a tapless cell from a tap
+     - 9.36 um
    * - worst setup slack, typical corner
-     - 6.10 ns at 20 ns (rst_n recovery at clock_armed)
+     - 6.10 ns at 20 ns
    * - worst hold slack, typical corner
-     - 0.19 ns (u_twin3 to u_twin4)
+     - 0.19 ns
    * - TopMetal1 / TopMetal2 stripes over a jetsam_pufdff_1
-     - 1 (over u_bit3 to u_bit7) / 0
+     - 1 (over u_bit5 to u_bit7) / 1 (over u_bit2)
    * - TopMetal1 / TopMetal2 stripes over a jetsam_dff_1
-     - 1 (over u_twin5 to u_twin7) / 1 (over u_twin0)
+     - 1 (over u_twin1 to u_twin4) / 0
    * - via stacks whose Metal2 pad lands on a flip-flop
-     - 3 on u_bit3 to u_bit7, 3 on u_twin5 to u_twin7
-   * - wall time of ``make block JOBS=4``
-     - 2 min 31 s (151 s), 397 core-seconds (user 380 s, sys 18 s)
+     - 3 on u_bit5 to u_bit7, 3 on u_twin1 to u_twin4
+   * - wall time of ``make block``, 8 jobs, beside no other run
+     - 5 min 35 s (335 s)
    * - wall time of checks in ``signoff run signoff/jetsam.toml`` (clean-clone ``.ci/run`` of
        87d212f)
      - routed 17 s, spec 321 s, faults 128 s

@@ -56,7 +56,9 @@ Measurements
      - one transient a grid point and output, with the load on that output only: a first clock
        edge stores 0, then the measured edge stores 1 and a third stores 0, so both the rising
        and the falling output are taken from one run; longest time step 5 ps up to 0.0234 pF,
-       10 ps above, and 0.05 ns a pF above 0.2 pF (15 ps at 0.3 pF)
+       10 ps above, and 0.05 ns a pF above 0.2 pF (15 ps at 0.3 pF). Each edge's window after
+       the clock's ramp is 1 ns plus 16 ns a pF of load, scaled by the square of 1.2 V over VDD,
+       and the loaded output must then lie within 2% of VDD of its rail
    * - setup and hold of D
      - the smallest offset of D's edge from CLK's at which the flip-flop still stores the right
        value, does not glitch back, and shows at most 10% more CLK to Q delay than with D far
@@ -236,7 +238,11 @@ totals (core-seconds, 8 workers, final code unless noted):
    * - run
      - jetsam_pufdff_1, typ / slow / fast
      - jetsam_dff_1, typ / slow / fast
-   * - ``make lib-update`` with the combinational slices, committed summary
+   * - ``make lib`` with the bleeders and the delay window scaled with VDD, committed summary,
+       beside two study runs of two workers for part of its time (probe 0.4 s)
+     - 519 / 577 / 462
+     - 318 / 330 / 278
+   * - ``make lib-update`` with the combinational slices
      - 360 / 326 / 323
      - 231 / 209 / 185
    * - clean-clone ``.ci/run`` of commit f6ad5de, beside other runs
@@ -255,9 +261,10 @@ totals (core-seconds, 8 workers, final code unless noted):
      - - / 228 and 212 / -
      - not run
 
-jetsam_dff_1 stays within the 300 core-seconds a corner that *jetsam-slice architecture*
-(Budgets) allows a flip-flop in every run; jetsam_pufdff_1 does in some runs and not in others,
-and went over at every corner in the run with all five cells.
+jetsam_dff_1 stayed within the 300 core-seconds a corner that *jetsam-slice architecture*
+(Budgets) allows a flip-flop in every run but the last, which ran beside other work and went
+over at the typical and slow corners; jetsam_pufdff_1 did in some runs before the bleeders and
+not in others, and with the bleeders it took 462 to 577, over at every corner.
 
 Combinational cells
 -------------------

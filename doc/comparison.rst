@@ -78,47 +78,50 @@ The symmetric slave's price, against jetsam_dff_1 drawn the same way, at the typ
      - difference
    * - area
      - 45.36 um2, 25 sites
-     - 70.76 um2, 39 sites
-     - +25.40 um2, +56%
+     - 85.28 um2, 47 sites
+     - +39.92 um2, +88%
    * - CLK to Q, rise / fall
      - 410 / 405 ps
-     - 658 / 582 ps
-     - +248 / +177 ps
+     - 716 / 634 ps
+     - +306 / +229 ps
    * - CLK to Q_N, rise / fall
      - 335 / 320 ps
-     - 395 / 378 ps
-     - +60 / +58 ps
+     - 413 / 388 ps
+     - +78 / +68 ps
    * - clock energy
      - 25.4 fJ
      - 30.2 fJ
      - +4.9 fJ, +19%
    * - leakage
      - 334 pW
-     - 451 pW
-     - +117 pW, +35%
+     - 503 pW
+     - +169 pW, +51%
    * - setup, hold
      - -10 / 19 ps, 32 / -6 ps
-     - -10 / 22 ps, 32 / -10 ps
-     - within 4 ps
+     - -10 / 24 ps, 31 / -10 ps
+     - within 5 ps
 
-The area is the NOR, the equaliser with the two pull-downs, G3, G1d, the dummy clock pair, and the
-Metal2 EQ shield and MB run that the mirror image needs: 15 devices and 14 sites. CLK to Q_N,
-which comes from S, grows by about 60 ps; CLK to Q, which comes from T one inverter later, by
-177 to 248 ps. T follows S through I3 alone in jetsam_dff_1, and through I3 and G3 in series in
-jetsam_pufdff_1, where T also carries G1d's diffusion and E's drain. The clock energy grows by the
-NOR's CLKI input and the longer clock wiring over the wider slave; the runs do not split it
-further. Setup and hold are set by the master, which both cells share, and differ by 4 ps at most.
+The area is the NOR, the equaliser with the two pull-downs and the two bleeders, G3, G1d, the
+dummy clock pair, and the Metal2 EQ shield and MB run that the mirror image needs: 17 devices and
+22 sites, eight of them the bleeders' 2.00 um gates. CLK to Q_N, which comes from S, grows by 68
+to 78 ps; CLK to Q, which comes from T one inverter later, by 229 to 306 ps. T follows S through
+I3 alone in jetsam_dff_1, and through I3 and G3 in series in jetsam_pufdff_1, where T also
+carries G1d's diffusion, E's and BT's drains and a crossover 3.86 um longer. The clock energy
+grows by the NOR's CLKI input and the longer clock wiring over the wider slave; the runs do not
+split it further. Setup and hold are set by the master, which both cells share, and differ by
+5 ps at most.
 
 Against the kit, jetsam_dff_1 is 14% smaller than sg13g2_dfrbp_1 (45.36 against 52.62 um2, with
 no reset), but CLK to Q is 1.6 times as long (410 and 405 ps against 259 and 247 ps): its slave
 devices are 0.30 um wide, the sizes of jetsam_pufdff_1, which keep the latch weak enough for the
-equaliser, and Q passes through T's first stage and the driver. jetsam_pufdff_1 is 34% larger
+equaliser, and Q passes through T's first stage and the driver. jetsam_pufdff_1 is 62% larger
 than sg13g2_dfrbp_1, its clock costs 40% more energy (30.2 against 21.5 fJ) and its CLK to Q is
-2.4 to 2.5 times as long. Setup of both our cells is much shorter (-10 and 19 to 22 ps against
+2.6 to 2.8 times as long. Setup of both our cells is much shorter (-10 and 19 to 24 ps against
 169 and 150 ps) because D meets the master's transmission gate directly; the kit's cells put an
 inverter in front. For the same reason D loads its driver with 6.9 fF while CLK is low, about
 four times the kit's. Leakage of jetsam_dff_1 is 34% below sg13g2_dfrbp_1's (334 against 507 pW)
-and jetsam_pufdff_1's 11% below (451 pW), because the slave's stacks are narrow.
+and jetsam_pufdff_1's 1% below (503 pW, 451 pW before the bleeders), because the slave's stacks
+are narrow.
 
 Our figures for the kit's cells lie close to the kit's Liberty for delay (5% to 11% lower at
 the typical corner), clock energy (within 4%) and leakage (16% and 17% lower). Setup and hold

@@ -98,10 +98,11 @@ First review
      - Every bench prints settle_ns beside its counts; the design-level G3 fault is aimed at
        ``puf_slice_offset``.
      - ``benches/puf_slice.sp`` prints settle_ns in every run. ``benches/puf_offset.sp`` gives
-       0.49 to 0.62 mV at the three corners on the present drawing, with the slave redrawn (0.44
+       0.78 to 1.31 mV at the three corners on the present drawing, with the bleeders (0.49 to
+       0.62 mV with the slave redrawn, 0.44
        to 0.47 mV with the Metal2 off the rails, 0.58 to 0.68 mV before that, 0.22 to 0.26 mV on
        the first), and the faults ``g3_removed_design`` (must fail ``puf_slice_offset``; 8.09 mV
-       on the CDL, 4.97 to 6.83 mV extracted on the present drawing) and
+       on the CDL, 4.97 to 6.83 mV extracted on the slave redraw) and
        ``g3_removed_layout`` (must fail lvs of jetsam_pufdff_1) are planted by the faults check
        of ``signoff run``. ``benches/dff_slice.sp`` prints settle_ns in every run too, so the
        baseline's row ``dff_slice_powerup`` is measured however far jetsam_dff_1 leans: 0.14 on
@@ -114,9 +115,10 @@ First review
        waits 5 ns.
      - ``benches/puf_slice.sp`` prints settle_ns and does not print a response whose
        evaluation has not settled at the read; ``tests/test_bench_puf.py`` tests both on a
-       stand-in cell. The rows ``puf_slice_settle`` (2.27 ns worst on the present drawing, with the
-       slave redrawn; 1.98 ns with the Metal2 off the rails, 2.29 ns before that, 2.49 ns on the
-       first) and ``puf_slice_settle_hot`` (1.17 ns, against 1.23, 1.02 and 1.40 ns) pass in
+       stand-in cell. The rows ``puf_slice_settle`` (2.40 ns worst on the present drawing, with the
+       bleeders; 2.27 ns with the slave redrawn, 1.98 ns with the Metal2 off the rails, 2.29 ns
+       before that, 2.49 ns on the first) and ``puf_slice_settle_hot`` (1.24 ns, against 1.17,
+       1.23, 1.02 and 1.40 ns) pass in
        ``signoff run``; the macro's rows come with the macro.
    * - 9
      - moderate
@@ -128,11 +130,12 @@ First review
      - moderate
      - 33 transistors at the kit's density need 28 sites, over a 12.96 um target.
      - The target is the kit's sg13g2_dfrbp_1 (13.92 um, 52.62 um2).
-     - The stretch row ``pufdff_area``. jetsam_pufdff_1 has 43 transistors (two output stages,
-       two pull-downs and the dummy clock pair of the slave's redraw) in 39 sites, 18.72 um and
-       70.76 um2 inside its boundary, so it misses the target by ten sites; the redraw added
-       seven, about 3.5 for the dummy clock pair and 3 for the first stages' poly jumpers. The
-       row itself is judged on the bounding box with the NWell overhang (84.29 um2). The stretch row gates nothing,
+     - The stretch row ``pufdff_area``. jetsam_pufdff_1 has 45 transistors (two output stages,
+       two pull-downs, the dummy clock pair of the slave's redraw and the two bleeders) in 47
+       sites, 22.56 um and 85.28 um2 inside its boundary, so it misses the target by 18 sites;
+       the redraw added seven, about 3.5 for the dummy clock pair and 3 for the first stages'
+       poly jumpers, and the bleeders eight. The row itself is judged on the bounding box with
+       the NWell overhang (101.15 um2). The stretch row gates nothing,
        and the unmet target stands as ``release1:area:jetsam_pufdff_1`` in
        ``signoff/pending``.
    * - 11
@@ -399,7 +402,7 @@ Later cases
        gate columns of G1 and G1d were filled with Metal1, and CLKB reached 0.36 um down G1's
        column to match T's upper crossover. The shares were then 0.505 to 0.51 at 25 C, 0.53 at
        125 C and 0.535 with D high; with the Metal2 off the rail bands 0.525 to 0.53, 0.535 and
-       0.595. On the present drawing, the slave redrawn, the power-up share is 0.515 at 25 C and
+       0.595. On the slave redraw the power-up share is 0.515 at 25 C and
        0.51 at 125 C, and the trim offsets with D low and D ramping at 10 ns are -0.14 and
        -0.09 mV (*jetsam_pufdff_1*, Power-up).
      - Rows ``puf_slice_powerup`` and ``puf_slice_powerup_hot`` in ``signoff run``;
@@ -419,3 +422,7 @@ Later cases
        ``puf_slice_powerup_100us_hot`` and ``puf_slice_powerup_10ms`` in ``signoff run --only
        spec`` on the redrawn slave (0.515, 0.53, 0.51, 0.51); ``study/powerup`` (The slave
        redraw, with the study driver's shares beside the rows').
+   * - 3
+     - 1.08 V, -40 C, slow devices: E alone left the stored value (agreement 0.30).
+     - Bleeders, 0.15 / 2.00 um, S and T to VSS on EQ: 0.92, four slaves unresolved at the read.
+     - Row ``puf_slice_agree_cold``, pending.

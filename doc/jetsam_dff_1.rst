@@ -198,7 +198,7 @@ Results
      - value
      - source
    * - size
-     - 12.00 x 3.78 um, 45.36 um2 (jetsam_pufdff_1 70.76 um2, kit sg13g2_dfrbp_1 52.62 um2)
+     - 12.00 x 3.78 um, 45.36 um2 (jetsam_pufdff_1 85.28 um2, kit sg13g2_dfrbp_1 52.62 um2)
      - ``signoff run``, figure ``jetsam_dff_1.area_um2``
    * - devices
      - 28 (sg13_lv, L = 0.13 um)

@@ -6,10 +6,11 @@ Overview
 
 jetsam_pufdff_1 is a positive-edge D flip-flop whose slave latch is drawn as a mirror image about
 a vertical axis. In flip-flop mode (PUF_B high) it behaves like any flip-flop with Q and Q_N.
-When CLK and PUF_B are both low, the equaliser E shorts the two slave nodes S and T; when PUF_B
-rises again the slave falls to the side that device mismatch prefers, which gives a device-unique
-bit. The cell is a tapless row cell on the kit's CoreSite, 39 sites wide (18.72 x 3.78 um), drawn
-by ``jetsam-gen`` from ``generator/cells/jetsam_pufdff_1.cpp``. The schematic is the hand-written
+When CLK and PUF_B are both low, the equaliser E shorts the two slave nodes S and T, and two weak
+bleeders hold them a little below the latch's trip point; when PUF_B rises again the slave falls
+to the side that device mismatch prefers, which gives a device-unique bit. The cell is a tapless
+row cell on the kit's CoreSite, 47 sites wide (22.56 x 3.78 um), drawn by ``jetsam-gen`` from
+``generator/cells/jetsam_pufdff_1.cpp``. The schematic is the hand-written
 ``cells/jetsam_pufdff_1/jetsam_pufdff_1.cdl``.
 
 Pins
@@ -76,7 +77,8 @@ I3/G3 are drawn the same way. G1d is an always-off copy of G1 on T, and its far 
 G1's is. G3 and G1d take their gates from a dummy clock pair: an inverter with its input on VSS
 gives DCLKB and a second one DCLKI, which sit where CLKB and CLKI sit while CLK is low, also
 below 0.25 V of supply where the clock inverters do not reach the rails. E is one NMOS between S
-and T on the axis, driven by EQ = NOR(CLKI, PUF_B).
+and T on the axis, driven by EQ = NOR(CLKI, PUF_B). The bleeders BT and BS, one long and narrow
+NMOS from each storage node to VSS, share E's gate.
 
 So each storage node has the same network of devices around it: an off write gate to MB and a
 pass device into its inverter, with the same gate levels on both sides at every supply voltage.
@@ -87,8 +89,13 @@ departures are listed below).
 Each storage node drives a first inverter and then the output driver (T to Q, S to Q_N), so the
 loads that the block puts on Q and Q_N never reach S and T. While EQ is high both first stages are
 pulled low, so the output chain starts every evaluation from the same state. The slave devices are
-0.30 um wide, which keeps the latch weak enough for E (0.96 um) to equalise within a 2 ns PUF_B
-pulse at 1.08 V. ``study/equaliser`` gives the runs behind these sizes.
+0.30 um wide, which keeps the latch weak. E alone (0.96 um) sees only about half the supply as gate
+drive, because it passes the equalised level; at 1.08 V and -40 C with slow devices that is near
+threshold and the latch kept its stored value. The bleeders (0.15 / 2.00 um) add conductance from
+S and T to VSS while EQ is high, so that the latch cannot hold a value against E, and pull the
+equalised level a little below the trip point, where E has more gate drive. With them E
+equalises within a 2 ns PUF_B pulse at 1.08 V, also at -40 C with slow devices (Results). ``study/equaliser`` gives the runs behind the sizes of E and the latch, and its section
+Cold corner those behind the bleeders.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +124,14 @@ pulse at 1.08 V. ``study/equaliser`` gives the runs behind these sizes.
      - NMOS, PMOS, 0.30 um
      - VSS, DCLKB
      - outputs DCLKB, DCLKI
+   * - E (MNE)
+     - NMOS, 0.96 um
+     - EQ
+     - S and T
+   * - bleeders BT, BS (MNBT, MNBS)
+     - NMOS, 0.15 um, L = 2.00 um
+     - EQ
+     - T and VSS, S and VSS
 
 Layout
 ------
@@ -132,13 +147,13 @@ Layout
      - clock inverters, CLKB = !CLK and CLKI = !CLKB (CLK pad at 3.52 um)
    * - 4.4 um
      - master latch (D wall at 4.37 um)
-   * - 6.8 to 15.4 um
-     - slave, mirror image about E's gate at x = 11.10 um: MB | G1 | S | G4, I4 | first stage of T,
-       J, pull-down | E | pull-down, J, first stage of S | I3, G3 | T | G1d | MB
-   * - 16.0 um
+   * - 6.8 to 19.3 um
+     - slave, mirror image about E's gate at x = 13.03 um: MB | G1 | S | G4, I4 | first stage of T,
+       J, pull-down | BT | E | BS | pull-down, J, first stage of S | I3, G3 | T | G1d | MB
+   * - 19.9 um
      - dummy clock pair
-   * - 17.7 um
-     - Q_N output driver (Q_N wall at 18.28 um)
+   * - 21.6 um
+     - Q_N output driver (Q_N wall at 22.14 um)
 
 Pin positions, from the cell's lower left corner:
 
@@ -157,9 +172,10 @@ Pin positions, from the cell's lower left corner:
      - x 4.29 to 4.45, y 1.365 to 1.975, with a tab x 4.17 to 4.37, y 1.365 to 1.895, on the
        middle of the D wall
    * - Q_N
-     - wall, x 18.195 to 18.355, y 0.48 to 3.30
+     - wall, x 22.055 to 22.215, y 0.48 to 3.30
 
-Against the drawing before, Q_N moved from 15.07 to 18.28 um; Q, PUF_B, CLK and D did not move.
+Against the drawing before, the bleeders moved Q_N from 18.28 to 22.14 um; Q, PUF_B, CLK and D
+did not move.
 D's pin is the part of its wall under the two Metal2 tracks that stay free over it, with a tab
 into the gap on its left, so that one of the block's vertical Metal2 tracks crosses it wherever
 the cell sits. With the pin on the whole wall one of the 8 flip-flops of jetsam_block, and with
@@ -170,7 +186,16 @@ reach them across the slave on its axis.
 NMOS devices sit on y = 0.48 um, so that their gates keep pSD.j from the tie strips of a kit cell
 in the row below; PMOS devices hang from y = 3.30 um, pSD.i inside the kit's pSD band. The NWell
 (1.75 to 4.17 um) and pSD (1.76 to 3.60 um) bands run over the whole width and 0.24 um and 0.07 um
-past each side, as in the kit's cells, so the cell abuts any of them in every flip.
+past each side, as in the kit's cells, so the cell abuts any of them in every flip. Inside the
+cell the NWell band has one notch, x 10.555 to 15.505 um up to y = 3.55 um (NW.a leaves 0.62 um
+above it), over the bleeders and E, where the PMOS row is empty. There both crossovers run over
+the substrate. Over the NWell the T crossover took 0.18 fF more from VDD than the S crossover
+along the bleeders (``study/powerup`` balance), which made the power-up response lean +9.4 mV at
+a 10 ns ramp and gave a power-up share of 0.77; with the notch the lean is +0.59 mV.
+
+Each bleeder is a 0.15 um strip of diffusion under a 2.00 um gate, at the bottom of the NMOS row,
+from the pull-down's VSS column into E's diffusion. Its gate joins the EQ poly of E's pad through a
+poly line on its centre, which runs on under the T crossover as E's and the pull-downs' gates do.
 
 S and T stay on Metal1 and below. Their crossovers run on two Metal1 tracks, S below E's gate pad
 and T above it, at equal distance. Each first stage's NMOS drain sits at the end of its
@@ -233,11 +258,11 @@ top; CLKB fills G4's column from its NMOS pad to the NMOS row's bottom, where DC
 columns of G1 and G1d are filled with Metal1, CLKI (DCLKI) from the NMOS pad and CLKB (DCLKB)
 from the PMOS pad, which keeps S and T from the MB walls.
 
-Within 3.4 um of the axis, Activ, NWell, pSD, Via1 and Metal2 are exact mirror images, and poly
-and contact depart only in the two crossover rows (``tests/test_symmetry.py``). The departures
-that ``python3 study/symmetry.py build/gds/jetsam_pufdff_1.gds jetsam_pufdff_1 11.1 3.4 8/0 5/0
-6/0`` lists are the gate pads of the two crossovers (0.44 um2 of poly, 0.20 um2 of contact) and
-0.55 um2 of Metal1: the crossovers' ends at the S and T walls and the first two fills above.
+Within 5.33 um of the axis, from G1's far side to G1d's, Activ, NWell, pSD, Via1 and Metal2 are
+exact mirror images, and poly and contact depart only in the two crossover rows
+(``tests/test_symmetry.py``). The departures that ``python3 study/symmetry.py
+build/gds/jetsam_pufdff_1.gds jetsam_pufdff_1 13.03 5.33 8/0 5/0 6/0`` lists are the gate pads
+of the two crossovers (0.44 um2 of poly, 0.20 um2 of contact) and 0.55 um2 of Metal1: the crossovers' ends at the S and T walls and the first two fills above.
 
 Power-up
 --------
@@ -271,54 +296,64 @@ Drawings, by trim offset at a 10 ns ramp and 25 C and by the shares of the spec 
      - first drawing
      - gate columns trimmed
      - Metal2 off the rails
-     - this drawing
+     - slave redraw
+     - this drawing, with the bleeders
    * - trim offset, D low / D ramping with VDD
      - +2.47 / +9.87 mV
      - -0.82 / +1.17 mV
      - +0.66 / +2.90 mV
      - -0.14 / -0.09 mV
+     - +0.59 / +0.83 mV
    * - power-up share, 1.08 / 1.20 / 1.32 V, 25 C
      - 0.575 / 0.575 / 0.575
      - 0.505 / 0.505 / 0.505
      - 0.525 / 0.525 / 0.53
      - 0.515 / 0.515 / 0.515
+     - 0.485 / 0.485 / 0.485
    * - power-up share, 1.20 V, 125 C
      - 0.61
      - 0.53
      - 0.535
      - 0.51
+     - 0.465
    * - power-up share, 1 us ramp, 125 C, D low / D rising
      - 0.415 / not run
      - 0.395 / not run
      - 0.41 / 0.56
      - 0.515 / 0.53
+     - 0.465 / 0.525
    * - power-up share, 100 us ramp, 125 C
      - not run
      - 0.05
      - 0.05
      - 0.51
+     - 0.58
    * - power-up share, 10 ms ramp, 25 C
      - not run
      - not run
      - 0.09
      - 0.51
+     - 0.575
    * - PUF-mode share, 1.08 / 1.20 / 1.32 V, 25 C
      - 0.535 / 0.53 / 0.53
      - 0.54 / 0.53 / 0.545
      - 0.54 / 0.53 / 0.53
      - 0.54 / 0.54 / 0.54
+     - 0.475 / 0.46 / 0.475
    * - systematic PUF-mode offset, worst corner (``puf_offset``)
      - 0.26 mV
      - 0.68 mV
      - 0.47 mV
      - 0.62 mV
+     - 1.31 mV
 
 The 1 us shares of the first two drawings and the 100 us share of the second are from
-``study/powerup`` share, run before the rows existed. On this drawing the study driver counts
-the same ones as the rows at 1 us (103 and 106 of 200), 100 us (102) and 10 ms (102).
+``study/powerup`` share, run before the rows existed. On the slave redraw the study driver counts
+the same ones as the rows at 1 us (103 and 106 of 200), 100 us (102) and 10 ms (102). The shares
+of this drawing are those of ``signoff run --only spec`` on it.
 
 Trim offset of this drawing against the ramp, no mismatch, 1.20 V (``study/powerup``,
-``offset_ramps_redraw.txt`` and ``offset_ramps_redraw_dhigh.txt``), mV:
+``offset_ramps_bleeders.txt`` and ``offset_ramps_bleeders_dhigh.txt``), mV:
 
 .. list-table::
    :header-rows: 1
@@ -329,52 +364,59 @@ Trim offset of this drawing against the ramp, no mismatch, 1.20 V (``study/power
      - 25 C, D ramping
      - 125 C, D ramping
    * - 10 ns
-     - -0.143
-     - -0.787
-     - -0.092
-     - -0.963
+     - +0.592
+     - -0.729
+     - +0.834
+     - -0.689
    * - 100 ns
-     - -0.396
-     - -1.240
-     - -0.072
-     - -0.955
+     - +0.154
+     - -1.982
+     - +0.623
+     - -1.463
    * - 1 us
-     - -0.686
-     - -1.271
-     - -0.439
-     - -0.514
-   * - 10 us
-     - -1.135
+     - -0.643
+     - -2.783
      - -0.213
-     - -0.822
-     - +0.553
+     - -1.014
+   * - 10 us
+     - -2.799
+     - -0.186
+     - -2.111
+     - +0.783
    * - 100 us
-     - -1.271
-     - +0.459
-     - -0.600
-     - +0.939
+     - -3.865
+     - +0.424
+     - -1.443
+     - +0.557
    * - 1 ms
-     - -0.385
-     - +0.439
-     - +0.107
-     - +0.857
+     - -0.326
+     - +0.490
+     - +0.178
+     - +0.580
    * - 10 ms
      - +0.150
-     - +0.439
-     - +0.342
-     - +0.854
+     - +0.498
+     - +0.197
+     - +0.580
 
-Every entry lies within 1.3 mV of zero, inside the 2.5 mV aimed at. Three paths of the earlier
-drawings stay closed. n1T's run is kept off CLKB over the master (the first drawing's 1.01 fF
-gave +2.4 mV). S and T keep away from MB: the columns of G1 and G1d are filled with clock Metal1,
-and MB crosses the slave below the S crossover under an EQ line, so that S and T take 0.094 and
-0.090 fF from MB (0.08 fF on S alone made the first drawing follow D by 7.4 mV). EQ covers both
-crossovers in mirror image (0.325 and 0.323 fF), because EQ falls at the release: with CLKB and
-DCLKB over the S crossover instead, a trial drawing gave 2.65 mV of PUF-mode offset and a
-PUF-mode share of 0.38. The T crossover runs nearer the PMOS side, whose nets rise with the
-supply, and with every fill in mirror image a first version of this drawing leaned +8.8 mV at
-10 ns; the three Metal1 fills of the Layout section set it to -0.14 mV with D low and -0.09 mV
-with D ramping.
+On the slave redraw, before the bleeders, every entry lay within 1.3 mV of zero, inside the 2.5 mV
+aimed at. The bleeders move the slow ramps at 25 C and 1 us at 125 C by -1.5 to -2.6 mV, and
+10 us and 100 us at 25 C with D low lie outside 2.5 mV; no row is at those two, and the rows at
+1 us, 100 us and 10 ms hold (table above). ``study/powerup`` (The bleeders) traces most of the
+move to the bleeders as devices, which conduct a little while EQ is not yet held low early in
+the ramp.
+
+Three paths of the earlier drawings stay closed. n1T's run is kept off CLKB over the master (the
+first drawing's 1.01 fF gave +2.4 mV). S and T keep away from MB: the columns of G1 and G1d are
+filled with clock Metal1, and MB crosses the slave below the S crossover under an EQ line, so
+that S and T take 0.117 and 0.113 fF from MB (0.08 fF on S alone made the first drawing follow D
+by 7.4 mV). EQ covers both crossovers in mirror image (0.519 and 0.511 fF with the bleeders'
+gates), because EQ falls at the release: with CLKB and DCLKB over the S crossover instead, a
+trial drawing gave 2.65 mV of PUF-mode offset and a PUF-mode share of 0.38. The T crossover runs
+nearer the PMOS side, whose nets rise with the supply, and with every fill in mirror image a
+first version of the slave redraw leaned +8.8 mV at 10 ns; the three Metal1 fills of the Layout
+section set it to -0.14 mV with D low and -0.09 mV with D ramping, and the NWell notch keeps the
+bleeders' stretch of the crossovers from adding to it (+0.59 and +0.83 mV on this drawing).
 
 Results
 -------
@@ -386,17 +428,19 @@ Results
      - value
      - source
    * - size
-     - 18.72 x 3.78 um, 70.76 um2 (kit sg13g2_dfrbp_1: 13.92 x 3.78 um, 52.62 um2)
+     - 22.56 x 3.78 um, 85.28 um2 (kit sg13g2_dfrbp_1: 13.92 x 3.78 um, 52.62 um2)
      - ``signoff run``, lvs figure ``jetsam_pufdff_1.area_um2``
    * - devices
-     - 43 (sg13_lv, L = 0.13 um)
+     - 45 (sg13_lv, L = 0.13 um; the bleeders 2.00 um)
      - lvs
    * - DRC, abutment, LVS, LEF, original
      - pass
      - ``signoff run signoff/jetsam.toml``
    * - agreement, 50 samples, 2 ns pulse
-     - 50/50 at 1.08, 1.20 and 1.32 V, and at 125 C
-     - ``study/equaliser``, schematic without parasitics
+     - 50/50 at 1.08, 1.20 and 1.32 V at 25 C and at 1.20 V and 125 C, typical devices; at 1.08 V
+       and -40 C 46/50 with slow devices (four unresolved at the read), 50/50 with typical and
+       fast ones
+     - ``signoff run --only spec``, extracted
    * - systematic offset, no mismatch
      - -0.27 mV with either output loaded by 5 fF
      - ``study/equaliser``, schematic without parasitics
@@ -406,18 +450,23 @@ Results
 
 The sign-off command prints two values under one figure name for the area. In the run of
 ``signoff run signoff/jetsam.toml`` on the layout above, the figures line gives
-``jetsam_pufdff_1.area_um2=70.762``, the area inside the prBoundary that lvs reports, while the
-stretch note of the row ``pufdff_area`` says "missed: 84.288 um2 (at most 52.62) at the bounding
-box of jetsam_pufdff_1", which includes the NWell overhang (19.20 x 4.39 um). Measured the same
+``jetsam_pufdff_1.area_um2=85.277``, the area inside the prBoundary that lvs reports, while the
+stretch note of the row ``pufdff_area`` says "missed: 101.1456 um2 (at most 52.62) at the bounding
+box of jetsam_pufdff_1", which includes the NWell overhang (23.04 x 4.39 um). Measured the same
 two ways, the kit's sg13g2_dfrbp_1 is 52.62 um2 and 63.2 um2. The stretch row gates nothing, so
 this is no pending row; the unmet area target stands as ``release1:area:jetsam_pufdff_1``.
 
 On the extracted netlist, the benches ``benches/puf_slice.sp`` and ``benches/puf_offset.sp``
-give a power-up share of ones of 0.515 at 25 C and 0.51 at 125 C, 0.515 with a 1 us ramp at 125 C
-(0.53 with D rising with the supply), 0.51 at 100 us and 125 C and 0.51 at 10 ms and 25 C, a
-PUF-mode share of 0.54, agreement of at least 0.98, a longest settle time of 2.27 ns and a
-systematic offset of at most 0.62 mV (``signoff run --only spec`` on this drawing); all thirteen
-slice rows pass. *PUF study of jetsam_pufdff_1* gives the runs, the capacitance balance of S and T
+give a power-up share of ones of 0.485 at 25 C and 0.465 at 125 C, 0.465 with a 1 us ramp at
+125 C (0.525 with D rising with the supply), 0.58 at 100 us and 125 C and 0.575 at 10 ms and
+25 C, a PUF-mode share of 0.46 to 0.475 at 25 C and 0.50 at 125 C, agreement of 1.00 at 25 C and
+125 C, a longest settle time of 2.40 ns and a systematic offset of at most 1.31 mV
+(``signoff run --only spec`` on this drawing). Thirteen of the fourteen slice rows pass;
+puf_slice_agree_cold is 0.92 with slow devices at 1.08 V and -40 C (1.00 with typical and fast
+ones) and stays in ``signoff/pending``: four of 50 slaves are still unresolved 5 ns after
+release. The stored value no longer reaches them: at the end of the 2 ns pulse T - S differs by at
+most 8 uV between the evaluation after ones and the one after zeros (``study/equaliser``, section
+Cold corner). *PUF study of jetsam_pufdff_1* gives the runs, the capacitance balance of S and T
 and the kit's mismatch parameters, and Power-up above the changes that brought the power-up
 share into the band at every ramp.
 
@@ -431,13 +480,12 @@ on Q and Q_N while CLK and PUF_B are both low, and after PUF_B rises with CLK lo
 rising CLK. Its specify numbers are the typical Liberty's at 0.0966 ns and 0.0234 pF for delays
 and at 0.0186 ns for setup, hold and pulse widths, written by ``python3 -m char.specify``.
 
-Q is about 0.26 ns slower than Q_N, because the master writes S through G1 and T follows only
-through I3 and G3. Against the drawing before, MB carries G1d's diffusion and its run across the
-slave, and the master's clock and EQ runs were rearranged: CLK to Q grew by 44 to 55 ps and CLK to
-Q_N by 19 to 29 ps at the point below, and setup of D by 5 to 7.5 ps; over whole tables the
-largest changes at the three corners were +115 ps (4.5%) for CLK to Q, +122.5 ps for setup and
--125 ps for hold, both at slow_1p08V_125C. The typical figures below come from the run recorded in
-``doc/runs/char_jetsam.json``; *Comparison with the kit* sets them beside the kit's flip-flops.
+Q is about 0.30 ns slower than Q_N, because the master writes S through G1 and T follows only
+through I3 and G3. The bleeders add their drains and the longer crossovers to S and T: against
+the slave redraw, CLK to Q grew by 58 / 52 ps (rise / fall) and CLK to Q_N by 18 / 10 ps at the
+point below, 98 / 89 ps at slow_1p08V_125C, and the minimum high pulse of CLK by 36 ps. The
+typical figures below come from the run recorded in ``doc/runs/char_jetsam.json``; *Comparison
+with the kit* sets them beside the kit's flip-flops.
 
 .. list-table::
    :header-rows: 1
@@ -445,19 +493,19 @@ largest changes at the three corners were +115 ps (4.5%) for CLK to Q, +122.5 ps
    * - figure (typ_1p20V_25C)
      - value
    * - CLK to Q, rise / fall (0.0966 ns, 0.0234 pF)
-     - 658 / 582 ps
+     - 716 / 634 ps
    * - CLK to Q_N, rise / fall (0.0966 ns, 0.0234 pF)
-     - 395 / 378 ps
+     - 413 / 388 ps
    * - setup of D, rise / fall (0.0186 ns)
-     - -10 / 22.5 ps
+     - -10 / 24 ps
    * - hold of D, rise / fall (0.0186 ns)
-     - 32.5 / -10 ps
+     - 31 / -10 ps
    * - minimum CLK pulse, high / low (0.0186 ns)
-     - 227 / 121 ps
+     - 264 / 122 ps
    * - input capacitance D / CLK / PUF_B
      - 6.94 / 2.83 / 1.93 fF
    * - leakage, mean of the eight flip-flop states
-     - 451 pW
+     - 503 pW
 
 D's 6.9 fF is taken with CLK low, when the master's transmission gate joins D to the input of
 the master's inverter. Over all its input states the arcs check of ``signoff run

@@ -114,29 +114,30 @@ stubs run from the spine to the centre of the pin pad, in both columns.
    * - CLK
      - 32 jetsam_pufdff_1 CLK, 87.6 fF
      - 65
-     - 520 (16 x 16.02 and 16 x 16.50)
-     - 186.1
-     - 308 / 248
+     - 643 (16 x 19.86 and 16 x 20.34)
+     - 206.5
+     - 340 / 273
    * - PUF_B
      - 32 jetsam_pufdff_1 PUF_B, 59.4 fF
      - 65
-     - 594 (16 x 18.81 and 16 x 18.33)
-     - 170.2
-     - 284 / 229
+     - 717 (16 x 22.65 and 16 x 22.17)
+     - 190.6
+     - 316 / 254
    * - LOAD_A and LOAD_B
      - 32 jetsam_scanmux_1 LOAD, 121.7 fF
      - 130
-     - 697 (32 x 21.745 and the 1.44 um join)
-     - 261.5
-     - 424 / 340
+     - 820 (32 x 25.585 and the 1.44 um join)
+     - 282.0
+     - 456 / 366
 
 The slews are those of ``python3 study/spine_load/run.py`` on the extracted cell at
 slow_1p08V_125C (ss, 1.08 V, 125 C) with a 0.0966 ns input slew, recorded in
 ``study/spine_load/results/slow_1p08V_125C.md``. From the input to the farthest pin the delays
-are 346 / 298 ps (CLK), 329 / 284 ps (PUF_B) and 427 / 367 ps (LOAD), rise / fall. The kit's
-sg13g2_buf_4 into the same CLK spine gives a slew of 306 / 246 ps and a delay of 343 / 301 ps in
-the same run, so we kept its sizes for all three buffers. The CLK spine's slew is an eighth of
-the largest slew of the Liberty tables (2.507 ns). LOAD carries the largest load and is the
+are 369 / 318 ps (CLK), 352 / 303 ps (PUF_B) and 450 / 386 ps (LOAD), rise / fall, with
+jetsam_pufdff_1 22.56 um wide. The kit's sg13g2_buf_4 into the same CLK spine gives a slew of
+338 / 272 ps and a delay of 366 / 321 ps in the same run, so we kept its sizes for all three
+buffers. The CLK spine's slew is less than a seventh of the largest slew of the Liberty tables
+(2.507 ns). LOAD carries the largest load and is the
 slowest. LOAD has a whole clock period to reach the muxes, while CLK's slew enters every
 flip-flop's timing.
 

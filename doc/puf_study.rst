@@ -12,6 +12,11 @@ figures come from two benches that the sign-off command runs on the netlist that
 netlist. The macro figures of the study (bit-aliasing, uniqueness and reliability) come with the
 macro.
 
+The figures below are of the slave redraw, the drawing before the bleeders BT and BS were added;
+where an older drawing is meant, the text says so. The bleeders' drawing, whose figures are in
+*jetsam_pufdff_1* (Power-up and Results), is the cell as it stands, and ``signoff run`` gives its
+rows.
+
 Benches
 -------
 
@@ -85,7 +90,7 @@ more than 64 mV.
 Results
 -------
 
-The run is the spec check of ``signoff run signoff/jetsam.toml --only spec`` on the present drawing,
+The run is the spec check of ``signoff run signoff/jetsam.toml --only spec`` on the slave redraw,
 whose slave carries G1d's far side on MB and G3 and G1d on a dummy clock pair, typical process,
 seeds 1 to 200 (50 for the agreement rows). The drawing before it, with its Metal2 off the rail
 bands, gave 0.525, 0.525 and 0.53 for the power-up share, 0.535 at 125 C, 0.41 at 1 us and 125 C,
@@ -169,7 +174,7 @@ that say so were run on earlier drawings.
 
 On the drawing before, the power-up response leaned to Q = 0 with D low as the ramp got slower,
 to 0.05 at 100 us and 125 C and 0.09 at 10 ms and 25 C, because of the leakage around S and T
-before the latch has gain. The present drawing gives each storage node the same leakage network
+before the latch has gain. The slave redraw gives each storage node the same leakage network
 (G1d's far side on MB, G3 and G1d on a dummy clock pair), and the four slow-ramp rows give 0.51
 to 0.53. The cell note, *jetsam_pufdff_1*, section Power-up, and ``study/powerup`` give the runs.
 Every one of the 800 slow-ramp samples gave a response, and none printed an error.
@@ -269,7 +274,7 @@ the stored value after the 2 ns pulse decides them.
 
 The settle time of the slowest samples depends on small changes. Seed 54 at 1.08 V, the slowest
 on the drawing before, read 1.94 ns before the PUF_B pad was widened and 2.29 ns after, and on
-the present drawing seed 3 is the slowest at 1.98 ns. It also depends on the time step. On the first drawing the
+the slave redraw seed 3 is the slowest at 1.98 ns. It also depends on the time step. On the first drawing the
 slowest sample at 25 C was seed 3 at 1.08 V. The bench read 2.49 ns at 50 ps steps with a corner
 every 5 ps on the release edge. With those corners it read 2.44 and 2.47 ns at 20 and 10 ps
 steps, and without them 2.57 and 2.54 ns at 5 and 2 ps steps, and 2.36 ns at 50 ps. Near
@@ -281,8 +286,7 @@ agree within 15 ps (``tests/test_bench_puf.py``, seed 1 at 1.08 V).
 Systematic offset
 -----------------
 
-From the spec check of ``signoff run signoff/jetsam.toml`` on the present drawing, with the
-slave redrawn:
+From the spec check of ``signoff run signoff/jetsam.toml`` on the slave redraw:
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +311,7 @@ slave redrawn:
 On the first drawing the offsets were 0.22 to 0.26 mV. The changes for the power-up balance
 (*jetsam_pufdff_1*, Power-up) moved static wiring on S and T, and the PUF-mode offset grew to
 0.58 to 0.68 mV. The drawing with its Metal2 off the rail bands gave 0.44 to 0.47 mV, and the
-present one, with the slave redrawn, gives 0.49 to 0.62 mV, under a third of the limit and some
+slave redraw gives 0.49 to 0.62 mV, under a third of the limit and some
 twenty times below the random spread.
 
 The conversion was checked against a second method on the CDL (``tests/test_bench_puf.py``). A
@@ -325,8 +329,8 @@ wiring capacitors that Magic extracted and the device terminals on each node. Th
 ``study/powerup/results`` (``balance_before.txt``, ``balance_after.txt`` and
 ``balance_m2after.txt``, ``balance_redraw.txt``). "Trimmed" is the drawing with the gate-column
 trim and the Metal2 over the rails, "Metal2 off" the drawing with its Metal2 off the rail bands,
-and "present" the drawing whose slave carries G1d on MB and the dummy clock pair (DCLKB and DCLKI
-are its nets).
+and "redraw" the slave redraw, whose slave carries G1d on MB and the dummy clock pair (DCLKB
+and DCLKI are its nets).
 
 .. list-table::
    :header-rows: 1
@@ -338,8 +342,8 @@ are its nets).
      - T, trimmed (fF)
      - S, Metal2 off (fF)
      - T, Metal2 off (fF)
-     - S, present (fF)
-     - T, present (fF)
+     - S, redraw (fF)
+     - T, redraw (fF)
    * - CLKB
      - 0.392
      - 0.095
@@ -452,7 +456,7 @@ are its nets).
 The last two drawings also have up to 0.004 fF on S and T from the inner nodes of the slave
 inverters' stacks. The difference of the totals is -0.174 fF (-5.96% of the mean) on the first
 drawing, -0.170 fF (-5.50%) on the trimmed one, -0.227 fF (-7.52%) with the Metal2 off the rails
-and -0.287 fF (-8.44%) on the present one, where the poly jumpers of the first stages add N1T and
+and -0.287 fF (-8.44%) on the slave redraw, where the poly jumpers of the first stages add N1T and
 N1S to S and T. The drain and source area (0.674 um2), perimeter (6.12 um) and gate area
 (0.187 um2) on S and on T are equal. A total is a poor guide to the power-up value, which follows
 the capacitance to nets that rise with VDD as against those that stay low; the cell note gives
@@ -607,7 +611,7 @@ Faults
 
 Each patch is in ``tests/faults/`` and is planted by the faults check of ``signoff run`` in its
 own copy, which rebuilds the views and reruns one check. In the run of ``signoff run
-signoff/jetsam.toml --only faults`` on the present drawing, with the patches regenerated against
+signoff/jetsam.toml --only faults`` on the slave redraw, with the patches regenerated against
 its generator, all three were caught (743 s of wall time, most of it the clean spec run that the
 check makes first on two cores, which now holds the four slow-ramp rows). The figures of the
 first drawing are in brackets.

@@ -7,7 +7,7 @@ MACRO jetsam_pufdff_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN jetsam_pufdff_1 0 0 ;
-  SIZE 18.720 BY 3.780 ;
+  SIZE 22.560 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D
@@ -48,7 +48,7 @@ MACRO jetsam_pufdff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 18.195 0.480 18.355 3.300 ;
+        RECT 22.055 0.480 22.215 3.300 ;
     END
   END Q_N
   PIN VDD
@@ -56,7 +56,7 @@ MACRO jetsam_pufdff_1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 18.720 4.000 ;
+        RECT 0.000 3.560 22.560 4.000 ;
     END
   END VDD
   PIN VSS
@@ -64,7 +64,7 @@ MACRO jetsam_pufdff_1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 18.720 0.220 ;
+        RECT 0.000 -0.220 22.560 0.220 ;
     END
   END VSS
   OBS
@@ -127,10 +127,10 @@ MACRO jetsam_pufdff_1
       RECT 1.820 1.300 2.670 1.460 ;
       RECT 2.565 1.055 2.670 1.460 ;
       RECT 6.655 1.320 6.865 1.610 ;
-      RECT 15.335 1.320 15.545 1.610 ;
-      RECT 14.620 0.500 14.780 0.760 ;
-      RECT 14.620 3.020 14.780 3.280 ;
-      RECT 14.620 0.480 14.780 3.300 ;
+      RECT 19.195 1.320 19.405 1.610 ;
+      RECT 18.480 0.500 18.640 0.760 ;
+      RECT 18.480 3.020 18.640 3.280 ;
+      RECT 18.480 0.480 18.640 3.300 ;
       RECT 9.005 0.560 9.165 0.820 ;
       RECT 9.005 2.960 9.165 3.220 ;
       RECT 9.745 0.560 9.905 0.820 ;
@@ -140,61 +140,61 @@ MACRO jetsam_pufdff_1
       RECT 9.085 3.010 9.455 3.170 ;
       RECT 8.980 0.500 9.190 0.790 ;
       RECT 8.980 0.400 9.190 0.860 ;
-      RECT 13.035 0.560 13.195 0.820 ;
-      RECT 13.035 2.960 13.195 3.220 ;
-      RECT 12.295 0.560 12.455 0.820 ;
-      RECT 12.615 0.610 12.875 0.770 ;
-      RECT 12.615 3.010 12.875 3.170 ;
-      RECT 12.375 0.610 13.115 0.770 ;
-      RECT 12.745 3.010 13.115 3.170 ;
-      RECT 13.010 0.500 13.220 0.790 ;
-      RECT 13.010 0.400 13.220 0.860 ;
-      RECT 10.765 0.560 10.925 0.820 ;
-      RECT 11.275 0.560 11.435 0.820 ;
-      RECT 10.970 1.795 11.230 1.955 ;
-      RECT 10.955 1.770 11.245 1.980 ;
-      RECT 10.880 1.770 11.320 1.980 ;
+      RECT 16.895 0.560 17.055 0.820 ;
+      RECT 16.895 2.960 17.055 3.220 ;
+      RECT 16.155 0.560 16.315 0.820 ;
+      RECT 16.475 0.610 16.735 0.770 ;
+      RECT 16.475 3.010 16.735 3.170 ;
+      RECT 16.235 0.610 16.975 0.770 ;
+      RECT 16.605 3.010 16.975 3.170 ;
+      RECT 16.870 0.500 17.080 0.790 ;
+      RECT 16.870 0.400 17.080 0.860 ;
+      RECT 12.695 0.560 12.855 0.820 ;
+      RECT 13.205 0.560 13.365 0.820 ;
+      RECT 12.900 1.795 13.160 1.955 ;
+      RECT 12.885 1.770 13.175 1.980 ;
+      RECT 12.810 1.770 13.250 1.980 ;
       RECT 8.190 1.040 8.450 1.200 ;
-      RECT 10.765 0.560 10.925 1.200 ;
-      RECT 8.320 1.040 10.845 1.200 ;
-      RECT 13.750 1.040 14.010 1.200 ;
-      RECT 11.275 0.560 11.435 1.200 ;
-      RECT 11.355 1.040 13.880 1.200 ;
-      RECT 13.240 1.430 13.500 1.590 ;
-      RECT 13.750 1.430 14.010 1.590 ;
-      RECT 7.500 1.430 13.880 1.590 ;
+      RECT 12.695 0.560 12.855 1.200 ;
+      RECT 8.320 1.040 12.775 1.200 ;
+      RECT 17.610 1.040 17.870 1.200 ;
+      RECT 13.205 0.560 13.365 1.200 ;
+      RECT 13.285 1.040 17.740 1.200 ;
+      RECT 17.100 1.430 17.360 1.590 ;
+      RECT 17.610 1.430 17.870 1.590 ;
+      RECT 7.500 1.430 17.740 1.590 ;
       RECT 8.700 2.160 8.960 2.320 ;
       RECT 8.190 2.160 8.450 2.320 ;
-      RECT 8.320 2.160 14.700 2.320 ;
-      RECT 15.360 0.500 15.520 0.760 ;
-      RECT 15.360 3.020 15.520 3.280 ;
-      RECT 15.360 0.480 15.520 3.300 ;
-      RECT 14.990 0.990 15.150 1.250 ;
-      RECT 14.990 0.700 15.150 1.250 ;
-      RECT 14.965 0.910 15.175 1.200 ;
-      RECT 14.990 2.530 15.150 2.790 ;
-      RECT 14.990 1.470 15.150 3.380 ;
-      RECT 14.965 1.730 15.175 2.020 ;
-      RECT 14.280 0.990 14.440 1.250 ;
-      RECT 14.280 0.680 14.440 1.250 ;
-      RECT 14.280 2.530 14.440 2.790 ;
-      RECT 14.280 2.660 14.440 3.380 ;
-      RECT 14.150 2.590 14.440 2.800 ;
-      RECT 14.070 2.590 14.295 2.800 ;
-      RECT 15.870 0.500 16.030 0.760 ;
-      RECT 15.870 3.020 16.030 3.280 ;
-      RECT 15.870 0.480 16.030 3.300 ;
-      RECT 16.210 1.660 16.370 1.920 ;
-      RECT 17.060 0.500 17.220 0.760 ;
-      RECT 17.060 3.020 17.220 3.280 ;
-      RECT 17.060 0.480 17.220 3.300 ;
-      RECT 16.290 1.710 17.140 1.870 ;
-      RECT 15.845 0.910 16.055 1.200 ;
-      RECT 15.845 2.550 16.055 2.840 ;
-      RECT 17.035 1.730 17.245 2.020 ;
-      RECT 17.825 1.660 17.985 1.920 ;
-      RECT 17.800 1.645 18.010 1.935 ;
-      RECT 17.705 1.630 18.010 1.950 ;
+      RECT 8.320 2.160 18.560 2.320 ;
+      RECT 19.220 0.500 19.380 0.760 ;
+      RECT 19.220 3.020 19.380 3.280 ;
+      RECT 19.220 0.480 19.380 3.300 ;
+      RECT 18.850 0.990 19.010 1.250 ;
+      RECT 18.850 0.700 19.010 1.250 ;
+      RECT 18.825 0.910 19.035 1.200 ;
+      RECT 18.850 2.530 19.010 2.790 ;
+      RECT 18.850 1.470 19.010 3.380 ;
+      RECT 18.825 1.730 19.035 2.020 ;
+      RECT 18.140 0.990 18.300 1.250 ;
+      RECT 18.140 0.680 18.300 1.250 ;
+      RECT 18.140 2.530 18.300 2.790 ;
+      RECT 18.140 2.660 18.300 3.380 ;
+      RECT 18.010 2.590 18.300 2.800 ;
+      RECT 17.930 2.590 18.155 2.800 ;
+      RECT 19.730 0.500 19.890 0.760 ;
+      RECT 19.730 3.020 19.890 3.280 ;
+      RECT 19.730 0.480 19.890 3.300 ;
+      RECT 20.070 1.660 20.230 1.920 ;
+      RECT 20.920 0.500 21.080 0.760 ;
+      RECT 20.920 3.020 21.080 3.280 ;
+      RECT 20.920 0.480 21.080 3.300 ;
+      RECT 20.150 1.710 21.000 1.870 ;
+      RECT 19.705 0.910 19.915 1.200 ;
+      RECT 19.705 2.550 19.915 2.840 ;
+      RECT 20.895 1.730 21.105 2.020 ;
+      RECT 21.685 1.660 21.845 1.920 ;
+      RECT 21.660 1.645 21.870 1.935 ;
+      RECT 21.565 1.630 21.870 1.950 ;
       RECT 0.805 0.560 0.965 0.820 ;
       RECT 0.805 0.000 0.965 0.820 ;
       RECT 0.805 2.580 0.965 3.180 ;
@@ -216,25 +216,25 @@ MACRO jetsam_pufdff_1
       RECT 8.495 3.020 8.655 3.780 ;
       RECT 2.080 0.560 2.240 0.820 ;
       RECT 2.080 0.000 2.240 0.820 ;
-      RECT 13.545 0.500 13.705 0.760 ;
-      RECT 13.545 0.000 13.705 0.760 ;
-      RECT 13.545 3.020 13.705 3.280 ;
-      RECT 13.545 3.020 13.705 3.780 ;
+      RECT 17.405 0.500 17.565 0.760 ;
+      RECT 17.405 0.000 17.565 0.760 ;
+      RECT 17.405 3.020 17.565 3.280 ;
+      RECT 17.405 3.020 17.565 3.780 ;
       RECT 10.255 0.560 10.415 0.820 ;
       RECT 10.255 0.000 10.415 0.820 ;
-      RECT 11.785 0.560 11.945 0.820 ;
-      RECT 11.785 0.000 11.945 0.820 ;
-      RECT 16.465 0.500 16.625 0.760 ;
-      RECT 16.465 0.000 16.625 0.760 ;
-      RECT 16.465 3.020 16.625 3.280 ;
-      RECT 16.465 3.020 16.625 3.780 ;
-      RECT 16.465 0.000 16.625 1.250 ;
-      RECT 16.720 0.990 16.880 1.250 ;
-      RECT 16.465 0.990 16.800 1.250 ;
-      RECT 17.570 0.500 17.730 1.100 ;
-      RECT 17.570 0.000 17.730 1.100 ;
-      RECT 17.570 2.580 17.730 3.180 ;
-      RECT 17.570 2.580 17.730 3.780 ;
+      RECT 15.645 0.560 15.805 0.820 ;
+      RECT 15.645 0.000 15.805 0.820 ;
+      RECT 20.325 0.500 20.485 0.760 ;
+      RECT 20.325 0.000 20.485 0.760 ;
+      RECT 20.325 3.020 20.485 3.280 ;
+      RECT 20.325 3.020 20.485 3.780 ;
+      RECT 20.325 0.000 20.485 1.250 ;
+      RECT 20.580 0.990 20.740 1.250 ;
+      RECT 20.325 0.990 20.660 1.250 ;
+      RECT 21.430 0.500 21.590 1.100 ;
+      RECT 21.430 0.000 21.590 1.100 ;
+      RECT 21.430 2.580 21.590 3.180 ;
+      RECT 21.430 2.580 21.590 3.780 ;
     LAYER Metal2 ;
       RECT 0.530 1.645 0.730 1.935 ;
       RECT 0.530 0.545 0.730 1.790 ;
@@ -258,34 +258,34 @@ MACRO jetsam_pufdff_1
       RECT 2.015 2.595 6.645 2.795 ;
       RECT 6.445 2.185 6.645 2.795 ;
       RECT 6.615 1.365 6.905 1.565 ;
-      RECT 15.295 1.365 15.585 1.565 ;
+      RECT 19.155 1.365 19.445 1.565 ;
       RECT 6.615 1.365 7.685 1.565 ;
       RECT 7.485 0.955 7.685 1.565 ;
-      RECT 7.485 0.955 14.715 1.155 ;
-      RECT 14.515 0.955 14.715 1.565 ;
-      RECT 14.515 1.365 15.585 1.565 ;
+      RECT 7.485 0.955 18.575 1.155 ;
+      RECT 18.375 0.955 18.575 1.565 ;
+      RECT 18.375 1.365 19.445 1.565 ;
       RECT 8.940 0.545 9.230 0.745 ;
-      RECT 12.970 0.545 13.260 0.745 ;
+      RECT 16.830 0.545 17.120 0.745 ;
       RECT 0.530 0.545 9.230 0.745 ;
-      RECT 12.970 0.545 18.005 0.745 ;
-      RECT 10.955 1.775 11.245 1.975 ;
-      RECT 6.445 2.185 15.540 2.385 ;
+      RECT 16.830 0.545 21.865 0.745 ;
+      RECT 12.885 1.775 13.175 1.975 ;
+      RECT 6.445 2.185 19.400 2.385 ;
       RECT 7.485 1.775 7.685 2.285 ;
-      RECT 7.485 1.775 14.715 1.975 ;
-      RECT 14.515 1.775 14.715 2.285 ;
-      RECT 7.895 1.365 14.305 1.565 ;
-      RECT 11.000 1.365 11.200 2.385 ;
-      RECT 14.925 0.955 15.215 1.155 ;
-      RECT 14.925 1.775 15.215 1.975 ;
-      RECT 14.150 2.595 14.440 2.795 ;
-      RECT 15.805 0.955 16.095 1.155 ;
-      RECT 15.805 2.595 16.095 2.795 ;
-      RECT 16.995 1.775 17.285 1.975 ;
-      RECT 14.925 0.955 16.095 1.155 ;
-      RECT 14.150 2.595 16.095 2.795 ;
-      RECT 14.925 1.775 17.285 1.975 ;
-      RECT 17.805 1.645 18.005 1.935 ;
-      RECT 17.805 0.545 18.005 1.790 ;
+      RECT 7.485 1.775 18.575 1.975 ;
+      RECT 18.375 1.775 18.575 2.285 ;
+      RECT 7.895 1.365 18.165 1.565 ;
+      RECT 12.930 1.365 13.130 2.385 ;
+      RECT 18.785 0.955 19.075 1.155 ;
+      RECT 18.785 1.775 19.075 1.975 ;
+      RECT 18.010 2.595 18.300 2.795 ;
+      RECT 19.665 0.955 19.955 1.155 ;
+      RECT 19.665 2.595 19.955 2.795 ;
+      RECT 20.855 1.775 21.145 1.975 ;
+      RECT 18.785 0.955 19.955 1.155 ;
+      RECT 18.010 2.595 19.955 2.795 ;
+      RECT 18.785 1.775 21.145 1.975 ;
+      RECT 21.665 1.645 21.865 1.935 ;
+      RECT 21.665 0.545 21.865 1.790 ;
   END
 END jetsam_pufdff_1
 

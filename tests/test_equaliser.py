@@ -125,5 +125,6 @@ def test_garbled_device_card_fails(monkeypatch, tmp_path):
 def test_drawn_netlist_converts_every_device():
     text = equaliser.spice_netlist()
     cards = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(cards) == 43
+    # 43 devices and the two bleeders
+    assert len(cards) == 45
     assert all(" sg13_lv_" in card for card in cards)

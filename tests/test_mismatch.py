@@ -137,7 +137,8 @@ def test_kit_mismatch_is_found_and_plausible(kit_models):
             assert 0.5e-9 < found[(device, name)]["value"] < 20e-9
 
     rows = sizes(result)
-    assert sum(row["count"] for row in rows.values()) == 43
+    # 43 devices and the two bleeders
+    assert sum(row["count"] for row in rows.values()) == 45
     slave = rows[("sg13_lv_nmos", 0.3, 0.13, 1.0)]
     assert 5 < slave["delvto_sigma_mV"] < 50
     assert 0.002 < slave["factuo_sigma_share"] < 0.05

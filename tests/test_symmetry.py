@@ -86,7 +86,7 @@ def axis(pufdff):
 
 
 # from G1's far side to G1d's far side
-SLAVE_HALF_WIDTH_UM = 3.4
+SLAVE_HALF_WIDTH_UM = 5.33
 
 
 @pytest.mark.parametrize("layer", [ACTIV, NWELL, PSD, VIA1, METAL2])

@@ -25,8 +25,7 @@ MPFB0 FBP MB VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MNG1 MB CLKI S VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPG1 MB CLKB S VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * slave: I4 drives S through G4 (clocked), I3 drives T through G3 (always on, on the dummy
-* clocks); the latch is
-* kept weak so that E can pull S and T together within a 2 ns PUF_B pulse at 1.08 V
+* clocks); the latch is kept weak, so that E and the bleeders can pull S and T together
 MNG4 S CLKB X4 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MNI4 X4 T VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPG4 S CLKI Y4 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
@@ -46,6 +45,10 @@ MNDC2 DCLKI DCLKB VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPDC2 DCLKI DCLKB VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * equaliser E between S and T
 MNE T EQ S VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
+* bleeders BT and BS, long and narrow: while EQ is high they hold the slave off its bistable
+* state and a little below its trip point, where E has the more gate drive
+MNBT T EQ VSS VSS sg13_lv_nmos m=1 w=150.00n l=2.00u ng=1
+MNBS S EQ VSS VSS sg13_lv_nmos m=1 w=150.00n l=2.00u ng=1
 * output buffers: an equal first stage on each storage node, then the drivers
 MNO1T N1T T VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MPO1T N1T T VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1

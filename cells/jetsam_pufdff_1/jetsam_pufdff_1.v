@@ -77,12 +77,12 @@ module jetsam_pufdff_1 (D, CLK, PUF_B, Q, Q_N);
 	/* verilator lint_off SPECIFYIGN */
 	specify
 		// numbers written by char/specify.py from the typical Liberty, lib/jetsam_typ_1p20V_25C.lib
-		(posedge CLK => (Q +: D)) = (0.6584, 0.5821);
-		(posedge CLK => (Q_N -: D)) = (0.3951, 0.3783);
-		$setuphold (posedge CLK, posedge D, -0.0100, 0.0325, notifier,,, delayed_CLK, delayed_D);
-		$setuphold (posedge CLK, negedge D, 0.0225, -0.0100, notifier,,, delayed_CLK, delayed_D);
-		$width (posedge CLK, 0.2273, 0, notifier);
-		$width (negedge CLK, 0.1210, 0, notifier);
+		(posedge CLK => (Q +: D)) = (0.7162, 0.6343);
+		(posedge CLK => (Q_N -: D)) = (0.4132, 0.3878);
+		$setuphold (posedge CLK, posedge D, -0.0100, 0.0312, notifier,,, delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0238, -0.0100, notifier,,, delayed_CLK, delayed_D);
+		$width (posedge CLK, 0.2635, 0, notifier);
+		$width (negedge CLK, 0.1222, 0, notifier);
 	endspecify
 	/* verilator lint_on SPECIFYIGN */
 `endif

@@ -1,6 +1,7 @@
 #include "cells/devices.h"
 
 #include <algorithm>
+#include <stdexcept>
 
 namespace jetsam::cells {
 
@@ -99,7 +100,9 @@ void Drawer::m2_v(Coord x, Coord y0, Coord y1, const std::string& net, Coord wid
     m2(Rect::of(x - w / 2, y0, x + w / 2, y1), net);
 }
 
-void slice_frame(Drawer& drawer, Coord width) {
+void slice_frame(Drawer& drawer, Coord width) { slice_frame(drawer, width, {}); }
+
+void slice_frame(Drawer& drawer, Coord width, const std::vector<WellNotch>& nwell_notches) {
     using namespace slice;
     geometry::Cell& cell = drawer.cell();
     cell.set_boundary(Rect::of(0, 0, width, height));
@@ -109,7 +112,19 @@ void slice_frame(Drawer& drawer, Coord width) {
     drawer.m1(Rect::of(0, height - rail_width / 2, width, height + rail_width / 2), "VDD", true);
 
     // wells and implants
-    drawer.nwell(Rect::of(-nwell_overhang, nwell_bottom, width + nwell_overhang, nwell_top));
+    // the band in pieces between the notches, and above each notch
+    std::vector<WellNotch> notches = nwell_notches;
+    std::sort(notches.begin(), notches.end(), [](const WellNotch& a, const WellNotch& b) { return a.x0 < b.x0; });
+    Coord x = -nwell_overhang;
+    for (const WellNotch& notch : notches) {
+        if (notch.x0 <= x || notch.x1 >= width || notch.top <= nwell_bottom ||
+            nwell_top - notch.top < drawer.rule("NW.a"))
+            throw std::runtime_error("NWell notch outside the band or too tall");
+        drawer.nwell(Rect::of(x, nwell_bottom, notch.x0, nwell_top));
+        drawer.nwell(Rect::of(notch.x0, notch.top, notch.x1, nwell_top));
+        x = notch.x1;
+    }
+    drawer.nwell(Rect::of(x, nwell_bottom, width + nwell_overhang, nwell_top));
     drawer.psd(Rect::of(-psd_overhang, psd_bottom, width + psd_overhang, psd_top));
     drawer.psd(Rect::of(-psd_overhang, -psd_rail_half, width + psd_overhang, psd_rail_half));
 }

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "geometry/geometry.h"
 #include "tech/tech.h"
@@ -76,5 +77,11 @@ private:
 
 // boundary, Metal1 rails with their pins, and the NWell and pSD bands of a row cell
 void slice_frame(Drawer& drawer, Coord width);
+// the same, with notches cut into the NWell band from its bottom edge, each given by its x range
+// and its top; notches stay inside the cell, so abutment sees the plain band
+struct WellNotch {
+    Coord x0, x1, top;
+};
+void slice_frame(Drawer& drawer, Coord width, const std::vector<WellNotch>& nwell_notches);
 
 }  // namespace jetsam::cells

@@ -9,8 +9,8 @@
 
 namespace jetsam::cells::flop {
 
-// device widths; the slave latch is kept weak so that E can pull S and T together within a
-// 2 ns PUF_B pulse at 1.08 V (study/equaliser)
+// device widths; the slave latch is kept weak so that E, with the bleeders of jetsam_pufdff_1,
+// can pull S and T together within a 2 ns PUF_B pulse at 1.08 V (study/equaliser)
 inline constexpr Coord wn_latch = 420;
 inline constexpr Coord wp_latch = 420;
 inline constexpr Coord wn_slave = 300;

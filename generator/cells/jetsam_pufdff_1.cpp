@@ -16,6 +16,11 @@ using namespace flop;
 inline constexpr Coord wp_nor = 840;
 // equaliser, set by the agreement bench in study/equaliser
 inline constexpr Coord wn_equaliser = 960;
+// bleeders BT and BS from T and S to VSS, gate EQ: long and narrow, so that while EQ is high they
+// hold the slave off its bistable state and a little below its trip point, where E conducts at
+// 1.08 V and -40 C with slow devices (study/equaliser, section Cold corner)
+inline constexpr Coord wn_bleeder = 150;
+inline constexpr Coord l_bleeder = 2000;
 
 // dummy clock pair, as small as the slave's devices (study/powerup)
 inline constexpr Coord wn_dummy = 300;
@@ -23,7 +28,8 @@ inline constexpr Coord wp_dummy = 300;
 
 // seven sites over the first drawing: the dummy clock pair, and the output drivers moved in
 // beside the slave, in mirror image, so that the n1 runs stay off the pins
-inline constexpr int pufdff_sites = 39;
+// eight more for the two bleeders
+inline constexpr int pufdff_sites = 47;
 
 inline constexpr Coord puf_pin_reach = 130;     // PUF_B pad, wide enough for the router's Via1
 inline constexpr Coord eq_pad_reach = 220;      // E's gate pad, widened to Metal1's minimum area
@@ -42,7 +48,6 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     Drawer d(cell, rules);
 
     const Coord width = pufdff_sites * site_width;
-    slice_frame(d, width);
     const Plan p = plan(d, "jetsam_pufdff_1");
     Flop f(d, p);
     auto track = [&](int k) { return p.track(k); };
@@ -108,7 +113,11 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     const Coord x_n1t2 = x += p.j_gap;             // n1T again, the pull-down's drain
     const Coord x_pdt = x += p.contact_to_gate;    // holds n1T low while EQ is high
     const Coord x_vss_p = x += p.contact_to_gate;
-    const Coord x_tp = x += p.island_break;        // E's T side
+    // BT between the pull-down's VSS column and E's T side; its gate keeps Gat.d from the wider
+    // diffusion on both sides
+    const Coord bleeder_side = p.diffusion_end + d.rule("Gat.d");
+    const Coord x_bt = x += bleeder_side + l_bleeder / 2;   // BT's gate centre
+    const Coord x_tp = x += l_bleeder / 2 + bleeder_side;   // E's T side
     const Coord axis = x += p.contact_to_gate;     // E
     auto mirror = [&](Coord left) { return 2 * axis - left; };
     const Coord x_sp = mirror(x_tp);
@@ -117,6 +126,7 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     const Coord x_n1s2 = mirror(x_n1t2);
     const Coord x_pds = mirror(x_pdt);
     const Coord x_vss_q = mirror(x_vss_p);
+    const Coord x_bs = mirror(x_bt);
     const Coord x_o1s = mirror(x_o1t);
     const Coord x_vss_e = mirror(x_vss_d);
     const Coord x_i3 = mirror(x_i4);
@@ -135,6 +145,11 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     const Coord x_vss_f = x += p.island_break;
     const Coord x_qn2 = x += p.contact_to_gate;    // second stage of Q_N, gate n1S
     const Coord x_qn = x += p.wall_to_via;         // Q_N wall
+    // The NWell band is notched over the bleeders, where the PMOS row is empty, so that both
+    // crossovers run over the substrate along them. Over the NWell the T crossover took 0.18 fF
+    // more from VDD than the S crossover there, a power-up lean of +9.4 mV at a 10 ns ramp.
+    const Coord notch_top = nwell_top - d.rule("NW.a");
+    slice_frame(d, width, {{x_bt - l_bleeder / 2, x_bs + l_bleeder / 2, notch_top}});
     if (x_qn + p.edge_margin > width)
         throw std::runtime_error("jetsam_pufdff_1 does not fit in " + std::to_string(pufdff_sites) +
                                  " sites");
@@ -144,6 +159,9 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     f.p_piece(x_vss_a + step, x_eq_p + de, wp_nor);
     f.n_piece(x_n1t2 - de, x_vss_p + de, wn_latch);
     f.n_piece(x_tp - de, x_sp + de, wn_equaliser);
+    // the bleeders' strips, from the VSS columns' middle into E's diffusion
+    f.n_piece(x_vss_p, x_tp, wn_bleeder);
+    f.n_piece(x_sp, x_vss_q, wn_bleeder);
     f.n_piece(x_vss_q - de, x_n1s2 + de, wn_latch);
     f.n_piece(x_vss_e + step, x_gd + de, wn_slave);
     f.n_piece(x_dci - de, x_dcb + de, wn_dummy);
@@ -219,6 +237,13 @@ Drawn draw_pufdff_1(const tech::RuleTable& rules) {
     d.gate(x_pds, n_bottom - endcap, eq_poly_top);
     f.vss_stub(x_vss_p, wn_latch);
     f.vss_stub(x_vss_q, wn_latch);
+    // bleeders: a gate of l_bleeder over each strip, joined to EQ by a poly line on its centre
+    // that reaches the EQ poly at E's pad and on under the T crossover, in mirror image
+    for (const Coord xb : {x_bt, x_bs}) {
+        d.poly(Rect::of(xb - l_bleeder / 2, n_bottom - endcap, xb + l_bleeder / 2,
+                        p.n_top(wn_bleeder) + endcap));
+        d.gate(xb, p.n_top(wn_bleeder), eq_poly_top);
+    }
     f.via(axis, e_pad, "EQ", true, true);
     d.m1(Rect::of(axis - eq_pad_reach, e_pad - via_half, axis + eq_pad_reach, e_pad + via_half), "EQ");
 

@@ -12,11 +12,11 @@ jetsam_spinedrv_4 into the macro's spines: delay and 20-80% slew at each driver 
 
 * macro, um: bit rows of 3.78, 16 of them above the driver row, with a spine tap at each; 65 um
 * of spine in all. Spines at the sites' centres across the 1.92 um channel (LOAD_A, CLK, PUF_B,
-* LOAD_B). Flip-flops 18.72 wide with the channel on their right (column A) or, mirrored, on their
+* LOAD_B). Flip-flops 22.56 wide with the channel on their right (column A) or, mirrored, on their
 * left (column B); CLK and PUF_B pad centres from the flop's left edge (lef/jetsam_pufdff_1.lef).
 * jetsam_scanmux_1 3.84 wide beyond the flop, its LOAD pin's centre 1.055 from its left edge
 * (lef/jetsam_scanmux_1.lef).
-.param row=3.78 rows=16 spine=65 channel=1.92 flop=18.72 mux=3.84 mux_pin=1.055
+.param row=3.78 rows=16 spine=65 channel=1.92 flop=22.56 mux=3.84 mux_pin=1.055
 .param x_load_a=0.24 x_clk=0.72 x_puf=1.2 x_load_b=1.68
 .param clk_pin=3.42 puf_pin=1.115
 .param clk_stub_a={x_clk + flop - clk_pin} clk_stub_b={channel - x_clk + flop - clk_pin}

@@ -8,7 +8,7 @@ We draw every cell with our own C++17 generator, `jetsam-gen`. It has its own ge
 
 | Cell | Function |
 | --- | --- |
-| jetsam_pufdff_1 | 18.72 x 3.78 um. D flip-flop with a symmetric slave latch and outputs Q and Q_N. In normal operation PUF_B is held high and the flip-flop samples D on the rising edge of CLK. While PUF_B and CLK are both low, an equaliser shorts the two slave nodes, and when PUF_B returns high the slave resolves to its mismatch bit. |
+| jetsam_pufdff_1 | 22.56 x 3.78 um. D flip-flop with a symmetric slave latch and outputs Q and Q_N. In normal operation PUF_B is held high and the flip-flop samples D on the rising edge of CLK. While PUF_B and CLK are both low, an equaliser shorts the two slave nodes and two weak bleeders hold them below the latch's trip point, and when PUF_B returns high the slave resolves to its mismatch bit. |
 | jetsam_dff_1 | 12.00 x 3.78 um. The conventional baseline: a D flip-flop with Q and Q_N drawn from the same generator routines, devices and sizes as jetsam_pufdff_1, without the symmetry devices, the equaliser and PUF_B. It samples D on the rising edge of CLK. |
 | jetsam_scanmux_1 | 3.84 x 3.78 um. Load mux in front of each flip-flop of the macro, Y = LOAD ? PD : SI. |
 | jetsam_prbsfb_1 | 7.68 x 3.78 um. PRBS feedback of bit 0, Y = PRBS ? (A ^ B) : SIN, with jetsam_scanmux_1's mux stage. |

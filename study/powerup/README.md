@@ -16,7 +16,7 @@ The netlists are extraction output, so they are not kept in the repository. Each
 | build/study/jetsam_pufdff_1.after.spice | the drawing of this change, `make extract` | 0b16b9cd...7c860 |
 | build/study/jetsam_pufdff_1.m2before.spice | the drawing of commit 53f5105 (this drawing with the PUF_B pad widened), before its Metal2 was moved off the rail bands, `make views extract` | aa692547...5b310 |
 | build/study/jetsam_pufdff_1.m2after.spice | the drawing with every Metal2 shape 0.46 um or more from the top and bottom edges (commit 4256821), `make extract` | 4fe4cca9...782aa |
-| build/study/jetsam_pufdff_1.redraw.spice | the present drawing, the slave redrawn with G1d on MB and the dummy clock pair, `make extract` | ac037040...cd2c9 |
+| build/study/jetsam_pufdff_1.redraw.spice | the slave redraw, with G1d on MB and the dummy clock pair, `make extract` | ac037040...cd2c9 |
 | build/study/jetsam_dff_1.extracted.spice | jetsam_dff_1's first drawing, `make extract` | d63c32b3...28b8928 |
 
 ## Operation
@@ -47,7 +47,7 @@ powerup_trim.sp puts a source {plant} in series with the input of I3 and bisects
 
 With `--seeds FIRST-LAST` (two seeds at least) `offset` runs powerup_trim.sp once without mismatch and once for each seed with mismatch. ngspice keeps a sample's mismatch across `alterparam` and `reset`, so the bisection runs on one sample (checked below). For each condition it prints the systematic offset, the mean and the standard deviation (n − 1) of the seeds' offsets, and the share of ones that these predict, Φ(systematic / sigma). A positive offset leans to Q = 1, so a cell with no systematic offset gives 0.5. A seed without a flip within 512 mV, or a systematic offset beyond it, stops the command, because there is then no spread to give. An offset beyond the search prints as "beyond +512" or "beyond -512".
 
-The times are written with twelve digits. With the six of the earlier runs the read 20 ns after a 10 ms ramp fell on the end of the ramp, so the 10 ms offsets in the tables below were read there. Run again with twelve digits on the present drawing (offset_10ms_m2after_read.txt) they are unchanged, −22.693 mV at 25 C and −30.057 mV at 125 C, because the latch has long settled by the end of such a ramp. share_m2after_10ms_25C.txt was run with twelve. The time step follows the ramp. Up to a 50 ns ramp the longest step is the 50 ps of the first runs, and above that it is a thousandth of the ramp, so a 100 us ramp takes about a thousand steps instead of two million. Within that limit ngspice's truncation error sets the step, which shortens it where the latch regenerates. A pulse source that drives nothing puts a breakpoint every 1 ns from the end of the ramp to the read. ngspice cuts the step after each breakpoint to a tenth of the spacing and then lets it double, so the step there stays at 0.5 ns or less for 60 to 90 extra time points. `--max-step` sets a finer longest step for every ramp of a command, to check the scaled one. The check is under Results (The time step).
+The times are written with twelve digits. With the six of the earlier runs the read 20 ns after a 10 ms ramp fell on the end of the ramp, so the 10 ms offsets in the tables below were read there. Run again with twelve digits on the Metal2 redraw (offset_10ms_m2after_read.txt) they are unchanged, −22.693 mV at 25 C and −30.057 mV at 125 C, because the latch has long settled by the end of such a ramp. share_m2after_10ms_25C.txt was run with twelve. The time step follows the ramp. Up to a 50 ns ramp the longest step is the 50 ps of the first runs, and above that it is a thousandth of the ramp, so a 100 us ramp takes about a thousand steps instead of two million. Within that limit ngspice's truncation error sets the step, which shortens it where the latch regenerates. A pulse source that drives nothing puts a breakpoint every 1 ns from the end of the ramp to the read. ngspice cuts the step after each breakpoint to a tenth of the spacing and then lets it double, so the step there stays at 0.5 ns or less for 60 to 90 extra time points. `--max-step` sets a finer longest step for every ramp of a command, to check the scaled one. The check is under Results (The time step).
 
 powerup.sp prints `powerup` (1 when v(Q) is above VDD/2 at the read) and `settle_ns`, from VDD at 90% to the last rise of |v(S) − v(T)| through 0.9 VDD before the read. A sample still below 0.9 VDD at the read prints no response and the whole window as its settle time (21 ns for a 10 ns ramp, 120 ns for 1 us). `share` reports such samples by seed and leaves them out of the share, so they are never counted as a 0 or a 1. With slow ramps the settle time mostly measures how long VDD takes to lift |S − T| of a resolved latch through 0.9 VDD (3.5 to 4 ns at 100 us).
 
@@ -225,11 +225,11 @@ MB follows D, so the wire that takes MB to G1d's far side at the T end must coup
 
 ### The Metal2 redraw (balance_m2before.txt, balance_m2after.txt, offset_ramps_m2after*.txt, offset_candidate_m2after*.txt, share_m2after_*.txt)
 
-The present drawing keeps every Metal2 shape 0.46 um or more from the cell's top and bottom edges, so that the block's power grid can drop via stacks onto the rails. The n1, CLKB, CLKI and EQ tracks moved inside those bands, CLKB's run over the master moved with n1T's to stay 0.89 um above it, G1's and G1d's Metal2 risers start higher, and the shield, which the n1 tracks now cut off from VSS, is tied to VDD. The gate-column trim of the drawing before (CLKB 0.36 um down G1's column) is unchanged.
+The Metal2 redraw keeps every Metal2 shape 0.46 um or more from the cell's top and bottom edges, so that the block's power grid can drop via stacks onto the rails. The n1, CLKB, CLKI and EQ tracks moved inside those bands, CLKB's run over the master moved with n1T's to stay 0.89 um above it, G1's and G1d's Metal2 risers start higher, and the shield, which the n1 tracks now cut off from VSS, is tied to VDD. The gate-column trim of the drawing before (CLKB 0.36 um down G1's column) is unchanged.
 
 Wiring capacitance of S and T by net, fF (typical extraction, `balance`):
 
-| net | s − t, m2before | s − t, present |
+| net | s − t, m2before | s − t, m2after |
 |---|---|---|
 | clkb | +0.375 | +0.315 |
 | clki | +0.441 | +0.371 |
@@ -243,7 +243,7 @@ Wiring capacitance of S and T by net, fF (typical extraction, `balance`):
 
 Both nodes gained coupling to VDD from the shield (S +0.130 fF, T +0.100 fF) and lost it to VSS, and S lost 0.056 fF to CLKB, so S's share of the nets that rise with VDD went down by about 0.03 fF against T's. With the sensitivity of −5.5 mV for 0.1 fF more from S to VDD, that is about +1.7 mV, and the trim offset at 10 ns and 25 C moved by +1.5 mV.
 
-Trim offset of the present drawing against the ramp, no mismatch, 1.20 V, mV (m2before in brackets):
+Trim offset of the Metal2 redraw against the ramp, no mismatch, 1.20 V, mV (m2before in brackets):
 
 | ramp | 25 C, D low | 125 C, D low | 25 C, D ramping | 125 C, D ramping |
 |---|---|---|---|---|
@@ -255,7 +255,7 @@ Trim offset of the present drawing against the ramp, no mismatch, 1.20 V, mV (m2
 | 1 ms | −16.631 (−16.576) | −29.967 (−29.963) | +0.396 (+0.439) | −0.127 (−0.127) |
 | 10 ms | −22.693 (−22.686) | −30.057 (−30.057) | +0.072 (+0.080) | −0.139 (−0.139) |
 
-The fast ramps moved by +0.4 to +1.7 mV, as the wiring did; from 10 us on the offsets are those of the drawing before to 0.35 mV, because they are set by leakage, not wiring. Shares of the present drawing, 200 samples:
+The fast ramps moved by +0.4 to +1.7 mV, as the wiring did; from 10 us on the offsets are those of the drawing before to 0.35 mV, because they are set by leakage, not wiring. Shares of the Metal2 redraw, 200 samples:
 
 | file | ramp | temperature | D | ones / settled | share | 95% interval |
 |---|---|---|---|---|---|---|
@@ -268,7 +268,7 @@ The fast ramps moved by +0.4 to +1.7 mV, as the wiring did; from 10 us on the of
 
 At 1 us the sign-off row puf_slice_powerup_slow, which counts the same condition with benches/puf_slice.sp over its own 200 samples, also gives 0.41, just inside the 0.40 of the row. The rows puf_slice_powerup_slow_dhigh, puf_slice_powerup_100us_hot and puf_slice_powerup_10ms count 112, 10 and 18 of 200 in `signoff run --only spec`, the same as the three files of those conditions here (doc/puf_study.rst, Results). With D ramping at 10 ns the share went from 0.535 (share_after_10ns_dhigh.txt) to 0.595, at the top of the band that the rows ask with D low. The gate-column trim was not set again: a longer CLKB reach moves every offset negative, which would centre D low and D ramping at 10 ns but take the 1 us row below 0.40. The slow ramps need the circuit change below in any case.
 
-The recommended candidate on the present drawing (offset_candidate_m2after.txt, offset_candidate_m2after_dhigh.txt), mV:
+The recommended candidate on the Metal2 redraw (offset_candidate_m2after.txt, offset_candidate_m2after_dhigh.txt), mV:
 
 | D | 10 ns 25 C | 10 ns 125 C | 1 us 25 C | 1 us 125 C | 100 us 25 C | 100 us 125 C | 10 ms 25 C | 10 ms 125 C |
 |---|---|---|---|---|---|---|---|---|
@@ -281,7 +281,7 @@ The candidate was not drawable on that floorplan (it is drawn in the redraw belo
 
 ### The slave redraw (balance_redraw.txt, offset_ramps_redraw*.txt, share_redraw_*.txt)
 
-The present drawing carries the recommended change: G1d's far side is an MB wall, the mirror image of G1's, and G3 and G1d take their gates from a dummy clock pair at the right end of the cell (DCLKB from an inverter with its input on VSS, DCLKI from a second one; both 0.30 um, the slave's width). The floorplan changed to make room for MB across the slave:
+The slave redraw carries the recommended change: G1d's far side is an MB wall, the mirror image of G1's, and G3 and G1d take their gates from a dummy clock pair at the right end of the cell (DCLKB from an inverter with its input on VSS, DCLKI from a second one; both 0.30 um, the slave's width). The floorplan changed to make room for MB across the slave:
 
 - Each first stage's NMOS drain sits at the end of its diffusion, and a poly jumper J in the gap beside it runs under the crossovers to the PMOS drain. The n1 columns no longer need a Metal2 riser, so n1T and n1S each leave on one Metal2 run, on the lowest track.
 - Metal2 runs on seven tracks at the Metal2 pitch, centred on E's pad. Over the slave: n1 (−3), MB and the clocks to G1's NMOS gate (−2), MB and EQ over the S crossover (−1), EQ on E's pad (0), EQ over the T crossover (+1), CLKI and DCLKI to G4's and G3's PMOS gates (+2). The left half's Metal2 and Via1 are exact mirror images of the right half's (tests/test_symmetry.py). MB runs on track −1 over G1's column and on −2 across the slave, 0.27 um below the S crossover's lower edge and 0.21 um below the EQ line that covers that crossover.
@@ -306,7 +306,7 @@ Each clock couples to its own storage node and the dummy clock to the other in m
 
 Trim. The T crossover runs nearer the PMOS side, whose nets rise with the supply, so T takes more of them than S: a first version of the redraw with every fill in mirror image gave +8.8 mV at 10 ns and 25 C. Three Metal1 fills beside the storage walls set the balance, each a departure from the mirror image: CLKI reaches 0.17 um above G4's PMOS pad where DCLKI fills G3's column to the top, DCLKB fills G3's column only 0.57 um down from its NMOS pad where CLKB fills G4's to the NMOS row's bottom, and DCLKB starts 0.04 um higher in G1d's column than CLKB in G1's. They were set with runs at 10 ns and 25 C until D low and D ramping lay within 0.15 mV of zero (−0.14 and −0.09 mV). Drawings tried on the way, whose netlists are not kept, put CLKB and DCLKB instead of EQ over the S crossover (PUF-mode offset 2.65 mV at the fast corner in `signoff run --only spec`, PUF-mode share 0.38, because EQ then coupled to T more than to S), and moved the output drivers in beside the slave (D and Q without router access).
 
-Trim offset of the present drawing against the ramp, no mismatch, 1.20 V, mV (offset_ramps_redraw.txt, offset_ramps_redraw_dhigh.txt):
+Trim offset of the slave redraw against the ramp, no mismatch, 1.20 V, mV (offset_ramps_redraw.txt, offset_ramps_redraw_dhigh.txt):
 
 | ramp | 25 C, D low | 125 C, D low | 25 C, D ramping | 125 C, D ramping |
 |---|---|---|---|---|
@@ -320,7 +320,7 @@ Trim offset of the present drawing against the ramp, no mismatch, 1.20 V, mV (of
 
 Every entry lies within ±1.3 mV, inside the ±2.5 mV aimed at; the drawing before reached −30 mV from 100 us on at 125 C. D moves the offset by at most 0.77 mV (10 us, 125 C), against 2.2 mV before at 10 ns and 25 C.
 
-Shares of the present drawing, seeds 1 to 200 (`share`, the study driver):
+Shares of the slave redraw, seeds 1 to 200 (`share`, the study driver):
 
 | file | ramp | temperature | D | ones / settled | share | 95% interval |
 |---|---|---|---|---|---|---|
@@ -330,6 +330,32 @@ Shares of the present drawing, seeds 1 to 200 (`share`, the study driver):
 | share_redraw_10ms_25C.txt | 10 ms | 25 C | low | 102 / 200 | 0.510 | 0.441 to 0.578 |
 
 The rows puf_slice_powerup_slow, puf_slice_powerup_slow_dhigh, puf_slice_powerup_100us_hot and puf_slice_powerup_10ms count the same 103, 106, 102 and 102 of 200 in `signoff run --only spec` on this drawing, and every slice row passes there (doc/puf_study.rst, Results). No sample was unsettled at the read. The systematic PUF-mode offset of that run is 0.49 to 0.62 mV at the three corners (0.44 to 0.47 mV on the drawing before).
+
+### The bleeders (balance_bleeders.txt, offset_ramps_bleeders*.txt)
+
+The bleeders BT and BS (0.15 / 2.00 um, S and T to VSS, gate EQ) widen the slave by 3.86 um about its axis, so both crossovers grow by that much. Over the NWell the T crossover took 0.20 fF more from VDD and the S crossover 0.02 fF, which gave +9.4 mV at 10 ns and 25 C and a power-up share of 0.77 in `signoff run --only spec`. The drawn cell notches the NWell band over the bleeders and E, up to 3.55 um, so that both crossovers run over the substrate there (netlist build/study/jetsam_pufdff_1.bleeders.spice, `make extract`, sha256 d81efac9...3ed15):
+
+| net | s | t | s − t |
+|---|---|---|---|
+| VDD | 0.283 | 0.583 | −0.300 |
+| VSS | 0.628 | 0.654 | −0.026 |
+| EQ | 0.519 | 0.511 | +0.008 |
+| s to t | 1.401 | 1.401 | 0 |
+| total | 4.137 | 4.564 | −0.428 |
+
+Trim offset of the bleeders' drawing against the ramp, no mismatch, 1.20 V, mV:
+
+| ramp | 25 C, D low | 125 C, D low | 25 C, D ramping | 125 C, D ramping |
+|---|---|---|---|---|
+| 10 ns | +0.592 | −0.729 | +0.834 | −0.689 |
+| 100 ns | +0.154 | −1.982 | +0.623 | −1.463 |
+| 1 us | −0.643 | −2.783 | −0.213 | −1.014 |
+| 10 us | −2.799 | −0.186 | −2.111 | +0.783 |
+| 100 us | −3.865 | +0.424 | −1.443 | +0.557 |
+| 1 ms | −0.326 | +0.490 | +0.178 | +0.580 |
+| 10 ms | +0.150 | +0.498 | +0.197 | +0.580 |
+
+The slow ramps at 25 C and 1 us at 125 C moved by −1.5 to −2.6 mV against the slave redraw, and 10 us and 100 us at 25 C with D low lie outside the ±2.5 mV aimed at; no row is at those two. Most of it comes with the devices, not the wiring: the slave redraw's netlist with the two bleeders added as cards gave −3.56 mV at 1 us and 125 C and −4.47 mV at 100 us and 25 C, and with their gates on VSS instead of EQ −1.98 and −2.20 mV (−1.27 and −1.27 mV without them). That points at EQ, which the NOR does not hold low while VDD is below threshold, so that the bleeders conduct a little during the ramp. The rows hold: 0.465 at 1 us and 125 C (0.525 with D ramping), 0.58 at 100 us and 125 C and 0.575 at 10 ms and 25 C (*jetsam_pufdff_1*, Power-up).
 
 ### The baseline jetsam_dff_1, schematic (offset_dff_schematic_10ns_seeds.txt, share_dff_schematic_10ns.txt)
 
@@ -350,7 +376,7 @@ On the CDL of jetsam_pufdff_1 the systematic offset is −2.107 mV at 10 ns and 
 
 ### The baseline jetsam_dff_1, extracted (offset_dff_corner_*.txt, offset_redraw_corner_*.txt, offset_dff_10ns_seeds.txt, share_dff_10ns.txt, offset_dff_ramps.txt, share_dff_1us_hot.txt)
 
-jetsam_dff_1's first drawing and jetsam_pufdff_1's present one, extracted, 10 ns ramp, D low. `offset --process` sets the kit's MOS corner of every run; the three corners are those of the specification.
+jetsam_dff_1's first drawing and jetsam_pufdff_1's slave redraw, extracted, 10 ns ramp, D low. `offset --process` sets the kit's MOS corner of every run; the three corners are those of the specification.
 
 | corner | jetsam_dff_1 offset | jetsam_pufdff_1 offset |
 |---|---|---|
@@ -376,7 +402,7 @@ The tables of doc/puf_study.rst and of the cell note's Power-up section.
 
 ### Not run
 
-The offsets were not run at other supplies or temperatures, or with the load on Q_N; on the present drawing they were run at the seven ramps, 25 C and 125 C, with D low and D ramping, and the shares at the four slow-ramp conditions only. The shares were not run at other supplies or at a 10 ns ramp with this driver (the sign-off bench covers those), and not with the load on Q_N (see doc/puf_study.rst, Output load). The intermediate drawings were not run with D ramping or with mismatch. The fix candidates are netlist edits of the m2before and present drawings: DCLKB and DCLKI carry no wiring, the MB wire to G1d's far side is not in them, and the dummy inverters are copies of the clock inverters, not the devices a drawing would use. The candidate was not run with mismatch at 10 ns, at 25 C or at ramps other than 1 us and 100 us, and no candidate was run at other supplies, in PUF mode or for flip-flop timing.
+The offsets were not run at other supplies or temperatures, or with the load on Q_N; on the slave redraw and the bleeders' drawing they were run at the seven ramps, 25 C and 125 C, with D low and D ramping, and the shares at the four slow-ramp conditions only (slave redraw; the bleeders' drawing has the sign-off rows' shares only). The shares were not run at other supplies or at a 10 ns ramp with this driver (the sign-off bench covers those), and not with the load on Q_N (see doc/puf_study.rst, Output load). The intermediate drawings were not run with D ramping or with mismatch. The fix candidates are netlist edits of the m2before and m2after drawings: DCLKB and DCLKI carry no wiring, the MB wire to G1d's far side is not in them, and the dummy inverters are copies of the clock inverters, not the devices a drawing would use. The candidate was not run with mismatch at 10 ns, at 25 C or at ramps other than 1 us and 100 us, and no candidate was run at other supplies, in PUF mode or for flip-flop timing.
 
 jetsam_dff_1's random spread was run at 10 ns, 1.20 V and 25 C only, on the CDL and on the extracted drawing; its shares and offsets with D rising were not run. The random spread (`--seeds`) was not run on jetsam_pufdff_1.
 
@@ -407,6 +433,10 @@ python3 study/powerup/powerup.py balance --netlist build/study/jetsam_pufdff_1.r
 python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.redraw.spice --variant extracted --ramp 10n 100n 1u 10u 100u 1m 10m --vdd 1.2 --temp 25 125 --jobs 4 > study/powerup/results/offset_ramps_redraw.txt
 python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.redraw.spice --variant extracted --ramp 10n 100n 1u 10u 100u 1m 10m --vdd 1.2 --temp 25 125 --d-high 1 --jobs 4 > study/powerup/results/offset_ramps_redraw_dhigh.txt
 python3 study/powerup/powerup.py share --netlist build/study/jetsam_pufdff_1.redraw.spice --samples 200 --ramp 100u --vdd 1.2 --temp 125 --d-high 0 --jobs 3 > study/powerup/results/share_redraw_100us_125C.txt
+cp build/extracted/jetsam_pufdff_1.spice build/study/jetsam_pufdff_1.bleeders.spice
+python3 study/powerup/powerup.py balance --netlist build/study/jetsam_pufdff_1.bleeders.spice > study/powerup/results/balance_bleeders.txt
+python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.bleeders.spice --variant extracted --ramp 10n 100n 1u 10u 100u 1m 10m --vdd 1.2 --temp 25 125 --jobs 2 > study/powerup/results/offset_ramps_bleeders.txt
+python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.bleeders.spice --variant extracted --ramp 10n 100n 1u 10u 100u 1m 10m --vdd 1.2 --temp 25 125 --d-high 1 --jobs 2 > study/powerup/results/offset_ramps_bleeders_dhigh.txt
 python3 study/powerup/powerup.py offset --cell jetsam_dff_1 --netlist cells/jetsam_dff_1/jetsam_dff_1.cdl --ramp 10n --vdd 1.2 --temp 25 --seeds 1-20 --jobs 3 > study/powerup/results/offset_dff_schematic_10ns_seeds.txt
 python3 study/powerup/powerup.py share --cell jetsam_dff_1 --netlist cells/jetsam_dff_1/jetsam_dff_1.cdl --samples 200 --ramp 10n --vdd 1.2 --temp 25 --jobs 3 > study/powerup/results/share_dff_schematic_10ns.txt
 cp build/extracted/jetsam_dff_1.spice build/study/jetsam_dff_1.extracted.spice

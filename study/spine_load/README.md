@@ -17,8 +17,8 @@ Run it from the project's root after `make views` and `signoff extract signoff/j
 | Metal3 | 1.543 ohm and 0.1828 fF a um | OpenROAD's RC fit in the kit's libs.tech/librelane/config.tcl (LAYERS_RC) |
 | Metal4 | 0.631 ohm and 0.1665 fF a um | the same file |
 | spines | 65 um each, a tap in each of the 16 bit rows (3.78 um apart), the rest beyond the top tap | macro plan |
-| CLK and PUF_B stubs | Metal4 from the spine to the pin pad's centre in both columns: CLK 16.02 (A) and 16.50 um (B), PUF_B 18.81 (A) and 18.33 um (B) | pin pads of lef/jetsam_pufdff_1.lef, flop 18.72 um wide, spines at 0.72 and 1.20 um across the 1.92 um channel |
-| LOAD stubs | 21.745 um to each mux, 16 on LOAD_A and 16 on LOAD_B, and a 1.44 um Metal4 join in row 0 | jetsam_scanmux_1 3.84 um wide, LOAD pin's centre 1.055 um from its left edge (lef/jetsam_scanmux_1.lef) |
+| CLK and PUF_B stubs | Metal4 from the spine to the pin pad's centre in both columns: CLK 19.86 (A) and 20.34 um (B), PUF_B 22.65 (A) and 22.17 um (B) | pin pads of lef/jetsam_pufdff_1.lef, flop 22.56 um wide, spines at 0.72 and 1.20 um across the 1.92 um channel |
+| LOAD stubs | 25.585 um to each mux, 16 on LOAD_A and 16 on LOAD_B, and a 1.44 um Metal4 join in row 0 | jetsam_scanmux_1 3.84 um wide, LOAD pin's centre 1.055 um from its left edge (lef/jetsam_scanmux_1.lef) |
 | wires | a pi for each spine segment and each stub; vias left out | |
 | inputs | ideal ramps, 0.0966 ns from 20 to 80% | the Liberty tables' second slew |
 
@@ -30,9 +30,9 @@ At slow_1p08V_125C (ss, 1.08 V, 125 C), from results/slow_1p08V_125C.md; delays 
 
 | driver | load, fF | delay to far pin, rise / fall | slew at far pin, rise / fall |
 |---|---|---|---|
-| CLK_SPINE | 186.1 | 346 / 298 | 308 / 248 |
-| PUF_B_SPINE | 170.2 | 329 / 284 | 284 / 229 |
-| LOAD_SPINE | 261.5 | 427 / 367 | 424 / 340 |
-| kit sg13g2_buf_4 into the CLK spine | 186.1 | 343 / 301 | 306 / 246 |
+| CLK_SPINE | 206.5 | 369 / 318 | 340 / 273 |
+| PUF_B_SPINE | 190.6 | 352 / 303 | 316 / 254 |
+| LOAD_SPINE | 282.0 | 450 / 386 | 456 / 366 |
+| kit sg13g2_buf_4 into the CLK spine | 206.5 | 366 / 321 | 338 / 272 |
 
-The wires add less than 10 ps between the driver's pin and the farthest pin, and the slew is the same at both. CLK_SPINE is within 3 ps of the kit's buffer in delay and slew (the kit's netlist carries no wiring), and its 0.31 ns slew is an eighth of the largest slew of the Liberty tables, 2.507 ns.
+The wires add less than 10 ps between the driver's pin and the farthest pin, and the slew is the same at both. CLK_SPINE is within 3 ps of the kit's buffer in delay and slew (the kit's netlist carries no wiring), and its 0.34 ns slew is less than a seventh of the largest slew of the Liberty tables, 2.507 ns.

@@ -4,7 +4,7 @@ Corner slow_1p08V_125C (ss, 1.08 V, 125 C), input slew 0.0966 ns; delays from th
 
 | driver | load, fF | delay to pin, rise / fall | delay to far, rise / fall | slew at pin, rise / fall | slew at far, rise / fall |
 |---|---|---|---|---|---|
-| CLK_SPINE | 186.1 | 337 / 289 | 346 / 298 | 308 / 248 | 308 / 248 |
-| PUF_B_SPINE | 170.2 | 321 / 276 | 329 / 284 | 284 / 228 | 284 / 229 |
-| LOAD_SPINE | 261.5 | 421 / 360 | 427 / 367 | 424 / 340 | 424 / 340 |
-| sg13g2_buf_4, for comparison | 186.1 | 334 / 292 | 343 / 301 | 306 / 246 | 306 / 246 |
+| CLK_SPINE | 206.5 | 358 / 307 | 369 / 318 | 340 / 273 | 340 / 273 |
+| PUF_B_SPINE | 190.6 | 342 / 294 | 352 / 303 | 316 / 254 | 316 / 254 |
+| LOAD_SPINE | 282.0 | 442 / 379 | 450 / 386 | 456 / 366 | 456 / 366 |
+| sg13g2_buf_4, for comparison | 206.5 | 355 / 310 | 366 / 321 | 338 / 272 | 338 / 272 |
