@@ -380,3 +380,17 @@ def test_cost_split_without_one_probe_fails(probe):
         costs["probe"] = probe
     with pytest.raises(spice.SpiceError, match="probe"):
         cost_split(costs, 1.0)
+
+
+# the delay window, 1 ns plus 16 ns a pF, scales with (1.2 V / VDD)^2 at every corner, so that the
+# slow corner's weaker devices get a longer window and the fast corner's a shorter one
+def test_delay_window_follows_load_and_supply():
+    from char.flipflop import Bench, FlipFlop
+    cell = FlipFlop("jetsam_pufdff_1", ["D", "CLK", "PUF_B", "Q", "Q_N", "VDD", "VSS"],
+                    {"Q": 1, "Q_N": -1}, {"PUF_B": 1})
+    windows = {}
+    for corner in read_corners(LIMITS):
+        bench = Bench(cell, corner, CASES / "char_no_cell.spice", runner=None)
+        windows[corner["vdd"]] = bench.settle_window(0.0234)
+        assert bench.settle_window(0.0234) == pytest.approx((1.0 + 16.0 * 0.0234) * (1.2 / corner["vdd"]) ** 2)
+    assert windows[1.08] > windows[1.2] > windows[1.32]

@@ -50,7 +50,7 @@ make
 make test
 ```
 
-`make` builds the generator, writes the GDS and LEF views of every cell into build/, extracts the cells with `signoff extract` and characterises them into build/lib (about six minutes on eight cores). `make block` places and routes jetsam_block (doc/block.rst) into build/block with OpenROAD-flow-scripts, checks its taps and lists the power stripes over its flip-flops, and `make block-sim` runs the block's testbench at RTL and on the flow's synthesised netlist. `make test` runs all of these, the generator's unit tests, the pytest suite and `signoff run signoff/jetsam.toml`.
+`make` builds the generator, writes the GDS and LEF views of every cell into build/, extracts the cells with `signoff extract` and characterises them into build/lib (about 14 minutes on eight cores, 4,000 core-seconds, in the run that doc/runs/char_jetsam.json records). `make block` places and routes jetsam_block (doc/block.rst) into build/block with OpenROAD-flow-scripts, checks its taps and lists the power stripes over its flip-flops, and `make block-sim` runs the block's testbench at RTL and on the flow's synthesised netlist. `make test` runs all of these, the generator's unit tests, the pytest suite and `signoff run signoff/jetsam.toml`.
 
 `make lef-update` and `make lib-update` copy the built LEF and Liberty into lef/ and lib/, and the latter also rewrites the specify numbers of the Verilog models. `make compare` runs the kit's sg13g2_dfrbp_1, sg13g2_dfrbpq_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_4 through the same characteriser and writes the table of doc/comparison.rst.
 
