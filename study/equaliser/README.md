@@ -86,9 +86,9 @@ Row puf_slice_agree_cold on the extracted cell, 50 samples, from `signoff sim si
 | bleeders 0.15 / 1.50 um, first drawing | 47/50 | 50/50 | 50/50 |
 | bleeders 0.15 / 2.00 um, NWell notched over them (drawn) | 46/50 | 50/50 | 50/50 |
 
-On the drawn cell (ss, 1.08 V, -40 C, seeds 1 to 50) T − S at the end of the 2 ns pulse differs by at most 8 uV between the evaluation after ones and the one after zeros, so the stored value no longer reaches the response. The four samples that fail are unsettled at the read, 5 ns after release: they have the smallest leftovers (0.03 to 0.4 mV), and after release the slave needs about 1 ns to rise back to its trip point and then regenerates with a time constant of about 1.1 ns (sample 5). Wider slave inverters resolve them (PMOS of I3 and I4 at 0.60 um: 50/50 in an edited copy of the extracted netlist), but move the power-up offset at a 1 us ramp and 125 C from -2.8 to -6.3 mV, which puts the row puf_slice_powerup_slow at risk; they are not drawn.
+On the drawn cell (ss, 1.08 V, -40 C, seeds 1 to 50; the `signoff sim` decks re-run with a `meas` of T − S 50 ps before each release) T − S at the end of the 2 ns pulse differs by at most 8 uV between the evaluation after ones and the one after zeros, so the stored value no longer reaches the response. The four samples that fail are unsettled at the read, 5 ns after release: they have the smallest leftovers (0.03 to 0.4 mV), and after release the slave needs about 1 ns to rise back to its trip point and then regenerates with a time constant of about 1.1 ns (sample 5). Wider slave inverters resolve them (PMOS of I3 and I4 at 0.60 um: 50/50 in an edited copy of the extracted netlist), but move the power-up offset at a 1 us ramp and 125 C from -2.8 to -6.3 mV, which puts the row puf_slice_powerup_slow at risk; they are not drawn.
 
-The bleeders' length was chosen on edited copies of the extracted netlists in the run folders that `signoff sim` leaves, with the bleeders added as cards or their `l=` changed, re-run with ngspice:
+The bleeders' length was chosen on edited copies of the extracted netlists in the run folders that `signoff sim` leaves, with the bleeders added as cards or their `l=` changed, re-run with ngspice. The script that made those edits and re-runs, and the one that added the `meas` above, are not in the repository, so these figures cannot be re-made from it; the rows of `signoff run` on the drawn cell can:
 
 | bleeder L, um | ss, 1.08 V, -40 C, of the first drawing | PUF-mode share, tt, 1.08 V, 25 C, 100 samples, cell before the bleeders with them added |
 |---|---|---|

@@ -333,7 +333,7 @@ The rows puf_slice_powerup_slow, puf_slice_powerup_slow_dhigh, puf_slice_powerup
 
 ### The bleeders (balance_bleeders.txt, offset_ramps_bleeders*.txt)
 
-The bleeders BT and BS (0.15 / 2.00 um, S and T to VSS, gate EQ) widen the slave by 3.86 um about its axis, so both crossovers grow by that much. Over the NWell the T crossover took 0.20 fF more from VDD and the S crossover 0.02 fF, which gave +9.4 mV at 10 ns and 25 C and a power-up share of 0.77 in `signoff run --only spec`. The drawn cell notches the NWell band over the bleeders and E, up to 3.55 um, so that both crossovers run over the substrate there (netlist build/study/jetsam_pufdff_1.bleeders.spice, `make extract`, sha256 d81efac9...3ed15):
+The bleeders BT and BS (0.15 / 2.00 um, S and T to VSS, gate EQ) widen the slave by 3.86 um about its axis, so both crossovers grow by that much. Over the NWell the T crossover took 0.20 fF more from VDD and the S crossover 0.02 fF (`balance` of that drawing's extracted netlist, whose output is not kept in results/), which gave +9.4 mV at 10 ns and 25 C (`offset`, not kept either) and a power-up share of 0.77 in `signoff run --only spec`. The drawn cell notches the NWell band over the bleeders and E, up to 3.55 um, so that both crossovers run over the substrate there (netlist build/study/jetsam_pufdff_1.bleeders.spice, `make extract`, sha256 d81efac9...3ed15):
 
 | net | s | t | s − t |
 |---|---|---|---|
@@ -355,7 +355,7 @@ Trim offset of the bleeders' drawing against the ramp, no mismatch, 1.20 V, mV:
 | 1 ms | −0.326 | +0.490 | +0.178 | +0.580 |
 | 10 ms | +0.150 | +0.498 | +0.197 | +0.580 |
 
-The slow ramps at 25 C and 1 us at 125 C moved by −1.5 to −2.6 mV against the slave redraw, and 10 us and 100 us at 25 C with D low lie outside the ±2.5 mV aimed at; no row is at those two. Most of it comes with the devices, not the wiring: the slave redraw's netlist with the two bleeders added as cards gave −3.56 mV at 1 us and 125 C and −4.47 mV at 100 us and 25 C, and with their gates on VSS instead of EQ −1.98 and −2.20 mV (−1.27 and −1.27 mV without them). That points at EQ, which the NOR does not hold low while VDD is below threshold, so that the bleeders conduct a little during the ramp. The rows hold: 0.465 at 1 us and 125 C (0.525 with D ramping), 0.58 at 100 us and 125 C and 0.575 at 10 ms and 25 C (*jetsam_pufdff_1*, Power-up).
+The slow ramps at 25 C and 1 us at 125 C moved by −1.5 to −2.6 mV against the slave redraw, and 10 us and 100 us at 25 C with D low lie outside the ±2.5 mV aimed at; no row is at those two. Most of it comes with the devices, not the wiring: the slave redraw's netlist with the two bleeders added as cards (an edit made outside the repository, not kept) gave −3.56 mV at 1 us and 125 C and −4.47 mV at 100 us and 25 C, and with their gates on VSS instead of EQ −1.98 and −2.20 mV (−1.27 and −1.27 mV without them). That points at EQ, which the NOR does not hold low while VDD is below threshold, so that the bleeders conduct a little during the ramp. The rows hold: 0.465 at 1 us and 125 C (0.525 with D ramping), 0.58 at 100 us and 125 C and 0.575 at 10 ms and 25 C (*jetsam_pufdff_1*, Power-up).
 
 ### The baseline jetsam_dff_1, schematic (offset_dff_schematic_10ns_seeds.txt, share_dff_schematic_10ns.txt)
 
