@@ -426,3 +426,7 @@ Later cases
      - 1.08 V, -40 C, slow devices: E alone left the stored value (agreement 0.30).
      - Bleeders, 0.15 / 2.00 um, S and T to VSS on EQ: 0.92, four slaves unresolved at the read.
      - Row ``puf_slice_agree_cold``, pending.
+   * - 4
+     - PUF_B from jetsam_spinedrv_4, 100 us ramp, fast devices: 0.79 reported.
+     - Not reproduced: 0.485, 0.495, 0.56 at the three corners; cell unchanged.
+     - Row ``puf_spine_powerup_100us``.

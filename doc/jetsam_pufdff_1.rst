@@ -418,6 +418,55 @@ first version of the slave redraw leaned +8.8 mV at 10 ns; the three Metal1 fill
 section set it to -0.14 mV with D low and -0.09 mV with D ramping, and the NWell notch keeps the
 bleeders' stretch of the crossovers from adding to it (+0.59 and +0.83 mV on this drawing).
 
+In jetsam_block PUF_B comes from the PUF_B buffer of jetsam_spinedrv_4, not from an ideal source
+that equals VDD, as in puf_slice. While VDD is low the buffer's output lags it, so EQ is not held
+low and E and the bleeders act early in the ramp (in the nominal run at the fast corner and a 100
+us ramp, probed and not kept, PUF_B was 0.16 V, EQ 0.09 V and S and T below 8 mV when VDD passed
+0.2 V, and EQ fell below 3 mV as VDD passed 0.26 V). ``benches/puf_spine.sp`` runs this case: the
+buffer's input follows VDD, its output carries the flip-flop under test, seven more PUF_B pins and
+the routed wire of jetsam_block, CLK and D are low, and Q carries the next bit's D pin. Shares of
+ones, 200 samples each (``signoff sim``, ``study/powerup/results/spine_shares.txt``; the row
+``puf_spine_powerup_100us`` is the 100 us column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1 ns
+     - 10 ns
+     - 1 us
+     - 10 us
+     - 100 us
+     - 1 ms
+     - 10 ms
+   * - typ_1p20V_25C
+     - 0.475
+     - 0.495
+     - 0.525
+     - 0.51
+     - 0.485
+     - 0.52
+     - 0.53
+   * - slow_1p08V_125C
+     - 0.48
+     - 0.50
+     - 0.47
+     - 0.43
+     - 0.495
+     - 0.52
+     - 0.525
+   * - fast_1p32V_m40C
+     - 0.465
+     - 0.505
+     - 0.545
+     - 0.575
+     - 0.56
+     - 0.52
+     - 0.535
+
+Every entry lies in the band; the ends are 0.43 (slow, 10 us) and 0.575 (fast, 10 us). These runs
+have D low only.
+
 Results
 -------
 
@@ -461,14 +510,17 @@ give a power-up share of ones of 0.485 at 25 C and 0.465 at 125 C, 0.465 with a 
 125 C (0.525 with D rising with the supply), 0.58 at 100 us and 125 C and 0.575 at 10 ms and
 25 C, a PUF-mode share of 0.46 to 0.475 at 25 C and 0.50 at 125 C, agreement of 1.00 at 25 C and
 125 C, a longest settle time of 2.40 ns and a systematic offset of at most 1.31 mV
-(``signoff run --only spec`` on this drawing). Thirteen of the fourteen slice rows pass;
+(``signoff run --only spec`` on this drawing). With PUF_B from jetsam_spinedrv_4 and a 100 us
+ramp (``benches/puf_spine.sp``) the power-up share is 0.485, 0.495 and 0.56 at the typical, slow
+and fast corners (Power-up). Fourteen of the fifteen slice rows pass;
 puf_slice_agree_cold is 0.92 with slow devices at 1.08 V and -40 C (1.00 with typical and fast
 ones) and stays in ``signoff/pending``: four of 50 slaves are still unresolved 5 ns after
 release. The stored value no longer reaches them: at the end of the 2 ns pulse T - S differs by at
 most 8 uV between the evaluation after ones and the one after zeros (``study/equaliser``, section
 Cold corner). *PUF study of jetsam_pufdff_1* gives the runs, the capacitance balance of S and T
 and the kit's mismatch parameters, and Power-up above the changes that brought the power-up
-share into the band at every ramp.
+share into the band at every ramp run: 10 ns to 10 ms with an ideal PUF_B (the rows, typical
+devices), and 1 ns to 10 ms at the three corners with PUF_B from jetsam_spinedrv_4, D low.
 
 Timing and views
 ----------------

@@ -7,7 +7,7 @@ Overview
 jetsam_pufdff_1 gives its PUF bit twice: at power-up, when the slave resolves from both nodes
 near 0 V as VDD ramps, and in PUF mode, when E releases S and T from the equalised level. This
 page collects what we know about that bit from the extracted cell, one slice at a time. The
-figures come from two benches that the sign-off command runs on the netlist that
+figures come from three benches that the sign-off command runs on the netlists that
 ``signoff extract`` writes, and from two small readers of the kit's models and of the extracted
 netlist. The macro figures of the study (bit-aliasing, uniqueness and reliability) come with the
 macro.
@@ -35,6 +35,17 @@ Benches
        after zeros gives the second response, and agree is 1 where both responses are equal.
        Every event after the power-up read moves with the end of the ramp. A run whose ramp is
        over 10 ns stops 0.45 ns after the power-up read and prints powerup and settle_ns only.
+   * - ``benches/puf_spine.sp``
+     - powerup
+     - puf_slice's power-up case with PUF_B from the PUF_B buffer of jetsam_spinedrv_4, whose
+       input follows VDD, as jetsam_block drives its register: the buffer carries the flip-flop
+       under test, seven more PUF_B pins (1.93 fF each) and 10.6 fF of routed wire, CLK and D
+       are low, Q carries 8.2 fF. Q is read 20 ns after the ramp, with a breakpoint every 0.5 ns
+       from the end of the ramp to the read. ``tests/test_bench_spine.py`` runs it on the
+       stand-ins and must see the read either side of 0.9 VDD, a run that stops 10 ps before
+       the read fail, a bad ramp or a missing cell or node fail, and the extracted buffer bring
+       PUF_B to VDD by the read; seed 1 at the fast corner and 100 us must give the same bit with
+       a step limit 20 times finer.
    * - ``benches/puf_offset.sp``
      - offset_mv, gm_us, gm_ratio, level_mv
      - No mismatch. A trim current out of T and into S is doubled and then bisected until the

@@ -63,7 +63,7 @@ Only `SIGNOFF PASS` on the last line of signoff's output counts as signed off. `
 | generator/ | `jetsam-gen`, its rule table and its unit tests |
 | char/ | the characteriser, the specify filler and the comparison table |
 | block/ | the OpenROAD block: RTL, testbench, flow configuration, SDC, tap and PDN scripts, the tap check and the stripe count |
-| benches/ | the SPICE benches that `signoff run` simulates for the specification rows (puf_slice, puf_offset) and for the baseline's power-up (dff_slice) |
+| benches/ | the SPICE benches that `signoff run` simulates for the specification rows (puf_slice, puf_spine, puf_offset) and for the baseline's power-up (dff_slice) |
 | cells/NAME/ | the hand-written CDL schematic and Verilog model of each cell |
 | lib/ | the committed Liberty, and the summaries of the characterisation runs |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
