@@ -44,8 +44,9 @@ Benches
        from the end of the ramp to the read. ``tests/test_bench_spine.py`` runs it on the
        stand-ins and must see the read either side of 0.9 VDD, a run that stops 10 ps before
        the read fail, a bad ramp or a missing cell or node fail, and the extracted buffer bring
-       PUF_B to VDD by the read; seed 1 at the fast corner and 100 us must give the same bit with
-       a step limit 20 times finer.
+       PUF_B to VDD by the read, and a 10 ms ramp keep 40 or more time points from its end to the
+       read (4 without the breakpoint source); seed 1 at the fast corner and 100 us must give
+       the same bit with a step limit 20 times finer.
    * - ``benches/puf_offset.sp``
      - offset_mv, gm_us, gm_ratio, level_mv
      - No mismatch. A trim current out of T and into S is doubled and then bisected until the

@@ -113,3 +113,19 @@ def test_spine_slow_ramp_against_fine_steps(tmp_path):
     figures = benchrun.run(SPINE, cells, tmp_path / "bench", **conditions)
     reference = benchrun.run(deck, cells, tmp_path / "fine", **conditions)
     assert one(figures, "powerup") == one(reference, "powerup")
+
+
+@pytest.mark.parametrize("breakpoints", [True, False])
+def test_spine_steps_after_a_slow_ramp(tmp_path, breakpoints):
+    # 10 ms on the stand-ins: the breakpoint source keeps 40 or more time points in the 20 ns
+    # from the end of the ramp to the read (572 here); without it the steps of the ramp run on
+    # (4 here)
+    text = SPINE.read_text()
+    card = "Vbrk brk 0 pulse(0 1 {ramp} 1p 1p 0.5n 1n)\n"
+    assert card in text
+    source = tmp_path / "deck.sp"
+    source.write_text(text if breakpoints else text.replace(card, ""))
+    deck = with_control(source, CASES / "puf_spine_steps.control", tmp_path / "deck")
+    figures = benchrun.run(deck, stub(tmp_path), tmp_path / "run", params={
+        "ramp": "10m", "part_pu": "9e6n", "settle_pu": "1e6n", "part_ones": "1", "part_zeros": "1"})
+    assert (one(figures, "points_after_ramp") >= 40) == breakpoints
