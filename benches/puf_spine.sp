@@ -2,14 +2,19 @@ jetsam_pufdff_1 with PUF_B from jetsam_spinedrv_4: power-up response
 
 * one mismatch sample a run; signoff supplies vdd, the models, temperature, seed and the cells
 
-* jetsam_block's register at power-up: CLK and D low, PUF_B from the PUF_B buffer of
+* jetsam_block's register at power-up: D low, CLK from an sg13g2_and2_1 with both inputs low,
+* as u_clock_and drives reg_clk in the RTL, and PUF_B from the PUF_B buffer of
 * jetsam_spinedrv_4, whose input is a level that follows VDD, and its CLK and LOAD inputs low.
-* The buffer drives the flip-flop under test and the other seven bits' PUF_B pins, modelled
-* by cspine: 7 x 1.93 fF (PUF_B of jetsam_pufdff_1 in lib/jetsam_typ_1p20V_25C.lib) and the
-* 10.6 fF of wire that the routed jetsam_block gives puf_b_spine (6_final.spef of make block).
-* Q carries the next bit's D pin, 6.94 fF in the same Liberty, and the routed q[0]'s 1.3 fF;
-* Q_N is open.
-.param cq=8.2f cspine=24.1f
+* The and gate carries the register's sixteen CLK pins as cells, not as capacitors: while VDD
+* ramps, each pin's clock inverter couples it to VDD, and the pins lift CLK while the gate's
+* output NMOS is below threshold. The other seven jetsam_pufdff_1 are one instance of m=7 and
+* the eight jetsam_dff_1 one of m=8, with D low. Their PUF_B pins share the buffer with the
+* flip-flop under test, and cspine adds the 10.6 fF of wire that the routed jetsam_block gives
+* puf_b_spine (6_final.spef of make block). reg_clk has no wire here: the routed block drives it
+* through a clock tree.
+* Q carries the next bit's D pin, 6.94 fF (lib/jetsam_typ_1p20V_25C.lib), and the routed q[0]'s
+* 1.3 fF; Q_N is open.
+.param cq=8.2f cspine=10.6f
 
 * supply ramp from 0 to VDD in ramp (90% at 0.9 ramp); read 20 ns after the ramp
 .param ramp=10n
@@ -18,7 +23,6 @@ jetsam_pufdff_1 with PUF_B from jetsam_spinedrv_4: power-up response
 Vdd vdd 0 pwl(0 0 {0.9*ramp} {0.9*vdd} {ramp} {vdd})
 Vss vss 0 0
 Vpuf puf_b_in 0 pwl(0 0 {0.9*ramp} {0.9*vdd} {ramp} {vdd})
-Vclk clk 0 0
 Vd d 0 0
 Vlow low 0 0
 * a source that drives nothing puts a breakpoint every 0.5 ns from the end of the ramp to the
@@ -27,8 +31,12 @@ Vlow low 0 0
 * the read
 Vbrk brk 0 pulse(0 1 {ramp} 1p 1p 0.5n 1n)
 
+* sg13g2_and2_1 ports: X A B VDD VSS
+Xand clk low low vdd vss sg13g2_and2_1
 Xspine low puf_b_in low clk_spine puf_b load_spine vdd vss jetsam_spinedrv_4
 Xdut d clk puf_b q q_n vdd vss jetsam_pufdff_1
+Xreg d clk puf_b q_reg q_n_reg vdd vss jetsam_pufdff_1 m=7
+Xtwin d clk q_twin q_n_twin vdd vss jetsam_dff_1 m=8
 Cspine puf_b 0 {cspine}
 Cq q 0 {cq}
 
@@ -49,6 +57,9 @@ end
 if ramp gt 10n
   option chgtol=1e-19
 end
+* the picoampere currents that lift CLK during the ramp are below the default current tolerance
+* (1e-12 A); with it one of 1,800 samples at a 1 us ramp stopped on a time step too small at clk
+option abstol=1e-14
 run
 
 * Q and |S - T| at the read, interpolated between the time points around it; the response

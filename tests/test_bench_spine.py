@@ -9,14 +9,27 @@ from conftest import REPOSITORY
 SPINE = REPOSITORY / "benches" / "puf_spine.sp"
 CASES = REPOSITORY / "tests" / "cases"
 DRIVER_STUB = CASES / "puf_spine_driver_stub.spice"
+REGISTER_STUB = CASES / "puf_spine_register_stub.spice"
 SPINEDRV = REPOSITORY / "build" / "extracted" / "jetsam_spinedrv_4.spice"
+DFF = REPOSITORY / "build" / "extracted" / "jetsam_dff_1.spice"
+KIT_CELLS = benchrun.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
-def netlist(folder, flop, driver=DRIVER_STUB):
-    """One file with a jetsam_pufdff_1 and a jetsam_spinedrv_4, as signoff gives the deck."""
+def kit_cell(name):
+    """One subcircuit of the kit's standard-cell netlist."""
+    assert KIT_CELLS.exists(), f"{KIT_CELLS} is missing"
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", KIT_CELLS.read_text(), re.MULTILINE | re.DOTALL)
+    assert match, f"{KIT_CELLS} has no {name}"
+    return match.group(0) + "\n"
+
+
+def netlist(folder, flop, driver=DRIVER_STUB, register=None):
+    """One file with a jetsam_pufdff_1, a jetsam_spinedrv_4, an sg13g2_and2_1 and a jetsam_dff_1, as
+    signoff gives the deck; the last two are the stand-ins unless register gives them."""
     path = folder / "cells.spice"
     folder.mkdir(parents=True, exist_ok=True)
-    path.write_text(flop.read_text() + "\n" + driver.read_text())
+    path.write_text(flop.read_text() + "\n" + driver.read_text() + "\n"
+                    + (register or REGISTER_STUB.read_text()))
     return path
 
 
@@ -25,9 +38,10 @@ def stub(folder):
 
 
 def extracted(folder):
-    for path in (benchrun.EXTRACTED, SPINEDRV):
+    """The extracted cells, with the kit's schematic netlist of sg13g2_and2_1."""
+    for path in (benchrun.EXTRACTED, SPINEDRV, DFF):
         assert path.exists(), f"{path} is missing; `make extract` writes it"
-    return netlist(folder, benchrun.EXTRACTED, SPINEDRV)
+    return netlist(folder, benchrun.EXTRACTED, SPINEDRV, kit_cell("sg13g2_and2_1") + DFF.read_text())
 
 
 # puf_spine on the stand-in of puf_slice's tests: with a 10 ns ramp S and T part from 9 ns and
@@ -82,9 +96,59 @@ def test_spine_without_storage_node_fails(tmp_path):
 
 def test_spine_without_driver_fails(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text((CASES / "puf_slice_stub.sp").read_text())
+    cells.write_text((CASES / "puf_slice_stub.sp").read_text() + REGISTER_STUB.read_text())
     with pytest.raises(benchrun.BenchError):
         benchrun.run(SPINE, cells, tmp_path / "run")
+
+
+def test_spine_without_clock_gate_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    register = REGISTER_STUB.read_text()
+    cut = register.index(".subckt jetsam_dff_1")
+    cells.write_text((CASES / "puf_slice_stub.sp").read_text() + DRIVER_STUB.read_text() + register[cut:])
+    with pytest.raises(benchrun.BenchError):
+        benchrun.run(SPINE, cells, tmp_path / "run")
+
+
+def clock_levels(folder, cells, deck=SPINE):
+    return benchrun.run(with_control(deck, CASES / "puf_spine_clk.control", folder), cells, folder / "run",
+                        params={"ramp": "1u"})
+
+
+def test_spine_clock_lifts_through_the_and_gate(tmp_path):
+    # extracted cells, typical devices, 1.20 V, 1 us ramp, no mismatch: the register's CLK pins
+    # lift reg_clk while the and gate's output NMOS is below threshold (about 0.15 V here), and
+    # the gate holds it near VSS by the read; on an ideal 0 V source in its place it stays at VSS
+    cells = extracted(tmp_path)
+    figures = clock_levels(tmp_path / "and2", cells)
+    assert 0.05 < one(figures, "clk_peak") < 0.6
+    assert abs(one(figures, "clk_read")) < 2e-3
+    ideal = tmp_path / "ideal.sp"
+    text = SPINE.read_text()
+    card = "Xand clk low low vdd vss sg13g2_and2_1\n"
+    assert card in text
+    ideal.write_text(text.replace(card, "Vclk clk 0 0\n"))
+    figures = clock_levels(tmp_path / "ideal", cells, ideal)
+    assert abs(one(figures, "clk_peak")) < 1e-6
+
+
+def test_spine_grouped_pins_against_separate_cells(tmp_path):
+    # second simulation of the same case: the other fifteen clock pins as fifteen instances in
+    # place of one of m=7 and one of m=8; the lift of CLK and the slave 10 ns after the ramp agree
+    cells = extracted(tmp_path)
+    text = SPINE.read_text()
+    grouped = ("Xreg d clk puf_b q_reg q_n_reg vdd vss jetsam_pufdff_1 m=7\n"
+               "Xtwin d clk q_twin q_n_twin vdd vss jetsam_dff_1 m=8\n")
+    assert grouped in text
+    separate = "".join(f"Xreg{i} d clk puf_b q_reg{i} q_n_reg{i} vdd vss jetsam_pufdff_1\n" for i in range(7))
+    separate += "".join(f"Xtwin{i} d clk q_twin{i} q_n_twin{i} vdd vss jetsam_dff_1\n" for i in range(8))
+    deck = tmp_path / "separate.sp"
+    deck.write_text(text.replace(grouped, separate))
+    figures = clock_levels(tmp_path / "grouped", cells)
+    reference = clock_levels(tmp_path / "separate", cells, deck)
+    assert one(figures, "clk_peak") == pytest.approx(one(reference, "clk_peak"), rel=0.02)
+    for node in ("t_after", "s_after"):
+        assert one(figures, node) == pytest.approx(one(reference, node), abs=0.01)
 
 
 def test_spine_levels_through_the_driver(tmp_path):
