@@ -427,6 +427,7 @@ Later cases
      - Bleeders, 0.15 / 2.00 um, S and T to VSS on EQ: 0.92, four slaves unresolved at the read.
      - Row ``puf_slice_agree_cold``, pending.
    * - 4
-     - PUF_B from jetsam_spinedrv_4, 100 us ramp, fast devices: 0.79 reported.
-     - Not reproduced: 0.485, 0.495, 0.56 at the three corners; cell unchanged.
-     - Row ``puf_spine_powerup_100us``.
+     - PUF_B and CLK from real drivers, 100 us, fast devices: 0.96.
+     - Held: an and gate held low leaves CLK near half VDD early in the ramp, so G4's PMOS
+       conducts less than G3's. Not mended.
+     - Rows ``puf_spine_powerup_100us`` and ``puf_spine_powerup_short``, pending.

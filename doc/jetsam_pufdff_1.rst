@@ -422,11 +422,11 @@ In jetsam_block PUF_B comes from the PUF_B buffer of jetsam_spinedrv_4, not from
 that equals VDD, as in puf_slice. While VDD is low the buffer's output lags it, so EQ is not held
 low and E and the bleeders act early in the ramp (in the nominal run at the fast corner and a 100
 us ramp, probed and not kept, PUF_B was 0.16 V, EQ 0.09 V and S and T below 8 mV when VDD passed
-0.2 V, and EQ fell below 3 mV as VDD passed 0.26 V). ``benches/puf_spine.sp`` runs this case: the
-buffer's input follows VDD, its output carries the flip-flop under test, seven more PUF_B pins and
-the routed wire of jetsam_block, CLK and D are low, and Q carries the next bit's D pin. Shares of
-ones, 200 samples each (``signoff sim``, ``study/powerup/results/spine_shares.txt``; the row
-``puf_spine_powerup_100us`` is the 100 us column):
+0.2 V, and EQ fell below 3 mV as VDD passed 0.26 V). With CLK held at VSS by an ideal source the
+shares of ones are below, 200 samples each (``signoff sim`` with ``benches/puf_spine.sp`` as at
+commit 8d8da8b, ``study/powerup/results/spine_shares.txt``): the buffer's input follows VDD, its
+output carries the flip-flop under test, seven more PUF_B pins and the routed wire of
+jetsam_block, D is low, and Q carries the next bit's D pin.
 
 .. list-table::
    :header-rows: 1
@@ -464,8 +464,47 @@ ones, 200 samples each (``signoff sim``, ``study/powerup/results/spine_shares.tx
      - 0.52
      - 0.535
 
-Every entry lies in the band; the ends are 0.43 (slow, 10 us) and 0.575 (fast, 10 us). These runs
-have D low only.
+With CLK on the ideal source every entry lies in the band; the ends are 0.43 (slow, 10 us) and
+0.575 (fast, 10 us). These runs have D low only.
+
+In the block CLK does not sit at VSS. reg_clk comes from u_clock_and, an sg13g2_and2_1 whose
+inputs are low at power-up, and carries the sixteen CLK pins of the register and its twin. Each
+pin's clock inverter couples CLK to the rising supply, and while the gate's output NMOS is below
+threshold it cannot hold CLK down: CLK sits near half VDD until VDD passes about 0.25 V at a
+100 us ramp and about 0.4 V at 1 us (137 mV at most in the nominal run at 1 us of
+``tests/test_bench_spine.py``). CLKB and CLKI then leave the levels of DCLKB and DCLKI, and G4's
+PMOS, gated by CLKI, conducts less than G3's, gated by DCLKI, while the latch gains, so T rises
+first and the slave leans to ones. In edited netlists of this drawing (trim runs of the kind of
+``powerup_trim.sp`` with the and gate, made outside the repository and not kept) G4's PMOS gate
+on DCLKI takes the offset at 100 us from +18 and +39 mV (typical, fast) to -5 mV; G4's NMOS
+gate or G1's gates on the dummy pair move it by under 2 mV. ``benches/puf_spine.sp`` drives CLK
+this way; shares of ones, 200 samples each (``signoff sim`` at commit 05e8a72,
+``study/powerup/results/spine_and2_shares.txt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 10 ns
+     - 1 us
+     - 100 us
+   * - typ_1p20V_25C
+     - 0.625
+     - 0.69
+     - 0.82
+   * - slow_1p08V_125C
+     - 0.665
+     - 0.84
+     - 0.56
+   * - fast_1p32V_m40C
+     - 0.64
+     - 0.715
+     - 0.985
+
+Eight of the nine miss the band, and the rows ``puf_spine_powerup_100us`` and
+``puf_spine_powerup_short`` stay in ``signoff/pending``. The cell is not changed: with G3 always
+on, its gates are static, while G4's follow whatever level CLK has, and none of the changes tried
+on edited netlists brought every ramp into the band (the pending rows give the best figures).
 
 Results
 -------
@@ -510,17 +549,21 @@ give a power-up share of ones of 0.485 at 25 C and 0.465 at 125 C, 0.465 with a 
 125 C (0.525 with D rising with the supply), 0.58 at 100 us and 125 C and 0.575 at 10 ms and
 25 C, a PUF-mode share of 0.46 to 0.475 at 25 C and 0.50 at 125 C, agreement of 1.00 at 25 C and
 125 C, a longest settle time of 2.40 ns and a systematic offset of at most 1.31 mV
-(``signoff run --only spec`` on this drawing). With PUF_B from jetsam_spinedrv_4 and a 100 us
-ramp (``benches/puf_spine.sp``) the power-up share is 0.485, 0.495 and 0.56 at the typical, slow
-and fast corners (Power-up). Fourteen of the fifteen slice rows pass;
+(``signoff run --only spec`` on this drawing). With PUF_B from jetsam_spinedrv_4, a 100 us ramp
+and CLK on an ideal 0 V source the power-up share was 0.485, 0.495 and 0.56 at the typical, slow
+and fast corners; with CLK from an sg13g2_and2_1 held low, as in jetsam_block, it is 0.82, 0.56
+and 0.985, and 0.625 to 0.84 at 10 ns and 1 us, so ``puf_spine_powerup_100us`` and
+``puf_spine_powerup_short`` are pending (Power-up). Fourteen of the fifteen slice rows pass;
 puf_slice_agree_cold is 0.92 with slow devices at 1.08 V and -40 C (1.00 with typical and fast
 ones) and stays in ``signoff/pending``: four of 50 slaves are still unresolved 5 ns after
 release. The stored value no longer reaches them: at the end of the 2 ns pulse T - S differs by at
 most 8 uV between the evaluation after ones and the one after zeros (``study/equaliser``, section
 Cold corner). *PUF study of jetsam_pufdff_1* gives the runs, the capacitance balance of S and T
 and the kit's mismatch parameters, and Power-up above the changes that brought the power-up
-share into the band at every ramp run: 10 ns to 10 ms with an ideal PUF_B (the rows, typical
-devices), and 1 ns to 10 ms at the three corners with PUF_B from jetsam_spinedrv_4, D low.
+share into the band at every ramp run with CLK held at VSS by an ideal source: 10 ns to 10 ms with
+an ideal PUF_B (the rows, typical devices), and 1 ns to 10 ms at the three corners with PUF_B from
+jetsam_spinedrv_4, D low. With CLK from a real driver held low it leans to ones from 10 ns to
+100 us, most at 100 us and the fast corner.
 
 Timing and views
 ----------------

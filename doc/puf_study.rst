@@ -37,16 +37,20 @@ Benches
        over 10 ns stops 0.45 ns after the power-up read and prints powerup and settle_ns only.
    * - ``benches/puf_spine.sp``
      - powerup
-     - puf_slice's power-up case with PUF_B from the PUF_B buffer of jetsam_spinedrv_4, whose
-       input follows VDD, as jetsam_block drives its register: the buffer carries the flip-flop
-       under test, seven more PUF_B pins (1.93 fF each) and 10.6 fF of routed wire, CLK and D
-       are low, Q carries 8.2 fF. Q is read 20 ns after the ramp, with a breakpoint every 0.5 ns
-       from the end of the ramp to the read. ``tests/test_bench_spine.py`` runs it on the
-       stand-ins and must see the read either side of 0.9 VDD, a run that stops 10 ps before
-       the read fail, a bad ramp or a missing cell or node fail, and the extracted buffer bring
-       PUF_B to VDD by the read, and a 10 ms ramp keep 40 or more time points from its end to the
-       read (4 without the breakpoint source); seed 1 at the fast corner and 100 us must give
-       the same bit with a step limit 20 times finer.
+     - puf_slice's power-up case as jetsam_block drives its register: D low, PUF_B from the
+       PUF_B buffer of jetsam_spinedrv_4, whose input follows VDD, and CLK from an
+       sg13g2_and2_1 with both inputs low. The and gate carries the flip-flop under test and
+       the register's other fifteen CLK pins as cells (one jetsam_pufdff_1 instance of m=7 and
+       one jetsam_dff_1 of m=8), whose PUF_B pins and 10.6 fF of routed wire load the buffer;
+       Q carries 8.2 fF. Q is read 20 ns after the ramp, with a breakpoint every 0.5 ns from
+       the end of the ramp to the read. ``tests/test_bench_spine.py`` runs it on the stand-ins
+       and must see the read either side of 0.9 VDD, a run that stops 10 ps before the read
+       fail, a bad ramp or a missing cell or node fail, the extracted buffer bring PUF_B to VDD
+       by the read, and a 10 ms ramp keep 40 or more time points from its end to the read (4
+       without the breakpoint source); seed 1 at the fast corner and 100 us must give the same
+       bit with a step limit 20 times finer. On the extracted cells at 1 us, CLK must rise
+       above 50 mV during the ramp through the and gate and stay at VSS on an ideal source, and
+       fifteen separate instances must give the same CLK and slave as the two grouped ones.
    * - ``benches/puf_offset.sp``
      - offset_mv, gm_us, gm_ratio, level_mv
      - No mismatch. A trim current out of T and into S is doubled and then bisected until the
@@ -190,6 +194,15 @@ before the latch has gain. The slave redraw gives each storage node the same lea
 (G1d's far side on MB, G3 and G1d on a dummy clock pair), and the four slow-ramp rows give 0.51
 to 0.53. The cell note, *jetsam_pufdff_1*, section Power-up, and ``study/powerup`` give the runs.
 Every one of the 800 slow-ramp samples gave a response, and none printed an error.
+
+These rows hold CLK at VSS with an ideal source. In jetsam_block the register's CLK comes from an
+sg13g2_and2_1 held low, which cannot hold CLK at VSS while VDD is low, and ``benches/puf_spine.sp``
+runs that case with PUF_B from jetsam_spinedrv_4 (``signoff sim`` at commit 05e8a72, 200 samples,
+``study/powerup/results/spine_and2_shares.txt``). The power-up share is 0.625, 0.665 and 0.64 at
+a 10 ns ramp, 0.69, 0.84 and 0.715 at 1 us and 0.82, 0.56 and 0.985 at 100 us at the typical, slow
+and fast corners. Eight of the nine miss the band, and ``puf_spine_powerup_100us`` and
+``puf_spine_powerup_short`` are pending. The cell note, *jetsam_pufdff_1*, section Power-up, gives
+the cause.
 
 .. list-table::
    :header-rows: 1

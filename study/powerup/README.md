@@ -359,7 +359,7 @@ The slow ramps at 25 C and 1 us at 125 C moved by −1.5 to −2.6 mV against th
 
 ### PUF_B from jetsam_spinedrv_4 (spine_shares.txt)
 
-In jetsam_block PUF_B reaches the register through the PUF_B buffer of jetsam_spinedrv_4, whose output lags VDD while VDD is low, so EQ is not held low early in the ramp and E and the bleeders act there. benches/puf_spine.sp is the power-up case of benches/puf_slice.sp with that driver: the buffer's input follows VDD, its CLK and LOAD inputs are low, its output carries the flip-flop under test, 7 x 1.93 fF for the other bits' PUF_B pins and the 10.6 fF of wire that the routed block gives puf_b_spine, CLK and D are low and Q carries 8.2 fF (the next bit's D pin and the routed q[0]). It is run by `signoff sim`, not by this driver. Shares of ones, 200 samples each, on the extracted cells of the drawn cell:
+In jetsam_block PUF_B reaches the register through the PUF_B buffer of jetsam_spinedrv_4, whose output lags VDD while VDD is low, so EQ is not held low early in the ramp and E and the bleeders act there. benches/puf_spine.sp as at commit 8d8da8b was the power-up case of benches/puf_slice.sp with that driver: the buffer's input follows VDD, its CLK and LOAD inputs are low, its output carries the flip-flop under test, 7 x 1.93 fF for the other bits' PUF_B pins and the 10.6 fF of wire that the routed block gives puf_b_spine, CLK is held at VSS by an ideal source, D is low and Q carries 8.2 fF (the next bit's D pin and the routed q[0]). It is run by `signoff sim`, not by this driver. Shares of ones, 200 samples each, on the extracted cells of the drawn cell:
 
 | ramp | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
@@ -372,6 +372,18 @@ In jetsam_block PUF_B reaches the register through the PUF_B buffer of jetsam_sp
 | 10 ms | 0.53 | 0.525 | 0.535 |
 
 The 100 us column is the row puf_spine_powerup_100us. The same mismatch sample mostly gives the same bit at every corner: at 100 us, 176 of the 200 typical-corner bits equal the slow corner's and 179 the fast corner's (the run folders of the command below, compared seed by seed by a script that is not kept). A source that drives nothing puts a breakpoint every 0.5 ns from the end of the ramp to the read; without it the steps of a 10 ms ramp ran on to the read, and one slow-corner sample was still 12.6 mV apart there and gave no figure.
+
+### CLK from sg13g2_and2_1 (spine_and2_shares.txt)
+
+In jetsam_block CLK comes from u_clock_and, an sg13g2_and2_1 whose inputs are low at power-up, and the gate carries sixteen CLK pins. Since commit 05e8a72 benches/puf_spine.sp drives CLK that way: the flip-flop under test, one jetsam_pufdff_1 instance of m=7 and one jetsam_dff_1 of m=8 on the gate's output, their PUF_B pins and 10.6 fF of wire on the buffer. Each pin's clock inverter couples CLK to the rising supply, and the gate's output NMOS holds it at VSS only once VDD passes its threshold, so CLK sits near half VDD while the latch gains (the cell note, *jetsam_pufdff_1*, section Power-up, gives the mechanism). Shares of ones, 200 samples each, `signoff sim` on the extracted cells:
+
+| ramp | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| 10 ns | 0.625 | 0.665 | 0.64 |
+| 1 us | 0.69 | 0.84 | 0.715 |
+| 100 us | 0.82 | 0.56 | 0.985 |
+
+The 100 us row is puf_spine_powerup_100us and the others puf_spine_powerup_short; both are pending. All 1,800 runs gave a bit. With ngspice's default current tolerance one sample at 1 us stopped on a time step too small at clk, so the bench sets abstol=1e-14.
 
 ### The baseline jetsam_dff_1, schematic (offset_dff_schematic_10ns_seeds.txt, share_dff_schematic_10ns.txt)
 
@@ -418,7 +430,7 @@ The tables of doc/puf_study.rst and of the cell note's Power-up section.
 
 ### Not run
 
-The offsets were not run at other supplies or temperatures, or with the load on Q_N; on the slave redraw and the bleeders' drawing they were run at the seven ramps, 25 C and 125 C, with D low and D ramping, and the shares at the four slow-ramp conditions only (slave redraw; the bleeders' drawing has the sign-off rows' shares only). The shares with PUF_B from jetsam_spinedrv_4 were run with D low only, at the seven ramps and three corners of spine_shares.txt, and not with D high or the load on Q_N. The shares were not run at other supplies or at a 10 ns ramp with this driver (the sign-off bench covers those), and not with the load on Q_N (see doc/puf_study.rst, Output load). The intermediate drawings were not run with D ramping or with mismatch. The fix candidates are netlist edits of the m2before and m2after drawings: DCLKB and DCLKI carry no wiring, the MB wire to G1d's far side is not in them, and the dummy inverters are copies of the clock inverters, not the devices a drawing would use. The candidate was not run with mismatch at 10 ns, at 25 C or at ramps other than 1 us and 100 us, and no candidate was run at other supplies, in PUF mode or for flip-flop timing.
+The offsets were not run at other supplies or temperatures, or with the load on Q_N; on the slave redraw and the bleeders' drawing they were run at the seven ramps, 25 C and 125 C, with D low and D ramping, and the shares at the four slow-ramp conditions only (slave redraw; the bleeders' drawing has the sign-off rows' shares only). The shares with PUF_B from jetsam_spinedrv_4 were run with D low only, at the seven ramps and three corners of spine_shares.txt with CLK on an ideal source and at 10 ns, 1 us and 100 us with CLK from sg13g2_and2_1 (spine_and2_shares.txt), and not with D high or the load on Q_N; with the and gate they were not run at 1 ns, 10 us, 1 ms or 10 ms, or with another clock driver such as the clock tree of the routed block. The shares were not run at other supplies or at a 10 ns ramp with this driver (the sign-off bench covers those), and not with the load on Q_N (see doc/puf_study.rst, Output load). The intermediate drawings were not run with D ramping or with mismatch. The fix candidates are netlist edits of the m2before and m2after drawings: DCLKB and DCLKI carry no wiring, the MB wire to G1d's far side is not in them, and the dummy inverters are copies of the clock inverters, not the devices a drawing would use. The candidate was not run with mismatch at 10 ns, at 25 C or at ramps other than 1 us and 100 us, and no candidate was run at other supplies, in PUF mode or for flip-flop timing.
 
 jetsam_dff_1's random spread was run at 10 ns, 1.20 V and 25 C only, on the CDL and on the extracted drawing; its shares and offsets with D rising were not run. The random spread (`--seeds`) was not run on jetsam_pufdff_1.
 
@@ -430,7 +442,7 @@ For jetsam_dff_1 the plant must find I3's two devices in a hand-written netlist 
 
 ## Commands
 
-From the repository root. The first runs, with the 50 ps step, took 35 s for the 10 ns share, 5 min for the offsets and 11 to 14 min for each 1 us share on four workers. With the scaled step the offsets against the ramp take about 1 min, the candidates 5 min, and each share at 1 us or 100 us 1 to 1.5 min on four workers. The loop of spine_shares.txt took 16 min 39 s and 7,395 core-seconds on eight.
+From the repository root. The first runs, with the 50 ps step, took 35 s for the 10 ns share, 5 min for the offsets and 11 to 14 min for each 1 us share on four workers. With the scaled step the offsets against the ramp take about 1 min, the candidates 5 min, and each share at 1 us or 100 us 1 to 1.5 min on four workers. The loop of spine_shares.txt took 16 min 39 s and 7,395 core-seconds on eight. The run of spine_and2_shares.txt took 664 s and 4,907 core-seconds on eight.
 
 ```
 python3 study/powerup/powerup.py balance --netlist build/study/jetsam_pufdff_1.before.spice > study/powerup/results/balance_before.txt
@@ -459,6 +471,9 @@ python3 study/powerup/powerup.py offset --netlist build/study/jetsam_pufdff_1.bl
       signoff sim signoff/jetsam.toml puf_spine -j 8 --corner $corner --samples 200 --at ramp=$ramp --out build/study/puf_spine/$corner-$ramp | grep '^row '
     done
   done; } > study/powerup/results/spine_shares.txt
+signoff sim signoff/jetsam.toml puf_spine -j 8 --samples 200 --at ramp=10n,1u,100u --out build/study/puf_spine_and2
+{ echo "# signoff sim signoff/jetsam.toml puf_spine -j 8 --samples 200 --at ramp=10n,1u,100u (commit 05e8a72), benches/puf_spine.sp with CLK from sg13g2_and2_1, on the extracted cells; the spec/values.csv it left, rows of puf_spine_powerup_100us"
+  grep '^row\|^puf_spine_powerup_100us' build/study/puf_spine_and2/spec/values.csv; } > study/powerup/results/spine_and2_shares.txt
 python3 study/powerup/powerup.py offset --cell jetsam_dff_1 --netlist cells/jetsam_dff_1/jetsam_dff_1.cdl --ramp 10n --vdd 1.2 --temp 25 --seeds 1-20 --jobs 3 > study/powerup/results/offset_dff_schematic_10ns_seeds.txt
 python3 study/powerup/powerup.py share --cell jetsam_dff_1 --netlist cells/jetsam_dff_1/jetsam_dff_1.cdl --samples 200 --ramp 10n --vdd 1.2 --temp 25 --jobs 3 > study/powerup/results/share_dff_schematic_10ns.txt
 cp build/extracted/jetsam_dff_1.spice build/study/jetsam_dff_1.extracted.spice
