@@ -468,7 +468,8 @@ With CLK on the ideal source every entry lies in the band; the ends are 0.43 (sl
 0.575 (fast, 10 us). These runs have D low only.
 
 In the block CLK does not sit at VSS. reg_clk comes from u_clock_and, an sg13g2_and2_1 whose
-inputs are low at power-up, and carries the sixteen CLK pins of the register and its twin. Each
+inputs are low at power-up (in the routed block through a tree of clock buffers, also held low),
+and carries the sixteen CLK pins of the register and its twin. Each
 pin's clock inverter couples CLK to the rising supply, and while the gate's output NMOS is below
 threshold it cannot hold CLK down: CLK sits near half VDD until VDD passes about 0.25 V at a
 100 us ramp and about 0.4 V at 1 us (137 mV at most in the nominal run at 1 us of
