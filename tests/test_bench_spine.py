@@ -110,6 +110,15 @@ def test_spine_without_clock_gate_fails(tmp_path):
         benchrun.run(SPINE, cells, tmp_path / "run")
 
 
+def test_spine_without_baseline_flop_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    register = REGISTER_STUB.read_text()
+    cut = register.index(".subckt jetsam_dff_1")
+    cells.write_text((CASES / "puf_slice_stub.sp").read_text() + DRIVER_STUB.read_text() + register[:cut])
+    with pytest.raises(benchrun.BenchError):
+        benchrun.run(SPINE, cells, tmp_path / "run")
+
+
 def clock_levels(folder, cells, deck=SPINE):
     return benchrun.run(with_control(deck, CASES / "puf_spine_clk.control", folder), cells, folder / "run",
                         params={"ramp": "1u"})
@@ -117,8 +126,9 @@ def clock_levels(folder, cells, deck=SPINE):
 
 def test_spine_clock_lifts_through_the_and_gate(tmp_path):
     # extracted cells, typical devices, 1.20 V, 1 us ramp, no mismatch: the register's CLK pins
-    # lift reg_clk while the and gate's output NMOS is below threshold (about 0.15 V here), and
-    # the gate holds it near VSS by the read; on an ideal 0 V source in its place it stays at VSS
+    # lift reg_clk while the and gate's output NMOS is below threshold (to 137 mV in this run),
+    # and the gate holds it near VSS by the read; on an ideal 0 V source in its place it stays at
+    # VSS
     cells = extracted(tmp_path)
     figures = clock_levels(tmp_path / "and2", cells)
     assert 0.05 < one(figures, "clk_peak") < 0.6
